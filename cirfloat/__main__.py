@@ -1,0 +1,55 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import fia_core
+from .design import DesignError
+from .kits import KitError
+from .netlist import subckt
+
+CELLS = {"fia_core": fia_core}
+
+
+def _design(args):
+    if args.cell not in CELLS:
+        raise DesignError(f"unknown cell {args.cell!r}; known cells: {', '.join(sorted(CELLS))}")
+    return CELLS[args.cell](args.kit)
+
+
+def _write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".part")
+    temporary.write_text(text) if isinstance(text, str) else temporary.write_bytes(text)
+    temporary.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cirfloat")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("netlist", "layout"):
+        command = commands.add_parser(name)
+        command.add_argument("cell")
+        command.add_argument("output")
+        command.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+    try:
+        design = _design(args)
+        if args.command == "netlist":
+            _write(args.output, subckt(design, generator="python -m cirfloat netlist"))
+        else:
+            from .layout.floorplan import draw
+            layout = draw(design)
+            output = Path(args.output)
+            output.parent.mkdir(parents=True, exist_ok=True)
+            temporary = output.with_name(output.name + ".part.gds")
+            layout.write(str(temporary))
+            temporary.replace(output)
+    except (DesignError, KitError, ValueError, RuntimeError) as error:
+        print(f"cirfloat: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

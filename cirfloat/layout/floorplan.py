@@ -1,0 +1,260 @@
+"""Row-and-channel floorplan: device rows with guard rings, Metal3 tracks, Metal4 spines."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..design import Cap, Mos
+from . import ihp_parts as parts
+from .canvas import Canvas, moved
+from .ihp import LAYERS, TECHNOLOGY
+
+TRACK_PITCH = 0.8
+TRACK_HALF = 0.15
+LINE_HALF = 0.14
+UNIT_GAP = 0.8        # active to active between units of one group
+GROUP_GAP = 2.5       # ring to ring; ntap1 nBuLay needs 1.5 um between rings (NBL.b)
+CLEAR = {"nmos": 1.0, "pmos": 1.2}   # ring to devices; PMOS keeps ntap1's nBuLay 0.5 um off P+ (NBL.f)
+BAND_GAP = 1.2
+SPINE_PITCH = 1.0
+CHANNELS = ("gate_n", "main", "gate_p", "cap")
+LABEL_ORDER = ("main", "gate_n", "gate_p", "cap")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+@dataclass
+class Unit:
+    device: object
+    index: int
+    w: float
+    l: float
+
+
+@dataclass
+class Drop:
+    """A vertical line from a device terminal to its net's track."""
+    net: str
+    channel: str
+    x: float
+    y: float
+    metal: str       # metal2 or metal4
+
+
+def _units(devices):
+    """Units of one group in placement order; equal split devices go in common centroid (ABBA)."""
+    counts = {d.units for d in devices}
+    if len(devices) > 1 and len(counts) == 1 and counts.pop() % 2 == 0:
+        half = devices[0].units // 2
+        order = []
+        for step in range(half):
+            order += list(devices) if step % 2 == 0 else list(reversed(devices))
+        order += list(reversed(order))
+        seen = {}
+        units = []
+        for device in order:
+            seen[device.name] = seen.get(device.name, 0) + 1
+            units.append(Unit(device, seen[device.name] - 1, device.w / device.units, device.l))
+        return units
+    return [Unit(d, i, d.w / d.units, d.l) for d in devices for i in range(d.units)]
+
+
+def _groups(devices, kind):
+    groups = {}
+    for device in devices:
+        if isinstance(device, Mos) and device.kind == kind:
+            groups.setdefault(device.group or device.name, []).append(device)
+    return groups
+
+
+def _channel_nets(design):
+    nets = {name: set() for name in CHANNELS}
+    for device in design.devices:
+        if isinstance(device, Mos):
+            nets["main"].update((device.s, device.d))
+            nets["gate_n" if device.kind == "nmos" else "gate_p"].add(device.g)
+        else:
+            nets["cap"].update((device.top, device.bottom))
+    if _groups(design.devices, "nmos"):
+        nets["main"].add("VSS")
+    if _groups(design.devices, "pmos"):
+        nets["main"].add("VDD")
+    return {name: sorted(found) for name, found in nets.items()}
+
+
+def draw(design, labels=("RP", "RN")):
+    """The layout of a Design as a klayout Layout whose top cell is design.cell."""
+    design.check()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = TECHNOLOGY
+    top = layout.create_cell(design.cell)
+    canvas = Canvas(layout, top, LAYERS)
+
+    channel_nets = _channel_nets(design)
+    tracks = {}
+    for channel in CHANNELS:
+        for index, net in enumerate(channel_nets[channel]):
+            tracks[(channel, net)] = index
+    drops = []
+
+    def channel_height(channel):
+        return max(1, len(channel_nets[channel])) * TRACK_PITCH
+
+    # VERTICAL BANDS
+    bands = {}
+    y = 0.0
+    bands["gate_n"] = y
+    y += channel_height("gate_n") + BAND_GAP
+    nmos_ring_bottom = y
+    nmos_base = nmos_ring_bottom + parts.TAP + CLEAR["nmos"] + 0.65
+    nmos_groups = _groups(design.devices, "nmos")
+    pmos_groups = _groups(design.devices, "pmos")
+
+    x_right = 0.0
+    rings = []
+
+    # NMOS ROW
+    x = 0.0
+    nmos_top = nmos_ring_bottom
+    for name, devices in nmos_groups.items():
+        units = _units(devices)
+        inner_left = x + parts.TAP
+        ux = inner_left + CLEAR["nmos"]
+        tallest = 0.0
+        for unit in units:
+            part = parts.mos_unit(layout, "nmos", unit.w, unit.l, stacked=False)
+            canvas.place(part.cell, ux, nmos_base)
+            for pin, channel in (("s", "main"), ("d", "main"), ("g", "gate_n")):
+                px, py = moved(part.terminals[pin], ux, nmos_base)
+                drops.append(Drop(unit.device.pins[pin], channel, px, py, "metal2"))
+            tallest = max(tallest, part.top)
+            ux += part.right + UNIT_GAP
+        inner_right = ux - UNIT_GAP + CLEAR["nmos"]
+        inner_bottom = nmos_ring_bottom + parts.TAP
+        inner_top = nmos_base + tallest + CLEAR["nmos"]
+        ring = parts.guard_ring(canvas, "nmos", inner_left, inner_bottom, inner_right, inner_top)
+        rings.append(("nmos", name, ring))
+        drops.append(Drop("VSS", "main", inner_left - parts.TAP / 2, inner_top + parts.TAP / 2, "metal2"))
+        canvas.square("via1", inner_left - parts.TAP / 2, inner_top + parts.TAP / 2, parts.VIA)
+        nmos_top = max(nmos_top, ring[3])
+        x = ring[2] + GROUP_GAP
+        x_right = max(x_right, ring[2])
+
+    y = nmos_top + BAND_GAP
+    bands["main"] = y
+    y += channel_height("main") + BAND_GAP
+
+    # PMOS ROW, mirrored so that gates face up
+    pmos_ring_bottom = y
+    widest = max((d.w / d.units for ds in pmos_groups.values() for d in ds), default=0.0)
+    pmos_gate_line = pmos_ring_bottom + parts.TAP + CLEAR["pmos"] + widest + 0.06
+    pmos_top = pmos_ring_bottom
+    x = 0.0
+    pmos_left, pmos_right = None, None
+    for name, devices in pmos_groups.items():
+        units = _units(devices)
+        inner_left = x + parts.TAP
+        ux = inner_left + CLEAR["pmos"]
+        lowest = pmos_gate_line
+        for unit in units:
+            part = parts.mos_unit(layout, "pmos", unit.w, unit.l, stacked=True)
+            canvas.place(part.cell, ux, pmos_gate_line, mirror=True)
+            for pin, channel, metal in (("s", "main", "metal4"), ("d", "main", "metal4"), ("g", "gate_p", "metal2")):
+                px, py = moved(part.terminals[pin], ux, pmos_gate_line, mirror=True)
+                drops.append(Drop(unit.device.pins[pin], channel, px, py, metal))
+            lowest = min(lowest, pmos_gate_line - part.top)
+            ux += part.right + UNIT_GAP
+        inner_right = ux - UNIT_GAP + CLEAR["pmos"]
+        inner_bottom = lowest - CLEAR["pmos"]
+        inner_top = pmos_gate_line + 0.65 + CLEAR["pmos"]
+        ring = parts.guard_ring(canvas, "pmos", inner_left, inner_bottom, inner_right, inner_top)
+        rings.append(("pmos", name, ring))
+        tie_x, tie_y = inner_left - parts.TAP / 2, inner_bottom - parts.TAP / 2
+        parts._stack(canvas, tie_x, tie_y, "metal4")
+        drops.append(Drop("VDD", "main", tie_x, tie_y, "metal4"))
+        pmos_top = max(pmos_top, ring[3])
+        pmos_left = ring[0] if pmos_left is None else min(pmos_left, ring[0])
+        pmos_right = ring[2] if pmos_right is None else max(pmos_right, ring[2])
+        x = ring[2] + GROUP_GAP
+        x_right = max(x_right, ring[2])
+    if pmos_groups:
+        canvas.box("nwell", pmos_left - 0.5, pmos_ring_bottom - 0.5, pmos_right + 0.5, pmos_top + 0.5)
+
+    y = pmos_top + BAND_GAP
+    bands["gate_p"] = y
+    y += channel_height("gate_p") + BAND_GAP
+    bands["cap"] = y
+    y += channel_height("cap") + BAND_GAP
+
+    # CAPACITOR ROW
+    caps = [d for d in design.devices if isinstance(d, Cap)]
+    x = 0.0
+    cap_base = None
+    for cap in caps:
+        part = parts.cap_unit(layout, cap.w, cap.l)
+        if cap_base is None:
+            cap_base = y - part.bottom
+        canvas.place(part.cell, x - part.left, cap_base)
+        for pin in ("top", "bottom"):
+            px, py = moved(part.terminals[pin], x - part.left, cap_base)
+            drops.append(Drop(cap.pins[pin], "cap", px, py, "metal2"))
+        x += part.right - part.left + 3.0
+
+    # TRACKS AND DROPS
+    def track_y(channel, net):
+        return bands[channel] + TRACK_PITCH / 2 + tracks[(channel, net)] * TRACK_PITCH
+
+    spans = {}
+    for drop in drops:
+        key = (drop.channel, drop.net)
+        ty = track_y(*key)
+        low, high = sorted((drop.y, ty))
+        canvas.box(drop.metal, drop.x - LINE_HALF, low - 0.15, drop.x + LINE_HALF, high + 0.15)
+        canvas.square("via2" if drop.metal == "metal2" else "via3", drop.x, ty, parts.VIA)
+        left, right = spans.get(key, (drop.x, drop.x))
+        spans[key] = (min(left, drop.x), max(right, drop.x))
+
+    # SPINES between the channels of one net
+    by_net = {}
+    for channel, net in spans:
+        by_net.setdefault(net, []).append(channel)
+    spine_x = x_right + 2.0
+    for net in sorted(by_net):
+        channels = by_net[net]
+        if len(channels) < 2:
+            continue
+        ys = [track_y(channel, net) for channel in channels]
+        canvas.box("metal4", spine_x - LINE_HALF, min(ys) - 0.15, spine_x + LINE_HALF, max(ys) + 0.15)
+        for channel in channels:
+            canvas.square("via3", spine_x, track_y(channel, net), parts.VIA)
+            left, right = spans[(channel, net)]
+            spans[(channel, net)] = (min(left, spine_x), max(right, spine_x))
+        spine_x += SPINE_PITCH
+
+    for (channel, net), (left, right) in spans.items():
+        ty = track_y(channel, net)
+        canvas.box("metal3", left - 0.3, ty - TRACK_HALF, max(right, left + 0.4) + 0.3, ty + TRACK_HALF)
+
+    # LABELS
+    for net in list(design.ports) + [n for n in labels if n not in design.ports]:
+        channel = next((c for c in LABEL_ORDER if (c, net) in spans), None)
+        if channel is None:
+            raise LayoutError(f"{design.cell}: net {net} has no track to carry its label")
+        left, _ = spans[(channel, net)]
+        ty = track_y(channel, net)
+        if net in design.ports:
+            canvas.box("metal3.pin", left - 0.3, ty - TRACK_HALF, left + 0.7, ty + TRACK_HALF)
+            canvas.text("metal3.pin", net, left + 0.2, ty)
+        else:
+            canvas.text("metal3.text", net, left + 0.2, ty)
+
+    return layout
+
+
+def write(design, path):
+    layout = draw(design)
+    layout.write(str(path))
+    return layout

@@ -1,0 +1,76 @@
+"""First-cut sizes of the FIA core, to be filled by the sizing engine."""
+
+import math
+from dataclasses import dataclass
+
+from .kits import kit as lookup_kit
+
+
+@dataclass(frozen=True)
+class CoreSizes:
+    input_n: tuple          # (w, l) in um, per half
+    input_p: tuple
+    input_units: int        # common-centroid pieces per input device
+    replica_source: tuple   # long PMOS that sets the replica current
+    replica_n: tuple        # diode that gives VBN
+    replica_mirror: tuple   # NMOS that pulls the PMOS diode
+    replica_p: tuple        # diode that gives VBP
+    rail_n: tuple           # reservoir to RN
+    rail_p: tuple           # reservoir to RP
+    charge_n: tuple         # reservoir bottom plate to VSS
+    charge_p: tuple         # reservoir top plate to VDD
+    gate_n: tuple           # transmission gate from a gate to its bias, NMOS side
+    gate_p: tuple
+    out_n: tuple            # transmission gate from an output to VCM
+    out_p: tuple
+    c_c: float              # fF, per gate
+    c_res: float            # fF, per reservoir
+    c_load: float           # fF, C_SNC + C_CLS on each output in the bench
+
+
+# Baseline of the plan (Sizing baseline): W*L of at least 8 um2 per input device,
+# C_C about 0.6 pF, C_RES about 3 pF, a load of about 0.95 pF.
+BASELINE = {
+    "ihp-sg13g2": CoreSizes(
+        input_n=(8.0, 1.0),
+        input_p=(16.0, 1.0),
+        input_units=2,
+        replica_source=(0.5, 10.0),
+        replica_n=(0.5, 1.0),
+        replica_mirror=(0.5, 1.0),
+        replica_p=(1.0, 1.0),
+        rail_n=(4.0, 0.13),
+        rail_p=(8.0, 0.13),
+        charge_n=(1.0, 0.13),
+        charge_p=(2.0, 0.13),
+        gate_n=(0.5, 0.13),
+        gate_p=(0.5, 0.13),
+        out_n=(1.0, 0.13),
+        out_p=(1.0, 0.13),
+        c_c=600.0,
+        c_res=3000.0,
+        c_load=950.0,
+    ),
+}
+
+
+def baseline(kit_name):
+    lookup_kit(kit_name)
+    return BASELINE[kit_name]
+
+
+def square_side(kit, capacitance_ff):
+    """Side in um of a square MIM of the given capacitance, on the 5 nm grid."""
+    if not capacitance_ff > 0:
+        raise ValueError(f"capacitance {capacitance_ff!r} fF is not positive")
+    a, p = kit.cap_density_ff_um2, kit.cap_perimeter_ff_um
+    side = (-4 * p + math.sqrt(16 * p * p + 4 * a * capacitance_ff)) / (2 * a)
+    side = round(side / 0.005) * 0.005
+    if not kit.cap_min_side_um <= side <= kit.cap_max_side_um:
+        raise ValueError(f"{capacitance_ff} fF needs a {side:.2f} um side, outside "
+                         f"{kit.cap_min_side_um} to {kit.cap_max_side_um} um")
+    return round(side, 3)
+
+
+def square_capacitance(kit, side):
+    return kit.cap_density_ff_um2 * side * side + kit.cap_perimeter_ff_um * 4 * side
