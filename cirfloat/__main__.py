@@ -39,7 +39,7 @@ def main(argv=None):
             _write(args.output, subckt(design, generator="python -m cirfloat netlist"))
         else:
             from .layout.floorplan import draw
-            layout = draw(design)
+            layout = draw(design).layout
             output = Path(args.output)
             output.parent.mkdir(parents=True, exist_ok=True)
             temporary = output.with_name(output.name + ".part.gds")

@@ -34,6 +34,23 @@ class Unit:
 
 
 @dataclass
+class Placed:
+    device: str
+    kind: str
+    group: str
+    x: float         # left edge of the active
+    w: float
+    l: float
+
+
+@dataclass
+class Drawing:
+    layout: object
+    placed: list
+    rings: list      # (kind, group, (left, bottom, right, top))
+
+
+@dataclass
 class Drop:
     """A vertical line from a device terminal to its net's track."""
     net: str
@@ -85,7 +102,7 @@ def _channel_nets(design):
 
 
 def draw(design, labels=("RP", "RN")):
-    """The layout of a Design as a klayout Layout whose top cell is design.cell."""
+    """The layout of a Design; its klayout Layout has design.cell as the top cell."""
     design.check()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -115,6 +132,7 @@ def draw(design, labels=("RP", "RN")):
 
     x_right = 0.0
     rings = []
+    placed = []
 
     # NMOS ROW
     x = 0.0
@@ -127,6 +145,7 @@ def draw(design, labels=("RP", "RN")):
         for unit in units:
             part = parts.mos_unit(layout, "nmos", unit.w, unit.l, stacked=False)
             canvas.place(part.cell, ux, nmos_base)
+            placed.append(Placed(unit.device.name, "nmos", name, ux, unit.w, unit.l))
             for pin, channel in (("s", "main"), ("d", "main"), ("g", "gate_n")):
                 px, py = moved(part.terminals[pin], ux, nmos_base)
                 drops.append(Drop(unit.device.pins[pin], channel, px, py, "metal2"))
@@ -162,6 +181,7 @@ def draw(design, labels=("RP", "RN")):
         for unit in units:
             part = parts.mos_unit(layout, "pmos", unit.w, unit.l, stacked=True)
             canvas.place(part.cell, ux, pmos_gate_line, mirror=True)
+            placed.append(Placed(unit.device.name, "pmos", name, ux, unit.w, unit.l))
             for pin, channel, metal in (("s", "main", "metal4"), ("d", "main", "metal4"), ("g", "gate_p", "metal2")):
                 px, py = moved(part.terminals[pin], ux, pmos_gate_line, mirror=True)
                 drops.append(Drop(unit.device.pins[pin], channel, px, py, metal))
@@ -251,10 +271,4 @@ def draw(design, labels=("RP", "RN")):
         else:
             canvas.text("metal3.text", net, left + 0.2, ty)
 
-    return layout
-
-
-def write(design, path):
-    layout = draw(design)
-    layout.write(str(path))
-    return layout
+    return Drawing(layout, placed, rings)

@@ -1,0 +1,118 @@
+import dataclasses
+
+import pytest
+
+from cirfloat.cells import CORE_PORTS, fia_core
+from cirfloat.design import Cap, Design, DesignError, Mos
+from cirfloat.kits import KitError
+from cirfloat.sizes import baseline, square_capacitance, square_side
+from cirfloat.kits import IHP
+
+
+def test_core_ports_and_devices(core):
+    assert core.ports == CORE_PORTS
+    assert len(core.mos()) == 28
+    assert len(core.caps()) == 6
+    assert {"RP", "RN", "VBN", "VBP"} <= set(core.nets())
+
+
+def test_core_inverters_sit_on_floating_rails(core):
+    for half in ("P", "N"):
+        n = core.device(f"MN{half}")
+        p = core.device(f"MP{half}")
+        assert (n.s, p.s) == ("RN", "RP")
+        assert n.d == p.d == f"OUT{half}"
+        assert n.g != p.g, "the gates are split"
+
+
+def test_reservoir_schedule_switches(core):
+    assert core.device("MRAP").g == "PH_RA_B" and core.device("MRAN").g == "PH_RA"
+    assert core.device("MRBP").g == "PH_RB_B" and core.device("MRBN").g == "PH_RB"
+    assert core.device("CRESA").pins == {"top": "RAT", "bottom": "RAB"}
+
+
+def test_input_pair_is_split_for_common_centroid(core):
+    for name in ("MNP", "MNN", "MPP", "MPN"):
+        device = core.device(name)
+        assert device.units == 2
+        assert device.w * device.l >= 8.0
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(KitError, match="nokit"):
+        fia_core("nokit")
+
+
+def _minimal(*devices, ports=("VDD", "VSS", "A", "Y")):
+    return Design("cell", "ihp-sg13g2", list(ports), list(devices))
+
+
+def _inverter():
+    return [
+        Mos("MN", "nmos", "Y", "A", "VSS", "VSS", 1.0, 0.13),
+        Mos("MP", "pmos", "Y", "A", "VDD", "VDD", 2.0, 0.13),
+    ]
+
+
+def test_minimal_design_passes():
+    _minimal(*_inverter()).check()
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(w=0.0), "not a positive size"),
+    (dict(w=-1.0), "not a positive size"),
+    (dict(l=float("nan")), "not a positive size"),
+    (dict(units=0), "not a positive count"),
+    (dict(b="VDD"), "body on VDD"),
+    (dict(kind="nfet"), "neither nmos nor pmos"),
+    (dict(d=None), "has no valid net"),
+    (dict(g="1bad"), "has no valid net"),
+])
+def test_garbled_device_is_refused(change, message):
+    devices = _inverter()
+    devices[0] = dataclasses.replace(devices[0], **change)
+    with pytest.raises(DesignError, match=message):
+        _minimal(*devices).check()
+
+
+def test_duplicate_device_is_refused():
+    devices = _inverter()
+    with pytest.raises(DesignError, match="defined twice"):
+        _minimal(devices[0], devices[0], devices[1]).check()
+
+
+def test_port_without_device_is_refused():
+    with pytest.raises(DesignError, match="port B reaches no device"):
+        _minimal(*_inverter(), ports=("VDD", "VSS", "A", "Y", "B")).check()
+
+
+def test_dangling_inner_net_is_refused():
+    devices = _inverter() + [Cap("C1", "Y", "X", 5.0, 5.0)]
+    with pytest.raises(DesignError, match="net X has a single connection"):
+        _minimal(*devices).check()
+
+
+def test_cap_side_round_trip():
+    for capacitance in (50.0, 600.0, 3000.0):
+        side = square_side(IHP, capacitance)
+        grid_error = 2 * IHP.cap_density_ff_um2 * side * 0.0025 + 4 * IHP.cap_perimeter_ff_um * 0.0025
+        assert abs(square_capacitance(IHP, side) - capacitance) <= grid_error
+
+
+def test_cap_side_limits():
+    smallest = square_capacitance(IHP, IHP.cap_min_side_um)
+    largest = square_capacitance(IHP, IHP.cap_max_side_um)
+    square_side(IHP, smallest + 0.1)
+    square_side(IHP, largest - 1.0)
+    with pytest.raises(ValueError, match="outside"):
+        square_side(IHP, smallest - 0.2)
+    with pytest.raises(ValueError, match="outside"):
+        square_side(IHP, largest + 2.0)
+    with pytest.raises(ValueError, match="not positive"):
+        square_side(IHP, 0.0)
+
+
+def test_baseline_names_the_kit():
+    assert baseline("ihp-sg13g2").c_res == 3000.0
+    with pytest.raises(KitError):
+        baseline("nokit")
