@@ -193,7 +193,7 @@ def draw(design, labels=("RP", "RN")):
         ring = parts.guard_ring(canvas, "pmos", inner_left, inner_bottom, inner_right, inner_top)
         rings.append(("pmos", name, ring))
         tie_x, tie_y = inner_left - parts.TAP / 2, inner_bottom - parts.TAP / 2
-        parts._stack(canvas, tie_x, tie_y, "metal4")
+        parts.via_stack(canvas, tie_x, tie_y, "metal4")
         drops.append(Drop("VDD", "main", tie_x, tie_y, "metal4"))
         pmos_top = max(pmos_top, ring[3])
         pmos_left = ring[0] if pmos_left is None else min(pmos_left, ring[0])

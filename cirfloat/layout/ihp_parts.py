@@ -24,7 +24,7 @@ class Part:
     top: float
 
 
-def _stack(canvas, x, y, upto):
+def via_stack(canvas, x, y, upto):
     """Vias from Metal1 at (x, y) up to the metal named by upto, with pads on the way."""
     canvas.square("via1", x, y, VIA)
     levels = [("metal2", "via2"), ("metal3", "via3"), ("metal4", "via4")]
@@ -66,7 +66,7 @@ def mos_unit(layout, kind, w, l, stacked):
         for pin in ("s", "d"):
             x, y = terminals[pin]
             canvas.box("metal1", x - PAD_HALF, w - 0.4, x + PAD_HALF, w)
-            _stack(canvas, x, y, "metal4" if stacked else "metal2")
+            via_stack(canvas, x, y, "metal4" if stacked else "metal2")
     else:
         cell = existing
     top = w + 0.06 if stacked else w

@@ -1,0 +1,91 @@
+Design review findings
+======================
+
+The first integrator of cirfloat is a fully differential switched-capacitor stage around a floating inverter amplifier (FIA). The FIA draws its charge from a reservoir switched onto the floating rails RP and RN, and the stage uses correlated level shifting (CLS) and sampling noise cancellation (SNC) through a shared C_SNC. A review of the plan, "Design review of the first plan", raised nine findings against it. They concern the gain of the FIA and of the two CLS phases, the offset row under SNC, the output range on SG13G2, the budget of the C_SNC ratio, the CI run time, and the way benches and the agreement test read their figures. The plan was corrected for each of them, and we keep the findings here beside the part of the project that carries each one.
+
+Status
+------
+
+Only the FIA core (cell ``fia_core``) on IHP SG13G2 is built so far. It has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``). Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain.
+
+The integrator and its phase schedule, the sizing engine, the agreement test, the offset, ratio, common-mode, noise and supply benches, the maze router and the planted faults are not built yet. Nothing is built on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 26 7 25 25
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PH_A2 starved and the CLS gain overstated
+     - PH_A1 and PH_A2 both drew on C_RES_B, so PH_A2 collected at most 2·ln2·C_RES/C_L (about 2.6 to 5.4). A_eff came to 29 to 38.6 dB against the 40 dB row.
+     - high
+     - C_RES_A serves PH_SNC and PH_A2 and is recharged during PH_A1, while C_RES_B serves PH_A1, so each amplification starts from a full reservoir. The core has both reservoirs with separate rail switches (``cirfloat/cells.py``). The integrator schedule is not built.
+     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V, open (``fia_ihp:spec:cls_gain``). The long-form bench that reports A1, A2, β2 and the reservoir voltages and the engine test of a shared-reservoir schedule are not built (``open:engine:gain_model``).
+   * - 2
+     - Gain model used outside its region, with wrong arithmetic
+     - Eq. 5 of the CLS-assisted FIA paper (Section II) gives 16.9 at tt and 14.2 at ff_hot for C_RES = 1.8 pF, not 20. The start of the discharge is in moderate inversion, where the integrated gm gives only 0.6 to 0.68 of eq. 5.
+     - high
+     - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it. The core uses 3 pF reservoirs (``cirfloat/sizes.py``), and its bench holds reservoir A on the rails from 165 to 247 ns. The engine is not built.
+     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP. The comparison with eq. 5 and with the integrated prediction is open (``open:engine:gain_model``, ``open:engine:agreement_test``), and so is fia_gain (``fia_ihp:spec:fia_gain``).
+   * - 3
+     - SNC cancels the FIA offset, so nmos_half_width escaped the offset row
+     - With SNC running the integrator offset is r·V_os with r = 1 − C_SNC·A_OP/C_X, about −0.09 to 0.2 over the corners. The 9 to 14 mV shift of the half-width NMOS shrinks to 5 mV or less and stays inside ±12 mV.
+     - high
+     - No change to the circuit. The offset row is measured with PH_SNC held low, and the SNC-on offset from the same samples goes to the stretch row offset_snc. Predictions carry r per corner.
+     - Signoff row offset (40 samples at tt, ss_cold and ff_hot) and stretch row offset_snc, both open (``fia_ihp:spec:offset``, ``open:ihp:stretch:offset_snc``). The nmos_half_width fault entry is not written (``open:ihp:fault:nmos_half_width``), and the check with a planted 10 mV ΔVt will come with the offset bench.
+   * - 4
+     - CI over budget, and a random noise figure in CI
+     - The first count came to 314 ngspice runs per kit plus DRC, LVS and extraction of two cells and six fault copies on each kit, about 70 to 85 min on 2 cores. A noise benefit from 10 cycles has σ ≈ 2.7 dB, so a factor-2 test on it fails in about 60% of runs.
+     - high
+     - Offset in one transient per sample, extraction with "c", and fault copies that rebuild only what they touch. The noise bench runs both configurations in one deck with shared noise sources over about 50 cycles. No row or corner is dropped for time.
+     - ``make test`` prints the wall time of each stage (``Makefile``), although with one cell and one bench these times say little about the full load. The noise bench and its three-seed spread under 0.3 dB are open (``open:ihp:stretch:snc_noise``, ``open:engine:trnoise_sizing``), as are the offset bench and the fault copies.
+   * - 5
+     - Tied gates on SG13G2 leave almost no output range at ff_hot
+     - At ff_hot sg13_lv_nmos has Vt ≈ 0.07 V, and with tied gates the intrinsic gain falls from 36 at VCM to about 6 at 80 mV below VCM. Gain rows with small steps at the reset point would still pass.
+     - high
+     - Split, capacitively biased gates with a shared replica bias (``cirfloat/cells.py``). The engine check of Vtn + \|Vtp\| − 2·V_dsat against the ±0.2 V output range is not built.
+     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V, open (``fia_ihp:spec:cls_gain``). ``tests/test_design.py`` checks that the inverters sit on RP and RN with split gates.
+   * - 6
+     - ratio_snc has 0.25 fF of absolute budget
+     - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
+     - medium
+     - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The maze router is not built (``open:layout:maze_router``).
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
+   * - 7
+     - The agreement test cannot see a factor of 2 or a sign on dB figures
+     - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
+     - medium
+     - Benches print signed linear gains beside the dB figures, and comparisons are made in signed linear units. Zero-centred figures are held to a predicted bound. The signed figure snc.product is held by the stretch row snc_match (0.7 to 1.3).
+     - ``benches/ihp/core_gain.sp`` prints the signed a_op beside a_op_db. The agreement test with its unit cases is open (``open:engine:agreement_test``), as are snc_match (``open:ihp:stretch:snc_match``) and the polarity-swap patch that must flip snc.product.
+   * - 8
+     - The fia_gain reading depends on where the step falls
+     - The FIA collects 85% of its gain in the first 2 ns after PH_SNC rises. A step at 205 ns reads 15.1 dB and fails the 18 dB row on a good design, and dividing by ΔV_in instead of ΔV_X loses another 0.8 dB.
+     - medium
+     - In fia_gain the step edge is at t1 + 2 ns with a rise under 1 ns, before PH_SNC rises, and the gain is ΔV_SNC/ΔV_X. In core_gain the step comes before the reservoir connects.
+     - ``benches/ihp/core_gain.sp`` applies the step 158 ns into the cycle, before reservoir A connects at 165 ns (signoff row core_gain). fia_gain with the step at t1 + 2 ns and at 205 ns is open (``fia_ihp:spec:fia_gain``).
+   * - 9
+     - A layout fault voids a bench that probes inner nets
+     - cs_unit_missing_ratio is a layout-only fault, so LVS fails and signoff can probe only nets labelled in the top cell. A ratio bench that drives inner plate nets would be voided, and a crash is no catch.
+     - medium
+     - The plate nets, the summing nodes and RP/RN are labelled in the top cell, and benches use only ports and labelled nets. In fia_core RP and RN are labelled (``cirfloat/layout/floorplan.py``) and core_gain uses only ports.
+     - ``tests/test_layout.py`` checks the RP and RN labels. The plate nets and summing nodes belong to the integrator (``open:ihp:cell:fia_integrator``), and both cs_unit_missing entries are not written (``open:ihp:fault:cs_unit_missing_lvs``, ``open:ihp:fault:cs_unit_missing_ratio``).
+
+The same findings apply to SKY130, where the matching rows and faults stand open under the ``fia_sky130`` and ``open:sky130`` keys.
+
+Not taken
+---------
+
+The review also held that PMOS switch leakage into RP at ff_hot moves the output common mode by about 0.2 V. We did not take this, because the charge is 3.2 nA × 240 ns = 0.77 fC, not pC, which gives about 0.2 mV on 3.4 pF. The engine still counts switch leakage in the common-mode budget. That budget and the cm_drift row (±40 mV) are open (``open:engine:predicted_sheet``, ``fia_ihp:spec:cm_drift``).
+
+Budgets
+-------
+
+Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).
