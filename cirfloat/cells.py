@@ -28,7 +28,10 @@ def fia_core(kit_name="ihp-sg13g2", sizes=None):
         mos(f"MP{half}", "pmos", f"OUT{half}", f"GP{half}", "RP", z.input_p, "input_p", z.input_units)
 
     # REPLICA BIAS
-    mos("MBS", "pmos", "VBN", "VSS", "VDD", z.replica_source, "bias_p")
+    stack = ["VDD"] + [f"VBS{index}" for index in range(1, z.replica_stack)] + ["VBN"]
+    for index in range(z.replica_stack):
+        suffix = "" if z.replica_stack == 1 else str(index)
+        mos(f"MBS{suffix}", "pmos", stack[index + 1], "VSS", stack[index], z.replica_source, "bias_p")
     mos("MBN", "nmos", "VBN", "VBN", "VSS", z.replica_n, "bias_n")
     mos("MBM", "nmos", "VBP", "VBN", "VSS", z.replica_mirror, "bias_n")
     mos("MBP", "pmos", "VBP", "VBP", "VDD", z.replica_p, "bias_p")

@@ -11,7 +11,8 @@ class CoreSizes:
     input_n: tuple          # (w, l) in um, per half
     input_p: tuple
     input_units: int        # common-centroid pieces per input device
-    replica_source: tuple   # long PMOS that sets the replica current
+    replica_source: tuple   # long PMOS that sets the replica current, per device of the stack
+    replica_stack: int      # PMOS in series for the replica current
     replica_n: tuple        # diode that gives VBN
     replica_mirror: tuple   # NMOS that pulls the PMOS diode
     replica_p: tuple        # diode that gives VBP
@@ -28,27 +29,30 @@ class CoreSizes:
     c_load: float           # fF, C_SNC + C_CLS on each output in the bench
 
 
-# Baseline of the plan (Sizing baseline): W*L of at least 8 um2 per input device,
-# C_C about 0.6 pF, C_RES about 3 pF, a load of about 0.95 pF.
+# First cut for IHP from a schematic sweep of the core_gain bench at tt, ss_cold and ff_hot.
+# The input pair is at 8 um2 per device and wide enough to stay near weak inversion. The
+# replica diodes are drawn at L = 1 um because the unit frame needs W >= 0.5 um, and two
+# long PMOS in series hold the replica current near 0.8 uA at tt.
 BASELINE = {
     "ihp-sg13g2": CoreSizes(
-        input_n=(8.0, 1.0),
-        input_p=(16.0, 1.0),
+        input_n=(20.0, 0.4),
+        input_p=(20.0, 0.4),
         input_units=2,
         replica_source=(0.5, 10.0),
+        replica_stack=2,
         replica_n=(0.5, 1.0),
         replica_mirror=(0.5, 1.0),
-        replica_p=(1.0, 1.0),
-        rail_n=(4.0, 0.13),
-        rail_p=(8.0, 0.13),
-        charge_n=(1.0, 0.13),
-        charge_p=(2.0, 0.13),
+        replica_p=(0.5, 1.0),
+        rail_n=(1.0, 0.13),
+        rail_p=(2.0, 0.13),
+        charge_n=(0.5, 0.13),
+        charge_p=(1.0, 0.13),
         gate_n=(0.5, 0.13),
         gate_p=(0.5, 0.13),
-        out_n=(1.0, 0.13),
-        out_p=(1.0, 0.13),
+        out_n=(4.0, 0.13),
+        out_p=(2.0, 0.13),
         c_c=600.0,
-        c_res=3000.0,
+        c_res=3500.0,
         c_load=950.0,
     ),
 }

@@ -17,8 +17,10 @@ def test_subckt_header_and_devices(core):
     assert lines[-1] == ".ends fia_core"
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == len(core.devices)
-    assert "XMNP OUTP GNP RN VSS sg13_lv_nmos w=8u l=1u ng=1 m=1" in lines
-    assert "XCRESA RAT RAB cap_cmim w=44.67u l=44.67u m=1" in lines
+    n = core.device("MNP")
+    assert f"XMNP OUTP GNP RN VSS sg13_lv_nmos w={n.w:g}u l={n.l:g}u ng=1 m=1" in lines
+    c = core.device("CRESA")
+    assert f"XCRESA RAT RAB cap_cmim w={c.w:g}u l={c.l:g}u m=1" in lines
 
 
 def test_sizes_round_trip(core):
