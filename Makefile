@@ -17,7 +17,7 @@ SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
 stage = @start=$$(date +%s); echo "== stage $(1)"; $(2); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup netlists layouts commit-netlists unit signoff pending test clean
+.PHONY: all setup netlists layouts views commit-netlists unit signoff pending test clean
 
 all: setup netlists layouts
 
@@ -30,6 +30,10 @@ $(VENV)/.installed: pyproject.toml
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
+views: $(IHP_CELLS:%=build/views/ihp/%.png)
+
+build/views/ihp/%.png: build/gds/ihp/%.gds
+	$(CIRFLOAT) picture $< $@
 
 build/cells/ihp/%.spice: $(SOURCES) $(VENV)/.installed
 	$(CIRFLOAT) netlist $* $@ --kit ihp-sg13g2

@@ -32,7 +32,18 @@ def main(argv=None):
         command.add_argument("cell")
         command.add_argument("output")
         command.add_argument("--kit", default="ihp-sg13g2")
+    picture = commands.add_parser("picture")
+    picture.add_argument("gds")
+    picture.add_argument("output")
     args = parser.parse_args(argv)
+    if args.command == "picture":
+        from .layout.picture import render
+        try:
+            render(args.gds, args.output)
+        except (OSError, RuntimeError) as error:
+            print(f"cirfloat: {error}", file=sys.stderr)
+            return 2
+        return 0
     try:
         design = _design(args)
         if args.command == "netlist":
