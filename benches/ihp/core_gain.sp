@@ -37,11 +37,14 @@ VINN inn 0 pwl(0 {vcm} 658n {vcm} 659n {vcm-dv/2} 800n {vcm-dv/2} 801n {vcm}
 .control
 tran 0.1n 1400n
 let vd = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+meas tran in_up find vin at=664n
+meas tran in_down find vin at=1164n
 meas tran up_start find vd at=664n
 meas tran up_end find vd at=747n
 meas tran down_start find vd at=1164n
 meas tran down_end find vd at=1247n
-let a_op = ((up_end - up_start) - (down_end - down_start)) / (2 * 2m)
+let a_op = ((up_end - up_start) - (down_end - down_start)) / (in_up - in_down)
 let a_op_db = 20 * log10(abs(a_op))
 print a_op a_op_db
 .endc
