@@ -59,6 +59,6 @@ def fia_core(kit_name="ihp-sg13g2", sizes=None):
     for res in ("A", "B"):
         cap(f"CRES{res}", f"R{res}T", f"R{res}B", z.c_res, "reservoir")
 
-    design = Design("fia_core", kit.name, list(CORE_PORTS), devices)
+    design = Design("fia_core", kit.name, list(CORE_PORTS), devices, labels=("RP", "RN"))
     design.notes["c_load_ff"] = z.c_load
     return design.check()

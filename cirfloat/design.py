@@ -48,6 +48,7 @@ class Design:
     ports: list
     devices: list = field(default_factory=list)
     supplies: tuple = ("VDD", "VSS")
+    labels: tuple = ()   # inner nets labelled in the layout's top cell for probing
     notes: dict = field(default_factory=dict)
 
     def nets(self):
@@ -117,6 +118,9 @@ class Design:
         for port in self.ports:
             if port not in used:
                 problems.append(f"port {port} reaches no device")
+        for net in self.labels:
+            if net in self.ports or net not in used:
+                problems.append(f"label {net!r} is not an inner net")
         for net in sorted(used - set(self.ports)):
             count = sum(list(d.pins.values()).count(net) for d in self.devices)
             if count < 2:

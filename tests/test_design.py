@@ -116,3 +116,13 @@ def test_baseline_names_the_kit():
     assert baseline("ihp-sg13g2").c_res > 0
     with pytest.raises(KitError):
         baseline("nokit")
+
+
+def test_label_must_be_an_inner_net():
+    design = _minimal(*_inverter())
+    design.labels = ("Y",)
+    with pytest.raises(DesignError, match="label 'Y' is not an inner net"):
+        design.check()
+    design.labels = ("Z",)
+    with pytest.raises(DesignError, match="label 'Z' is not an inner net"):
+        design.check()

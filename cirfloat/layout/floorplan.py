@@ -101,7 +101,7 @@ def _channel_nets(design):
     return {name: sorted(found) for name, found in nets.items()}
 
 
-def draw(design, labels=("RP", "RN")):
+def draw(design):
     """The layout of a Design; its klayout Layout has design.cell as the top cell."""
     design.check()
     layout = db.Layout()
@@ -126,7 +126,7 @@ def draw(design, labels=("RP", "RN")):
     bands["gate_n"] = y
     y += channel_height("gate_n") + BAND_GAP
     nmos_ring_bottom = y
-    nmos_base = nmos_ring_bottom + parts.TAP + CLEAR["nmos"] + 0.65
+    nmos_base = nmos_ring_bottom + parts.TAP + CLEAR["nmos"] - parts.UNIT_BOTTOM
     nmos_groups = _groups(design.devices, "nmos")
     pmos_groups = _groups(design.devices, "pmos")
 
@@ -189,7 +189,7 @@ def draw(design, labels=("RP", "RN")):
             ux += part.right + UNIT_GAP
         inner_right = ux - UNIT_GAP + CLEAR["pmos"]
         inner_bottom = lowest - CLEAR["pmos"]
-        inner_top = pmos_gate_line + 0.65 + CLEAR["pmos"]
+        inner_top = pmos_gate_line - parts.UNIT_BOTTOM + CLEAR["pmos"]
         ring = parts.guard_ring(canvas, "pmos", inner_left, inner_bottom, inner_right, inner_top)
         rings.append(("pmos", name, ring))
         tie_x, tie_y = inner_left - parts.TAP / 2, inner_bottom - parts.TAP / 2
@@ -259,7 +259,7 @@ def draw(design, labels=("RP", "RN")):
         canvas.box("metal3", left - 0.3, ty - TRACK_HALF, max(right, left + 0.4) + 0.3, ty + TRACK_HALF)
 
     # LABELS
-    for net in list(design.ports) + [n for n in labels if n not in design.ports]:
+    for net in list(design.ports) + list(design.labels):
         channel = next((c for c in LABEL_ORDER if (c, net) in spans), None)
         if channel is None:
             raise LayoutError(f"{design.cell}: net {net} has no track to carry its label")

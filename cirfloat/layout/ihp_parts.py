@@ -10,6 +10,7 @@ STACK_HALF = 0.14   # Metal2 to Metal4 pads, 0.28 wide by 0.52 for the minimum a
 STACK_HEIGHT = 0.52
 SD_INSET = 0.15     # source and drain stripe centre from the active edge
 GATE_Y = -0.45      # gate contact centre below the active
+UNIT_BOTTOM = -0.65 # lowest edge of a unit, its gate pad
 TAP = 1.0           # guard-ring bar width (NBL.a needs 1 um on ntap1)
 TAP_GAP = 0.4       # between a side bar and the top or bottom bar, bridged without contacts
 
@@ -59,7 +60,7 @@ def mos_unit(layout, kind, w, l, stacked):
         canvas.box("gatpoly", 0.34, -0.30, 0.34 + l, -0.18)
         canvas.box("gatpoly", gate_x - 0.15, -0.60, gate_x + 0.15, -0.30)
         canvas.square("cont", gate_x, GATE_Y, 0.16)
-        canvas.box("metal1", gate_x - PAD_HALF, -0.65, gate_x + PAD_HALF, -0.25)
+        canvas.box("metal1", gate_x - PAD_HALF, UNIT_BOTTOM, gate_x + PAD_HALF, -0.25)
         canvas.square("via1", gate_x, GATE_Y, VIA)
 
         # SOURCE AND DRAIN
@@ -70,7 +71,7 @@ def mos_unit(layout, kind, w, l, stacked):
     else:
         cell = existing
     top = w + 0.06 if stacked else w
-    return Part(cell, terminals, 0.0, length, -0.65, top)
+    return Part(cell, terminals, 0.0, length, UNIT_BOTTOM, top)
 
 
 def cap_unit(layout, w, l):
