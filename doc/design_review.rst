@@ -33,7 +33,7 @@ Findings
      - Gain model used outside its region, with wrong arithmetic
      - Eq. 5 of the CLS-assisted FIA paper (Section II) gives 16.9 at tt and 14.2 at ff_hot for C_RES = 1.8 pF, not 20. The start of the discharge is in moderate inversion, where the integrated gm gives only 0.6 to 0.68 of eq. 5.
      - high
-     - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it. The core uses 3 pF reservoirs (``cirfloat/sizes.py``), and its bench holds reservoir A on the rails from 165 to 247 ns. The engine is not built.
+     - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it. The core uses 3.5 pF reservoirs (``cirfloat/sizes.py``), and its bench holds reservoir A on the rails from 165 to 247 ns. The engine is not built.
      - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP. The comparison with eq. 5 and with the integrated prediction is open (``open:engine:gain_model``, ``open:engine:agreement_test``), and so is fia_gain (``fia_ihp:spec:fia_gain``).
    * - 3
      - SNC cancels the FIA offset, so nmos_half_width escaped the offset row
