@@ -14,7 +14,7 @@ LAYOUTS := $(IHP_CELLS:%=build/gds/ihp/%.gds)
 SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
 
 # Prints the wall time of a stage after running it: $(call stage,NAME,COMMAND)
-stage = @start=$$(date +%s); echo "== stage $(1)"; $(2); status=$$?; \
+stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
 .PHONY: all setup netlists layouts views commit-netlists unit signoff pending test clean

@@ -16,12 +16,16 @@ def _design(args):
     return CELLS[args.cell](args.kit)
 
 
-def _write(path, text):
+def _write(path, write):
+    """Calls write on a temporary beside path and moves it into place only when it succeeds."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".part")
-    temporary.write_text(text) if isinstance(text, str) else temporary.write_bytes(text)
-    temporary.replace(path)
+    temporary = path.with_name(path.stem + ".part" + path.suffix)
+    try:
+        write(temporary)
+        temporary.replace(path)
+    finally:
+        temporary.unlink(missing_ok=True)
 
 
 def main(argv=None):
@@ -47,15 +51,12 @@ def main(argv=None):
     try:
         design = _design(args)
         if args.command == "netlist":
-            _write(args.output, subckt(design, generator="python -m cirfloat netlist"))
+            text = subckt(design, generator="python -m cirfloat netlist")
+            _write(args.output, lambda temporary: temporary.write_text(text))
         else:
             from .layout.floorplan import draw
             layout = draw(design).layout
-            output = Path(args.output)
-            output.parent.mkdir(parents=True, exist_ok=True)
-            temporary = output.with_name(output.name + ".part.gds")
-            layout.write(str(temporary))
-            temporary.replace(output)
+            _write(args.output, lambda temporary: layout.write(str(temporary)))
     except (DesignError, KitError, ValueError, RuntimeError) as error:
         print(f"cirfloat: {error}", file=sys.stderr)
         return 2
