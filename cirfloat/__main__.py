@@ -39,7 +39,24 @@ def main(argv=None):
     picture = commands.add_parser("picture")
     picture.add_argument("gds")
     picture.add_argument("output")
+    tables = commands.add_parser("tables")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--out", default=None)
+    agreement = commands.add_parser("agreement", add_help=False)
+    agreement.add_argument("rest", nargs=argparse.REMAINDER)
+    args, rest = parser.parse_known_args(argv)
+    if args.command == "agreement":
+        from .agreement import main as agree
+        return agree(args.rest + rest)
     args = parser.parse_args(argv)
+    if args.command == "tables":
+        from .devices import TableError, write_tables
+        try:
+            write_tables(args.kit, args.out, progress=lambda text: print(text, flush=True))
+        except (TableError, KitError) as error:
+            print(f"cirfloat: {error}", file=sys.stderr)
+            return 2
+        return 0
     if args.command == "picture":
         from .layout.picture import render
         try:

@@ -1,4 +1,6 @@
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 
 class KitError(ValueError):
@@ -13,13 +15,23 @@ class Kit:
     nmos: str
     pmos: str
     cap: str
-    cap_density_ff_um2: float
-    cap_perimeter_ff_um: float
     cap_min_side_um: float
     cap_max_side_um: float
+    min_w_um: float
+    min_l_um: float
+    cap_density_ff_um2: float = 0.0    # typed value used by the first-cut layout only
+    cap_perimeter_ff_um: float = 0.0
+
+    def root(self):
+        pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        folder = pdk_root / self.name
+        if not folder.is_dir():
+            raise KitError(f"kit {self.name} is not installed: {folder} is missing (set PDK_ROOT)")
+        return folder
 
 
-# Capacitance per area and per edge of cap_cmim from capacitors_mod.lib (cmim_core)
+# Capacitance per area and per edge of cap_cmim from capacitors_mod.lib (cmim_core); the
+# engine measures both from the models and the sized cells use its figures.
 IHP = Kit(
     name="ihp-sg13g2",
     short="ihp",
@@ -27,17 +39,33 @@ IHP = Kit(
     nmos="sg13_lv_nmos",
     pmos="sg13_lv_pmos",
     cap="cap_cmim",
-    cap_density_ff_um2=1.5,
-    cap_perimeter_ff_um=0.04,
     cap_min_side_um=1.14,
     cap_max_side_um=75.0,
+    min_w_um=0.15,
+    min_l_um=0.13,
+    cap_density_ff_um2=1.5,
+    cap_perimeter_ff_um=0.04,
 )
 
-KITS = {IHP.name: IHP}
+# capm.1 and capm.2a give the side limits of cap_mim_m3_1
+SKY130 = Kit(
+    name="sky130A",
+    short="sky130",
+    vdd=1.8,
+    nmos="sky130_fd_pr__nfet_01v8",
+    pmos="sky130_fd_pr__pfet_01v8",
+    cap="sky130_fd_pr__cap_mim_m3_1",
+    cap_min_side_um=2.0,
+    cap_max_side_um=30.0,
+    min_w_um=0.42,
+    min_l_um=0.15,
+)
+
+KITS = {IHP.name: IHP, SKY130.name: SKY130}
 
 
 def kit(name):
     try:
         return KITS[name]
-    except KeyError:
+    except (KeyError, TypeError):
         raise KitError(f"unknown kit {name!r}; known kits: {', '.join(sorted(KITS))}") from None

@@ -1,0 +1,1 @@
+cd spec/core_gain/no_log && ngspice -b run.sp

@@ -1,0 +1,9 @@
+kit: ihp-sg13g2
+signoff: fia_ihp
+figures:
+  - name: core_gain.a_op
+    row: core_gain
+    unit: V/V
+    factor: 1.5
+    bound: 20.0
+    predicted: {tt: -13.4}

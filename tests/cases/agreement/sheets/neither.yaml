@@ -1,0 +1,7 @@
+kit: ihp-sg13g2
+signoff: fia_ihp
+figures:
+  - name: core_gain.a_op
+    row: core_gain
+    unit: V/V
+    predicted: {tt: -13.4}

@@ -1,0 +1,1 @@
+# integrator on ihp-sg13g2, values to follow

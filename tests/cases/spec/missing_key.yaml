@@ -1,0 +1,7 @@
+block: integrator
+kit: sky130A
+supply_v: 1.8
+clock_mhz: 2.0
+c_s_ff: 1000
+cs_over_ci: 0.5
+output_range_v: 0.2

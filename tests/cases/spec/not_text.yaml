@@ -1,0 +1,2 @@
+block: integrétor
+kit: ihp-sg13g2

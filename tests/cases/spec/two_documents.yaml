@@ -1,0 +1,4 @@
+block: integrator
+kit: ihp-sg13g2
+---
+block: integrator

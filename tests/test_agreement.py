@@ -1,0 +1,244 @@
+from pathlib import Path
+
+import pytest
+
+from cirfloat.agreement import AgreementError, check, compare, load_sheet, main, measured
+
+HERE = Path(__file__).parent
+SHEETS = HERE / "cases" / "agreement" / "sheets"
+RUNS = HERE / "cases" / "agreement" / "runs"
+REAL = HERE / "fixtures" / "agreement" / "fia_ihp"
+BOTH = ["core_gain.a_op", "core_gain.a_op_db"]
+
+
+# RATIO RULE
+
+def test_db_gain_short_of_half_fails():
+    ok, text = compare(24.6, 18.5, "dB", factor=2)
+    assert not ok
+    assert "outside" in text
+
+
+def test_db_gain_inside_half_passes():
+    assert compare(24.6, 19.0, "dB", factor=2)[0]
+
+
+def test_swapped_sign_fails():
+    ok, text = compare(-17, 17, "V/V", factor=2)
+    assert not ok
+    assert "opposite sign" in text
+
+
+def test_measured_zero_fails():
+    assert not compare(-17, 0.0, "V/V", factor=2)[0]
+
+
+@pytest.mark.parametrize("predicted, measured_value, ok", [
+    (10.0, 15.01, False),
+    (10.0, 14.99, True),
+    (10.0, 6.66, False),
+    (10.0, 6.67, True),
+    (-10.0, -15.01, False),
+    (-10.0, -6.67, True),
+])
+def test_linear_factor_edges_both_orders(predicted, measured_value, ok):
+    assert compare(predicted, measured_value, "V/V", factor=1.5)[0] is ok
+
+
+# 6.0206 dB is a factor of 2
+@pytest.mark.parametrize("measured_value, ok", [(26.03, False), (26.0, True), (13.97, False), (14.0, True)])
+def test_db_factor_edges_both_orders(measured_value, ok):
+    assert compare(20.0, measured_value, "dB", factor=2)[0] is ok
+
+
+def test_db_zero_is_unity_gain():
+    assert compare(0.0, 1.0, "dB", factor=1.5)[0]
+
+
+def test_zero_prediction_with_factor_is_error():
+    with pytest.raises(AgreementError, match="prediction of 0"):
+        compare(0.0, 1.0, "V/V", factor=1.5)
+
+
+@pytest.mark.parametrize("limits", [
+    {}, {"factor": 1.5, "bound": 6.0}, {"factor": 2.01}, {"factor": 1.0}, {"bound": 0.0}])
+def test_bad_limits_are_errors(limits):
+    with pytest.raises(AgreementError):
+        compare(1.0, 1.0, "V/V", **limits)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "1.2"])
+def test_non_numbers_are_errors(value):
+    with pytest.raises(AgreementError):
+        compare(1.0, value, "V/V", factor=1.5)
+
+
+# BOUND RULE
+
+@pytest.mark.parametrize("measured_value, ok", [
+    (6.01, False), (6.0, True), (-6.01, False), (-6.0, True), (0.0, True)])
+def test_bound_edges_both_signs(measured_value, ok):
+    assert compare(0.0, measured_value, "mV", bound=6.0)[0] is ok
+
+
+# SHEET
+
+def test_sheet_loads():
+    sheet = load_sheet(SHEETS / "close.yaml")
+    assert [figure["name"] for figure in sheet["figures"]] == BOTH + ["offset.vos_mv"]
+    assert sheet["figures"][2]["bound"] == 6.0
+
+
+@pytest.mark.parametrize("name, words", [
+    ("factor_above_2", "factor 2.01"),
+    ("factor_1", "factor 1"),
+    ("neither", "exactly one"),
+    ("both", "exactly one"),
+    ("bound_zero", "bound 0"),
+    ("nan_predicted", "not a finite number"),
+    ("dotted_predicted", "not a finite number"),
+    ("zero_predicted", "predicts 0"),
+    ("no_predicted", "no predicted"),
+])
+def test_bad_figure_names_file_and_figure(name, words):
+    with pytest.raises(AgreementError) as error:
+        load_sheet(SHEETS / f"{name}.yaml")
+    assert f"{name}.yaml" in str(error.value)
+    assert "core_gain.a_op" in str(error.value)
+    assert words in str(error.value)
+
+
+@pytest.mark.parametrize("name", ["garbled", "bad_name", "no_figures", "missing"])
+def test_garbled_or_missing_sheet(name):
+    with pytest.raises(AgreementError, match=f"{name}.yaml"):
+        load_sheet(SHEETS / f"{name}.yaml")
+
+
+# MEASUREMENTS
+
+def test_real_run_values():
+    values = measured(REAL, "core_gain", "core_gain", "a_op", ["tt", "ss_cold", "ff_hot"])
+    assert values == {"tt": -13.58510906, "ss_cold": -14.69746579, "ff_hot": -12.67542309}
+    assert measured(REAL, "core_gain", "core_gain", "a_op_db", ["ff_hot"]) == {"ff_hot": 22.059249288}
+
+
+def test_last_line_counts():
+    assert measured(RUNS / "logs", "core_gain", "core_gain", "a_op", ["twice"]) == {"twice": -12.5}
+
+
+def test_failing_row_that_ran_is_read():
+    assert measured(RUNS / "logs", "cls_gain", "cls_gain", "a_eff_db", ["tt"]) == {"tt": 35.0}
+
+
+@pytest.mark.parametrize("corner, words", [
+    ("no_line", "no line 'a_op = ...'"),
+    ("nan", "not a finite number"),
+    ("inf", "not a finite number"),
+    ("dots", "not a finite number"),
+    ("words", "not a finite number"),
+    ("no_log", "no run log"),
+    ("ss_cold", "no run folder"),
+])
+def test_bad_or_missing_figure(corner, words):
+    with pytest.raises(AgreementError, match=words):
+        measured(RUNS / "logs", "core_gain", "core_gain", "a_op", ["tt", corner])
+
+
+@pytest.mark.parametrize("row, words", [
+    ("fia_gain", "was not measured"),
+    ("supply_current", "was not measured"),
+    ("cm_drift", "status 'open'"),
+    ("offset", "appears 0 times"),
+])
+def test_row_not_measured(row, words):
+    with pytest.raises(AgreementError, match=words):
+        measured(RUNS / "logs", row, row, "a_op", ["tt"])
+
+
+@pytest.mark.parametrize("run, words", [
+    ("no_report", "no sign-off report"),
+    ("garbled_report", "can't read the report"),
+    ("no_spec", "no checks.spec.items"),
+    ("no_items", "no checks.spec.items"),
+    ("missing", "no sign-off folder"),
+])
+def test_bad_or_missing_report(run, words):
+    with pytest.raises(AgreementError, match=words):
+        measured(RUNS / run, "core_gain", "core_gain", "a_op", ["tt"])
+
+
+def test_no_corner_is_error():
+    with pytest.raises(AgreementError, match="no corner"):
+        measured(REAL, "core_gain", "core_gain", "a_op", [])
+
+
+# CHECK
+
+def test_check_real_run():
+    rows = check(SHEETS / "close.yaml", REAL, BOTH)
+    assert [(row["figure"], row["corner"]) for row in rows] == [
+        (name, corner) for name in BOTH for corner in ("tt", "ss_cold", "ff_hot")]
+    assert all(row["ok"] for row in rows)
+    assert rows[3]["ratio"] == pytest.approx(10 ** ((22.661262588 - 22.5) / 20))
+
+
+def test_check_far_prediction_misses():
+    rows = check(SHEETS / "far.yaml", REAL, BOTH)
+    assert [row["ok"] for row in rows] == [True, True, True, False, True, True]
+
+
+@pytest.mark.parametrize("figures, words", [
+    (["core_gain.a_gain"], "no figure core_gain.a_gain"),
+    ([], "list of names"),
+    ("core_gain.a_op", "list of names"),
+    (["offset.vos_mv"], "row offset was not measured"),
+])
+def test_check_bad_requests(figures, words):
+    with pytest.raises(AgreementError, match=words):
+        check(SHEETS / "close.yaml", REAL, figures)
+
+
+def test_check_other_signoff_is_error():
+    with pytest.raises(AgreementError, match="fia_sky130"):
+        check(SHEETS / "other_signoff.yaml", REAL, BOTH)
+
+
+# COMMAND LINE
+
+def _run(capsys, sheet, run, figures):
+    code = main([str(sheet), str(run)] + [word for name in figures for word in ("--figure", name)])
+    return code, capsys.readouterr()
+
+
+def test_cli_all_within(capsys):
+    code, output = _run(capsys, SHEETS / "close.yaml", REAL, BOTH)
+    assert code == 0
+    lines = output.out.splitlines()
+    assert len(lines) == 8
+    assert lines[-1] == "agreement: 6 of 6 within their stated factor"
+    assert "MISS" not in output.out
+
+
+def test_cli_miss(capsys):
+    code, output = _run(capsys, SHEETS / "far.yaml", REAL, BOTH)
+    assert code == 1
+    assert output.out.splitlines()[-1] == "agreement: 5 of 6 within their stated factor"
+    assert output.out.count("MISS") == 1
+
+
+@pytest.mark.parametrize("sheet, run, figures", [
+    (SHEETS / "missing.yaml", REAL, BOTH),
+    (SHEETS / "garbled.yaml", REAL, BOTH),
+    (SHEETS / "close.yaml", RUNS / "garbled_report", BOTH),
+    (SHEETS / "close.yaml", REAL, ["offset.vos_mv"]),
+    (SHEETS / "close.yaml", REAL, ["core_gain.a_gain"]),
+])
+def test_cli_bad_input(capsys, sheet, run, figures):
+    code, output = _run(capsys, sheet, run, figures)
+    assert code == 2
+    assert output.err.startswith("agreement: ")
+    assert output.out == ""
+
+
+def test_cli_without_figure(capsys):
+    assert main([str(SHEETS / "close.yaml"), str(REAL)]) == 2
