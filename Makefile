@@ -7,19 +7,24 @@ CIRFLOAT := $(PYTHON) -m cirfloat
 SIGNOFF ?= signoff
 
 IHP_CELLS := fia_core
+KITS := ihp-sg13g2 sky130A
+SHEETS := build/ihp/predicted.yaml build/sky130/predicted.yaml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(IHP_CELLS:%=build/cells/ihp/%.spice)
 LAYOUTS := $(IHP_CELLS:%=build/gds/ihp/%.gds)
 SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
+ENGINE := $(wildcard cirfloat/*.py cirfloat/sizing/*.py)
+TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
+AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
 
 # Prints the wall time of a stage after running it: $(call stage,NAME,COMMAND)
 stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup netlists layouts views commit-netlists unit signoff pending test clean
+.PHONY: all setup tables size netlists layouts views commit-netlists unit signoff agreement pending test clean
 
-all: setup netlists layouts
+all: setup size netlists layouts
 
 setup: $(VENV)/.installed
 
@@ -28,6 +33,19 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
+# DEVICE TABLES AND SIZING
+tables: $(TABLES)
+size: $(SHEETS)
+
+build/tables/%/mismatch.yaml: cirfloat/devices.py cirfloat/kits.py $(wildcard signoff/*.limits.toml) $(VENV)/.installed
+	$(CIRFLOAT) tables --kit $*
+
+build/ihp/predicted.yaml: specs/integrator_ihp.yaml build/tables/ihp-sg13g2/mismatch.yaml benches/ihp/core_gain.sp $(ENGINE)
+	$(CIRFLOAT) size $<
+
+build/sky130/predicted.yaml: specs/integrator_sky130.yaml build/tables/sky130A/mismatch.yaml $(ENGINE)
+	$(CIRFLOAT) size $<
+
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 views: $(IHP_CELLS:%=build/views/ihp/%.png)
@@ -35,11 +53,11 @@ views: $(IHP_CELLS:%=build/views/ihp/%.png)
 build/views/ihp/%.png: build/gds/ihp/%.gds
 	$(CIRFLOAT) picture $< $@
 
-build/cells/ihp/%.spice: $(SOURCES) $(VENV)/.installed
-	$(CIRFLOAT) netlist $* $@ --kit ihp-sg13g2
+build/cells/ihp/%.spice: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
+	$(CIRFLOAT) netlist $* $@ --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
 
-build/gds/ihp/%.gds: $(SOURCES) $(VENV)/.installed
-	$(CIRFLOAT) layout $* $@ --kit ihp-sg13g2
+build/gds/ihp/%.gds: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
+	$(CIRFLOAT) layout $* $@ --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
 
 # The committed schematics are the built ones; signoff's [[rebuilt]] check holds them equal.
 commit-netlists: netlists
@@ -54,6 +72,10 @@ signoff: all
 		$(SIGNOFF) run $$config || exit 1; \
 	done)
 
+# Predicted core_gain against the latest signoff run of the IHP configuration
+agreement: setup
+	$(call stage,agreement,$(CIRFLOAT) agreement build/ihp/predicted.yaml build/signoff/fia_ihp $(AGREEMENT))
+
 pending:
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(none)"
@@ -62,6 +84,7 @@ test:
 	$(call stage,build,$(MAKE) --no-print-directory all)
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory agreement
 	@$(MAKE) --no-print-directory pending
 
 clean:

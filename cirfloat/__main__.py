@@ -5,6 +5,9 @@ from pathlib import Path
 from .cells import fia_core
 from .design import DesignError
 from .kits import KitError
+from .kits import kit as lookup_kit
+from .sizes import SizesError
+from .sizes import load as load_sizes
 from .netlist import subckt
 
 CELLS = {"fia_core": fia_core}
@@ -13,7 +16,8 @@ CELLS = {"fia_core": fia_core}
 def _design(args):
     if args.cell not in CELLS:
         raise DesignError(f"unknown cell {args.cell!r}; known cells: {', '.join(sorted(CELLS))}")
-    return CELLS[args.cell](args.kit)
+    kit = lookup_kit(args.kit)
+    return CELLS[args.cell](kit.name, load_sizes(args.sizes or f"build/{kit.short}/predicted.yaml"))
 
 
 def _write(path, write):
@@ -28,6 +32,27 @@ def _write(path, write):
         temporary.unlink(missing_ok=True)
 
 
+def _size(args):
+    from .devices import TableError
+    from .sizing.core import SizingError
+    from .sizing.integrator import size
+    from .sizing.sheet import bench_load, write
+    from .spec import SpecError, load
+
+    try:
+        spec = load(args.spec)
+        kit = lookup_kit(spec.kit)
+        result = size(spec, args.tables, progress=lambda text: print(text, flush=True),
+                      bench_load_ff=bench_load(kit.name))
+        path = write(result, args.out or f"build/{kit.short}")
+    except (SpecError, TableError, SizingError, KitError, ValueError) as error:
+        print(f"cirfloat: {error}", file=sys.stderr)
+        return 2
+    missed = [check["name"] for check in result.checks if not check["ok"]]
+    print(f"size {kit.name}: wrote {path}" + (f"; missed: {', '.join(missed)}" if missed else ""))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cirfloat")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,9 +61,14 @@ def main(argv=None):
         command.add_argument("cell")
         command.add_argument("output")
         command.add_argument("--kit", default="ihp-sg13g2")
+        command.add_argument("--sizes", help="predicted sheet or sizes file (default build/KIT/predicted.yaml)")
     picture = commands.add_parser("picture")
     picture.add_argument("gds")
     picture.add_argument("output")
+    size = commands.add_parser("size")
+    size.add_argument("spec")
+    size.add_argument("--out", default=None, help="folder of the predicted sheet (default build/KIT)")
+    size.add_argument("--tables", default=None, help="folder of the device tables (default build/tables)")
     tables = commands.add_parser("tables")
     tables.add_argument("--kit", required=True)
     tables.add_argument("--out", default=None)
@@ -49,6 +79,8 @@ def main(argv=None):
         from .agreement import main as agree
         return agree(args.rest + rest)
     args = parser.parse_args(argv)
+    if args.command == "size":
+        return _size(args)
     if args.command == "tables":
         from .devices import TableError, write_tables
         try:
@@ -74,7 +106,7 @@ def main(argv=None):
             from .layout.floorplan import draw
             layout = draw(design).layout
             _write(args.output, lambda temporary: layout.write(str(temporary)))
-    except (DesignError, KitError, ValueError, RuntimeError) as error:
+    except (DesignError, KitError, SizesError, ValueError, RuntimeError) as error:
         print(f"cirfloat: {error}", file=sys.stderr)
         return 2
     return 0

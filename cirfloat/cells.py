@@ -1,6 +1,6 @@
 from .design import Cap, Design, Mos
 from .kits import kit as lookup_kit
-from .sizes import baseline, square_side
+from .sizes import SizesError
 
 CORE_PORTS = [
     "VDD", "VSS", "VCM", "INP", "INN", "OUTP", "OUTN",
@@ -9,17 +9,18 @@ CORE_PORTS = [
 ]
 
 
-def fia_core(kit_name="ihp-sg13g2", sizes=None):
+def fia_core(kit_name, sizes):
     kit = lookup_kit(kit_name)
-    z = sizes or baseline(kit_name)
+    if sizes is None:
+        raise SizesError("fia_core needs the engine's sizes (python -m cirfloat size)")
+    z = sizes
     devices = []
 
     def mos(name, kind, d, g, s, size, group, units=1):
         body = "VSS" if kind == "nmos" else "VDD"
         devices.append(Mos(name, kind, d, g, s, body, size[0], size[1], units, group))
 
-    def cap(name, top, bottom, capacitance, group):
-        side = square_side(kit, capacitance)
+    def cap(name, top, bottom, side, group):
         devices.append(Cap(name, top, bottom, side, side, group))
 
     # INPUT INVERTERS
@@ -54,10 +55,10 @@ def fia_core(kit_name="ihp-sg13g2", sizes=None):
 
     # CAPACITORS
     for half in ("P", "N"):
-        cap(f"CCN{half}", f"GN{half}", f"IN{half}", z.c_c, "coupling")
-        cap(f"CCP{half}", f"GP{half}", f"IN{half}", z.c_c, "coupling")
+        cap(f"CCN{half}", f"GN{half}", f"IN{half}", z.c_c_side, "coupling")
+        cap(f"CCP{half}", f"GP{half}", f"IN{half}", z.c_c_side, "coupling")
     for res in ("A", "B"):
-        cap(f"CRES{res}", f"R{res}T", f"R{res}B", z.c_res, "reservoir")
+        cap(f"CRES{res}", f"R{res}T", f"R{res}B", z.c_res_side, "reservoir")
 
     design = Design("fia_core", kit.name, list(CORE_PORTS), devices, labels=("RP", "RN"))
     design.notes["c_load_ff"] = z.c_load

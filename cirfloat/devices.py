@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # SWEEP GRID
 LENGTHS = {"ihp-sg13g2": (0.13, 0.25, 0.4, 1.0, 2.0, 10.0), "sky130A": (0.15, 0.25, 0.5, 1.0, 2.0, 10.0)}
-SOURCE_BODY = (0.0, 0.15, 0.3, 0.45)
+SOURCE_BODY = (0.0, 0.2, 0.4, 0.6, 0.9)
 WIDTHS = {"ihp-sg13g2": (5.0, 0.5), "sky130A": (5.0, 0.42)}   # wide, and near the narrowest unit
 VGS_STEP = 0.01
 VDS_STEP = 0.025

@@ -1,9 +1,14 @@
-"""First-cut sizes of the FIA core, to be filled by the sizing engine."""
-
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
 
-from .kits import kit as lookup_kit
+import yaml
+
+GRID = 0.005    # layout grid, um
+
+
+class SizesError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -26,55 +31,51 @@ class CoreSizes:
     out_p: tuple
     c_c: float              # fF, per gate
     c_res: float            # fF, per reservoir
-    c_load: float           # fF, C_SNC + C_CLS on each output in the bench
+    c_load: float           # fF, C_SNC + C_CLS on each output
+    c_c_side: float         # um, square cap_cmim side of C_C
+    c_res_side: float       # um, of each reservoir
+
+    def as_mapping(self):
+        return {name: list(value) if isinstance(value, tuple) else value for name, value in asdict(self).items()}
 
 
-# First cut for IHP from a schematic sweep of the core_gain bench at tt, ss_cold and ff_hot.
-# The input pair is at 8 um2 per device and wide enough to stay near weak inversion. The
-# replica diodes are drawn at L = 1 um because the unit frame needs W >= 0.5 um, and two
-# long PMOS in series hold the replica current near 0.8 uA at tt.
-BASELINE = {
-    "ihp-sg13g2": CoreSizes(
-        input_n=(20.0, 0.4),
-        input_p=(20.0, 0.4),
-        input_units=2,
-        replica_source=(0.5, 10.0),
-        replica_stack=2,
-        replica_n=(0.5, 1.0),
-        replica_mirror=(0.5, 1.0),
-        replica_p=(0.5, 1.0),
-        rail_n=(1.0, 0.13),
-        rail_p=(2.0, 0.13),
-        charge_n=(0.5, 0.13),
-        charge_p=(1.0, 0.13),
-        gate_n=(0.5, 0.13),
-        gate_p=(0.5, 0.13),
-        out_n=(4.0, 0.13),
-        out_p=(2.0, 0.13),
-        c_c=600.0,
-        c_res=3500.0,
-        c_load=950.0,
-    ),
-}
+def from_mapping(mapping, source="sizes"):
+    if not isinstance(mapping, dict):
+        raise SizesError(f"{source}: the sizes are not a mapping")
+    names = [item.name for item in fields(CoreSizes)]
+    missing = [name for name in names if name not in mapping]
+    unknown = [name for name in mapping if name not in names]
+    if missing or unknown:
+        raise SizesError(f"{source}: missing {', '.join(missing) or 'nothing'}; unknown {', '.join(unknown) or 'nothing'}")
+    values = {}
+    for name in names:
+        value = mapping[name]
+        if isinstance(value, list):
+            if len(value) != 2 or not all(_positive(item) for item in value):
+                raise SizesError(f"{source}: {name} = {value!r} is not a (w, l) pair of positive numbers")
+            value = tuple(float(item) for item in value)
+        elif name in ("input_units", "replica_stack"):
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise SizesError(f"{source}: {name} = {value!r} is not a positive count")
+        elif not _positive(value):
+            raise SizesError(f"{source}: {name} = {value!r} is not a positive number")
+        values[name] = value
+    return CoreSizes(**values)
 
 
-def baseline(kit_name):
-    lookup_kit(kit_name)
-    return BASELINE[kit_name]
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
-def square_side(kit, capacitance_ff):
-    """Side in um of a square MIM of the given capacitance, on the 5 nm grid."""
-    if not capacitance_ff > 0:
-        raise ValueError(f"capacitance {capacitance_ff!r} fF is not positive")
-    a, p = kit.cap_density_ff_um2, kit.cap_perimeter_ff_um
-    side = (-4 * p + math.sqrt(16 * p * p + 4 * a * capacitance_ff)) / (2 * a)
-    side = round(side / 0.005) * 0.005
-    if not kit.cap_min_side_um <= side <= kit.cap_max_side_um:
-        raise ValueError(f"{capacitance_ff} fF needs a {side:.2f} um side, outside "
-                         f"{kit.cap_min_side_um} to {kit.cap_max_side_um} um")
-    return round(side, 3)
-
-
-def square_capacitance(kit, side):
-    return kit.cap_density_ff_um2 * side * side + kit.cap_perimeter_ff_um * 4 * side
+def load(path):
+    """Core sizes from a predicted sheet (its sizes: core: block) or a bare sizes file."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise SizesError(f"{path}: {error.strerror}; run make size") from None
+    except yaml.YAMLError as error:
+        raise SizesError(f"{path}: garbled YAML ({error})") from None
+    if isinstance(data, dict) and isinstance(data.get("sizes"), dict) and "core" in data["sizes"]:
+        data = data["sizes"]["core"]
+    return from_mapping(data, str(path))

@@ -10,7 +10,7 @@ class SizingError(ValueError):
     pass
 
 
-def _bisect(function, low, high, what, iterations=60):
+def _bisect(function, low, high, what, iterations=44):
     f_low, f_high = function(low), function(high)
     if f_low * f_high > 0:
         raise SizingError(f"{what}: no solution between {low:.3f} and {high:.3f} V")
@@ -98,36 +98,56 @@ class Trace:
     charge: float       # drawn from the reservoir, C
     n_eff: float
     start_current: float
+    end_gm_over_gds: float
+    end_vdsat: float
 
 
-def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEPS):
+CURVE_POINTS = 48
+
+
+def discharge_curve(table, sizes, bias, floor=None):
+    """Inverter current, small-signal figures and rails against the reservoir voltage."""
+    vdd = table.vdd
+    vcm = vdd / 2
+    (w_n, l_n), (w_p, l_p) = sizes.input_n, sizes.input_p
+    floor = 0.35 * vdd if floor is None else floor
+    levels = np.linspace(vdd, floor, CURVE_POINTS)
+    rows = []
+    for reservoir in levels:
+        rn = rail_split(table, sizes, bias, reservoir, vcm)
+        rp = rn + reservoir
+        n_point = (bias.vbn - rn, vcm - rn, rn)
+        p_point = (rp - bias.vbp, rp - vcm, vdd - rp)
+        n = {q: table.value("nmos", q, w_n, l_n, *n_point) for q in ("id", "gm", "gds", "cgg", "cgd")}
+        p = {q: table.value("pmos", q, w_p, l_p, *p_point) for q in ("id", "gm", "gds", "cgg", "cgd")}
+        rows.append([n["id"], n["gm"], p["gm"], n["gds"] + p["gds"], n["cgg"], p["cgg"], n["cgd"], p["cgd"], rn])
+    return levels, np.array(rows)
+
+
+def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEPS, curve=None):
     """Differential gain of one amplification phase on a fresh reservoir.
 
     The reservoir voltage falls by the current of both inverters. The output of one half
     integrates gm times the gate voltage, which the coupling capacitor sets against the gate
     capacitance, with the Miller charge through C_gd fed back from the output.
     """
-    vdd = table.vdd
-    vcm = vdd / 2
     c_c = sizes.c_c * 1e-15 if c_c is None else c_c
-    (w_n, l_n), (w_p, l_p) = sizes.input_n, sizes.input_p
+    levels, rows = curve if curve is not None else discharge_curve(table, sizes, bias)
+    # np.interp needs a rising axis
+    axis, table_rows = levels[::-1], rows[::-1]
+
+    def at(reservoir):
+        if reservoir < axis[0]:
+            raise SizingError(f"reservoir falls below {axis[0]:.3f} V; the phase drains it")
+        return [np.interp(reservoir, axis, table_rows[:, column]) for column in range(rows.shape[1])]
+
     dt = duration / steps
-    reservoir = vdd
-    output = 0.0
-    times, levels, currents, outputs = [], [], [], []
+    reservoir, output = table.vdd, 0.0
+    times, kept, currents, outputs = [], [], [], []
     charge = weighted = 0.0
-    start_current = None
     for step in range(steps + 1):
-        rn = rail_split(table, sizes, bias, reservoir, vcm)
-        rp = rn + reservoir
-        n_point = (bias.vbn - rn, vcm - rn, rn)
-        p_point = (rp - bias.vbp, rp - vcm, vdd - rp)
-        current = table.value("nmos", "id", w_n, l_n, *n_point)
-        gm = [table.value("nmos", "gm", w_n, l_n, *n_point), table.value("pmos", "gm", w_p, l_p, *p_point)]
-        gds = table.value("nmos", "gds", w_n, l_n, *n_point) + table.value("pmos", "gds", w_p, l_p, *p_point)
-        cgg = [table.value("nmos", "cgg", w_n, l_n, *n_point), table.value("pmos", "cgg", w_p, l_p, *p_point)]
-        cgd = [table.value("nmos", "cgd", w_n, l_n, *n_point), table.value("pmos", "cgd", w_p, l_p, *p_point)]
-        start_current = current if start_current is None else start_current
+        current, gm_n, gm_p, gds, cgg_n, cgg_p, cgd_n, cgd_p, _ = at(reservoir)
+        gm, cgg, cgd = (gm_n, gm_p), (cgg_n, cgg_p), (cgd_n, cgd_p)
 
         # Gate k follows a_k of the input and b_k of the output
         a = [c_c / (c_c + cgg[k]) for k in range(2)]
@@ -135,7 +155,7 @@ def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEP
         c_eff = c_load + sum(cgd[k] * (1 - b[k]) for k in range(2))
         slope = -(sum(gm[k] * a[k] for k in range(2)) + (sum(gm[k] * b[k] for k in range(2)) + gds) * output) / c_eff
         times.append(step * dt)
-        levels.append(reservoir)
+        kept.append(reservoir)
         currents.append(current)
         outputs.append(output)
         if step == steps:
@@ -143,8 +163,8 @@ def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEP
         output += slope * dt
         reservoir -= 2 * current * dt / c_res
         charge += current * dt
-        weighted += current * dt * current / max(sum(gm) / 2, 1e-30)
-    thermal = table.thermal
-    n_eff = weighted / charge / thermal if charge > 0 else float("nan")
-    return Trace(np.array(times), np.array(levels), np.array(currents), np.array(outputs),
-                 outputs[-1], 2 * charge, n_eff, start_current)
+        weighted += current * dt * current / max((gm_n + gm_p) / 2, 1e-30)
+    n_eff = weighted / charge / table.thermal if charge > 0 else float("nan")
+    end_gm = (gm_n + gm_p) / max(gds, 1e-30)
+    return Trace(np.array(times), np.array(kept), np.array(currents), np.array(outputs),
+                 outputs[-1], 2 * charge, n_eff, currents[0], end_gm, 2 * current / max(gm_n, 1e-30))

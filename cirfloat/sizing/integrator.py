@@ -1,0 +1,449 @@
+import math
+import time
+from dataclasses import asdict, dataclass, field, replace
+
+import numpy as np
+
+from .. import theory
+from ..devices import Table, TableError, corners, load_mismatch, table_path
+from ..kits import kit as lookup_kit
+from ..sizes import CoreSizes, GRID
+from .core import SizingError, discharge_curve, phase_gain, replica
+
+# TIMELINE
+# Edges of the 500 ns baseline cycle; the engine scales them with the clock period.
+BASE_PERIOD_NS = 500.0
+PHASES = {
+    "PH_S": ((0, 245),),
+    "PH_SE": ((0, 160),),
+    "PH_RST": ((0, 155),),
+    "PH_SNC": ((165, 247),),
+    "PH_A1": ((255, 370),),
+    "PH_A2": ((375, 495),),
+    "PH_CHA": ((0, 160), (250, 370)),
+    "PH_CHB": ((375, 750),),
+}
+
+# CHOICES AND ASSUMPTIONS
+UNIT_TARGET_FF = 50.0
+SETTLING_TAUS = 7
+RAIL_DROP_SHARE = 0.05          # rail switch drop at the phase's peak current, share of VDD
+SWITCH_LENGTH_FACTOR = 1.0      # switches at the kit's shortest table length
+SWITCH_STEP_UM = 0.1
+UNIT_MIN_W_UM = 0.5             # narrowest unit that the layout frame draws
+INPUT_AREA_FLOOR_UM2 = 8.0
+INPUT_LENGTHS_UM = (0.25, 0.4, 1.0)
+INPUT_MAX_W_UM = 40.0
+OFFSET_SHARE = 0.5              # share of the offset limit given to the input pair
+OFFSET_LIMIT_MV = 12.0
+C_C_CANDIDATES_FF = (600.0, 800.0, 1000.0, 1200.0)
+C_RES_CANDIDATES_FF = (3000.0, 3500.0, 4000.0, 4500.0, 5000.0, 6000.0)
+C_CLS_UNITS = tuple(range(6, 41, 2))
+CLS_TARGET_DB = 41.0            # the 40 dB row with 1 dB of margin
+PHASE_GAIN_TARGET = 16.0
+SUPPLY_LIMIT_UA = 15.0
+PARASITIC_SUM_FF = 30.0         # summing-node wiring, estimate
+PARASITIC_OUT_FF = 30.0         # FIA output wiring and junctions, estimate
+NEXT_STAGE_FF = 100.0           # quantizer input on the integrator output, estimate
+PHASE_NET_WIRING_FF = 50.0      # each phase net, estimate
+BUFFER_SHARE = 0.5              # phase buffer self-load against the switch gates it drives
+REPLICA = {"replica_source": (0.5, 10.0), "replica_stack": 2, "replica_n": (0.5, 1.0),
+           "replica_mirror": (0.5, 1.0), "replica_p": (0.5, 1.0)}
+
+# AGREEMENT FACTORS
+# The gain integration leaves out the rail-switch drop, junction loads and the gate's
+# drift with the rails, and the tables are interpolated in W.
+GAIN_FACTOR = 1.3
+UNBUILT_FACTOR = 1.5
+SUPPLY_FACTOR = 1.5
+
+
+@dataclass
+class Result:
+    kit: str
+    spec: object
+    sizes: CoreSizes
+    integrator: dict
+    phases: dict
+    corners: dict = field(default_factory=dict)
+    figures: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+    seconds: dict = field(default_factory=dict)
+
+
+def _round_up(value, step):
+    return round(math.ceil(value / step - 1e-9) * step, 6)
+
+
+def _scaled_phases(spec):
+    scale = spec.period_ns / BASE_PERIOD_NS
+    return {name: [[round(start * scale, 3), round(stop * scale, 3)] for start, stop in windows]
+            for name, windows in PHASES.items()}
+
+
+def _duration(phases, name, index=0):
+    start, stop = phases[name][index]
+    return (stop - start) * 1e-9
+
+
+def square_side(table, capacitance_ff, kit):
+    area, edge = table.cap_area, table.cap_edge
+    side = (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * capacitance_ff)) / (2 * area)
+    side = round(round(side / GRID) * GRID, 3)
+    if not kit.cap_min_side_um <= side <= kit.cap_max_side_um:
+        raise SizingError(f"{capacitance_ff:.0f} fF needs a {side:.2f} um side, outside "
+                          f"{kit.cap_min_side_um} to {kit.cap_max_side_um} um")
+    return side
+
+
+def square_capacitance(table, side):
+    return table.cap_area * side * side + table.cap_edge * 4 * side
+
+
+# SWITCHES
+
+def switch_conductance(table, kind, width, level):
+    """Channel conductance at VDS = 0 of a switch whose channel sits at the given level."""
+    length = table.lengths[0]
+    vdd = table.vdd
+    if kind == "nmos":
+        return table.value("nmos", "gds", width, length, vdd - level, 0.0, level)
+    return table.value("pmos", "gds", width, length, level, 0.0, vdd - level)
+
+
+def size_switch(tables, kinds, level, capacitance, window, share=1.0):
+    """Smallest width (both devices equal) that settles capacitance within the window at every corner.
+
+    share splits the allowed resistance between switches in series.
+    """
+    needed = UNIT_MIN_W_UM
+    for table in tables.values():
+        limit = share * window / (SETTLING_TAUS * capacitance)
+        unit = sum(switch_conductance(table, kind, 1.0, level) for kind in kinds)
+        if unit <= 0:
+            raise SizingError(f"switch at {level:.2f} V does not conduct at {table.corner}")
+        needed = max(needed, 1.0 / (limit * unit))
+    return _round_up(needed, SWITCH_STEP_UM)
+
+
+# SEARCH
+
+def _gain_grid(table, sizes, bias, curve, c_res, c_c, loads, duration):
+    return [phase_gain(table, sizes, bias, c_res, load, duration, c_c=c_c, curve=curve).gain for load in loads]
+
+
+def size(spec, tables_root=None, progress=print, bench_load_ff=None):
+    """Sizes the integrator and its FIA core for a spec and predicts its figures per corner."""
+    kit = lookup_kit(spec.kit)
+    started = time.monotonic()
+    names = [corner.name for corner in corners(kit.name)]
+    tables = {}
+    for name in names:
+        tables[name] = Table.load(table_path(kit.name, name, tables_root))
+    a_vt = load_mismatch(kit.name, tables_root)
+    typical = tables["tt"]
+    phases = _scaled_phases(spec)
+    seconds = {"load": round(time.monotonic() - started, 1)}
+
+    # UNIT CAPACITOR AND COUNTS
+    unit_side = square_side(typical, UNIT_TARGET_FF, kit)
+    unit = square_capacitance(typical, unit_side)
+    units_s = max(1, round(spec.c_s_ff / unit))
+    units_i = max(1, round(spec.c_i_ff / unit))
+    c_s, c_i = units_s * unit, units_i * unit
+    progress(f"size {kit.name}: unit capacitor {unit:.1f} fF ({unit_side} um), C_S {units_s} and C_I {units_i} units")
+
+    # INPUT PAIR
+    # Offset share: 3 sigma of the pair, weighted by equal gm shares, inside half the limit
+    a_eff = math.sqrt(0.25 * a_vt["nmos"] ** 2 + 0.25 * a_vt["pmos"] ** 2)
+    area = max(INPUT_AREA_FLOOR_UM2, (3 * a_eff / (OFFSET_SHARE * OFFSET_LIMIT_MV)) ** 2)
+    lengths = [length for length in INPUT_LENGTHS_UM if length in typical.lengths]
+    if not lengths:
+        raise SizingError(f"no input length of {INPUT_LENGTHS_UM} is in the tables")
+    base = dict(REPLICA, input_units=2, rail_n=(1.0, typical.lengths[0]), rail_p=(1.0, typical.lengths[0]),
+                charge_n=(1.0, typical.lengths[0]), charge_p=(1.0, typical.lengths[0]),
+                gate_n=(UNIT_MIN_W_UM, typical.lengths[0]), gate_p=(UNIT_MIN_W_UM, typical.lengths[0]),
+                out_n=(1.0, typical.lengths[0]), out_p=(1.0, typical.lengths[0]),
+                c_c=C_C_CANDIDATES_FF[0], c_res=C_RES_CANDIDATES_FF[0], c_load=0.0,
+                c_c_side=0.0, c_res_side=0.0)
+    candidates = []
+    for length in lengths:
+        width = min(INPUT_MAX_W_UM, _round_up(area / length, 2 * UNIT_MIN_W_UM))
+        candidates.append(CoreSizes(input_n=(width, length), input_p=(width, length), **base))
+
+    first_load = 2 * unit + 18 * unit
+    curves, biases, score = {}, {}, []
+    for candidate in candidates:
+        worst = math.inf
+        for name, table in tables.items():
+            bias = replica(table, candidate)
+            curve = discharge_curve(table, candidate, bias)
+            biases[candidate.input_n, name] = bias
+            curves[candidate.input_n, name] = curve
+            gain = phase_gain(table, candidate, bias, 3500e-15, first_load * 1e-15, _duration(phases, "PH_SNC"),
+                              c_c=800e-15, curve=curve).gain
+            worst = min(worst, abs(gain))
+        score.append(worst)
+        progress(f"size {kit.name}: input pair {candidate.input_n[0]}/{candidate.input_n[1]} um, "
+                 f"worst PH_SNC gain {worst:.1f}")
+    chosen = candidates[int(np.argmax(score))]
+    seconds["input pair"] = round(time.monotonic() - started - sum(seconds.values()), 1)
+
+    # FEEDBACK NETWORK
+    def gate_side(table, c_c):
+        w, l = chosen.input_n
+        bias = biases[chosen.input_n, table.corner]
+        gates = 0.0
+        for kind, vgs in (("nmos", bias.vbn), ("pmos", table.vdd - bias.vbp)):
+            cgg = table.value(kind, "cgg", w, l, vgs, table.vdd / 2)
+            gates += c_c * cgg / (c_c + cgg)
+        return gates
+
+    def network(table, c_c, units_cls, units_snc):
+        c_snc = units_snc * unit * 1e-15
+        c_cls = units_cls * unit * 1e-15
+        c_sum = (c_s + PARASITIC_SUM_FF) * 1e-15 + c_snc + gate_side(table, c_c)
+        c_int = c_i * 1e-15
+        beta1 = c_int / (c_int + c_sum)
+        series = c_int * c_sum / (c_int + c_sum)
+        c_out = series + NEXT_STAGE_FF * 1e-15
+        beta2 = beta1 * c_cls / (c_cls + c_out)
+        parasitic = PARASITIC_OUT_FF * 1e-15
+        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "beta1": beta1, "beta2": beta2,
+                "load_snc": c_snc + c_cls + parasitic, "load_a1": c_cls + series + parasitic,
+                "load_a2": c_cls * c_out / (c_cls + c_out) + parasitic}
+
+    # C_SNC from the SNC condition at tt with a first gain estimate
+    units_snc = 1
+    for _ in range(3):
+        net = network(typical, 800e-15, 18, units_snc)
+        gain = abs(phase_gain(typical, chosen, biases[chosen.input_n, "tt"], 3500e-15, net["load_snc"],
+                              _duration(phases, "PH_SNC"), c_c=800e-15,
+                              curve=curves[chosen.input_n, "tt"]).gain)
+        units_snc = max(1, round(theory.c_snc_for(c_s * 1e-15, gain) * 1e15 / unit))
+
+    # Gains on a grid of loads for each C_C, C_RES and corner, interpolated in 1/C_L
+    progress(f"size {kit.name}: gain grid over {len(C_C_CANDIDATES_FF)} C_C, {len(C_RES_CANDIDATES_FF)} C_RES "
+             f"and {len(tables)} corners")
+    loads = np.array([0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 2.8]) * 1e-12
+    grid = {}
+    for c_c in C_C_CANDIDATES_FF:
+        for c_res in C_RES_CANDIDATES_FF:
+            for name, table in tables.items():
+                bias, curve = biases[chosen.input_n, name], curves[chosen.input_n, name]
+                for phase in ("PH_SNC", "PH_A1", "PH_A2"):
+                    grid[c_c, c_res, name, phase] = _gain_grid(table, chosen, bias, curve, c_res * 1e-15,
+                                                               c_c * 1e-15, loads, _duration(phases, phase))
+    seconds["gain grid"] = round(time.monotonic() - started - sum(seconds.values()), 1)
+
+    def gain_at(c_c, c_res, name, phase, load):
+        values = grid[c_c, c_res, name, phase]
+        return float(np.interp(1 / load, (1 / loads)[::-1], np.array(values)[::-1]))
+
+    def evaluate(c_c, c_res, units_cls):
+        rows = {}
+        for name, table in tables.items():
+            net = network(table, c_c * 1e-15, units_cls, units_snc)
+            a_snc = gain_at(c_c, c_res, name, "PH_SNC", net["load_snc"])
+            a1 = gain_at(c_c, c_res, name, "PH_A1", net["load_a1"])
+            a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
+            a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
+            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff)
+        return rows
+
+    best = None
+    for c_c in C_C_CANDIDATES_FF:
+        for c_res in C_RES_CANDIDATES_FF:
+            for units_cls in C_CLS_UNITS:
+                rows = evaluate(c_c, c_res, units_cls)
+                worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
+                worst_phase = min(min(abs(row["a_snc"]), abs(row["a1"]), abs(row["a2"])) for row in rows.values())
+                # Every C_RES and C_C costs the same supply per volt drawn; the smaller wins
+                cost = (c_res, c_c, units_cls)
+                feasible = worst_eff >= CLS_TARGET_DB
+                key = (not feasible, cost if feasible else -worst_eff)
+                if best is None or key < best[0]:
+                    best = (key, c_c, c_res, units_cls, rows, worst_eff, worst_phase)
+    _, c_c, c_res, units_cls, network_rows, worst_eff, worst_phase = best
+    progress(f"size {kit.name}: C_C {c_c:.0f} fF, C_RES {c_res:.0f} fF, C_CLS {units_cls} units, C_SNC {units_snc} "
+             f"unit, worst A_eff {worst_eff:.1f} dB")
+    seconds["search"] = round(time.monotonic() - started - sum(seconds.values()), 1)
+
+    # SWITCHES
+    vdd = typical.vdd
+    vcm = vdd / 2
+    reset = _duration(phases, "PH_RST")
+    load = network_rows["tt"]["load_snc"]
+    gate_cap = c_c * 1e-15 + max(
+        table.value("nmos", "cgg", chosen.input_n[0], chosen.input_n[1], vdd / 2, vdd / 2) for table in tables.values())
+    bias_tt = biases[chosen.input_n, "tt"]
+    out_w = size_switch(tables, ("nmos", "pmos"), vcm, load, reset)
+    gate_n_w = size_switch(tables, ("nmos", "pmos"), bias_tt.vbn, gate_cap, reset)
+    gate_p_w = size_switch(tables, ("nmos", "pmos"), bias_tt.vbp, gate_cap, reset)
+    recharge = min(stop - start for start, stop in phases["PH_CHA"]) * 1e-9
+    charge_n = size_switch(tables, ("nmos",), 0.0, c_res * 1e-15, recharge, share=0.5)
+    charge_p = size_switch(tables, ("pmos",), vdd, c_res * 1e-15, recharge, share=0.5)
+    rail = UNIT_MIN_W_UM
+    for name, table in tables.items():
+        peak = phase_gain(table, chosen, biases[chosen.input_n, name], c_res * 1e-15, load, 1e-9, c_c=c_c * 1e-15,
+                          curve=curves[chosen.input_n, name]).start_current * 2
+        allowed = RAIL_DROP_SHARE * table.vdd / peak
+        for kind, level in (("nmos", 0.0), ("pmos", table.vdd)):
+            rail = max(rail, 1.0 / (0.5 * allowed * switch_conductance(table, kind, 1.0, level)))
+    rail = _round_up(rail, SWITCH_STEP_UM)
+    short = typical.lengths[0]
+    gate_w = max(gate_n_w, gate_p_w)
+
+    sizes = replace(chosen, rail_n=(rail, short), rail_p=(rail, short), charge_n=(charge_n, short),
+                    charge_p=(charge_p, short), gate_n=(gate_w, short), gate_p=(gate_w, short),
+                    out_n=(out_w, short), out_p=(out_w, short), c_c=c_c, c_res=c_res,
+                    c_load=round((units_snc + units_cls) * unit, 1),
+                    c_c_side=square_side(typical, c_c, kit), c_res_side=square_side(typical, c_res, kit))
+
+    # Integrator switches, for the integrator cell
+    sample = _duration(phases, "PH_S")
+    top = _duration(phases, "PH_SE")
+    transfer = _duration(phases, "PH_A1")
+    level = _duration(phases, "PH_A2")
+    integrator = {
+        "unit_ff": round(unit, 2), "unit_side_um": unit_side,
+        "units": {"c_s": units_s, "c_snc": units_snc, "c_cls": units_cls, "c_i": units_i},
+        "switches_um": {
+            "input": size_switch(tables, ("nmos", "pmos"), vcm, c_s * 1e-15, sample),
+            "top_plate": size_switch(tables, ("nmos", "pmos"), vcm, (c_s + units_snc * unit) * 1e-15, top),
+            "transfer": size_switch(tables, ("nmos", "pmos"), vcm, c_s * 1e-15, transfer),
+            "cls_reset": size_switch(tables, ("nmos", "pmos"), vcm, units_cls * unit * 1e-15, reset),
+            "cls_series": size_switch(tables, ("nmos", "pmos"), vcm, units_cls * unit * 1e-15, level),
+            "switch_length": short,
+        },
+    }
+    result = Result(kit.name, spec, sizes, integrator, phases, seconds=seconds)
+    predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff)
+    result.seconds["predict"] = round(time.monotonic() - started - sum(result.seconds.values()), 1)
+    result.seconds["total"] = round(time.monotonic() - started, 1)
+    progress(f"size {kit.name}: done in {result.seconds['total']} s")
+    return result
+
+
+# PREDICTIONS
+
+def _figure(result, name, row, unit, values, factor=None, bound=None):
+    entry = {"name": name, "row": row, "unit": unit}
+    if factor is not None:
+        entry["factor"] = factor
+    else:
+        entry["bound"] = round(bound, 4)
+    entry["predicted"] = {corner: round(float(value), 4) for corner, value in values.items()}
+    result.figures.append(entry)
+
+
+def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
+    sizes, spec = result.sizes, result.spec
+    key = sizes.input_n
+    unit = result.integrator["unit_ff"]
+    c_s = result.integrator["units"]["c_s"] * unit * 1e-15
+    c_snc = result.integrator["units"]["c_snc"] * unit * 1e-15
+    frequency = 1e9 / spec.period_ns
+    core_load = (bench_load_ff if bench_load_ff is not None else sizes.c_load) * 1e-15
+    per_corner = {}
+    for name, table in tables.items():
+        bias, curve = biases[key, name], curves[key, name]
+        net = network_rows[name]
+        traces = {}
+        for phase, load in (("PH_SNC", net["load_snc"]), ("PH_A1", net["load_a1"]), ("PH_A2", net["load_a2"]),
+                            ("core", core_load)):
+            duration = _duration(result.phases, "PH_SNC" if phase == "core" else phase)
+            traces[phase] = phase_gain(table, sizes, bias, sizes.c_res * 1e-15, load, duration, curve=curve)
+        core = traces["core"]
+        swing = core.reservoir[0] - core.reservoir[-1]
+        eq5 = theory.gain_eq5(sizes.c_res * 1e-15, swing / 2, core.n_eff, core_load, table.temp + 273.15)
+
+        # Supply terms, A
+        reservoir = frequency * sum(traces[phase].charge for phase in ("PH_SNC", "PH_A1", "PH_A2"))
+        switch_gates = 0.0
+        short = table.lengths[0]
+        gate_loads = [("nmos", sizes.rail_n, 2), ("pmos", sizes.rail_p, 2), ("nmos", sizes.charge_n, 2),
+                      ("pmos", sizes.charge_p, 2), ("nmos", sizes.gate_n, 4), ("pmos", sizes.gate_p, 4),
+                      ("nmos", sizes.out_n, 2), ("pmos", sizes.out_p, 2)]
+        for switch, width in result.integrator["switches_um"].items():
+            if switch != "switch_length":
+                gate_loads += [("nmos", (width, short), 2), ("pmos", (width, short), 2)]
+        for kind, size, count in gate_loads:
+            switch_gates += count * table.value(kind, "cgg", size[0], short, table.vdd, 0.0)
+        gates = frequency * table.vdd * switch_gates * (1 + BUFFER_SHARE)
+        wiring = frequency * table.vdd * 2 * len(PHASES) * PHASE_NET_WIRING_FF * 1e-15
+        replica_current = 2 * bias.current
+        total = reservoir + gates + wiring + replica_current
+
+        # Offset, input-referred, PH_SNC low, and with SNC through r
+        w, l = sizes.input_n
+        start = curve[1][0]
+        share_n = start[1] / (start[1] + start[2])
+        sigma = math.sqrt((share_n * a_vt["nmos"]) ** 2 + ((1 - share_n) * a_vt["pmos"]) ** 2) / math.sqrt(w * l)
+        r = theory.offset_factor(c_snc, abs(traces["PH_SNC"].gain), net["c_sum"])
+
+        # Output range at the end of PH_A2
+        end = traces["PH_A2"]
+        headroom = end.reservoir[-1] - 2 * end.end_vdsat
+
+        # Noise, input-referred, differential; the FIA term already holds both halves
+        gamma = core.n_eff / 2
+        ktc = theory.ktc_v2(c_s, table.temp + 273.15)
+        fia = theory.integrator_noise_v2(c_s, table.temp + 273.15, gamma)
+        product = c_snc * abs(traces["PH_SNC"].gain) / c_s
+        residual = 2 * ktc * (1 - product) ** 2
+        per_corner[name] = {
+            "vdd": table.vdd, "replica_ua": bias.current * 1e6, "vbn": bias.vbn, "vbp": bias.vbp,
+            "core_gain": core.gain, "core_n_eff": core.n_eff, "core_eq5": -eq5,
+            "core_start_ua": core.start_current * 1e6, "core_reservoir_end": core.reservoir[-1],
+            "a_snc": traces["PH_SNC"].gain, "a1": traces["PH_A1"].gain, "a2": traces["PH_A2"].gain,
+            "beta1": net["beta1"], "beta2": net["beta2"],
+            "a_eff": theory.cls_gain(abs(traces["PH_A1"].gain), abs(traces["PH_A2"].gain), net["beta1"], net["beta2"]),
+            "reservoir_a_end": traces["PH_A2"].reservoir[-1], "reservoir_b_end": traces["PH_A1"].reservoir[-1],
+            "intrinsic_gain_end_a2": end.end_gm_over_gds,
+            "supply_ua": {"reservoirs": reservoir * 1e6, "switch_gates_and_buffers": gates * 1e6,
+                          "phase_wiring": wiring * 1e6, "replica": replica_current * 1e6, "total": total * 1e6},
+            "offset_3sigma_mv": 3 * sigma, "offset_factor_r": r, "offset_snc_3sigma_mv": abs(r) * 3 * sigma,
+            "headroom_v": headroom, "snc_product": product,
+            "noise_uv": {"without_snc": math.sqrt(2 * ktc + fia) * 1e6,
+                         "with_snc": math.sqrt(residual + fia) * 1e6},
+        }
+    result.corners = per_corner
+
+    def each(key):
+        return {name: row[key] for name, row in per_corner.items()}
+
+    core = each("core_gain")
+    _figure(result, "core_gain.a_op", "core_gain", "V/V", core, factor=GAIN_FACTOR)
+    _figure(result, "core_gain.a_op_db", "core_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in core.items()},
+            factor=GAIN_FACTOR)
+    _figure(result, "fia_gain.a_op", "fia_gain", "V/V", each("a_snc"), factor=UNBUILT_FACTOR)
+    _figure(result, "cls_gain.a_eff", "cls_gain", "V/V", each("a_eff"), factor=UNBUILT_FACTOR)
+    _figure(result, "snc.product", "snc_match", "", each("snc_product"), factor=UNBUILT_FACTOR)
+    _figure(result, "supply.idd_ua", "supply_current", "uA", {k: v["supply_ua"]["total"] for k, v in per_corner.items()},
+            factor=SUPPLY_FACTOR)
+    offset = max(each("offset_3sigma_mv").values())
+    _figure(result, "offset.vos_mv", "offset", "mV", {k: 0.0 for k in per_corner}, bound=offset)
+    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", {k: 0.0 for k in per_corner},
+            bound=max(each("offset_snc_3sigma_mv").values()))
+    # Ratio errors come from wiring coupling, held by the router's coupling limits per plate pair
+    _figure(result, "ratio.snc_error_pct", "ratio_snc", "%", {k: 0.0 for k in per_corner},
+            bound=100 * 0.1e-15 / c_snc)
+    _figure(result, "ratio.gain_error_pct", "ratio_gain", "%", {k: 0.0 for k in per_corner},
+            bound=100 * 2e-15 / c_s)
+
+    # CHECKS
+    def check(name, value, limit, sense, unit_text):
+        ok = value >= limit if sense == "min" else value <= limit
+        result.checks.append({"name": name, "value": round(float(value), 4), "limit": limit, "sense": sense,
+                              "unit": unit_text, "ok": bool(ok)})
+
+    check("worst cls_gain (dB)", min(20 * math.log10(v) for v in each("a_eff").values()), CLS_TARGET_DB, "min", "dB")
+    check("worst PH_SNC gain", min(abs(r["a_snc"]) for r in per_corner.values()), PHASE_GAIN_TARGET, "min", "V/V")
+    check("worst core gain (dB)", min(20 * math.log10(abs(v)) for v in core.values()), 18.0, "min", "dB")
+    check("supply current", max(v["supply_ua"]["total"] for v in per_corner.values()), SUPPLY_LIMIT_UA, "max", "uA")
+    check("offset 3 sigma, PH_SNC low", offset, OFFSET_LIMIT_MV, "max", "mV")
+    check("output range headroom", min(each("headroom_v").values()), spec.output_range_v, "min", "V")
+    check("intrinsic gain at the end of PH_A2", min(each("intrinsic_gain_end_a2").values()), 17.0, "min", "V/V")
+    check("noise with SNC", max(v["noise_uv"]["with_snc"] for v in per_corner.values()), spec.noise_budget_uv,
+          "max", "uV")
