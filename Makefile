@@ -81,7 +81,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(none)"
 
 test:
-	$(call stage,build,$(MAKE) --no-print-directory all)
+	$(call stage,build,$(MAKE) --no-print-directory -j2 all)
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory agreement

@@ -20,8 +20,10 @@ def fia_core(kit_name, sizes):
         body = "VSS" if kind == "nmos" else "VDD"
         devices.append(Mos(name, kind, d, g, s, body, size[0], size[1], units, group))
 
-    def cap(name, top, bottom, side, group):
-        devices.append(Cap(name, top, bottom, side, side, group))
+    def cap(name, top, bottom, side, group, units=1):
+        for index in range(units):
+            suffix = "" if units == 1 else f"_{index}"
+            devices.append(Cap(name + suffix, top, bottom, side, side, group))
 
     # INPUT INVERTERS
     for half in ("P", "N"):
@@ -55,10 +57,10 @@ def fia_core(kit_name, sizes):
 
     # CAPACITORS
     for half in ("P", "N"):
-        cap(f"CCN{half}", f"GN{half}", f"IN{half}", z.c_c_side, "coupling")
-        cap(f"CCP{half}", f"GP{half}", f"IN{half}", z.c_c_side, "coupling")
+        cap(f"CCN{half}", f"GN{half}", f"IN{half}", z.c_c_side, "coupling", z.c_c_units)
+        cap(f"CCP{half}", f"GP{half}", f"IN{half}", z.c_c_side, "coupling", z.c_c_units)
     for res in ("A", "B"):
-        cap(f"CRES{res}", f"R{res}T", f"R{res}B", z.c_res_side, "reservoir")
+        cap(f"CRES{res}", f"R{res}T", f"R{res}B", z.c_res_side, "reservoir", z.c_res_units)
 
     design = Design("fia_core", kit.name, list(CORE_PORTS), devices, labels=("RP", "RN"))
     design.notes["c_load_ff"] = z.c_load

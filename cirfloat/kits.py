@@ -19,8 +19,6 @@ class Kit:
     cap_max_side_um: float
     min_w_um: float
     min_l_um: float
-    cap_density_ff_um2: float = 0.0    # typed value used by the first-cut layout only
-    cap_perimeter_ff_um: float = 0.0
 
     def root(self):
         pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -30,8 +28,7 @@ class Kit:
         return folder
 
 
-# Capacitance per area and per edge of cap_cmim from capacitors_mod.lib (cmim_core); the
-# engine measures both from the models and the sized cells use its figures.
+# Capacitance per area and edge is measured from the models with the device tables.
 IHP = Kit(
     name="ihp-sg13g2",
     short="ihp",
@@ -43,8 +40,6 @@ IHP = Kit(
     cap_max_side_um=75.0,
     min_w_um=0.15,
     min_l_um=0.13,
-    cap_density_ff_um2=1.5,
-    cap_perimeter_ff_um=0.04,
 )
 
 # capm.1 and capm.2a give the side limits of cap_mim_m3_1

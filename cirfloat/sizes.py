@@ -32,8 +32,10 @@ class CoreSizes:
     c_c: float              # fF, per gate
     c_res: float            # fF, per reservoir
     c_load: float           # fF, C_SNC + C_CLS on each output
-    c_c_side: float         # um, square cap_cmim side of C_C
-    c_res_side: float       # um, of each reservoir
+    c_c_units: int          # squares in parallel per C_C
+    c_c_side: float         # um, side of each square
+    c_res_units: int        # squares in parallel per reservoir
+    c_res_side: float
 
     def as_mapping(self):
         return {name: list(value) if isinstance(value, tuple) else value for name, value in asdict(self).items()}
@@ -54,7 +56,7 @@ def from_mapping(mapping, source="sizes"):
             if len(value) != 2 or not all(_positive(item) for item in value):
                 raise SizesError(f"{source}: {name} = {value!r} is not a (w, l) pair of positive numbers")
             value = tuple(float(item) for item in value)
-        elif name in ("input_units", "replica_stack"):
+        elif name in ("input_units", "replica_stack", "c_c_units", "c_res_units"):
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                 raise SizesError(f"{source}: {name} = {value!r} is not a positive count")
         elif not _positive(value):

@@ -1,18 +1,27 @@
 import os
+from pathlib import Path
 
 import pytest
 
 from cirfloat.cells import fia_core
+from cirfloat.sizes import load
 
-
-@pytest.fixture
-def core():
-    return fia_core("ihp-sg13g2")
+CORE_SIZES = Path(__file__).parent / "cases" / "sizes" / "ihp_core.yaml"
 
 
 @pytest.fixture(scope="session")
-def core_layout():
+def core_sizes():
+    return load(CORE_SIZES)
+
+
+@pytest.fixture
+def core(core_sizes):
+    return fia_core("ihp-sg13g2", core_sizes)
+
+
+@pytest.fixture(scope="session")
+def core_layout(core_sizes):
     if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")):
         pytest.fail("ihp-sg13g2 is not installed under PDK_ROOT; the layout tests can't run")
     from cirfloat.layout.floorplan import draw
-    return draw(fia_core("ihp-sg13g2"))
+    return draw(fia_core("ihp-sg13g2", core_sizes))

@@ -5,13 +5,12 @@ import pytest
 from cirfloat.cells import CORE_PORTS, fia_core
 from cirfloat.design import Cap, Design, DesignError, Mos
 from cirfloat.kits import KitError
-from cirfloat.sizes import baseline, square_capacitance, square_side
-from cirfloat.kits import IHP
+from cirfloat.sizes import SizesError
 
 
-def test_core_ports_and_devices(core):
+def test_core_ports_and_devices(core, core_sizes):
     assert core.ports == CORE_PORTS
-    assert len(core.mos()) == 27 + baseline("ihp-sg13g2").replica_stack
+    assert len(core.mos()) == 27 + core_sizes.replica_stack
     assert len(core.caps()) == 6
     assert {"RP", "RN", "VBN", "VBP"} <= set(core.nets())
 
@@ -38,9 +37,14 @@ def test_input_pair_is_split_for_common_centroid(core):
         assert device.w * device.l >= 8.0 - 1e-9
 
 
-def test_unknown_kit_is_refused():
+def test_unknown_kit_is_refused(core_sizes):
     with pytest.raises(KitError, match="nokit"):
-        fia_core("nokit")
+        fia_core("nokit", core_sizes)
+
+
+def test_core_needs_sizes():
+    with pytest.raises(SizesError, match="engine"):
+        fia_core("ihp-sg13g2", None)
 
 
 def _minimal(*devices, ports=("VDD", "VSS", "A", "Y")):
@@ -90,32 +94,6 @@ def test_dangling_inner_net_is_refused():
     devices = _inverter() + [Cap("C1", "Y", "X", 5.0, 5.0)]
     with pytest.raises(DesignError, match="net X has a single connection"):
         _minimal(*devices).check()
-
-
-def test_cap_side_round_trip():
-    for capacitance in (50.0, 600.0, 3000.0):
-        side = square_side(IHP, capacitance)
-        grid_error = 2 * IHP.cap_density_ff_um2 * side * 0.0025 + 4 * IHP.cap_perimeter_ff_um * 0.0025
-        assert abs(square_capacitance(IHP, side) - capacitance) <= grid_error
-
-
-def test_cap_side_limits():
-    smallest = square_capacitance(IHP, IHP.cap_min_side_um)
-    largest = square_capacitance(IHP, IHP.cap_max_side_um)
-    square_side(IHP, smallest + 0.1)
-    square_side(IHP, largest - 1.0)
-    with pytest.raises(ValueError, match="outside"):
-        square_side(IHP, smallest - 0.2)
-    with pytest.raises(ValueError, match="outside"):
-        square_side(IHP, largest + 2.0)
-    with pytest.raises(ValueError, match="not positive"):
-        square_side(IHP, 0.0)
-
-
-def test_baseline_names_the_kit():
-    assert baseline("ihp-sg13g2").c_res > 0
-    with pytest.raises(KitError):
-        baseline("nokit")
 
 
 def test_label_must_be_an_inner_net():

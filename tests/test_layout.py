@@ -88,7 +88,8 @@ def test_unit_frame_limits():
 def test_missing_kit_fails_clearly(tmp_path):
     environment = dict(os.environ, PDK_ROOT=str(tmp_path))
     result = subprocess.run(
-        [sys.executable, "-m", "cirfloat", "layout", "fia_core", str(tmp_path / "out.gds")],
+        [sys.executable, "-m", "cirfloat", "layout", "fia_core", str(tmp_path / "out.gds"),
+         "--sizes", "tests/cases/sizes/ihp_core.yaml"],
         cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 2
     assert "ihp-sg13g2" in result.stderr

@@ -124,12 +124,13 @@ def discharge_curve(table, sizes, bias, floor=None):
     return levels, np.array(rows)
 
 
-def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEPS, curve=None):
+def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEPS, curve=None, start=None):
     """Differential gain of one amplification phase on a fresh reservoir.
 
     The reservoir voltage falls by the current of both inverters. The output of one half
     integrates gm times the gate voltage, which the coupling capacitor sets against the gate
-    capacitance, with the Miller charge through C_gd fed back from the output.
+    capacitance, with the Miller charge through C_gd fed back from the output. start is the
+    reservoir voltage at the start of the phase, full (VDD) unless a phase shares the reservoir.
     """
     c_c = sizes.c_c * 1e-15 if c_c is None else c_c
     levels, rows = curve if curve is not None else discharge_curve(table, sizes, bias)
@@ -142,7 +143,7 @@ def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEP
         return [np.interp(reservoir, axis, table_rows[:, column]) for column in range(rows.shape[1])]
 
     dt = duration / steps
-    reservoir, output = table.vdd, 0.0
+    reservoir, output = (table.vdd if start is None else start), 0.0
     times, kept, currents, outputs = [], [], [], []
     charge = weighted = 0.0
     for step in range(steps + 1):

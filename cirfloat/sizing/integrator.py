@@ -27,12 +27,12 @@ PHASES = {
 # CHOICES AND ASSUMPTIONS
 UNIT_TARGET_FF = 50.0
 SETTLING_TAUS = 7
-RAIL_DROP_SHARE = 0.05          # rail switch drop at the phase's peak current, share of VDD
+RAIL_DROP_SHARE = 0.1           # rail switch drop at the phase's peak current, share of VDD
 SWITCH_LENGTH_FACTOR = 1.0      # switches at the kit's shortest table length
 SWITCH_STEP_UM = 0.1
 UNIT_MIN_W_UM = 0.5             # narrowest unit that the layout frame draws
 INPUT_AREA_FLOOR_UM2 = 8.0
-INPUT_LENGTHS_UM = (0.25, 0.4, 1.0)
+INPUT_LENGTH_RANGE_UM = (0.25, 1.0)
 INPUT_MAX_W_UM = 40.0
 OFFSET_SHARE = 0.5              # share of the offset limit given to the input pair
 OFFSET_LIMIT_MV = 12.0
@@ -87,6 +87,8 @@ def _duration(phases, name, index=0):
 
 
 def square_side(table, capacitance_ff, kit):
+    if not capacitance_ff > 0:
+        raise SizingError(f"capacitance {capacitance_ff!r} fF is not positive")
     area, edge = table.cap_area, table.cap_edge
     side = (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * capacitance_ff)) / (2 * area)
     side = round(round(side / GRID) * GRID, 3)
@@ -94,6 +96,18 @@ def square_side(table, capacitance_ff, kit):
         raise SizingError(f"{capacitance_ff:.0f} fF needs a {side:.2f} um side, outside "
                           f"{kit.cap_min_side_um} to {kit.cap_max_side_um} um")
     return side
+
+
+def square_units(table, capacitance_ff, kit):
+    """Fewest equal squares in parallel that make the capacitance, and their side."""
+    for count in range(1, 65):
+        try:
+            return count, square_side(table, capacitance_ff / count, kit)
+        except SizingError:
+            if square_capacitance(table, kit.cap_max_side_um) * count < capacitance_ff:
+                continue
+            raise
+    raise SizingError(f"{capacitance_ff:.0f} fF needs more than 64 squares")
 
 
 def square_capacitance(table, side):
@@ -129,7 +143,8 @@ def size_switch(tables, kinds, level, capacitance, window, share=1.0):
 # SEARCH
 
 def _gain_grid(table, sizes, bias, curve, c_res, c_c, loads, duration):
-    return [phase_gain(table, sizes, bias, c_res, load, duration, c_c=c_c, curve=curve).gain for load in loads]
+    traces = [phase_gain(table, sizes, bias, c_res, load, duration, c_c=c_c, curve=curve) for load in loads]
+    return [trace.gain for trace in traces], [trace.charge for trace in traces]
 
 
 def size(spec, tables_root=None, progress=print, bench_load_ff=None):
@@ -157,15 +172,16 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
     # Offset share: 3 sigma of the pair, weighted by equal gm shares, inside half the limit
     a_eff = math.sqrt(0.25 * a_vt["nmos"] ** 2 + 0.25 * a_vt["pmos"] ** 2)
     area = max(INPUT_AREA_FLOOR_UM2, (3 * a_eff / (OFFSET_SHARE * OFFSET_LIMIT_MV)) ** 2)
-    lengths = [length for length in INPUT_LENGTHS_UM if length in typical.lengths]
+    low, high = INPUT_LENGTH_RANGE_UM
+    lengths = [length for length in typical.lengths if low <= length <= high]
     if not lengths:
-        raise SizingError(f"no input length of {INPUT_LENGTHS_UM} is in the tables")
+        raise SizingError(f"no table length lies between {low} and {high} um for the input pair")
     base = dict(REPLICA, input_units=2, rail_n=(1.0, typical.lengths[0]), rail_p=(1.0, typical.lengths[0]),
                 charge_n=(1.0, typical.lengths[0]), charge_p=(1.0, typical.lengths[0]),
                 gate_n=(UNIT_MIN_W_UM, typical.lengths[0]), gate_p=(UNIT_MIN_W_UM, typical.lengths[0]),
                 out_n=(1.0, typical.lengths[0]), out_p=(1.0, typical.lengths[0]),
                 c_c=C_C_CANDIDATES_FF[0], c_res=C_RES_CANDIDATES_FF[0], c_load=0.0,
-                c_c_side=0.0, c_res_side=0.0)
+                c_c_units=1, c_c_side=1.0, c_res_units=1, c_res_side=1.0)
     candidates = []
     for length in lengths:
         width = min(INPUT_MAX_W_UM, _round_up(area / length, 2 * UNIT_MIN_W_UM))
@@ -236,8 +252,8 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
                                                                c_c * 1e-15, loads, _duration(phases, phase))
     seconds["gain grid"] = round(time.monotonic() - started - sum(seconds.values()), 1)
 
-    def gain_at(c_c, c_res, name, phase, load):
-        values = grid[c_c, c_res, name, phase]
+    def gain_at(c_c, c_res, name, phase, load, which=0):
+        values = grid[c_c, c_res, name, phase][which]
         return float(np.interp(1 / load, (1 / loads)[::-1], np.array(values)[::-1]))
 
     def evaluate(c_c, c_res, units_cls):
@@ -248,7 +264,9 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
             a1 = gain_at(c_c, c_res, name, "PH_A1", net["load_a1"])
             a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
             a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
-            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff)
+            charge = sum(gain_at(c_c, c_res, name, phase, net[load], which=1)
+                         for phase, load in (("PH_SNC", "load_snc"), ("PH_A1", "load_a1"), ("PH_A2", "load_a2")))
+            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff, reservoir_ua=charge * 1e15 / spec.period_ns)
         return rows
 
     best = None
@@ -258,8 +276,9 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
                 rows = evaluate(c_c, c_res, units_cls)
                 worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
                 worst_phase = min(min(abs(row["a_snc"]), abs(row["a1"]), abs(row["a2"])) for row in rows.values())
-                # Every C_RES and C_C costs the same supply per volt drawn; the smaller wins
-                cost = (c_res, c_c, units_cls)
+                # Least reservoir current first, then the smaller capacitors for area
+                reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
+                cost = (round(reservoir_ua, 2), c_res, c_c, units_cls)
                 feasible = worst_eff >= CLS_TARGET_DB
                 key = (not feasible, cost if feasible else -worst_eff)
                 if best is None or key < best[0]:
@@ -294,11 +313,13 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
     short = typical.lengths[0]
     gate_w = max(gate_n_w, gate_p_w)
 
+    c_c_units, c_c_side = square_units(typical, c_c, kit)
+    c_res_units, c_res_side = square_units(typical, c_res, kit)
     sizes = replace(chosen, rail_n=(rail, short), rail_p=(rail, short), charge_n=(charge_n, short),
                     charge_p=(charge_p, short), gate_n=(gate_w, short), gate_p=(gate_w, short),
                     out_n=(out_w, short), out_p=(out_w, short), c_c=c_c, c_res=c_res,
                     c_load=round((units_snc + units_cls) * unit, 1),
-                    c_c_side=square_side(typical, c_c, kit), c_res_side=square_side(typical, c_res, kit))
+                    c_c_units=c_c_units, c_c_side=c_c_side, c_res_units=c_res_units, c_res_side=c_res_side)
 
     # Integrator switches, for the integrator cell
     sample = _duration(phases, "PH_S")

@@ -1,0 +1,52 @@
+# Core sizes of build/ihp/predicted.yaml as written by python -m cirfloat size specs/integrator_ihp.yaml
+input_n:
+- 20.0
+- 0.4
+input_p:
+- 20.0
+- 0.4
+input_units: 2
+replica_source:
+- 0.5
+- 10.0
+replica_stack: 2
+replica_n:
+- 0.5
+- 1.0
+replica_mirror:
+- 0.5
+- 1.0
+replica_p:
+- 0.5
+- 1.0
+rail_n:
+- 4.2
+- 0.13
+rail_p:
+- 4.2
+- 0.13
+charge_n:
+- 0.5
+- 0.13
+charge_p:
+- 1.2
+- 0.13
+gate_n:
+- 1.2
+- 0.13
+gate_p:
+- 1.2
+- 0.13
+out_n:
+- 2.9
+- 0.13
+out_p:
+- 2.9
+- 0.13
+c_c: 1000.0
+c_res: 4000.0
+c_load: 849.9
+c_c_units: 1
+c_c_side: 25.765
+c_res_units: 1
+c_res_side: 51.585
