@@ -1,0 +1,3 @@
+* core_gain without a load parameter
+.param vdd=1.2 vcm={vdd/2} dv=2m
+.end

@@ -2,7 +2,9 @@
 
 cirfloat sizes floating-inverter-amplifier (FIA) switched-capacitor blocks and draws them on open PDKs. A cell is described once in Python (a Design), and both its SPICE netlist and its layout are written from that description. Layouts use the kit's own devices (the SG13_dev PCells on IHP SG13G2), placed and wired by the project's generator.
 
-The first cell is the FIA core on IHP SG13G2 (`fia_core`): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches.
+A YAML spec goes in (`specs/`). The sizing engine runs its own ngspice sweeps of each kit's devices, sizes the integrator and its FIA core, and writes a predicted figure sheet for each kit (`build/ihp/predicted.yaml`, `build/sky130/predicted.yaml`, each with a readable `predicted.md`). The engine is described in `doc/engine.md`.
+
+The first cell is the FIA core on IHP SG13G2 (`fia_core`): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches. Its sizes come from the engine.
 
 ## Setup and test
 
@@ -13,7 +15,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `.venv`, installs the package with its pinned dependencies, and builds every netlist and layout under `build/`. `make test` runs the unit tests, builds everything, runs `signoff run` on every configuration in `signoff/`, prints the open items of `signoff/pending` and the time of each stage. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make` creates a Python virtual environment in `.venv`, installs the package with its pinned dependencies, builds the device tables of both kits (`build/tables/`), sizes both specs and builds every netlist and layout under `build/`. `make test` builds everything, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, compares the predicted core_gain with the signoff measurement, prints the open items of `signoff/pending` and the time of each stage. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 ## Tools the project needs
 
@@ -32,11 +34,12 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | path | contents |
 |---|---|
-| cirfloat/ | the Design description, netlist writer and layout generator |
+| cirfloat/ | the spec reader, device tables, theory, sizing engine, Design description, netlist writer and layout generator |
+| specs/ | the specs of the integrator on each kit |
 | cells/ihp/ | generated schematic netlists, committed (`make commit-netlists` refreshes them) |
 | benches/ihp/ | ngspice testbenches that signoff runs |
 | signoff/ | signoff configurations, the locked limits and the open-item list |
-| tests/ | unit tests |
+| tests/ | unit tests, with their own inputs in tests/cases/ and copied files in tests/fixtures/ |
 | doc/ | engineering notes |
 
 GDS is built by make under `build/gds/` and never committed.
@@ -44,9 +47,12 @@ GDS is built by make under `build/gds/` and never committed.
 ## Commands
 
 ```
-python -m cirfloat netlist fia_core build/cells/ihp/fia_core.spice --kit ihp-sg13g2
-python -m cirfloat layout fia_core build/gds/ihp/fia_core.gds --kit ihp-sg13g2
+python -m cirfloat tables --kit ihp-sg13g2
+python -m cirfloat size specs/integrator_ihp.yaml
+python -m cirfloat netlist fia_core build/cells/ihp/fia_core.spice --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
+python -m cirfloat layout fia_core build/gds/ihp/fia_core.gds --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
 signoff sim signoff/fia_ihp.toml core_gain --corner tt
+python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
 ```
 
-A bad cell or kit name is refused with a message, and nothing is written.
+`tables` and `size` print a line for each long step. A bad spec, cell, kit or sizes file is refused with a message that names the key, and nothing is written. `agreement` exits 1 when a figure is outside its stated factor or bound and 2 when a figure or report is missing or garbled.

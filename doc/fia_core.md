@@ -22,19 +22,19 @@ Both polarities of each phase are ports until the integrator brings its local ph
 
 ## Devices
 
+The sizes come from the sizing engine (`python -m cirfloat size specs/integrator_ihp.yaml`, see the engine note), and the netlist and layout read them from `build/ihp/predicted.yaml`.
+
 | devices | W/L (um) | notes |
 |---|---|---|
 | input NMOS and PMOS, each half | 20/0.4 | two 10 um units each, in common centroid (ABBA) |
-| replica source | 2 x 0.5/10 in series | sets the replica current, about 0.8 uA at tt |
+| replica source | 2 x 0.5/10 in series | sets the replica current, 0.84 uA predicted at tt |
 | replica NMOS diode, mirror, PMOS diode | 0.5/1 | |
-| gate transmission gates | 0.5/0.13 both | |
-| output transmission gates | 4/0.13 NMOS, 2/0.13 PMOS | settle at ss_cold within the 155 ns reset |
-| reservoir rail switches | 1/0.13 NMOS, 2/0.13 PMOS | |
-| reservoir charge switches | 0.5/0.13 NMOS, 1/0.13 PMOS | |
-| C_C | 600 fF, cap_cmim 19.9 um square | four |
-| C_RES_A, C_RES_B | 3.5 pF, cap_cmim 48.25 um square | |
-
-These sizes are a first cut from a schematic sweep of the core_gain bench at the three corners. The sizing engine will compute them from the spec.
+| gate transmission gates | 1.2/0.13 both | settle C_C and the gate within the 155 ns reset |
+| output transmission gates | 2.9/0.13 both | settle C_SNC + C_CLS within the reset |
+| reservoir rail switches | 4.2/0.13 both | 10% drop at the peak phase current |
+| reservoir charge switches | 0.5/0.13 NMOS, 1.2/0.13 PMOS | recharge within the 120 ns window |
+| C_C | 1000 fF, cap_cmim 25.765 um square | four |
+| C_RES_A, C_RES_B | 4000 fF, cap_cmim 51.585 um square | |
 
 ## Layout
 
@@ -42,12 +42,12 @@ Devices are placed in two rows, NMOS below and PMOS above, each device group ins
 
 ## Results
 
-core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c), with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 950 fF load on each output. The schematic column is `signoff sim ... --schematic` on the same commit. The requirement is a_op_db of at least 18 dB at every corner.
+core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit 042bdfe, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and an 850 fF load on each output (C_SNC + C_CLS of the engine). The schematic column is `signoff sim ... --schematic` on the same commit, and the prediction is the engine's. The requirement is a_op_db of at least 18 dB at every corner.
 
-| corner | a_op, schematic | a_op, extracted | a_op_db, extracted |
-|---|---|---|---|
-| tt | -13.81 | -13.59 | 22.66 |
-| ss_cold | -14.76 | -14.70 | 23.34 |
-| ff_hot | -12.99 | -12.68 | 22.06 |
+| corner | a_op, predicted | a_op, schematic | a_op, extracted | a_op_db, extracted |
+|---|---|---|---|---|
+| tt | -17.32 | -17.13 | -16.99 | 24.60 |
+| ss_cold | -17.81 | -18.43 | -18.46 | 25.32 |
+| ff_hot | -17.24 | -16.15 | -15.93 | 24.04 |
 
-The gain is negative because each half is an inverter. The plan's design target of |A_OP| >= 16 in each phase is not reached at any corner (the best corner is 14.7). A schematic sweep, whose decks are not kept in the repository, showed that the Miller coupling from the drains into the floating gates takes the gate swing from 0.95 to about 0.70 of the input over the 82 ns phase, and that wider or longer input devices give back little. The engine work will revisit this together with the CLS gain of the integrator.
+The gain is negative because each half is an inverter. The core now reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold, and falls just short at ff_hot (15.9). Against the first cut (600 fF C_C, 3.5 pF reservoirs, 950 fF load, -13.6 to -14.7 extracted) the engine raised C_C and the reservoirs and set the load to its own C_SNC + C_CLS. The share of each change was not measured separately. The cell measures 29256 um2.

@@ -1,0 +1,94 @@
+# Sizing engine
+
+The engine turns a spec (`specs/integrator_ihp.yaml`, `specs/integrator_sky130.yaml`) into the sizes of the integrator and its FIA core and a predicted figure sheet for each kit. It runs in four steps, each of which writes what the next one reads.
+
+| step | module | writes |
+|---|---|---|
+| spec | `cirfloat/spec.py` | a checked Spec, or a refusal that names the key and its allowed values |
+| device tables | `cirfloat/devices.py` | `build/tables/KIT/CORNER.npz` and `build/tables/KIT/mismatch.yaml` |
+| theory | `cirfloat/theory.py` | sympy expressions for kT/C, 2kTγ/C_S, the gain model, the SNC condition, the CLS gain and r |
+| sizing | `cirfloat/sizing/` | `build/KIT/predicted.yaml` and `build/KIT/predicted.md` |
+
+```
+python -m cirfloat tables --kit ihp-sg13g2
+python -m cirfloat size specs/integrator_ihp.yaml
+python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
+```
+
+`make` runs the first two for both kits, and the netlist and layout of fia_core take their sizes from the IHP sheet. `make test` runs the agreement check after signoff.
+
+## Device tables
+
+One ngspice deck per kit and corner holds every sweep, because loading the SKY130 models dominates a run. The corners are read from the locked limits (`signoff/fia_*.limits.toml`), so the tables and sign-off use the same process, supply, temperature and capacitor corner.
+
+- NMOS and PMOS at two widths (5 µm and the narrowest unit, 0.5 µm on SG13G2 and 0.42 µm on SKY130), six lengths from the kit minimum to 10 µm, and five source-body voltages from 0 to 0.9 V.
+- One DC sweep of VGS (10 mV steps) and VDS (25 mV steps) from 0 to the corner's supply. Each point keeps the drain current and the model's gm, gds, Vt, C_gg and C_gd.
+- The models report the intrinsic gate charge without the overlaps, so the gate-source and gate-drain overlap capacitances are added back. Without them the Miller charge of the 20 µm input devices was a factor of 20 low.
+- Vt at 100 nA·W/L, the slope factor n from the steepest subthreshold decade and the off-current at VDS = VDD are derived from the wide devices.
+- The capacitance per area and per edge of cap_cmim and cap_mim_m3_1 comes from an AC run of two square capacitors. A third, rectangular one checks the fit.
+- A_VT comes from a separate run at tt with the kits' mismatch models: 100 diode-connected pairs of each kind at W/L = 2/1 µm and 200 nA per square, seed 11. We report it in the pair convention, σ(ΔV_GS)·√(WL).
+
+Values between the two widths are interpolated in 1/W, which follows the narrow-width shift of the threshold. This matters for the replica bias, whose 0.5 µm devices set the current of the 20 µm input pair.
+
+## Gain model
+
+Each amplification phase starts from a full reservoir. At each reservoir voltage the engine solves for the rail levels at which the NMOS and PMOS of one inverter carry the same current, with the NMOS body effect. This gives the inverter current, gm, gds and the gate capacitances along the discharge. The phase is then integrated in time:
+
+- The reservoir falls by the current of both inverters.
+- Each floating gate follows the input through C_C against its gate capacitance, and the output through C_gd. This Miller feedback takes the gate swing from about 0.95 to 0.7 of the input over a PH_SNC.
+- The output integrates gm times the gate voltage, less gds times the output, into the phase's load.
+
+Beside it the sheet reports the closed form of the CLS-assisted FIA paper (Section II, eq. 5) with the charge-weighted n_eff of the same trace and half the reservoir drop as ΔV_S. The integrated gain is 0.61 to 0.63 of eq. 5 on SG13G2 and 0.55 to 0.63 on SKY130, close to the plan's estimate of 0.6 to 0.68.
+
+## Sizing
+
+The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and C_SNC follows the SNC condition at tt. The input pair is chosen among the table lengths from 0.25 to 1 µm at the area that the offset allows (at least 8 µm²) for the highest PH_SNC gain at the worst corner. For every C_C, C_RES and C_CLS on a grid, each phase is predicted at its own load and feedback factor:
+
+| phase | load | feedback |
+|---|---|---|
+| PH_SNC | C_SNC + C_CLS | open loop |
+| PH_A1 | C_CLS + C_I in series with the summing node | β1 = C_I/(C_I + C_Σ) |
+| PH_A2 | C_CLS in series with the output node | β2 = β1·C_CLS/(C_CLS + C_O) |
+
+The engine keeps the design with the least reservoir current whose A_eff reaches 41 dB (the 40 dB row with 1 dB of margin) at every corner. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares.
+
+These estimates enter the sizing and are written once here:
+
+| estimate | value |
+|---|---|
+| summing-node wiring | 30 fF |
+| FIA output wiring and junctions | 30 fF |
+| quantizer input on the integrator output | 100 fF |
+| wiring of each phase net | 50 fF |
+| phase buffer self-load | half the switch gates it drives |
+
+## Predicted sheet
+
+Each figure in `predicted.yaml` names its bench figure and row, with a value per corner and either a stated agreement factor, in signed linear units, or a bound for figures that centre on zero. The core gain carries a factor of 1.3, because the integration leaves out the rail-switch drop, the junction loads and the drift of the gates with the rails. Figures of cells that are not yet built carry 1.5. The sheet also holds the sizes, every supply term, the offset with PH_SNC low and with SNC (r per corner), the output-range headroom and the input-referred noise, together with the engine's own checks.
+
+## Results
+
+core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integrator_ihp.yaml`, and the measurement from `signoff run signoff/fia_ihp.toml` (signoff 1.6c, extracted netlist, 850 fF load) on commit 042bdfe, compared by `python -m cirfloat agreement`:
+
+| corner | predicted a_op | measured a_op | ratio | predicted dB | measured dB |
+|---|---|---|---|---|---|
+| tt | -17.32 | -16.99 | 0.981 | 24.77 | 24.60 |
+| ss_cold | -17.81 | -18.46 | 1.037 | 25.01 | 25.32 |
+| ff_hot | -17.24 | -15.93 | 0.924 | 24.73 | 24.04 |
+
+The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm².
+
+On SKY130 the sheet meets the gain rows, but it predicts 24.4 µA of supply at ff_hot against the 15 µA row. The mid-rail transmission gates must be 27 to 61 µm wide to settle at ss_cold, and their gate charge takes 8.3 µA. The SKY130 core and integrator will have to answer this with another switch.
+
+On both kits the noise with SNC is predicted at about 102 to 104 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
+
+## Run times
+
+Times of `python -m cirfloat tables` on this 2-core machine, each ngspice run on one thread:
+
+| kit | tt | ss_cold | ff_hot | mismatch |
+|---|---|---|---|---|
+| ihp-sg13g2 | 47.7 s | 37.0 s | 50.4 s | 2.8 s |
+| sky130A | 86.0 s | 65.1 s | 99.8 s | 2.5 s |
+
+`python -m cirfloat size` takes about 70 s per kit, most of it in the gain grid.
