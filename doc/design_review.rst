@@ -6,9 +6,9 @@ The first integrator of cirfloat is a fully differential switched-capacitor stag
 Status
 ------
 
-Only the FIA core (cell ``fia_core``) on IHP SG13G2 is built so far. It has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``). Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain.
+The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator and its phase schedule, the sizing engine, the agreement test, the offset, ratio, common-mode, noise and supply benches, the maze router and the planted faults are not built yet. Nothing is built on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator cell and its phase schedule, the offset, ratio, common-mode, noise and supply benches, the maze router and the planted faults are not built yet. No cell is drawn on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
@@ -27,14 +27,14 @@ Findings
      - PH_A2 starved and the CLS gain overstated
      - PH_A1 and PH_A2 both drew on C_RES_B, so PH_A2 collected at most 2·ln2·C_RES/C_L (about 2.6 to 5.4). A_eff came to 29 to 38.6 dB against the 40 dB row.
      - high
-     - C_RES_A serves PH_SNC and PH_A2 and is recharged during PH_A1, while C_RES_B serves PH_A1, so each amplification starts from a full reservoir. The core has both reservoirs with separate rail switches (``cirfloat/cells.py``). The integrator schedule is not built.
-     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V, open (``fia_ihp:spec:cls_gain``). The long-form bench that reports A1, A2, β2 and the reservoir voltages and the engine test of a shared-reservoir schedule are not built (``open:engine:gain_model``).
+     - C_RES_A serves PH_SNC and PH_A2 and is recharged during PH_A1, while C_RES_B serves PH_A1, so each amplification starts from a full reservoir. The core has both reservoirs with separate rail switches (``cirfloat/cells.py``). The engine predicts A1 and A2 each on a fresh reservoir with its own load and β. The integrator schedule is not built.
+     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V, open (``fia_ihp:spec:cls_gain``). ``tests/test_sizing.py`` runs a second phase on a drained reservoir through the engine and holds it under 2·ln2·C_RES/C_L, and ``tests/test_theory.py`` derives that bound. The long-form bench that reports A1, A2, β2 and the reservoir voltages is not built (``open:ihp:cell:fia_integrator``).
    * - 2
      - Gain model used outside its region, with wrong arithmetic
      - Eq. 5 of the CLS-assisted FIA paper (Section II) gives 16.9 at tt and 14.2 at ff_hot for C_RES = 1.8 pF, not 20. The start of the discharge is in moderate inversion, where the integrated gm gives only 0.6 to 0.68 of eq. 5.
      - high
-     - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it. The core uses 3.5 pF reservoirs (``cirfloat/sizes.py``), and its bench holds reservoir A on the rails from 165 to 247 ns. The engine is not built.
-     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP. The comparison with eq. 5 and with the integrated prediction is open (``open:engine:gain_model``, ``open:engine:agreement_test``), and so is fia_gain (``fia_ihp:spec:fia_gain``).
+     - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it (``cirfloat/sizing/core.py``). It sized 4 pF reservoirs for the core, and the bench holds reservoir A on the rails from 165 to 247 ns.
+     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.04). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is open (``fia_ihp:spec:fia_gain``).
    * - 3
      - SNC cancels the FIA offset, so nmos_half_width escaped the offset row
      - With SNC running the integrator offset is r·V_os with r = 1 − C_SNC·A_OP/C_X, about −0.09 to 0.2 over the corners. The 9 to 14 mV shift of the half-width NMOS shrinks to 5 mV or less and stays inside ±12 mV.
@@ -51,7 +51,7 @@ Findings
      - Tied gates on SG13G2 leave almost no output range at ff_hot
      - At ff_hot sg13_lv_nmos has Vt ≈ 0.07 V, and with tied gates the intrinsic gain falls from 36 at VCM to about 6 at 80 mV below VCM. Gain rows with small steps at the reset point would still pass.
      - high
-     - Split, capacitively biased gates with a shared replica bias (``cirfloat/cells.py``). The engine check of Vtn + \|Vtp\| − 2·V_dsat against the ±0.2 V output range is not built.
+     - Split, capacitively biased gates with a shared replica bias (``cirfloat/cells.py``). The engine checks the end-of-phase reservoir voltage less 2·V_dsat against the output range and the intrinsic gain at the end of PH_A2 against 17 (both met in the predicted sheets).
      - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V, open (``fia_ihp:spec:cls_gain``). ``tests/test_design.py`` checks that the inverters sit on RP and RN with split gates.
    * - 6
      - ratio_snc has 0.25 fF of absolute budget
@@ -64,7 +64,7 @@ Findings
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
      - medium
      - Benches print signed linear gains beside the dB figures, and comparisons are made in signed linear units. Zero-centred figures are held to a predicted bound. The signed figure snc.product is held by the stretch row snc_match (0.7 to 1.3).
-     - ``benches/ihp/core_gain.sp`` prints the signed a_op beside a_op_db. The agreement test with its unit cases is open (``open:engine:agreement_test``), as are snc_match (``open:ihp:stretch:snc_match``) and the polarity-swap patch that must flip snc.product.
+     - ``benches/ihp/core_gain.sp`` prints the signed a_op beside a_op_db. ``cirfloat/agreement.py`` compares in signed linear units, and ``tests/test_agreement.py`` holds the unit cases (24.6 against 18.5 dB fails, against 19.0 passes, −17 against +17 fails, a missing or garbled figure fails). snc_match (``open:ihp:stretch:snc_match``) and the polarity-swap patch that must flip snc.product are open.
    * - 8
      - The fia_gain reading depends on where the step falls
      - The FIA collects 85% of its gain in the first 2 ns after PH_SNC rises. A step at 205 ns reads 15.1 dB and fails the 18 dB row on a good design, and dividing by ΔV_in instead of ΔV_X loses another 0.8 dB.
@@ -83,9 +83,9 @@ The same findings apply to SKY130, where the matching rows and faults stand open
 Not taken
 ---------
 
-The review also held that PMOS switch leakage into RP at ff_hot moves the output common mode by about 0.2 V. We did not take this, because the charge is 3.2 nA × 240 ns = 0.77 fC, not pC, which gives about 0.2 mV on 3.4 pF. The engine still counts switch leakage in the common-mode budget. That budget and the cm_drift row (±40 mV) are open (``open:engine:predicted_sheet``, ``fia_ihp:spec:cm_drift``).
+The review also held that PMOS switch leakage into RP at ff_hot moves the output common mode by about 0.2 V. We did not take this, because the charge is 3.2 nA × 240 ns = 0.77 fC, not pC, which gives about 0.2 mV on 3.4 pF. The engine counts the rail switch leakage over a phase, beside the reset switch injection, in its predicted bound for cm_drift. The cm_drift row (±40 mV) is open (``fia_ihp:spec:cm_drift``).
 
 Budgets
 -------
 
-Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).
+Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The engine now predicts 14.6 µA at ff_hot on SG13G2 but 24.4 µA on SKY130, where the mid-rail switches that settle at ss_cold take 8.3 µA of gate charge. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).

@@ -348,6 +348,15 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
 
 # PREDICTIONS
 
+def judge(value, limit, sense):
+    """True when value meets a lower (min) or upper (max) limit; a value that is not finite fails."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense {sense!r} is neither min nor max")
+    if not math.isfinite(value):
+        return False
+    return bool(value >= limit if sense == "min" else value <= limit)
+
+
 def _figure(result, name, row, unit, values, factor=None, bound=None):
     entry = {"name": name, "row": row, "unit": unit}
     if factor is not None:
@@ -403,6 +412,18 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
         sigma = math.sqrt((share_n * a_vt["nmos"]) ** 2 + ((1 - share_n) * a_vt["pmos"]) ** 2) / math.sqrt(w * l)
         r = theory.offset_factor(c_snc, abs(traces["PH_SNC"].gain), net["c_sum"])
 
+        # Common-mode drift bound: half of each output reset switch's channel charge on the
+        # load with no cancellation between NMOS and PMOS, and the rail switch leakage of a
+        # phase spread over the reservoir
+        vcm = table.vdd / 2
+        injection = 0.0
+        for kind, size in (("nmos", sizes.out_n), ("pmos", sizes.out_p)):
+            vt = table.vt(kind, short, min(vcm, 0.9))
+            injection += 0.5 * table.value(kind, "cgg", size[0], short, table.vdd - vcm, 0.0, vcm) * max(
+                table.vdd - vcm - vt, 0.0)
+        leakage = table.arrays["pmos_ioff_per_um"][0, 0] * sizes.rail_p[0] * _duration(result.phases, "PH_A2")
+        cm_drift = injection / net["load_snc"] + leakage / (sizes.c_res * 1e-15)
+
         # Output range at the end of PH_A2
         end = traces["PH_A2"]
         headroom = end.reservoir[-1] - 2 * end.end_vdsat
@@ -425,9 +446,10 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
             "supply_ua": {"reservoirs": reservoir * 1e6, "switch_gates_and_buffers": gates * 1e6,
                           "phase_wiring": wiring * 1e6, "replica": replica_current * 1e6, "total": total * 1e6},
             "offset_3sigma_mv": 3 * sigma, "offset_factor_r": r, "offset_snc_3sigma_mv": abs(r) * 3 * sigma,
-            "headroom_v": headroom, "snc_product": product,
+            "headroom_v": headroom, "snc_product": product, "cm_drift_mv": cm_drift * 1e3,
             "noise_uv": {"without_snc": math.sqrt(2 * ktc + fia) * 1e6,
                          "with_snc": math.sqrt(residual + fia) * 1e6},
+            "snc_benefit_db": 10 * math.log10((2 * ktc + fia) / (residual + fia)),
         }
     result.corners = per_corner
 
@@ -439,7 +461,14 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     _figure(result, "core_gain.a_op_db", "core_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in core.items()},
             factor=GAIN_FACTOR)
     _figure(result, "fia_gain.a_op", "fia_gain", "V/V", each("a_snc"), factor=UNBUILT_FACTOR)
+    _figure(result, "fia_gain.a_op_db", "fia_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in each("a_snc").items()},
+            factor=UNBUILT_FACTOR)
     _figure(result, "cls_gain.a_eff", "cls_gain", "V/V", each("a_eff"), factor=UNBUILT_FACTOR)
+    _figure(result, "cls_gain.a_eff_db", "cls_gain", "dB", {k: 20 * math.log10(v) for k, v in each("a_eff").items()},
+            factor=UNBUILT_FACTOR)
+    _figure(result, "noise.snc_benefit_db", "snc_noise", "dB", each("snc_benefit_db"), factor=UNBUILT_FACTOR)
+    _figure(result, "cm_drift.dvcm_mv", "cm_drift", "mV", {k: 0.0 for k in per_corner},
+            bound=max(each("cm_drift_mv").values()))
     _figure(result, "snc.product", "snc_match", "", each("snc_product"), factor=UNBUILT_FACTOR)
     _figure(result, "supply.idd_ua", "supply_current", "uA", {k: v["supply_ua"]["total"] for k, v in per_corner.items()},
             factor=SUPPLY_FACTOR)
@@ -455,9 +484,8 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
 
     # CHECKS
     def check(name, value, limit, sense, unit_text):
-        ok = value >= limit if sense == "min" else value <= limit
         result.checks.append({"name": name, "value": round(float(value), 4), "limit": limit, "sense": sense,
-                              "unit": unit_text, "ok": bool(ok)})
+                              "unit": unit_text, "ok": judge(value, limit, sense)})
 
     check("worst cls_gain (dB)", min(20 * math.log10(v) for v in each("a_eff").values()), CLS_TARGET_DB, "min", "dB")
     check("worst PH_SNC gain", min(abs(r["a_snc"]) for r in per_corner.values()), PHASE_GAIN_TARGET, "min", "V/V")
