@@ -36,6 +36,7 @@ def _size(args):
     from .devices import TableError
     from .sizing.core import SizingError
     from .sizing.integrator import size
+    from .sizing.plot import write_svg
     from .sizing.sheet import bench_load, write
     from .spec import SpecError, load
 
@@ -45,8 +46,12 @@ def _size(args):
         result = size(spec, args.tables, progress=lambda text: print(text, flush=True),
                       bench_load_ff=bench_load(kit.name))
         path = write(result, args.out or f"build/{kit.short}")
+        write_svg(result, path.with_name("predicted.svg"))
     except (SpecError, TableError, SizingError, KitError, ValueError) as error:
         print(f"cirfloat: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"cirfloat: can't write the predicted sheet: {error}", file=sys.stderr)
         return 2
     missed = [check["name"] for check in result.checks if not check["ok"]]
     print(f"size {kit.name}: wrote {path}" + (f"; missed: {', '.join(missed)}" if missed else ""))

@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # SWEEP GRID
 LENGTHS = {"ihp-sg13g2": (0.13, 0.25, 0.4, 1.0, 2.0, 10.0), "sky130A": (0.15, 0.25, 0.5, 1.0, 2.0, 10.0)}
 SOURCE_BODY = (0.0, 0.2, 0.4, 0.6, 0.9)
-WIDTHS = {"ihp-sg13g2": (5.0, 0.5), "sky130A": (5.0, 0.42)}   # wide, and near the narrowest unit
+WIDTHS = {"ihp-sg13g2": (20.0, 5.0, 2.0, 0.5), "sky130A": (20.0, 5.0, 2.0, 0.42)}   # widest first
+VGS_START = -0.2            # below zero, for the subthreshold slope of leaky corners
 VGS_STEP = 0.01
-VDS_STEP = 0.025
+VDS_STEP = 0.05
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "vth")
 # The models report the intrinsic gate charge apart from the overlaps, which are added back
 OVERLAPS = {"ihp-sg13g2": ("cgsol", "cgdol"), "sky130A": ("cgso", "cgdo")}
@@ -154,8 +155,9 @@ def run_ngspice(deck, folder, kit, timeout=600):
 
 def sweep_deck(kit, corner):
     vdd = corner.vdd
+    # gmin below the default keeps the off-currents of SKY130 above the solver's floor
     lines = [f"* device tables {kit.name} {corner.name}", *model_lines(kit, corner),
-             f".temp {corner.temp}", "VG g 0 0", "VD d 0 0", "EGP gp 0 g 0 -1", "EDP dp 0 d 0 -1"]
+             f".temp {corner.temp}", ".option gmin=1e-15", "VG g 0 0", "VD d 0 0", "EGP gp 0 g 0 -1", "EDP dp 0 d 0 -1"]
     saves = []
     for kind, index, width, length, body in _devices(kit):
         name = f"{kind[0]}{index}"
@@ -177,8 +179,9 @@ def sweep_deck(kit, corner):
             lines.append(f"XC{index} c{index} k{index} {kit.cap} w={width} l={length}")
 
     top = round(vdd + 1e-9, 6)
-    lines += [".control", "save " + " ".join(saves),
-              f"dc VG 0 {top} {VGS_STEP} VD 0 {top} {VDS_STEP}",
+    # Long save lines lose vectors without a message, so they go in short pieces
+    lines += [".control", *("save " + " ".join(saves[start:start + 24]) for start in range(0, len(saves), 24)),
+              f"dc VG {VGS_START} {top} {VGS_STEP} VD 0 {top} {VDS_STEP}",
               "wrdata sweep.txt " + " ".join(saves),
               "reset", f"save {' '.join(f'i(vcm{index})' for index in range(len(CAP_SIDES)))}",
               f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
@@ -203,7 +206,7 @@ def build(kit_name, corner, folder):
     folder = Path(folder)
     run_ngspice(sweep_deck(kit, corner), folder, kit)
 
-    vgs = np.round(np.arange(0.0, corner.vdd + 1e-9, VGS_STEP), 6)
+    vgs = np.round(np.arange(VGS_START, corner.vdd + 1e-9, VGS_STEP), 6)
     vds = np.round(np.arange(0.0, corner.vdd + 1e-9, VDS_STEP), 6)
     devices = list(_devices(kit))
     swept = _swept(kit)
@@ -227,6 +230,13 @@ def build(kit_name, corner, folder):
             # currents and capacitances are kept per um of width
             scale = 1.0 if quantity == "vth" else 1.0 / width
             table[f"{kind}_{quantity}"][width_index, length_index, body_index] = np.abs(column) * scale
+    # A vector that was not saved during the sweep reads back as one constant
+    for kind in ("nmos", "pmos"):
+        middle = int(np.argmin(np.abs(vds - corner.vdd / 2)))
+        flat = np.ptp(table[f"{kind}_gm"][:, :, :, middle, :], axis=-1) == 0
+        if flat.any():
+            raise TableError(f"{folder}: {kind} gm does not vary with VGS in {int(flat.sum())} rows; "
+                             "the operating-point vectors were not saved")
     source_overlap, drain_overlap = OVERLAPS[kit.name]
     for kind in ("nmos", "pmos"):
         table[f"{kind}_cgg"] += table.pop(f"{kind}_{source_overlap}") + table[f"{kind}_{drain_overlap}"]
@@ -253,7 +263,7 @@ def _cap_fit(capacitance):
 # DERIVED FIGURES
 
 def derived(table):
-    """Vt, slope factor and off-current of the wide devices per kind, length and source-body voltage, at VDS = VDD/2."""
+    """Vt, slope factor and off-current of the widest devices per kind, length and source-body voltage, at VDS = VDD/2."""
     vgs, vds = table["vgs"], table["vds"]
     middle = int(np.argmin(np.abs(vds - float(table["vdd"]) / 2)))
     top = vds.size - 1
@@ -277,7 +287,8 @@ def derived(table):
                 slope[length_index, body_index] = 1.0 / (thermal * steepness[window].max())
         out[f"{kind}_vt"] = threshold
         out[f"{kind}_n"] = slope
-        out[f"{kind}_ioff_per_um"] = table[f"{kind}_id"][0, :, :, top, 0]
+        zero = int(np.argmin(np.abs(vgs)))
+        out[f"{kind}_ioff_per_um"] = table[f"{kind}_id"][0, :, :, top, zero]
     return out
 
 
@@ -365,17 +376,22 @@ class Table:
     def value(self, kind, quantity, width, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point; id, gm, gds and the capacitances scale with width.
 
-        Between the two swept widths the per-um value is interpolated in 1/W, which follows
-        the narrow-width shift of the threshold.
+        The current per um of the kits' models grows with W (by 1.7 times from 0.5 to 20 um
+        for sg13_lv_nmos), so the per-um value is interpolated in log W between swept widths.
+        Outside them the nearest width holds.
         """
-        wide, narrow = (float(value) for value in self.arrays["widths"])
-        share = (1 / width - 1 / wide) / (1 / narrow - 1 / wide)
-        share = min(max(share, 0.0), 1.0)
+        widths = [float(value) for value in self.arrays["widths"]]
+        if not widths == sorted(widths, reverse=True):
+            raise TableError("table widths are not stored widest first")
         grids = self.arrays[f"{kind}_{quantity}"][:, self.length_index(length)]
         axes = (self.arrays["vsb"], self.arrays["vds"], self.arrays["vgs"])
-        result = _trilinear(grids[0], *axes, vsb, vds, vgs)
+        logs = [-math.log(value) for value in widths]
+        target = min(max(-math.log(width), logs[0]), logs[-1])
+        upper = next(index for index in range(1, len(widths)) if target <= logs[index])
+        share = (target - logs[upper - 1]) / (logs[upper] - logs[upper - 1])
+        result = _trilinear(grids[upper - 1], *axes, vsb, vds, vgs)
         if share > 0:
-            result = (1 - share) * result + share * _trilinear(grids[1], *axes, vsb, vds, vgs)
+            result = (1 - share) * result + share * _trilinear(grids[upper], *axes, vsb, vds, vgs)
         return result if quantity == "vth" else result * width
 
     def vt(self, kind, length, vsb=0.0):

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import stat
 from functools import cache
 from pathlib import Path
@@ -87,18 +88,11 @@ def test_ihp_table_between_bias_points(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason=(
-    "sg13_lv_nmos carries more current per um as W grows (ID/W at L = 0.4, VGS = 0.5, VDS = 0.6 is 19.4 uA/um at "
-    "5 um and 25.9 uA/um at 20 um), but Table.value holds the 5 um value per um beyond the widest swept width; "
-    "at W = 20 um, VGS = 0.455, VDS = 0.5125 the table gives ID 29% and gm 20% under ngspice"))
 def test_ihp_table_beyond_the_wide_width(tmp_path):
     _compare(tmp_path, IHP, "nmos", 20.0, 0.4, 0.455, 0.5125, OFF_GRID)
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason=(
-    "the interpolation in 1/W between 0.5 and 5 um does not follow sg13_lv_nmos: at W = 2 um, L = 0.4, "
-    "VGS = 0.5, VDS = 0.6 the table gives ID 11% and gm 7% over ngspice"))
 def test_ihp_table_between_widths(tmp_path):
     _compare(tmp_path, IHP, "nmos", 2.0, 0.4, 0.5, 0.6, OFF_GRID)
 
@@ -193,17 +187,17 @@ def test_off_current_grows_with_the_fast_corner(kit_name):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason=(
-    "the sweep runs at the ngspice default gmin of 1e-12 S, which sets the sky130A off-current: at ss_cold the "
-    "table holds 3.22e-13 A/um for nfet_01v8 W = 5, L = 1 at VDS = 1.6 V (gmin x VDS / W = 3.2e-13) while the "
-    "same device gives 2.4e-15 A/um with gmin = 1e-15"))
 def test_sky130_off_current_is_above_gmin(tmp_path):
     table = _table(SKY130, "ss_cold")
     top = float(table.arrays["vds"][-1])
     stored = table.arrays["nmos_ioff_per_um"][table.length_index(1.0), 0]
-    current, _ = _operating_point(tmp_path, SKY130, "ss_cold", "nmos", 5.0, 1.0, 0.0, top,
+    # The off-current is kept for the widest swept device
+    width = float(table.arrays["widths"][0])
+    current, _ = _operating_point(tmp_path, SKY130, "ss_cold", "nmos", width, 1.0, 0.0, top,
                                   options=(".option gmin=1e-15",))
-    assert stored == pytest.approx(current / 5.0, rel=0.2), f"table {stored:.3g}, gmin floor {GMIN * top / 5:.3g}"
+    leakage = current / width
+    assert abs(stored / leakage - 1) < 0.2, (
+        f"table {stored:.3g} A/um, device {leakage:.3g} A/um, gmin floor {GMIN * top / width:.3g} A/um")
 
 
 # REFUSALS
@@ -288,7 +282,7 @@ def test_ngspice_crash(tmp_path, monkeypatch):
 
 
 def test_ngspice_time_out(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(_fake_ngspice(tmp_path / "bin", "exec sleep 5")))
+    monkeypatch.setenv("PATH", str(_fake_ngspice(tmp_path / "bin", f"exec {shutil.which('sleep')} 5")))
     with pytest.raises(TableError, match="ran over"):
         devices.run_ngspice("* nothing\n.end\n", tmp_path / "run", lookup_kit(IHP), timeout=0.5)
 
@@ -338,7 +332,8 @@ def test_width_interpolation_on_a_flat_table(wide, narrow):
     assert table.value("nmos", "id", 0.5, 0.4, 0.5, 0.5) == pytest.approx(0.5 * narrow)
     assert table.value("nmos", "id", 20.0, 0.4, 0.5, 0.5) == pytest.approx(20.0 * wide)
     assert table.value("nmos", "id", 0.3, 0.4, 0.5, 0.5) == pytest.approx(0.3 * narrow)
-    assert table.value("nmos", "vth", 1.0, 0.4, 0.5, 0.5) == pytest.approx(wide + (narrow - wide) * 0.8 / 1.8)
+    share = math.log(5.0 / 1.0) / math.log(5.0 / 0.5)
+    assert table.value("nmos", "vth", 1.0, 0.4, 0.5, 0.5) == pytest.approx(wide + (narrow - wide) * share)
     for width in (4.5, 0.6):
         value = table.value("nmos", "id", width, 0.4, 0.5, 0.5)
         low, high = sorted((width * wide, width * narrow))
@@ -347,12 +342,16 @@ def test_width_interpolation_on_a_flat_table(wide, narrow):
         assert abs(value - width * nearer) < abs(value - width * (wide + narrow - nearer))
 
 
-@pytest.mark.parametrize("quantity", ["id", "cgg"])
-@pytest.mark.parametrize("width", [4.5, 0.6])
-def test_width_interpolation_on_the_ihp_table(quantity, width):
+# ID is larger per um on the wide device, C_gd on the narrow one
+@pytest.mark.parametrize("quantity, vgs", [("id", 0.5), ("cgd", 0.8)])
+@pytest.mark.parametrize("width, neighbours", [(4.5, (5.0, 2.0)), (0.6, (2.0, 0.5))])
+def test_width_interpolation_on_the_ihp_table(quantity, vgs, width, neighbours):
     table = _table(IHP, "tt")
-    point = (0.4, 0.5, 0.6)
-    per_width = [table.value("nmos", quantity, swept, *point) / swept for swept in (5.0, 0.5)]
-    assert per_width[0] != pytest.approx(per_width[1], rel=0.01)
-    low, high = sorted(width * value for value in per_width)
-    assert low < table.value("nmos", quantity, width, *point) < high
+    point = (0.4, vgs, 0.6)
+    per_width = [table.value("nmos", quantity, swept, *point) / swept for swept in neighbours]
+    value = table.value("nmos", quantity, width, *point)
+    if abs(per_width[0] / per_width[1] - 1) <= 0.02:
+        assert value == pytest.approx(width * per_width[0], rel=0.02)
+        return
+    low, high = sorted(width * item for item in per_width)
+    assert low < value < high

@@ -69,6 +69,7 @@ class Result:
     figures: list = field(default_factory=list)
     checks: list = field(default_factory=list)
     seconds: dict = field(default_factory=dict)
+    traces: dict = field(default_factory=dict)     # (corner, phase) -> Trace, for the plots
 
 
 def _round_up(value, step):
@@ -128,15 +129,24 @@ def switch_conductance(table, kind, width, level):
 def size_switch(tables, kinds, level, capacitance, window, share=1.0):
     """Smallest width (both devices equal) that settles capacitance within the window at every corner.
 
-    share splits the allowed resistance between switches in series.
+    level is the channel voltage, or a function of a corner's table that gives it. share
+    splits the allowed resistance between switches in series.
     """
     needed = UNIT_MIN_W_UM
     for table in tables.values():
-        limit = share * window / (SETTLING_TAUS * capacitance)
-        unit = sum(switch_conductance(table, kind, 1.0, level) for kind in kinds)
-        if unit <= 0:
-            raise SizingError(f"switch at {level:.2f} V does not conduct at {table.corner}")
-        needed = max(needed, 1.0 / (limit * unit))
+        at = level(table) if callable(level) else level
+        resistance = share * window / (SETTLING_TAUS * capacitance)
+
+        def conductance(width):
+            return sum(switch_conductance(table, kind, width, at) for kind in kinds)
+
+        if conductance(1.0) <= 0:
+            raise SizingError(f"switch at {at:.2f} V does not conduct at {table.corner}")
+        # The conductance per um changes with W, so the width is found by iteration
+        width = 1.0 / (resistance * conductance(1.0))
+        for _ in range(8):
+            width = width / (resistance * conductance(width))
+        needed = max(needed, width)
     return _round_up(needed, SWITCH_STEP_UM)
 
 
@@ -296,12 +306,20 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
     gate_cap = c_c * 1e-15 + max(
         table.value("nmos", "cgg", chosen.input_n[0], chosen.input_n[1], vdd / 2, vdd / 2) for table in tables.values())
     bias_tt = biases[chosen.input_n, "tt"]
-    out_w = size_switch(tables, ("nmos", "pmos"), vcm, load, reset)
-    gate_n_w = size_switch(tables, ("nmos", "pmos"), bias_tt.vbn, gate_cap, reset)
-    gate_p_w = size_switch(tables, ("nmos", "pmos"), bias_tt.vbp, gate_cap, reset)
+    def middle(table):
+        return table.vdd / 2
+
+    def supply(table):
+        return table.vdd
+
+    out_w = size_switch(tables, ("nmos", "pmos"), middle, load, reset)
+    gate_n_w = size_switch(tables, ("nmos", "pmos"), lambda table: biases[chosen.input_n, table.corner].vbn,
+                           gate_cap, reset)
+    gate_p_w = size_switch(tables, ("nmos", "pmos"), lambda table: biases[chosen.input_n, table.corner].vbp,
+                           gate_cap, reset)
     recharge = min(stop - start for start, stop in phases["PH_CHA"]) * 1e-9
     charge_n = size_switch(tables, ("nmos",), 0.0, c_res * 1e-15, recharge, share=0.5)
-    charge_p = size_switch(tables, ("pmos",), vdd, c_res * 1e-15, recharge, share=0.5)
+    charge_p = size_switch(tables, ("pmos",), supply, c_res * 1e-15, recharge, share=0.5)
     rail = UNIT_MIN_W_UM
     for name, table in tables.items():
         peak = phase_gain(table, chosen, biases[chosen.input_n, name], c_res * 1e-15, load, 1e-9, c_c=c_c * 1e-15,
@@ -330,11 +348,11 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
         "unit_ff": round(unit, 2), "unit_side_um": unit_side,
         "units": {"c_s": units_s, "c_snc": units_snc, "c_cls": units_cls, "c_i": units_i},
         "switches_um": {
-            "input": size_switch(tables, ("nmos", "pmos"), vcm, c_s * 1e-15, sample),
-            "top_plate": size_switch(tables, ("nmos", "pmos"), vcm, (c_s + units_snc * unit) * 1e-15, top),
-            "transfer": size_switch(tables, ("nmos", "pmos"), vcm, c_s * 1e-15, transfer),
-            "cls_reset": size_switch(tables, ("nmos", "pmos"), vcm, units_cls * unit * 1e-15, reset),
-            "cls_series": size_switch(tables, ("nmos", "pmos"), vcm, units_cls * unit * 1e-15, level),
+            "input": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, sample),
+            "top_plate": size_switch(tables, ("nmos", "pmos"), middle, (c_s + units_snc * unit) * 1e-15, top),
+            "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer),
+            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset),
+            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level),
             "switch_length": short,
         },
     }
@@ -384,6 +402,7 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
                             ("core", core_load)):
             duration = _duration(result.phases, "PH_SNC" if phase == "core" else phase)
             traces[phase] = phase_gain(table, sizes, bias, sizes.c_res * 1e-15, load, duration, curve=curve)
+        result.traces.update({(name, phase): trace for phase, trace in traces.items()})
         core = traces["core"]
         swing = core.reservoir[0] - core.reservoir[-1]
         eq5 = theory.gain_eq5(sizes.c_res * 1e-15, swing / 2, core.n_eff, core_load, table.temp + 273.15)

@@ -20,10 +20,10 @@ replica_p:
 - 0.5
 - 1.0
 rail_n:
-- 4.2
+- 3.8
 - 0.13
 rail_p:
-- 4.2
+- 3.8
 - 0.13
 charge_n:
 - 0.5
@@ -32,16 +32,16 @@ charge_p:
 - 1.2
 - 0.13
 gate_n:
-- 1.2
+- 2.3
 - 0.13
 gate_p:
-- 1.2
+- 2.3
 - 0.13
 out_n:
-- 2.9
+- 3.4
 - 0.13
 out_p:
-- 2.9
+- 3.4
 - 0.13
 c_c: 1000.0
 c_res: 4000.0

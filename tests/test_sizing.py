@@ -1,0 +1,335 @@
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from cirfloat import sizes, theory
+from cirfloat.agreement import load_sheet
+from cirfloat.devices import Table, table_path
+from cirfloat.kits import IHP, SKY130
+from cirfloat.sizing import core, integrator, sheet
+from cirfloat.sizing.core import SizingError
+from cirfloat.sizing.integrator import PHASES, Result, SWITCH_STEP_UM, UNIT_MIN_W_UM
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORE_CASE = CASES / "sizes" / "ihp_core.yaml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PHASE_TIME = 82e-9
+
+
+def _window(name):
+    start, stop = PHASES[name][0]
+    return (stop - start) * 1e-9
+
+
+@pytest.fixture(scope="module")
+def ihp(core_sizes):
+    """Table, replica bias and discharge curve of the committed IHP core at each corner."""
+    prepared = {}
+    for name in CORNERS:
+        table = Table.load(table_path(IHP.name, name))
+        bias = core.replica(table, core_sizes)
+        prepared[name] = SimpleNamespace(table=table, bias=bias, curve=core.discharge_curve(table, core_sizes, bias))
+    return prepared
+
+
+# SHARED RESERVOIR
+
+@pytest.mark.parametrize("c_load", [0.85e-12, 1.8e-12])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_second_phase_on_a_used_reservoir(ihp, core_sizes, corner, c_load):
+    point = ihp[corner]
+    c_res = 4e-12
+    first = core.phase_gain(point.table, core_sizes, point.bias, c_res, c_load, PHASE_TIME, curve=point.curve)
+    second = core.phase_gain(point.table, core_sizes, point.bias, c_res, c_load, PHASE_TIME, curve=point.curve,
+                             start=first.reservoir[-1])
+    assert second.reservoir[0] == first.reservoir[-1]
+    assert abs(second.gain) <= theory.shared_reservoir_bound(c_res, c_load)
+    assert abs(second.gain) < 0.5 * abs(first.gain)
+
+
+# GAIN MODEL
+
+def test_eq5_at_the_first_numbers():
+    assert theory.gain_eq5(1.8e-12, 0.15, 1.3, 0.95e-12, 300.15) == pytest.approx(16.9, abs=0.1)
+
+
+def test_integrated_gain_against_eq5(ihp, core_sizes):
+    # A hand check at these numbers gave 0.6 to 0.68 of eq. 5, and the band leaves room on both sides
+    point = ihp["tt"]
+    trace = core.phase_gain(point.table, core_sizes, point.bias, 1.8e-12, 0.95e-12, PHASE_TIME, curve=point.curve)
+    drop = trace.reservoir[0] - trace.reservoir[-1]
+    eq5 = theory.gain_eq5(1.8e-12, drop / 2, trace.n_eff, 0.95e-12, point.table.temp + 273.15)
+    ratio = abs(trace.gain) / eq5
+    assert 0.45 <= ratio <= 0.85, f"gain {trace.gain:.2f}, eq. 5 {eq5:.2f} with n_eff {trace.n_eff:.2f}"
+
+
+# CAPACITOR SQUARES
+
+IHP_CAP = SimpleNamespace(cap_area=1.5, cap_edge=0.04)
+SKY130_CAP = SimpleNamespace(cap_area=2.0, cap_edge=0.15)
+
+
+@pytest.mark.parametrize("capacitance", [50.0, 600.0, 3000.0])
+def test_square_round_trip(capacitance):
+    side = integrator.square_side(IHP_CAP, capacitance, IHP)
+    assert abs(side / sizes.GRID - round(side / sizes.GRID)) < 1e-6
+    # Rounding the side to the grid moves the capacitance by at most half a grid step of its slope
+    slope = 2 * IHP_CAP.cap_area * side + 4 * IHP_CAP.cap_edge
+    assert abs(integrator.square_capacitance(IHP_CAP, side) - capacitance) <= slope * sizes.GRID / 2 + 1e-9
+    assert integrator.square_side(IHP_CAP, integrator.square_capacitance(IHP_CAP, side), IHP) == side
+
+
+def test_square_side_limits():
+    smallest, largest = IHP.cap_min_side_um, IHP.cap_max_side_um
+    assert integrator.square_side(IHP_CAP, integrator.square_capacitance(IHP_CAP, smallest), IHP) == smallest
+    assert integrator.square_side(IHP_CAP, integrator.square_capacitance(IHP_CAP, largest), IHP) == largest
+    for side in (smallest - sizes.GRID, largest + sizes.GRID):
+        with pytest.raises(SizingError, match="side"):
+            integrator.square_side(IHP_CAP, integrator.square_capacitance(IHP_CAP, side), IHP)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -50.0, math.nan])
+def test_square_side_refuses_a_capacitance(capacitance):
+    with pytest.raises(SizingError, match="not positive"):
+        integrator.square_side(IHP_CAP, capacitance, IHP)
+
+
+def test_square_units():
+    largest = integrator.square_capacitance(SKY130_CAP, SKY130.cap_max_side_um)
+    assert largest == pytest.approx(1818.0)
+    assert integrator.square_units(SKY130_CAP, 1000.0, SKY130)[0] == 1
+    assert integrator.square_units(SKY130_CAP, largest, SKY130) == (1, SKY130.cap_max_side_um)
+    assert integrator.square_units(SKY130_CAP, largest + 1, SKY130)[0] == 2
+    count, side = integrator.square_units(SKY130_CAP, 3500.0, SKY130)
+    assert count == 2 and side <= SKY130.cap_max_side_um
+    assert count * integrator.square_capacitance(SKY130_CAP, side) == pytest.approx(3500.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("capacitance", [1.0, 64 * 1818.0 + 100])
+def test_square_units_out_of_reach(capacitance):
+    with pytest.raises(SizingError):
+        integrator.square_units(SKY130_CAP, capacitance, SKY130)
+
+
+# SWITCHES
+
+class SwitchTable:
+    """Channel conductance per um of width, the same for both kinds and at every level."""
+
+    def __init__(self, corner, conductance):
+        self.corner, self.conductance = corner, conductance
+        self.vdd, self.lengths = 1.2, [0.13]
+
+    def value(self, kind, quantity, width, length, vgs, vds, vsb=0.0):
+        assert quantity == "gds" and vds == 0.0 and length == 0.13
+        return self.conductance * width
+
+
+FAKE_SWITCHES = {"tt": 100e-6, "ss_cold": 30e-6, "ff_hot": 200e-6}
+
+
+def _settles(table, kinds, level, capacitance, window, width, share=1.0):
+    conductance = sum(integrator.switch_conductance(table, kind, width, level) for kind in kinds)
+    return integrator.SETTLING_TAUS * capacitance / conductance <= share * window
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "tt", "ff_hot"), ("tt", "ff_hot", "ss_cold")])
+def test_switch_width_on_a_known_conductance(order):
+    tables = {name: SwitchTable(name, FAKE_SWITCHES[name]) for name in order}
+    kinds, capacitance, window = ("nmos", "pmos"), 1e-12, 100e-9
+    width = integrator.size_switch(tables, kinds, 0.6, capacitance, window)
+    assert width == pytest.approx(1.2)
+    assert all(_settles(table, kinds, 0.6, capacitance, window, width) for table in tables.values())
+    assert not _settles(tables["ss_cold"], kinds, 0.6, capacitance, window, width - SWITCH_STEP_UM)
+    assert integrator.size_switch(tables, kinds, 0.6, capacitance, window, share=0.5) == pytest.approx(2.4)
+    assert integrator.size_switch(tables, kinds, 0.6, 1e-15, window) == UNIT_MIN_W_UM
+
+
+def test_switch_that_does_not_conduct():
+    tables = {"tt": SwitchTable("tt", 100e-6), "ss_cold": SwitchTable("ss_cold", 0.0)}
+    with pytest.raises(SizingError, match="ss_cold"):
+        integrator.size_switch(tables, ("nmos",), 0.0, 1e-12, 100e-9)
+
+
+def _real_switch(ihp, kinds, level, capacitance, window, share):
+    tables = {name: point.table for name, point in ihp.items()}
+    width = integrator.size_switch(tables, kinds, level, capacitance, window, share)
+    backwards = dict(reversed(list(tables.items())))
+    assert integrator.size_switch(backwards, kinds, level, capacitance, window, share) == width
+    for name, table in tables.items():
+        assert _settles(table, kinds, level, capacitance, window, width, share), name
+    smaller = round(width - SWITCH_STEP_UM, 6)
+    assert not _settles(tables["ss_cold"], kinds, level, capacitance, window, smaller, share), (
+        f"{smaller} um still settles at ss_cold")
+
+
+def test_charge_switch_on_the_ihp_tables(ihp, core_sizes):
+    recharge = min(stop - start for start, stop in PHASES["PH_CHA"]) * 1e-9
+    _real_switch(ihp, ("pmos",), IHP.vdd, core_sizes.c_res * 1e-15, recharge, 0.5)
+
+
+def test_output_reset_switch_on_the_ihp_tables(ihp, core_sizes):
+    _real_switch(ihp, ("nmos", "pmos"), IHP.vdd / 2, core_sizes.c_load * 1e-15, _window("PH_RST"), 1.0)
+
+
+# SIZES FILES
+
+def test_sizes_case_loads(core_sizes):
+    assert core_sizes.input_n == (20.0, 0.4)
+    assert sizes.from_mapping(core_sizes.as_mapping()) == core_sizes
+
+
+def _refused(mapping, *words):
+    with pytest.raises(sizes.SizesError) as caught:
+        sizes.from_mapping(mapping, "case.yaml")
+    for word in ("case.yaml", *words):
+        assert word in str(caught.value)
+
+
+def test_sizes_refusals(core_sizes):
+    good = core_sizes.as_mapping()
+    _refused({key: value for key, value in good.items() if key != "c_res"}, "missing c_res")
+    _refused(dict(good, c_extra=1.0), "unknown c_extra")
+    _refused(dict(good, input_n=[-20.0, 0.4]), "input_n")
+    _refused(dict(good, input_n=[0.0, 0.4]), "input_n")
+    _refused(dict(good, input_units=True), "input_units")
+    _refused(dict(good, input_units=0), "input_units")
+    _refused(dict(good, input_units=2.0), "input_units")
+    _refused(dict(good, rail_n=[8.3]), "rail_n")
+    _refused(dict(good, rail_n=[8.3, 0.13, 1.0]), "rail_n")
+    _refused(dict(good, c_c=0.0), "c_c")
+    _refused(dict(good, c_c=math.nan), "c_c")
+    _refused(dict(good, c_c="1000"), "c_c")
+    _refused([good], "not a mapping")
+    assert sizes.from_mapping(dict(good, input_units=1, c_c=0.001)) == replace(core_sizes, input_units=1, c_c=0.001)
+
+
+def test_sizes_files_refused(tmp_path):
+    with pytest.raises(sizes.SizesError, match="garbled_sizes.yaml"):
+        sizes.load(CASES / "sizing" / "garbled_sizes.yaml")
+    with pytest.raises(sizes.SizesError, match="absent.yaml"):
+        sizes.load(tmp_path / "absent.yaml")
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("case, words", [("unknown_kit.yaml", ("kit", "nokit")),
+                                         ("missing_key.yaml", ("noise_budget_uv",))])
+def test_size_refuses_a_bad_spec(tmp_path, case, words):
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "cirfloat", "size", f"tests/cases/spec/{case}", "--out", str(out),
+                             "--tables", str(tmp_path / "tables")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 2, result.stderr
+    for word in words:
+        assert word in result.stderr
+    assert not out.exists()
+
+
+def test_size_into_a_file(tmp_path, monkeypatch, capsys, core_sizes):
+    from cirfloat.__main__ import main
+
+    monkeypatch.setattr(integrator, "size", lambda *arguments, **options: _result(core_sizes))
+    blocker = tmp_path / "out"
+    blocker.write_text("a file, not a folder\n")
+    assert main(["size", str(ROOT / "specs" / "integrator_ihp.yaml"), "--out", str(blocker)]) == 2
+    assert str(blocker) in capsys.readouterr().err
+
+
+# BUILT SHEETS
+
+def _built(short):
+    path = ROOT / "build" / short / "predicted.yaml"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make size")
+    return path
+
+
+def test_ihp_sheet():
+    path = _built("ihp")
+    data = load_sheet(path)
+    first = path.read_text().split("\n", 1)[0]
+    assert first == "# generated by python -m cirfloat size specs/integrator_ihp.yaml; do not edit"
+    figures = {figure["name"]: figure for figure in data["figures"]}
+    for name in ("core_gain.a_op", "core_gain.a_op_db"):
+        assert set(figures[name]["predicted"]) == set(CORNERS)
+        assert 1 < figures[name]["factor"] <= 2
+    assert all(value < 0 for value in figures["core_gain.a_op"]["predicted"].values())
+
+
+def test_ihp_sheet_matches_the_sizes_case(core_sizes):
+    assert sizes.load(_built("ihp")) == core_sizes, (
+        f"the core sizes of build/ihp/predicted.yaml differ from {CORE_CASE.relative_to(ROOT)}; "
+        "refresh the case from the sheet")
+
+
+def test_sky130_sheet():
+    path = _built("sky130")
+    assert load_sheet(path)["kit"] == SKY130.name
+    assert path.read_text().startswith("# generated by python -m cirfloat size specs/integrator_sky130.yaml")
+
+
+# BENCH LOAD
+
+def test_bench_load_is_the_engine_load():
+    load = sheet.bench_load(IHP.name)
+    assert load == 850.0
+    assert load == round(load_sheet(_built("ihp"))["sizes"]["core"]["c_load"])
+
+
+@pytest.mark.parametrize("case", ["core_gain_no_cl.sp", "core_gain_cl_pf.sp"])
+def test_bench_without_a_load(tmp_path, case):
+    folder = tmp_path / "benches" / IHP.short
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "sizing" / case, folder / "core_gain.sp")
+    with pytest.raises(ValueError, match="cl="):
+        sheet.bench_load(IHP.name, root=tmp_path)
+
+
+# SHEET FILES
+
+def _result(core_sizes):
+    return Result(
+        kit=IHP.name, spec=SimpleNamespace(path="specs/integrator_ihp.yaml"), sizes=core_sizes,
+        integrator={"unit_ff": 50.02, "units": {"c_s": 20, "c_i": 40}}, phases={"PH_SNC": [[165.0, 247.0]]},
+        corners={"tt": {"core_gain": -17.3, "supply_ua": {"reservoirs": 6.1, "total": 9.4}}},
+        figures=[{"name": "core_gain.a_op", "row": "core_gain", "unit": "V/V", "factor": 1.3,
+                  "predicted": {"tt": -17.3}}],
+        checks=[{"name": "worst core gain (dB)", "value": 24.76, "limit": 18.0, "sense": "min", "unit": "dB",
+                 "ok": True}],
+        seconds={"total": 1.0})
+
+
+def test_sheet_write(tmp_path, core_sizes):
+    folder = tmp_path / "ihp"
+    path = sheet.write(_result(core_sizes), folder)
+    assert path == folder / "predicted.yaml"
+    assert sorted(item.name for item in folder.iterdir()) == ["predicted.md", "predicted.yaml"]
+    assert path.read_text().startswith("# generated by python -m cirfloat size specs/integrator_ihp.yaml")
+    assert load_sheet(path)["figures"][0]["predicted"] == {"tt": -17.3}
+    assert sizes.load(path) == core_sizes
+    assert "| core_gain.a_op | core_gain | V/V | -17.3 | x1.3 |" in (folder / "predicted.md").read_text()
+
+
+def test_sheet_write_into_a_file(tmp_path, core_sizes):
+    blocker = tmp_path / "ihp"
+    blocker.write_text("a file, not a folder\n")
+    with pytest.raises(OSError):
+        sheet.write(_result(core_sizes), blocker)
+    assert [item.name for item in tmp_path.iterdir()] == ["ihp"]
+    assert blocker.read_text() == "a file, not a folder\n"
+
+
+def test_sheet_write_failing_late(tmp_path, core_sizes):
+    folder = tmp_path / "ihp"
+    (folder / "predicted.md").mkdir(parents=True)
+    with pytest.raises(OSError):
+        sheet.write(_result(core_sizes), folder)
+    assert not list(folder.glob("*.part"))
