@@ -34,7 +34,7 @@ Findings
      - Eq. 5 of the CLS-assisted FIA paper (Section II) gives 16.9 at tt and 14.2 at ff_hot for C_RES = 1.8 pF, not 20. The start of the discharge is in moderate inversion, where the integrated gm gives only 0.6 to 0.68 of eq. 5.
      - high
      - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it (``cirfloat/sizing/core.py``). It sized 4 pF reservoirs for the core, and the bench holds reservoir A on the rails from 165 to 247 ns.
-     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.04). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is open (``fia_ihp:spec:fia_gain``).
+     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.03). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is open (``fia_ihp:spec:fia_gain``).
    * - 3
      - SNC cancels the FIA offset, so nmos_half_width escaped the offset row
      - With SNC running the integrator offset is r·V_os with r = 1 − C_SNC·A_OP/C_X, about −0.09 to 0.2 over the corners. The 9 to 14 mV shift of the half-width NMOS shrinks to 5 mV or less and stays inside ±12 mV.
@@ -88,4 +88,4 @@ The review also held that PMOS switch leakage into RP at ff_hot moves the output
 Budgets
 -------
 
-Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The engine now predicts 14.6 µA at ff_hot on SG13G2 but 24.4 µA on SKY130, where the mid-rail switches that settle at ss_cold take 8.3 µA of gate charge. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).
+Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The engine now predicts 14.6 µA at ff_hot on SG13G2 but 17.7 µA on SKY130, where the reservoirs alone take 11.0 µA. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).

@@ -21,14 +21,15 @@ python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --fi
 
 One ngspice deck per kit and corner holds every sweep, because loading the SKY130 models dominates a run. The corners are read from the locked limits (`signoff/fia_*.limits.toml`), so the tables and sign-off use the same process, supply, temperature and capacitor corner.
 
-- NMOS and PMOS at two widths (5 µm and the narrowest unit, 0.5 µm on SG13G2 and 0.42 µm on SKY130), six lengths from the kit minimum to 10 µm, and five source-body voltages from 0 to 0.9 V.
-- One DC sweep of VGS (10 mV steps) and VDS (25 mV steps) from 0 to the corner's supply. Each point keeps the drain current and the model's gm, gds, Vt, C_gg and C_gd.
+- NMOS and PMOS at four widths (20, 5 and 2 µm and the narrowest unit, 0.5 µm on SG13G2 and 0.42 µm on SKY130), six lengths from the kit minimum to 10 µm, and five source-body voltages from 0 to 0.9 V.
+- One DC sweep of VGS from −0.2 V (10 mV steps) and VDS from 0 (50 mV steps) to the corner's supply. Each point keeps the drain current and the model's gm, gds, Vt, C_gg and C_gd. The sweep starts below zero because the leakiest devices at ff_hot are already above threshold at VGS = 0, and it runs with gmin = 1e-15 S so that the SKY130 off-currents stay above the solver's floor.
+- ngspice drops vectors from a long `save` line without a message, and a dropped vector reads back as one constant. The deck saves in short lines, and the table builder refuses a table whose gm does not vary with VGS.
 - The models report the intrinsic gate charge without the overlaps, so the gate-source and gate-drain overlap capacitances are added back. Without them the Miller charge of the 20 µm input devices was a factor of 20 low.
 - Vt at 100 nA·W/L, the slope factor n from the steepest subthreshold decade and the off-current at VDS = VDD are derived from the wide devices.
 - The capacitance per area and per edge of cap_cmim and cap_mim_m3_1 comes from an AC run of two square capacitors. A third, rectangular one checks the fit.
 - A_VT comes from a separate run at tt with the kits' mismatch models: 100 diode-connected pairs of each kind at W/L = 2/1 µm and 200 nA per square, seed 11. We report it in the pair convention, σ(ΔV_GS)·√(WL).
 
-Values between the two widths are interpolated in 1/W, which follows the narrow-width shift of the threshold. This matters for the replica bias, whose 0.5 µm devices set the current of the 20 µm input pair.
+The current per µm of both kits' models grows with W. For sg13_lv_nmos at L = 0.4 µm, VGS = 0.5 V it is 15.3 µA/µm at 0.5 µm and 25.9 µA/µm at 20 µm. Values between the swept widths are therefore interpolated in log W. This matters for the replica bias, whose 0.5 µm devices set the current of the 20 µm input pair.
 
 ## Gain model
 
@@ -38,7 +39,7 @@ Each amplification phase starts from a full reservoir. At each reservoir voltage
 - Each floating gate follows the input through C_C against its gate capacitance, and the output through C_gd. This Miller feedback takes the gate swing from about 0.95 to 0.7 of the input over a PH_SNC.
 - The output integrates gm times the gate voltage, less gds times the output, into the phase's load.
 
-Beside it the sheet reports the closed form of the CLS-assisted FIA paper (Section II, eq. 5) with the charge-weighted n_eff of the same trace and half the reservoir drop as ΔV_S. The integrated gain is 0.61 to 0.63 of eq. 5 on SG13G2 and 0.55 to 0.63 on SKY130, close to the plan's estimate of 0.6 to 0.68.
+Beside it the sheet reports the closed form of the CLS-assisted FIA paper (Section II, eq. 5) with the charge-weighted n_eff of the same trace and half the reservoir drop as ΔV_S. The integrated gain is 0.61 to 0.63 of eq. 5 on SG13G2, close to the plan's estimate of 0.6 to 0.68, and 0.48 to 0.61 on SKY130.
 
 ## Sizing
 
@@ -68,19 +69,19 @@ Each figure in `predicted.yaml` names its bench figure and row, with a value per
 
 ## Results
 
-core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integrator_ihp.yaml`, and the measurement from `signoff run signoff/fia_ihp.toml` (signoff 1.6c, extracted netlist, 850 fF load) on commit 042bdfe, compared by `python -m cirfloat agreement`:
+core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integrator_ihp.yaml`, and the measurement from `signoff run signoff/fia_ihp.toml` (signoff 1.6c, extracted netlist, 850 fF load) on commit 2923abb, compared by `python -m cirfloat agreement`:
 
 | corner | predicted a_op | measured a_op | ratio | predicted dB | measured dB |
 |---|---|---|---|---|---|
-| tt | -17.32 | -16.99 | 0.981 | 24.77 | 24.60 |
-| ss_cold | -17.81 | -18.46 | 1.037 | 25.01 | 25.32 |
-| ff_hot | -17.24 | -15.93 | 0.924 | 24.73 | 24.04 |
+| tt | -17.35 | -16.97 | 0.978 | 24.79 | 24.59 |
+| ss_cold | -17.87 | -18.44 | 1.031 | 25.04 | 25.31 |
+| ff_hot | -17.24 | -15.91 | 0.923 | 24.73 | 24.03 |
 
-The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm².
+The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm². `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
-On SKY130 the sheet meets the gain rows, but it predicts 24.4 µA of supply at ff_hot against the 15 µA row. The mid-rail transmission gates must be 27 to 61 µm wide to settle at ss_cold, and their gate charge takes 8.3 µA. The SKY130 core and integrator will have to answer this with another switch.
+On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 0.8 pF, 3.5 pF reservoirs split into two squares and C_CLS = 10 units. It predicts 17.7 µA of supply at ff_hot against the 15 µA row, of which the reservoirs take 11.0 µA. The input devices start the phase at 185 µA there, and the search has no smaller start current to choose from, because the replica ratio is fixed in this release.
 
-On both kits the noise with SNC is predicted at about 102 to 104 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
+On both kits the noise with SNC is predicted at about 102 to 105 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
 
 ## Run times
 
@@ -88,7 +89,7 @@ Times of `python -m cirfloat tables` on this 2-core machine, each ngspice run on
 
 | kit | tt | ss_cold | ff_hot | mismatch |
 |---|---|---|---|---|
-| ihp-sg13g2 | 47.7 s | 37.0 s | 50.4 s | 2.8 s |
-| sky130A | 86.0 s | 65.1 s | 99.8 s | 2.5 s |
+| ihp-sg13g2 | 57.8 s | 45.4 s | 67.6 s | 3.1 s |
+| sky130A | 126.5 s | 101.2 s | 160.3 s | 3.0 s |
 
-`python -m cirfloat size` takes about 70 s per kit, most of it in the gain grid.
+The two kits ran at the same time, one on each core. `python -m cirfloat size` takes about 75 s per kit, most of it in the gain grid.
