@@ -90,7 +90,7 @@ def main(argv=None):
         from .devices import TableError, write_tables
         try:
             write_tables(args.kit, args.out, progress=lambda text: print(text, flush=True))
-        except (TableError, KitError) as error:
+        except (TableError, KitError, OSError) as error:
             print(f"cirfloat: {error}", file=sys.stderr)
             return 2
         return 0

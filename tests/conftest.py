@@ -1,4 +1,5 @@
 import os
+import stat
 from pathlib import Path
 
 import pytest
@@ -25,3 +26,15 @@ def core_layout(core_sizes):
         pytest.fail("ihp-sg13g2 is not installed under PDK_ROOT; the layout tests can't run")
     from cirfloat.layout.floorplan import draw
     return draw(fia_core("ihp-sg13g2", core_sizes))
+
+
+@pytest.fixture
+def fake_ngspice():
+    """Writes a shell script named ngspice into a folder, for runs that must fail."""
+    def make(folder, body):
+        folder.mkdir()
+        script = folder / "ngspice"
+        script.write_text("#!/bin/sh\n" + body + "\n")
+        script.chmod(script.stat().st_mode | stat.S_IXUSR)
+        return folder
+    return make

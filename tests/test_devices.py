@@ -1,7 +1,6 @@
 import math
 import re
 import shutil
-import stat
 from functools import cache
 from pathlib import Path
 
@@ -88,7 +87,7 @@ def test_ihp_table_between_bias_points(tmp_path):
 
 
 @pytest.mark.slow
-def test_ihp_table_beyond_the_wide_width(tmp_path):
+def test_ihp_table_at_the_widest_width(tmp_path):
     _compare(tmp_path, IHP, "nmos", 20.0, 0.4, 0.455, 0.5125, OFF_GRID)
 
 
@@ -260,14 +259,6 @@ def test_mismatch_file_refused(tmp_path):
         devices.load_mismatch(IHP, tmp_path)
 
 
-def _fake_ngspice(folder, body):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return folder
-
-
 def test_ngspice_missing(tmp_path, monkeypatch):
     (tmp_path / "empty").mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
@@ -275,14 +266,14 @@ def test_ngspice_missing(tmp_path, monkeypatch):
         devices.run_ngspice("* nothing\n.end\n", tmp_path / "run", lookup_kit(IHP))
 
 
-def test_ngspice_crash(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(_fake_ngspice(tmp_path / "bin", "exit 3")))
+def test_ngspice_crash(tmp_path, monkeypatch, fake_ngspice):
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "exit 3")))
     with pytest.raises(TableError, match="exit 3"):
         devices.run_ngspice("* nothing\n.end\n", tmp_path / "run", lookup_kit(IHP))
 
 
-def test_ngspice_time_out(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(_fake_ngspice(tmp_path / "bin", f"exec {shutil.which('sleep')} 5")))
+def test_ngspice_time_out(tmp_path, monkeypatch, fake_ngspice):
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", f"exec {shutil.which('sleep')} 5")))
     with pytest.raises(TableError, match="ran over"):
         devices.run_ngspice("* nothing\n.end\n", tmp_path / "run", lookup_kit(IHP), timeout=0.5)
 

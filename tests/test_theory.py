@@ -1,6 +1,5 @@
 import math
 import os
-import stat
 
 import pytest
 import sympy as sp
@@ -12,14 +11,6 @@ from cirfloat.theory import (
 )
 
 ROOM = 300.15
-
-
-def _fake_ngspice(folder, body):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return folder
 
 
 # KT/C
@@ -233,22 +224,22 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
         theory.run_noise_rc(10e3, 1e-12, 27.0, tmp_path / "run")
 
 
-def test_failing_ngspice_raises(tmp_path, monkeypatch):
-    tools = _fake_ngspice(tmp_path / "bin", "echo 'onoise_total = 4.1e-09'\nexit 1")
+def test_failing_ngspice_raises(tmp_path, monkeypatch, fake_ngspice):
+    tools = fake_ngspice(tmp_path / "bin", "echo 'onoise_total = 4.1e-09'\nexit 1")
     monkeypatch.setenv("PATH", str(tools) + os.pathsep + "/usr/bin:/bin")
     with pytest.raises(RuntimeError, match="exited with 1"):
         theory.run_noise_rc(10e3, 1e-12, 27.0, tmp_path / "run")
 
 
-def test_unreadable_ngspice_output_raises(tmp_path, monkeypatch):
-    tools = _fake_ngspice(tmp_path / "bin", "echo 'onoise_total = ?'")
+def test_unreadable_ngspice_output_raises(tmp_path, monkeypatch, fake_ngspice):
+    tools = fake_ngspice(tmp_path / "bin", "echo 'onoise_total = ?'")
     monkeypatch.setenv("PATH", str(tools) + os.pathsep + "/usr/bin:/bin")
     with pytest.raises(RuntimeError, match="onoise_total"):
         theory.run_noise_rc(10e3, 1e-12, 27.0, tmp_path / "run")
 
 
-def test_hanging_ngspice_raises(tmp_path, monkeypatch):
-    tools = _fake_ngspice(tmp_path / "bin", "exec sleep 30")
+def test_hanging_ngspice_raises(tmp_path, monkeypatch, fake_ngspice):
+    tools = fake_ngspice(tmp_path / "bin", "exec sleep 30")
     monkeypatch.setenv("PATH", str(tools) + os.pathsep + "/usr/bin:/bin")
     with pytest.raises(RuntimeError, match="did not finish"):
         theory.run_noise_rc(10e3, 1e-12, 27.0, tmp_path / "run", timeout=1)
