@@ -1,11 +1,11 @@
 import math
 import time
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from .. import theory
-from ..devices import Table, TableError, corners, load_mismatch, table_path
+from ..devices import Table, corners, load_mismatch, table_path
 from ..kits import kit as lookup_kit
 from ..sizes import CoreSizes, GRID
 from .core import SizingError, discharge_curve, phase_gain, replica
