@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-STEPS = 400
+STEPS = 200
 
 
 class SizingError(ValueError):

@@ -34,6 +34,7 @@ UNIT_MIN_W_UM = 0.5             # narrowest unit that the layout frame draws
 INPUT_AREA_FLOOR_UM2 = 8.0
 INPUT_LENGTH_RANGE_UM = (0.25, 1.0)
 INPUT_MAX_W_UM = 40.0
+REPLICA_LENGTHS_UM = (1.0, 2.0)  # replica diodes; the longer one halves the start current
 OFFSET_SHARE = 0.5              # share of the offset limit given to the input pair
 OFFSET_LIMIT_MV = 12.0
 C_C_CANDIDATES_FF = (600.0, 800.0, 1000.0, 1200.0)
@@ -70,6 +71,10 @@ class Result:
     checks: list = field(default_factory=list)
     seconds: dict = field(default_factory=dict)
     traces: dict = field(default_factory=dict)     # (corner, phase) -> Trace, for the plots
+
+
+def _key(sizes):
+    return sizes.input_n, sizes.replica_n
 
 
 def _round_up(value, step):
@@ -157,6 +162,98 @@ def _gain_grid(table, sizes, bias, curve, c_res, c_c, loads, duration):
     return [trace.gain for trace in traces], [trace.charge for trace in traces]
 
 
+def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, progress):
+    """C_SNC, C_C, C_RES and C_CLS for one input pair and replica, by a search over a gain grid."""
+    typical = tables["tt"]
+
+    # FEEDBACK NETWORK
+    def gate_side(table, c_c):
+        w, l = chosen.input_n
+        bias = biases[_key(chosen), table.corner]
+        gates = 0.0
+        for kind, vgs in (("nmos", bias.vbn), ("pmos", table.vdd - bias.vbp)):
+            cgg = table.value(kind, "cgg", w, l, vgs, table.vdd / 2)
+            gates += c_c * cgg / (c_c + cgg)
+        return gates
+
+    def network(table, c_c, units_cls, units_snc):
+        c_snc = units_snc * unit * 1e-15
+        c_cls = units_cls * unit * 1e-15
+        c_sum = (c_s + PARASITIC_SUM_FF) * 1e-15 + c_snc + gate_side(table, c_c)
+        c_int = c_i * 1e-15
+        beta1 = c_int / (c_int + c_sum)
+        series = c_int * c_sum / (c_int + c_sum)
+        c_out = series + NEXT_STAGE_FF * 1e-15
+        beta2 = beta1 * c_cls / (c_cls + c_out)
+        parasitic = PARASITIC_OUT_FF * 1e-15
+        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "beta1": beta1, "beta2": beta2,
+                "load_snc": c_snc + c_cls + parasitic, "load_a1": c_cls + series + parasitic,
+                "load_a2": c_cls * c_out / (c_cls + c_out) + parasitic}
+
+    # C_SNC from the SNC condition at tt with a first gain estimate
+    units_snc = 1
+    for _ in range(3):
+        net = network(typical, 800e-15, 18, units_snc)
+        gain = abs(phase_gain(typical, chosen, biases[_key(chosen), "tt"], 3500e-15, net["load_snc"],
+                              _duration(phases, "PH_SNC"), c_c=800e-15,
+                              curve=curves[_key(chosen), "tt"]).gain)
+        units_snc = max(1, round(theory.c_snc_for(c_s * 1e-15, gain) * 1e15 / unit))
+
+    # Gains on a grid of loads for each C_C, C_RES and corner, interpolated in 1/C_L
+    progress(f"size {kit.name}: gain grid over {len(C_C_CANDIDATES_FF)} C_C, {len(C_RES_CANDIDATES_FF)} C_RES "
+             f"and {len(tables)} corners")
+    loads = np.array([0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 2.8]) * 1e-12
+    grid = {}
+    for c_c in C_C_CANDIDATES_FF:
+        for c_res in C_RES_CANDIDATES_FF:
+            for name, table in tables.items():
+                bias, curve = biases[_key(chosen), name], curves[_key(chosen), name]
+                for phase in ("PH_SNC", "PH_A1", "PH_A2"):
+                    grid[c_c, c_res, name, phase] = _gain_grid(table, chosen, bias, curve, c_res * 1e-15,
+                                                               c_c * 1e-15, loads, _duration(phases, phase))
+
+    def gain_at(c_c, c_res, name, phase, load, which=0):
+        values = grid[c_c, c_res, name, phase][which]
+        return float(np.interp(1 / load, (1 / loads)[::-1], np.array(values)[::-1]))
+
+    def evaluate(c_c, c_res, units_cls):
+        rows = {}
+        for name, table in tables.items():
+            net = network(table, c_c * 1e-15, units_cls, units_snc)
+            a_snc = gain_at(c_c, c_res, name, "PH_SNC", net["load_snc"])
+            a1 = gain_at(c_c, c_res, name, "PH_A1", net["load_a1"])
+            a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
+            a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
+            charge = sum(gain_at(c_c, c_res, name, phase, net[load], which=1)
+                         for phase, load in (("PH_SNC", "load_snc"), ("PH_A1", "load_a1"), ("PH_A2", "load_a2")))
+            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff, reservoir_ua=charge * 1e15 / spec.period_ns)
+        return rows
+
+    best = None
+    for c_c in C_C_CANDIDATES_FF:
+        for c_res in C_RES_CANDIDATES_FF:
+            for units_cls in C_CLS_UNITS:
+                rows = evaluate(c_c, c_res, units_cls)
+                worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
+                worst_phase = min(min(abs(row["a_snc"]), abs(row["a1"]), abs(row["a2"])) for row in rows.values())
+                # Least reservoir current first, then the smaller capacitors for area
+                reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
+                cost = (round(reservoir_ua, 2), c_res, c_c, units_cls)
+                feasible = worst_eff >= CLS_TARGET_DB
+                key = (not feasible, cost if feasible else -worst_eff)
+                if best is None or key < best[0]:
+                    best = (key, c_c, c_res, units_cls, rows, worst_eff, worst_phase)
+    _, c_c, c_res, units_cls, rows, worst_eff, worst_phase = best
+    replica_ua = max(2 * biases[_key(chosen), name].current * 1e6 for name in tables)
+    supply_ua = max(row["reservoir_ua"] for row in rows.values()) + replica_ua
+    progress(f"size {kit.name}: {chosen.replica_n[1]} um replica: C_C {c_c:.0f} fF, C_RES {c_res:.0f} fF, "
+             f"C_CLS {units_cls} units, C_SNC {units_snc} unit, worst A_eff {worst_eff:.1f} dB, "
+             f"reservoirs and replica {supply_ua:.1f} uA")
+    return {"sizes": chosen, "units_snc": units_snc, "c_c": c_c, "c_res": c_res, "units_cls": units_cls,
+            "rows": rows, "worst_eff": worst_eff, "feasible": worst_eff >= CLS_TARGET_DB, "supply_ua": supply_ua}
+
+
+
 def size(spec, tables_root=None, progress=print, bench_load_ff=None):
     """Sizes the integrator and its FIA core for a spec and predicts its figures per corner."""
     kit = lookup_kit(spec.kit)
@@ -193,9 +290,12 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
                 c_c=C_C_CANDIDATES_FF[0], c_res=C_RES_CANDIDATES_FF[0], c_load=0.0,
                 c_c_units=1, c_c_side=1.0, c_res_units=1, c_res_side=1.0)
     candidates = []
-    for length in lengths:
-        width = min(INPUT_MAX_W_UM, _round_up(area / length, 2 * UNIT_MIN_W_UM))
-        candidates.append(CoreSizes(input_n=(width, length), input_p=(width, length), **base))
+    for replica_length in REPLICA_LENGTHS_UM:
+        diode = (UNIT_MIN_W_UM, replica_length)
+        for length in lengths:
+            width = min(INPUT_MAX_W_UM, _round_up(area / length, 2 * UNIT_MIN_W_UM))
+            candidates.append(CoreSizes(input_n=(width, length), input_p=(width, length),
+                                        **dict(base, replica_n=diode, replica_mirror=diode, replica_p=diode)))
 
     first_load = 2 * unit + 18 * unit
     curves, biases, score = {}, {}, []
@@ -204,98 +304,31 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
         for name, table in tables.items():
             bias = replica(table, candidate)
             curve = discharge_curve(table, candidate, bias)
-            biases[candidate.input_n, name] = bias
-            curves[candidate.input_n, name] = curve
+            biases[_key(candidate), name] = bias
+            curves[_key(candidate), name] = curve
             gain = phase_gain(table, candidate, bias, 3500e-15, first_load * 1e-15, _duration(phases, "PH_SNC"),
                               c_c=800e-15, curve=curve).gain
             worst = min(worst, abs(gain))
         score.append(worst)
-        progress(f"size {kit.name}: input pair {candidate.input_n[0]}/{candidate.input_n[1]} um, "
-                 f"worst PH_SNC gain {worst:.1f}")
-    chosen = candidates[int(np.argmax(score))]
+        progress(f"size {kit.name}: input pair {candidate.input_n[0]}/{candidate.input_n[1]} um on a "
+                 f"{candidate.replica_n[1]} um replica, worst PH_SNC gain {worst:.1f}")
+    # The best input pair for each replica length goes on to the full search
+    finalists = []
+    for replica_length in REPLICA_LENGTHS_UM:
+        group = [index for index, candidate in enumerate(candidates) if candidate.replica_n[1] == replica_length]
+        finalists.append(candidates[max(group, key=lambda index: score[index])])
     seconds["input pair"] = round(time.monotonic() - started - sum(seconds.values()), 1)
 
-    # FEEDBACK NETWORK
-    def gate_side(table, c_c):
-        w, l = chosen.input_n
-        bias = biases[chosen.input_n, table.corner]
-        gates = 0.0
-        for kind, vgs in (("nmos", bias.vbn), ("pmos", table.vdd - bias.vbp)):
-            cgg = table.value(kind, "cgg", w, l, vgs, table.vdd / 2)
-            gates += c_c * cgg / (c_c + cgg)
-        return gates
-
-    def network(table, c_c, units_cls, units_snc):
-        c_snc = units_snc * unit * 1e-15
-        c_cls = units_cls * unit * 1e-15
-        c_sum = (c_s + PARASITIC_SUM_FF) * 1e-15 + c_snc + gate_side(table, c_c)
-        c_int = c_i * 1e-15
-        beta1 = c_int / (c_int + c_sum)
-        series = c_int * c_sum / (c_int + c_sum)
-        c_out = series + NEXT_STAGE_FF * 1e-15
-        beta2 = beta1 * c_cls / (c_cls + c_out)
-        parasitic = PARASITIC_OUT_FF * 1e-15
-        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "beta1": beta1, "beta2": beta2,
-                "load_snc": c_snc + c_cls + parasitic, "load_a1": c_cls + series + parasitic,
-                "load_a2": c_cls * c_out / (c_cls + c_out) + parasitic}
-
-    # C_SNC from the SNC condition at tt with a first gain estimate
-    units_snc = 1
-    for _ in range(3):
-        net = network(typical, 800e-15, 18, units_snc)
-        gain = abs(phase_gain(typical, chosen, biases[chosen.input_n, "tt"], 3500e-15, net["load_snc"],
-                              _duration(phases, "PH_SNC"), c_c=800e-15,
-                              curve=curves[chosen.input_n, "tt"]).gain)
-        units_snc = max(1, round(theory.c_snc_for(c_s * 1e-15, gain) * 1e15 / unit))
-
-    # Gains on a grid of loads for each C_C, C_RES and corner, interpolated in 1/C_L
-    progress(f"size {kit.name}: gain grid over {len(C_C_CANDIDATES_FF)} C_C, {len(C_RES_CANDIDATES_FF)} C_RES "
-             f"and {len(tables)} corners")
-    loads = np.array([0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 2.8]) * 1e-12
-    grid = {}
-    for c_c in C_C_CANDIDATES_FF:
-        for c_res in C_RES_CANDIDATES_FF:
-            for name, table in tables.items():
-                bias, curve = biases[chosen.input_n, name], curves[chosen.input_n, name]
-                for phase in ("PH_SNC", "PH_A1", "PH_A2"):
-                    grid[c_c, c_res, name, phase] = _gain_grid(table, chosen, bias, curve, c_res * 1e-15,
-                                                               c_c * 1e-15, loads, _duration(phases, phase))
-    seconds["gain grid"] = round(time.monotonic() - started - sum(seconds.values()), 1)
-
-    def gain_at(c_c, c_res, name, phase, load, which=0):
-        values = grid[c_c, c_res, name, phase][which]
-        return float(np.interp(1 / load, (1 / loads)[::-1], np.array(values)[::-1]))
-
-    def evaluate(c_c, c_res, units_cls):
-        rows = {}
-        for name, table in tables.items():
-            net = network(table, c_c * 1e-15, units_cls, units_snc)
-            a_snc = gain_at(c_c, c_res, name, "PH_SNC", net["load_snc"])
-            a1 = gain_at(c_c, c_res, name, "PH_A1", net["load_a1"])
-            a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
-            a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
-            charge = sum(gain_at(c_c, c_res, name, phase, net[load], which=1)
-                         for phase, load in (("PH_SNC", "load_snc"), ("PH_A1", "load_a1"), ("PH_A2", "load_a2")))
-            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff, reservoir_ua=charge * 1e15 / spec.period_ns)
-        return rows
-
-    best = None
-    for c_c in C_C_CANDIDATES_FF:
-        for c_res in C_RES_CANDIDATES_FF:
-            for units_cls in C_CLS_UNITS:
-                rows = evaluate(c_c, c_res, units_cls)
-                worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
-                worst_phase = min(min(abs(row["a_snc"]), abs(row["a1"]), abs(row["a2"])) for row in rows.values())
-                # Least reservoir current first, then the smaller capacitors for area
-                reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
-                cost = (round(reservoir_ua, 2), c_res, c_c, units_cls)
-                feasible = worst_eff >= CLS_TARGET_DB
-                key = (not feasible, cost if feasible else -worst_eff)
-                if best is None or key < best[0]:
-                    best = (key, c_c, c_res, units_cls, rows, worst_eff, worst_phase)
-    _, c_c, c_res, units_cls, network_rows, worst_eff, worst_phase = best
-    progress(f"size {kit.name}: C_C {c_c:.0f} fF, C_RES {c_res:.0f} fF, C_CLS {units_cls} units, C_SNC {units_snc} "
-             f"unit, worst A_eff {worst_eff:.1f} dB")
+    explored = [_explore(spec, kit, tables, phases, finalist, biases, curves, unit, c_s, c_i, progress)
+                for finalist in finalists]
+    # Feasible designs first, then the least reservoir and replica current at the worst corner
+    choice = min(explored, key=lambda item: (not item["feasible"],
+                                             item["supply_ua"] if item["feasible"] else -item["worst_eff"]))
+    chosen, units_snc, c_c, c_res, units_cls = (choice[name] for name in ("sizes", "units_snc", "c_c", "c_res",
+                                                                          "units_cls"))
+    network_rows = choice["rows"]
+    progress(f"size {kit.name}: chose {chosen.input_n[0]}/{chosen.input_n[1]} um inputs on a "
+             f"{chosen.replica_n[1]} um replica")
     seconds["search"] = round(time.monotonic() - started - sum(seconds.values()), 1)
 
     # SWITCHES
@@ -305,7 +338,7 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
     load = network_rows["tt"]["load_snc"]
     gate_cap = c_c * 1e-15 + max(
         table.value("nmos", "cgg", chosen.input_n[0], chosen.input_n[1], vdd / 2, vdd / 2) for table in tables.values())
-    bias_tt = biases[chosen.input_n, "tt"]
+    bias_tt = biases[_key(chosen), "tt"]
     def middle(table):
         return table.vdd / 2
 
@@ -313,17 +346,17 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
         return table.vdd
 
     out_w = size_switch(tables, ("nmos", "pmos"), middle, load, reset)
-    gate_n_w = size_switch(tables, ("nmos", "pmos"), lambda table: biases[chosen.input_n, table.corner].vbn,
+    gate_n_w = size_switch(tables, ("nmos", "pmos"), lambda table: biases[_key(chosen), table.corner].vbn,
                            gate_cap, reset)
-    gate_p_w = size_switch(tables, ("nmos", "pmos"), lambda table: biases[chosen.input_n, table.corner].vbp,
+    gate_p_w = size_switch(tables, ("nmos", "pmos"), lambda table: biases[_key(chosen), table.corner].vbp,
                            gate_cap, reset)
     recharge = min(stop - start for start, stop in phases["PH_CHA"]) * 1e-9
     charge_n = size_switch(tables, ("nmos",), 0.0, c_res * 1e-15, recharge, share=0.5)
     charge_p = size_switch(tables, ("pmos",), supply, c_res * 1e-15, recharge, share=0.5)
     rail = UNIT_MIN_W_UM
     for name, table in tables.items():
-        peak = phase_gain(table, chosen, biases[chosen.input_n, name], c_res * 1e-15, load, 1e-9, c_c=c_c * 1e-15,
-                          curve=curves[chosen.input_n, name]).start_current * 2
+        peak = phase_gain(table, chosen, biases[_key(chosen), name], c_res * 1e-15, load, 1e-9, c_c=c_c * 1e-15,
+                          curve=curves[_key(chosen), name]).start_current * 2
         allowed = RAIL_DROP_SHARE * table.vdd / peak
         for kind, level in (("nmos", 0.0), ("pmos", table.vdd)):
             rail = max(rail, 1.0 / (0.5 * allowed * switch_conductance(table, kind, 1.0, level)))
@@ -387,7 +420,7 @@ def _figure(result, name, row, unit, values, factor=None, bound=None):
 
 def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     sizes, spec = result.sizes, result.spec
-    key = sizes.input_n
+    key = _key(sizes)
     unit = result.integrator["unit_ff"]
     c_s = result.integrator["units"]["c_s"] * unit * 1e-15
     c_snc = result.integrator["units"]["c_snc"] * unit * 1e-15

@@ -43,7 +43,7 @@ Beside it the sheet reports the closed form of the CLS-assisted FIA paper (Secti
 
 ## Sizing
 
-The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and C_SNC follows the SNC condition at tt. The input pair is chosen among the table lengths from 0.25 to 1 µm at the area that the offset allows (at least 8 µm²) for the highest PH_SNC gain at the worst corner. For every C_C, C_RES and C_CLS on a grid, each phase is predicted at its own load and feedback factor:
+The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and C_SNC follows the SNC condition at tt. The input pair is tried at each table length from 0.25 to 1 µm, at the area that the offset allows (at least 8 µm²), on replica diodes of 1 and 2 µm length, which set the start current of a phase. For each replica the input pair with the highest PH_SNC gain at the worst corner goes on to a search in which every C_C, C_RES and C_CLS on a grid is predicted phase by phase, each phase at its own load and feedback factor:
 
 | phase | load | feedback |
 |---|---|---|
@@ -51,7 +51,7 @@ The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and
 | PH_A1 | C_CLS + C_I in series with the summing node | β1 = C_I/(C_I + C_Σ) |
 | PH_A2 | C_CLS in series with the output node | β2 = β1·C_CLS/(C_CLS + C_O) |
 
-The engine keeps the design with the least reservoir current whose A_eff reaches 41 dB (the 40 dB row with 1 dB of margin) at every corner. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares.
+Each search keeps the design with the least reservoir current whose A_eff reaches 41 dB (the 40 dB row with 1 dB of margin) at every corner, and the engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares.
 
 These estimates enter the sizing and are written once here:
 
@@ -79,7 +79,7 @@ core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integ
 
 The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm². `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
-On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 0.8 pF, 3.5 pF reservoirs split into two squares and C_CLS = 10 units. It predicts 17.7 µA of supply at ff_hot against the 15 µA row, of which the reservoirs take 11.0 µA. The input devices start the phase at 185 µA there, and the search has no smaller start current to choose from, because the replica ratio is fixed in this release.
+On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 0.8 pF, 3.5 pF reservoirs split into two squares and C_CLS = 10 units. It predicts 17.7 µA of supply at ff_hot against the 15 µA row, of which the reservoirs take 11.0 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
 
 On both kits the noise with SNC is predicted at about 102 to 105 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
 
@@ -92,4 +92,4 @@ Times of `python -m cirfloat tables` on this 2-core machine, each ngspice run on
 | ihp-sg13g2 | 57.8 s | 45.4 s | 67.6 s | 3.1 s |
 | sky130A | 126.5 s | 101.2 s | 160.3 s | 3.0 s |
 
-The two kits ran at the same time, one on each core. `python -m cirfloat size` takes about 75 s per kit, most of it in the gain grid.
+The two kits ran at the same time, one on each core. `python -m cirfloat size` takes 65 to 80 s per kit, most of it in the two gain grids.
