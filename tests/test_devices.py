@@ -346,3 +346,30 @@ def test_width_interpolation_on_the_ihp_table(quantity, vgs, width, neighbours):
         return
     low, high = sorted(width * item for item in per_width)
     assert low < value < high
+
+# DERIVED FIGURES AGAINST A SECOND SIMULATION
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_threshold_gives_its_defining_current(tmp_path, kind):
+    table = _table(IHP, "tt")
+    length = 0.4
+    width = float(table.arrays["widths"][0])
+    threshold = table.vt(kind, length)
+    middle = round(table.vdd / 2 / devices.VDS_STEP) * devices.VDS_STEP
+    current, _ = _operating_point(tmp_path, IHP, "tt", kind, width, length, threshold, middle)
+    expected = devices.VT_CURRENT * width / length
+    assert current == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.slow
+def test_slope_factor_from_two_subthreshold_points(tmp_path):
+    table = _table(IHP, "tt")
+    length = 0.4
+    width = float(table.arrays["widths"][0])
+    low = table.vt("nmos", length) - 0.2
+    currents = [_operating_point(tmp_path / f"p{index}", IHP, "tt", "nmos", width, length, vgs, 0.6)[0]
+                for index, vgs in enumerate((low, low + 0.05))]
+    slope = 0.05 / (table.thermal * math.log(currents[1] / currents[0]))
+    # The table keeps the steepest slope of its window, so the two-point figure lies at or above it
+    assert slope == pytest.approx(table.slope("nmos", length), rel=0.08)
