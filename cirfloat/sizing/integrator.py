@@ -147,12 +147,16 @@ def size_switch(tables, kinds, level, capacitance, window, share=1.0):
 
         if conductance(1.0) <= 0:
             raise SizingError(f"switch at {at:.2f} V does not conduct at {table.corner}")
-        # The conductance per um changes with W, so the width is found by iteration
-        width = 1.0 / (resistance * conductance(1.0))
-        for _ in range(8):
-            width = width / (resistance * conductance(width))
-        needed = max(needed, width)
+        needed = max(needed, _width_for(conductance, resistance))
     return _round_up(needed, SWITCH_STEP_UM)
+
+
+def _width_for(conductance, resistance):
+    """Width whose on-resistance is the given one; the conductance per um changes with W, so it iterates."""
+    width = 1.0 / (resistance * conductance(1.0))
+    for _ in range(8):
+        width = width / (resistance * conductance(width))
+    return width
 
 
 # SEARCH
@@ -235,15 +239,14 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
             for units_cls in C_CLS_UNITS:
                 rows = evaluate(c_c, c_res, units_cls)
                 worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
-                worst_phase = min(min(abs(row["a_snc"]), abs(row["a1"]), abs(row["a2"])) for row in rows.values())
                 # Least reservoir current first, then the smaller capacitors for area
                 reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
                 cost = (round(reservoir_ua, 2), c_res, c_c, units_cls)
                 feasible = worst_eff >= CLS_TARGET_DB
                 key = (not feasible, cost if feasible else -worst_eff)
                 if best is None or key < best[0]:
-                    best = (key, c_c, c_res, units_cls, rows, worst_eff, worst_phase)
-    _, c_c, c_res, units_cls, rows, worst_eff, worst_phase = best
+                    best = (key, c_c, c_res, units_cls, rows, worst_eff)
+    _, c_c, c_res, units_cls, rows, worst_eff = best
     replica_ua = max(2 * biases[_key(chosen), name].current * 1e6 for name in tables)
     supply_ua = max(row["reservoir_ua"] for row in rows.values()) + replica_ua
     progress(f"size {kit.name}: {chosen.replica_n[1]} um replica: C_C {c_c:.0f} fF, C_RES {c_res:.0f} fF, "
@@ -333,12 +336,11 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
 
     # SWITCHES
     vdd = typical.vdd
-    vcm = vdd / 2
     reset = _duration(phases, "PH_RST")
     load = network_rows["tt"]["load_snc"]
     gate_cap = c_c * 1e-15 + max(
         table.value("nmos", "cgg", chosen.input_n[0], chosen.input_n[1], vdd / 2, vdd / 2) for table in tables.values())
-    bias_tt = biases[_key(chosen), "tt"]
+
     def middle(table):
         return table.vdd / 2
 
@@ -359,7 +361,9 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
                           curve=curves[_key(chosen), name]).start_current * 2
         allowed = RAIL_DROP_SHARE * table.vdd / peak
         for kind, level in (("nmos", 0.0), ("pmos", table.vdd)):
-            rail = max(rail, 1.0 / (0.5 * allowed * switch_conductance(table, kind, 1.0, level)))
+            def conductance(width):
+                return switch_conductance(table, kind, width, level)
+            rail = max(rail, _width_for(conductance, 0.5 * allowed))
     rail = _round_up(rail, SWITCH_STEP_UM)
     short = typical.lengths[0]
     gate_w = max(gate_n_w, gate_p_w)

@@ -20,10 +20,10 @@ replica_p:
 - 0.5
 - 1.0
 rail_n:
-- 3.8
+- 4.0
 - 0.13
 rail_p:
-- 3.8
+- 4.0
 - 0.13
 charge_n:
 - 0.5
