@@ -69,13 +69,13 @@ Each figure in `predicted.yaml` names its bench figure and row, with a value per
 
 ## Results
 
-core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integrator_ihp.yaml`, and the measurement from `signoff run signoff/fia_ihp.toml` (signoff 1.6c, extracted netlist, 850 fF load) on commit 2923abb, compared by `python -m cirfloat agreement`:
+core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integrator_ihp.yaml`, and the measurement from `signoff run signoff/fia_ihp.toml` (signoff 1.6c, extracted netlist, 850 fF load) on commit 24c484b, compared by `python -m cirfloat agreement`:
 
 | corner | predicted a_op | measured a_op | ratio | predicted dB | measured dB |
 |---|---|---|---|---|---|
-| tt | -17.35 | -16.97 | 0.978 | 24.79 | 24.59 |
-| ss_cold | -17.87 | -18.44 | 1.031 | 25.04 | 25.31 |
-| ff_hot | -17.24 | -15.91 | 0.923 | 24.73 | 24.03 |
+| tt | -17.37 | -16.97 | 0.977 | 24.80 | 24.59 |
+| ss_cold | -17.89 | -18.44 | 1.031 | 25.05 | 25.31 |
+| ff_hot | -17.25 | -15.90 | 0.922 | 24.74 | 24.03 |
 
 The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm². `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 

@@ -31,7 +31,7 @@ The sizes come from the sizing engine (`python -m cirfloat size specs/integrator
 | replica NMOS diode, mirror, PMOS diode | 0.5/1 | |
 | gate transmission gates | 2.3/0.13 both | settle C_C and the gate within the 155 ns reset |
 | output transmission gates | 3.4/0.13 both | settle C_SNC + C_CLS within the reset |
-| reservoir rail switches | 3.8/0.13 both | 10% drop at the peak phase current |
+| reservoir rail switches | 4.0/0.13 both | 10% drop at the peak phase current |
 | reservoir charge switches | 0.5/0.13 NMOS, 1.2/0.13 PMOS | recharge within the 120 ns window |
 | C_C | 1000 fF, cap_cmim 25.765 um square | four |
 | C_RES_A, C_RES_B | 4000 fF, cap_cmim 51.585 um square | |
@@ -42,12 +42,12 @@ Devices are placed in two rows, NMOS below and PMOS above, each device group ins
 
 ## Results
 
-core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit 2923abb, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and an 850 fF load on each output (C_SNC + C_CLS of the engine). The schematic column is `signoff sim ... --schematic` on the same commit, and the prediction is the engine's. The requirement is a_op_db of at least 18 dB at every corner.
+core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit 24c484b, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and an 850 fF load on each output (C_SNC + C_CLS of the engine). The schematic column is `signoff sim ... --schematic` on the same commit, and the prediction is the engine's. The requirement is a_op_db of at least 18 dB at every corner.
 
 | corner | a_op, predicted | a_op, schematic | a_op, extracted | a_op_db, extracted |
 |---|---|---|---|---|
-| tt | -17.35 | -17.09 | -16.97 | 24.59 |
-| ss_cold | -17.87 | -18.41 | -18.44 | 25.31 |
-| ff_hot | -17.24 | -16.12 | -15.91 | 24.03 |
+| tt | -17.37 | -17.09 | -16.97 | 24.59 |
+| ss_cold | -17.89 | -18.41 | -18.44 | 25.31 |
+| ff_hot | -17.25 | -16.12 | -15.90 | 24.03 |
 
-The gain is negative because each half is an inverter. The core now reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold, and falls just short at ff_hot (15.9). Against the first cut (600 fF C_C, 3.5 pF reservoirs, 950 fF load, -13.6 to -14.7 extracted) the engine raised C_C and the reservoirs and set the load to its own C_SNC + C_CLS. The share of each change was not measured separately. The cell measures 29256 um2.
+The gain is negative because each half is an inverter. The core now reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold, and falls just short at ff_hot (15.90). Against the first cut (600 fF C_C, 3.5 pF reservoirs, 950 fF load, -13.6 to -14.7 extracted) the engine raised C_C and the reservoirs and set the load to its own C_SNC + C_CLS. The share of each change was not measured separately. The cell measures 29256 um2.
