@@ -1,6 +1,3 @@
-import atexit
-import shutil
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -9,24 +6,8 @@ from cirfloat.agreement import AgreementError, check, compare, load_sheet, main,
 
 HERE = Path(__file__).parent
 SHEETS = HERE / "cases" / "agreement" / "sheets"
-
-
-def _with_logs(source):
-    """A copy of a committed run tree with each run.out named run.log, as signoff leaves it.
-
-    The ngspice logs are kept as run.out because the project commits no .log file.
-    """
-    folder = Path(tempfile.mkdtemp(prefix="agreement-"))
-    atexit.register(shutil.rmtree, folder, True)
-    target = folder / source.name
-    shutil.copytree(source, target)
-    for path in target.rglob("run.out"):
-        path.rename(path.with_name("run.log"))
-    return target
-
-
-RUNS = _with_logs(HERE / "cases" / "agreement" / "runs")
-REAL = _with_logs(HERE / "fixtures" / "agreement" / "fia_ihp")
+RUNS = HERE / "cases" / "agreement" / "runs"
+REAL = HERE / "fixtures" / "agreement" / "fia_ihp"
 BOTH = ["core_gain.a_op", "core_gain.a_op_db"]
 
 
