@@ -1,9 +1,9 @@
 import argparse
 import sys
-from pathlib import Path
 
 from .cells import fia_core
 from .design import DesignError
+from .files import write_atomically
 from .kits import KitError
 from .kits import kit as lookup_kit
 from .sizes import SizesError
@@ -18,18 +18,6 @@ def _design(args):
         raise DesignError(f"unknown cell {args.cell!r}; known cells: {', '.join(sorted(CELLS))}")
     kit = lookup_kit(args.kit)
     return CELLS[args.cell](kit.name, load_sizes(args.sizes or f"build/{kit.short}/predicted.yaml"))
-
-
-def _write(path, write):
-    """Calls write on a temporary beside path and moves it into place only when it succeeds."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.stem + ".part" + path.suffix)
-    try:
-        write(temporary)
-        temporary.replace(path)
-    finally:
-        temporary.unlink(missing_ok=True)
 
 
 def _size(args):
@@ -106,11 +94,11 @@ def main(argv=None):
         design = _design(args)
         if args.command == "netlist":
             text = subckt(design, generator="python -m cirfloat netlist")
-            _write(args.output, lambda temporary: temporary.write_text(text))
+            write_atomically(args.output, lambda temporary: temporary.write_text(text))
         else:
             from .layout.floorplan import draw
             layout = draw(design).layout
-            _write(args.output, lambda temporary: layout.write(str(temporary)))
+            write_atomically(args.output, lambda temporary: layout.write(str(temporary)))
     except (DesignError, KitError, SizesError, ValueError, RuntimeError) as error:
         print(f"cirfloat: {error}", file=sys.stderr)
         return 2

@@ -1,13 +1,11 @@
 import math
 import numbers
-import os
 import re
-import shutil
-import subprocess
 from functools import cache
-from pathlib import Path
 
 import sympy as sp
+
+from .devices import run_ngspice
 
 BOLTZMANN = 1.380649e-23        # J/K
 CHARGE = 1.602176634e-19        # C
@@ -338,34 +336,11 @@ def run_noise_rc(resistance, capacitance, temp_c, folder, timeout=60):
     if temp_c <= -ZERO_CELSIUS:
         raise ValueError(f"temperature {temp_c} degC is at or below absolute zero")
 
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise RuntimeError("ngspice is not on PATH, so the RC noise run can't be made")
-
     # Sweep six decades either side of the corner so that less than 1e-6 of the power is lost.
     corner = 1 / (2 * math.pi * resistance * capacitance)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / "rc_noise.sp"
-    deck.write_text(RC_NOISE_DECK.format(
+    deck = RC_NOISE_DECK.format(
         temp_c=f"{temp_c:.6g}", resistance=f"{resistance:.9g}", capacitance=f"{capacitance:.9g}",
         start=f"{corner * 1e-6:.6g}", stop=f"{corner * 1e6:.6g}",
-    ))
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [executable, "-b", deck.name], cwd=folder, env=environment,
-            capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice did not finish the RC noise run within {timeout} s") from None
-    except OSError as error:
-        raise RuntimeError(f"ngspice could not be started: {error}") from None
-
-    log = result.stdout + result.stderr
-    (folder / "rc_noise.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} on the RC noise deck")
+    )
+    log = run_ngspice(deck, folder, timeout=timeout, name="rc_noise")
     return parse_noise_log(log)

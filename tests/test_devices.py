@@ -268,13 +268,13 @@ def test_ngspice_missing(tmp_path, monkeypatch):
 
 def test_ngspice_crash(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "exit 3")))
-    with pytest.raises(TableError, match="exit 3"):
+    with pytest.raises(TableError, match="exited with 3"):
         devices.run_ngspice("* nothing\n.end\n", tmp_path / "run", lookup_kit(IHP))
 
 
 def test_ngspice_time_out(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", f"exec {shutil.which('sleep')} 5")))
-    with pytest.raises(TableError, match="ran over"):
+    with pytest.raises(TableError, match="did not finish"):
         devices.run_ngspice("* nothing\n.end\n", tmp_path / "run", lookup_kit(IHP), timeout=0.5)
 
 

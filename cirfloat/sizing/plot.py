@@ -1,4 +1,4 @@
-from pathlib import Path
+from ..files import write_atomically
 
 COLOURS = {"tt": "#1f6fb4", "ss_cold": "#2e8b3a", "ff_hot": "#c0392b"}
 PANEL_W, PANEL_H, MARGIN = 360, 220, 48
@@ -61,8 +61,4 @@ def write_svg(result, path):
     text = (f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
             f'font-family="sans-serif">\n<rect width="100%" height="100%" fill="white"/>\n'
             + "\n".join(parts) + "\n</svg>\n")
-    path = Path(path)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return path
+    return write_atomically(path, lambda temporary: temporary.write_text(text))
