@@ -1,23 +1,27 @@
 import argparse
 import sys
 
-from .cells import fia_core
+from .cells import fia_core, fia_integrator
 from .design import DesignError
 from .files import write_atomically
 from .kits import KitError
 from .kits import kit as lookup_kit
 from .sizes import SizesError
 from .sizes import load as load_sizes
+from .sizes import load_integrator
 from .netlist import subckt
 
-CELLS = {"fia_core": fia_core}
+CELLS = {
+    "fia_core": lambda kit, sheet: fia_core(kit, load_sizes(sheet)),
+    "fia_integrator": lambda kit, sheet: fia_integrator(kit, load_sizes(sheet), load_integrator(sheet)),
+}
 
 
 def _design(args):
     if args.cell not in CELLS:
         raise DesignError(f"unknown cell {args.cell!r}; known cells: {', '.join(sorted(CELLS))}")
     kit = lookup_kit(args.kit)
-    return CELLS[args.cell](kit.name, load_sizes(args.sizes or f"build/{kit.short}/predicted.yaml"))
+    return CELLS[args.cell](kit.name, args.sizes or f"build/{kit.short}/predicted.yaml")
 
 
 def _size(args):

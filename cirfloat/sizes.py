@@ -81,3 +81,55 @@ def load(path):
     if isinstance(data, dict) and isinstance(data.get("sizes"), dict) and "core" in data["sizes"]:
         data = data["sizes"]["core"]
     return from_mapping(data, str(path))
+
+
+INTEGRATOR_SWITCHES = ("input", "top_plate", "transfer", "cls_reset", "cls_series", "snc", "estimate")
+INTEGRATOR_UNITS = ("c_s", "c_snc", "c_cls", "c_i")
+
+
+@dataclass(frozen=True)
+class IntegratorSizes:
+    unit_side: float        # um, side of the unit capacitor
+    units: dict             # unit counts per half: c_s, c_snc, c_cls, c_i
+    switches: dict          # um, width of each device of a transmission gate
+    switch_length: float    # um
+
+
+def integrator_from_mapping(mapping, source="sizes"):
+    if not isinstance(mapping, dict):
+        raise SizesError(f"{source}: the integrator sizes are not a mapping")
+    side = mapping.get("unit_side_um")
+    units = mapping.get("units")
+    switches = mapping.get("switches_um")
+    if not _positive(side):
+        raise SizesError(f"{source}: unit_side_um = {side!r} is not a positive number")
+    if not isinstance(units, dict) or not isinstance(switches, dict):
+        raise SizesError(f"{source}: the integrator sizes need units and switches_um mappings")
+    missing = [name for name in INTEGRATOR_UNITS if name not in units]
+    missing += [name for name in (*INTEGRATOR_SWITCHES, "switch_length") if name not in switches]
+    if missing:
+        raise SizesError(f"{source}: the integrator sizes lack {', '.join(missing)}")
+    for name in INTEGRATOR_UNITS:
+        count = units[name]
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SizesError(f"{source}: units {name} = {count!r} is not a positive count")
+    for name in (*INTEGRATOR_SWITCHES, "switch_length"):
+        if not _positive(switches[name]):
+            raise SizesError(f"{source}: switch {name} = {switches[name]!r} is not a positive width")
+    return IntegratorSizes(float(side), {name: units[name] for name in INTEGRATOR_UNITS},
+                           {name: float(switches[name]) for name in INTEGRATOR_SWITCHES},
+                           float(switches["switch_length"]))
+
+
+def load_integrator(path):
+    """Integrator sizes from a predicted sheet (its sizes: integrator: block)."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise SizesError(f"{path}: {error.strerror}; run make size") from None
+    except yaml.YAMLError as error:
+        raise SizesError(f"{path}: garbled YAML ({error})") from None
+    if not (isinstance(data, dict) and isinstance(data.get("sizes"), dict) and "integrator" in data["sizes"]):
+        raise SizesError(f"{path}: no sizes: integrator: block; run make size")
+    return integrator_from_mapping(data["sizes"]["integrator"], str(path))

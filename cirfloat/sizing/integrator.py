@@ -390,6 +390,10 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
             "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer),
             "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset),
             "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level),
+            "snc": size_switch(tables, ("nmos", "pmos"), middle, units_snc * unit * 1e-15, _duration(phases, "PH_SNC")),
+            "estimate": size_switch(tables, ("nmos", "pmos"), middle,
+                                    network_rows["tt"]["load_a1"] - units_cls * unit * 1e-15 + NEXT_STAGE_FF * 1e-15,
+                                    transfer),
             "switch_length": short,
         },
     }
@@ -519,7 +523,9 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     _figure(result, "fia_gain.a_op", "fia_gain", "V/V", each("a_snc"), factor=UNBUILT_FACTOR)
     _figure(result, "fia_gain.a_op_db", "fia_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in each("a_snc").items()},
             factor=UNBUILT_FACTOR)
-    _figure(result, "cls_gain.a_eff", "cls_gain", "V/V", each("a_eff"), factor=UNBUILT_FACTOR)
+    # The FIA inverts, so the output moves against the summing-node error
+    _figure(result, "cls_gain.a_eff", "cls_gain", "V/V", {k: -v for k, v in each("a_eff").items()},
+            factor=UNBUILT_FACTOR)
     _figure(result, "cls_gain.a_eff_db", "cls_gain", "dB", {k: 20 * math.log10(v) for k, v in each("a_eff").items()},
             factor=UNBUILT_FACTOR)
     _figure(result, "noise.snc_benefit_db", "snc_noise", "dB", each("snc_benefit_db"), factor=UNBUILT_FACTOR)
