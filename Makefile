@@ -22,7 +22,7 @@ AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
 stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup tables size netlists layouts views commit-netlists unit signoff agreement pending test clean
+.PHONY: all setup tables size netlists layouts views commit-netlists unit signoff agreement long pending test clean
 
 all: setup size netlists layouts
 
@@ -75,6 +75,10 @@ signoff: all
 # Predicted core_gain against the latest signoff run of the IHP configuration
 agreement: setup
 	$(call stage,agreement,$(CIRFLOAT) agreement build/ihp/predicted.yaml build/signoff/fia_ihp $(AGREEMENT))
+
+# Long-form benches of fia_integrator against the predicted sheet, into build/long; not part of test
+long: setup
+	$(call stage,long benches,$(PYTHON) -m cirfloat.longform)
 
 pending:
 	@echo "== open items (signoff/pending)"

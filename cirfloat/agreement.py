@@ -65,6 +65,8 @@ def _check_figure(path, index, figure, seen):
         bound = figure["bound"]
         if not _is_number(bound) or bound <= 0:
             raise AgreementError(f"{where} has bound {bound!r}, not a positive number")
+    if "statistic" in figure and (figure["statistic"] != "3sigma" or not has_factor):
+        raise AgreementError(f"{where} has statistic {figure['statistic']!r}; only 3sigma, with a factor, is known")
 
 
 def load_sheet(path):
@@ -121,6 +123,7 @@ def _row_was_run(path, items, row):
 
 
 def _read_log(path, figure):
+    """Every value printed as 'figure = number' in one run's log."""
     if not path.parent.is_dir():
         raise AgreementError(f"{path.parent}: no run folder")
     if not path.is_file():
@@ -133,15 +136,34 @@ def _read_log(path, figure):
     found = [match.group(1).strip() for match in map(line.fullmatch, text.splitlines()) if match]
     if not found:
         raise AgreementError(f"{path}: no line '{figure} = ...'")
-    if not NUMBER.fullmatch(found[-1]):
-        raise AgreementError(f"{path}: '{figure} = {found[-1]}' is not a finite number")
-    value = float(found[-1])
-    if not math.isfinite(value):
-        raise AgreementError(f"{path}: '{figure} = {found[-1]}' is not a finite number")
-    return value
+    values = []
+    for text in found:
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise AgreementError(f"{path}: '{figure} = {text}' is not a finite number")
+        values.append(float(text))
+    return values
+
+
+def _run_folders(runs, corner, corners):
+    """The folders of one corner: CORNER itself, or CORNER_ with a sample or a swept value."""
+    if not runs.is_dir():
+        raise AgreementError(f"{runs}: no run folder")
+    longer = [other for other in corners if other != corner and other.startswith(corner + "_")]
+    found = []
+    for folder in sorted(runs.iterdir()):
+        name = folder.name
+        if name != corner and not name.startswith(corner + "_"):
+            continue
+        if any(name == other or name.startswith(other + "_") for other in longer):
+            continue
+        found.append(folder)
+    if not found:
+        raise AgreementError(f"{runs / corner}: no run folder")
+    return found
 
 
 def measured(signoff_dir, row, bench, figure, corners):
+    """{corner: [every value that the row's runs at that corner printed]}."""
     signoff_dir = Path(signoff_dir)
     if not signoff_dir.is_dir():
         raise AgreementError(f"{signoff_dir}: no sign-off folder")
@@ -150,7 +172,17 @@ def measured(signoff_dir, row, bench, figure, corners):
     if not corners:
         raise AgreementError(f"{signoff_dir}: no corner asked for {bench}.{figure}")
     runs = signoff_dir / "spec" / bench
-    return {corner: _read_log(runs / corner / "run.log", figure) for corner in corners}
+    return {corner: [value for folder in _run_folders(runs, corner, corners)
+                     for value in _read_log(folder / "run.log", figure)]
+            for corner in corners}
+
+
+def three_sigma(values):
+    """Three sample standard deviations about the mean."""
+    if len(values) < 2:
+        raise AgreementError(f"a spread needs at least two samples, not {len(values)}")
+    mean = sum(values) / len(values)
+    return 3 * math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 # COMPARISON
@@ -212,19 +244,22 @@ def check(sheet_path, signoff_dir, figures):
         factor, bound = figure.get("factor"), figure.get("bound")
         values = measured(signoff_dir, figure["row"], bench, quantity, list(figure["predicted"]))
         for corner, predicted in figure["predicted"].items():
-            ok, text = compare(predicted, values[corner], figure["unit"], factor=factor, bound=bound)
-            rows.append({
-                "figure": name,
-                "corner": corner,
-                "unit": figure["unit"],
-                "predicted": predicted,
-                "measured": values[corner],
-                "ratio": None if factor is None else _ratio(predicted, values[corner], figure["unit"]),
-                "factor": factor,
-                "bound": bound,
-                "ok": ok,
-                "text": text,
-            })
+            # A spread over mismatch samples is one figure; otherwise every printed value is held
+            found = [three_sigma(values[corner])] if figure.get("statistic") == "3sigma" else values[corner]
+            for value in found:
+                ok, text = compare(predicted, value, figure["unit"], factor=factor, bound=bound)
+                rows.append({
+                    "figure": name,
+                    "corner": corner,
+                    "unit": figure["unit"],
+                    "predicted": predicted,
+                    "measured": value,
+                    "ratio": None if factor is None else _ratio(predicted, value, figure["unit"]),
+                    "factor": factor,
+                    "bound": bound,
+                    "ok": ok,
+                    "text": text,
+                })
     return rows
 
 
@@ -235,11 +270,17 @@ def main(argv=None):
     parser.add_argument("sheet")
     parser.add_argument("signoff_dir")
     parser.add_argument("--figure", action="append", required=True)
+    parser.add_argument("--listed", action="append", default=[],
+                        help="a figure whose misses are known and listed; they are printed but do not fail")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
         return stop.code
 
+    unknown = [name for name in args.listed if name not in args.figure]
+    if unknown:
+        print(f"agreement: listed figures that are not checked: {', '.join(unknown)}", file=sys.stderr)
+        return 2
     try:
         rows = check(args.sheet, args.signoff_dir, args.figure)
     except AgreementError as error:
@@ -251,11 +292,17 @@ def main(argv=None):
     for row in rows:
         ratio = "-" if row["ratio"] is None else f"{row['ratio']:.3f}"
         limit = f"x{row['factor']:g}" if row["bound"] is None else f"|m|<={row['bound']:g}"
+        result = "ok" if row["ok"] else "MISS (listed)" if row["figure"] in args.listed else "MISS"
         print(f"{row['figure']:<24} {row['corner']:<10} {row['predicted']:>11.4g} {row['measured']:>11.4g}"
-              f" {row['unit']:<5} {ratio:>8} {limit:>10}  {'ok' if row['ok'] else 'MISS'}")
+              f" {row['unit']:<5} {ratio:>8} {limit:>10}  {result}")
     good = sum(row["ok"] for row in rows)
-    print(f"agreement: {good} of {len(rows)} within their stated factor")
-    return 0 if good == len(rows) else 1
+    listed = sum(not row["ok"] and row["figure"] in args.listed for row in rows)
+    print(f"agreement: {good} of {len(rows)} within their stated factor or bound"
+          + (f"; {listed} listed misses" if listed else ""))
+    for name in args.listed:
+        if all(row["ok"] for row in rows if row["figure"] == name):
+            print(f"agreement: {name} is listed as a miss but agrees now; take it off the list")
+    return 0 if good + listed == len(rows) else 1
 
 
 if __name__ == "__main__":

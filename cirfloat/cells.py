@@ -146,6 +146,15 @@ def fia_integrator(kit_name, sizes, integrator):
     # Every inverter and gate is sized for a fanout of BUFFER_FANOUT on the gates that it drives
     load = _gate_widths(devices)
     logic_length = short
+
+    # The NOR inputs load their nets too: the ports, and A2_T through LS
+    derived = {}
+    for name, inputs in DERIVED_PHASES.items():
+        true_n = _driver_width(load.get(f"{name}_T", 0.0))
+        complement_n = _driver_width(load.get(f"{name}_B", 0.0) + true_n * (1 + PMOS_RATIO))
+        derived[name] = true_n, complement_n
+        for net in inputs:
+            load[net] = load.get(net, 0.0) + complement_n * (1 + PMOS_RATIO * len(inputs))
     for port in BUFFERED_PHASES:
         name = port.removeprefix("PH_")
         if not any(n in load for n in (f"{name}_T", f"{name}_B")):
@@ -156,8 +165,7 @@ def fia_integrator(kit_name, sizes, integrator):
         _inverter(devices, f"{name}_B", port, f"{name}_B", complement_n, logic_length)
         _inverter(devices, f"{name}_T", f"{name}_B", f"{name}_T", true_n, logic_length)
     for name, inputs in DERIVED_PHASES.items():
-        true_n = _driver_width(load.get(f"{name}_T", 0.0))
-        complement_n = _driver_width(load.get(f"{name}_B", 0.0) + true_n * (1 + PMOS_RATIO))
+        true_n, complement_n = derived[name]
         _nor(devices, f"{name}_B", inputs, f"{name}_B", complement_n, logic_length)
         _inverter(devices, f"{name}_T", f"{name}_B", f"{name}_T", true_n, logic_length)
 

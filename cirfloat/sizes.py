@@ -105,6 +105,10 @@ def integrator_from_mapping(mapping, source="sizes"):
         raise SizesError(f"{source}: unit_side_um = {side!r} is not a positive number")
     if not isinstance(units, dict) or not isinstance(switches, dict):
         raise SizesError(f"{source}: the integrator sizes need units and switches_um mappings")
+    unknown = [name for name in units if name not in INTEGRATOR_UNITS]
+    unknown += [name for name in switches if name not in (*INTEGRATOR_SWITCHES, "switch_length")]
+    if unknown:
+        raise SizesError(f"{source}: the integrator sizes have unknown entries {', '.join(map(str, unknown))}")
     missing = [name for name in INTEGRATOR_UNITS if name not in units]
     missing += [name for name in (*INTEGRATOR_SWITCHES, "switch_length") if name not in switches]
     if missing:

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from cirfloat.agreement import AgreementError, check, compare, load_sheet, main, measured
+from cirfloat.agreement import AgreementError, check, compare, load_sheet, main, measured, three_sigma
 
 HERE = Path(__file__).parent
 SHEETS = HERE / "cases" / "agreement" / "sheets"
@@ -118,16 +118,41 @@ def test_garbled_or_missing_sheet(name):
 
 def test_real_run_values():
     values = measured(REAL, "core_gain", "core_gain", "a_op", ["tt", "ss_cold", "ff_hot"])
-    assert values == {"tt": -13.58510906, "ss_cold": -14.69746579, "ff_hot": -12.67542309}
-    assert measured(REAL, "core_gain", "core_gain", "a_op_db", ["ff_hot"]) == {"ff_hot": 22.059249288}
+    assert values == {"tt": [-13.58510906], "ss_cold": [-14.69746579], "ff_hot": [-12.67542309]}
+    assert measured(REAL, "core_gain", "core_gain", "a_op_db", ["ff_hot"]) == {"ff_hot": [22.059249288]}
 
 
-def test_last_line_counts():
-    assert measured(RUNS / "logs", "core_gain", "core_gain", "a_op", ["twice"]) == {"twice": -12.5}
+def test_every_printed_line_counts():
+    assert measured(RUNS / "logs", "core_gain", "core_gain", "a_op", ["twice"]) == {"twice": [-20.0, -12.5]}
 
 
 def test_failing_row_that_ran_is_read():
-    assert measured(RUNS / "logs", "cls_gain", "cls_gain", "a_eff_db", ["tt"]) == {"tt": 35.0}
+    assert measured(RUNS / "logs", "cls_gain", "cls_gain", "a_eff_db", ["tt"]) == {"tt": [35.0]}
+
+
+def test_swept_and_sampled_folders_belong_to_their_corner():
+    values = measured(RUNS / "swept", "fia_gain", "fia_gain", "a_op", ["ss", "ss_cold"])
+    assert values == {"ss": [-10.0, -11.0], "ss_cold": [-12.0, -13.0, -14.0]}
+
+
+def test_corner_without_folder_is_error():
+    with pytest.raises(AgreementError, match="no run folder"):
+        measured(RUNS / "swept", "fia_gain", "fia_gain", "a_op", ["ff_hot"])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 2.0, 3.0], 3.0),
+    ([3.0, 2.0, 1.0], 3.0),
+    ([-1.0, 1.0], 3 * 2 ** 0.5),
+])
+def test_three_sigma(values, expected):
+    assert three_sigma(values) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [[], [1.0]])
+def test_three_sigma_needs_two_samples(values):
+    with pytest.raises(AgreementError, match="at least two samples"):
+        three_sigma(values)
 
 
 @pytest.mark.parametrize("corner, words", [
@@ -215,15 +240,60 @@ def test_cli_all_within(capsys):
     assert code == 0
     lines = output.out.splitlines()
     assert len(lines) == 8
-    assert lines[-1] == "agreement: 6 of 6 within their stated factor"
+    assert lines[-1] == "agreement: 6 of 6 within their stated factor or bound"
     assert "MISS" not in output.out
 
 
 def test_cli_miss(capsys):
     code, output = _run(capsys, SHEETS / "far.yaml", REAL, BOTH)
     assert code == 1
-    assert output.out.splitlines()[-1] == "agreement: 5 of 6 within their stated factor"
+    assert output.out.splitlines()[-1] == "agreement: 5 of 6 within their stated factor or bound"
     assert output.out.count("MISS") == 1
+
+
+def test_cli_listed_miss_does_not_fail(capsys):
+    code = main([str(SHEETS / "far.yaml"), str(REAL), "--figure", "core_gain.a_op", "--figure", "core_gain.a_op_db",
+                 "--listed", "core_gain.a_op_db"])
+    output = capsys.readouterr()
+    assert code == 0
+    assert "MISS (listed)" in output.out
+    assert output.out.splitlines()[-1] == "agreement: 5 of 6 within their stated factor or bound; 1 listed misses"
+
+
+def test_cli_listed_figure_that_agrees_is_named(capsys):
+    code = main([str(SHEETS / "close.yaml"), str(REAL), "--figure", "core_gain.a_op", "--listed", "core_gain.a_op"])
+    assert code == 0
+    assert "listed as a miss but agrees now" in capsys.readouterr().out
+
+
+def test_cli_listed_but_not_checked_is_error(capsys):
+    code = main([str(SHEETS / "close.yaml"), str(REAL), "--figure", "core_gain.a_op", "--listed", "cls_gain.a_eff"])
+    assert code == 2
+    assert "not checked" in capsys.readouterr().err
+
+
+def test_check_three_sigma_figure(tmp_path):
+    sheet = tmp_path / "sheet.yaml"
+    sheet.write_text("""figures:
+- name: fia_gain.a_op
+  row: fia_gain
+  unit: mV
+  factor: 1.5
+  statistic: 3sigma
+  predicted: {ss_cold: 3.0}
+""")
+    rows = check(sheet, RUNS / "swept", ["fia_gain.a_op"])
+    assert len(rows) == 1
+    assert rows[0]["measured"] == pytest.approx(3.0)
+    assert rows[0]["ok"]
+
+
+def test_statistic_needs_a_factor(tmp_path):
+    sheet = tmp_path / "sheet.yaml"
+    sheet.write_text("figures:\n- {name: offset.vos_mv, row: offset, unit: mV, bound: 3.0, statistic: 3sigma, "
+                     "predicted: {tt: 0.0}}\n")
+    with pytest.raises(AgreementError, match="only 3sigma, with a factor"):
+        load_sheet(sheet)
 
 
 @pytest.mark.parametrize("sheet, run, figures", [

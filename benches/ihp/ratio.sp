@@ -23,8 +23,9 @@ VCHA cha 0 0
 VCHB chb 0 0
 
 .control
-* A low frequency keeps the switch resistance out of the transcapacitances
-let w = 2 * pi * 1e3
+* 10 kHz keeps both the switch resistance and the leakage of the open switches out of the
+* transcapacitances
+let w = 2 * pi * 3e3
 * Drawn unit counts of one half
 let cs_units = 20
 let snc_units = 1
@@ -35,12 +36,12 @@ alterparam ps=1
 alterparam pse=1
 alterparam ainp=1
 reset
-ac lin 1 1k 1k
+ac lin 1 3k 3k
 let cs_p = imag(vcm#branch) / w
 alterparam ainp=0
 alterparam ainn=1
 reset
-ac lin 1 1k 1k
+ac lin 1 3k 3k
 let cs_n = imag(vcm#branch) / w
 
 * C_I: OUTP against the summing node, held on VCM through PH_SE
@@ -48,12 +49,12 @@ alterparam ps=0
 alterparam ainn=0
 alterparam aoutp=1
 reset
-ac lin 1 1k 1k
+ac lin 1 3k 3k
 let ci_p = imag(vcm#branch) / w
 alterparam aoutp=0
 alterparam aoutn=1
 reset
-ac lin 1 1k 1k
+ac lin 1 3k 3k
 let ci_n = imag(vcm#branch) / w
 
 * C_S and C_SNC: PH_A1, PH_SNC and PH_A2 join the summing node, C_SNC, both plates of C_CLS and
@@ -65,7 +66,7 @@ alterparam pa2=1
 alterparam aoutn=0
 alterparam avcm=1
 reset
-ac lin 1 1k 1k
+ac lin 1 3k 3k
 let snc_p = imag(voutp#branch) / w - ac1.cs_p
 let snc_n = imag(voutn#branch) / w - ac2.cs_n
 

@@ -27,6 +27,11 @@ PHASES = {
 # CHOICES AND ASSUMPTIONS
 UNIT_TARGET_FF = 50.0
 SETTLING_TAUS = 7
+# Switches inside the amplification loop, and the summing-node reset, which settles together
+# with the floating gates through their own switches, get a longer count. With 7 time constants
+# the integrator measured 30 dB of cls_gain and an SNC product of 0.1 at ss_cold, and with 11 on
+# the summing-node reset 37 dB.
+LOOP_TAUS = 14
 RAIL_DROP_SHARE = 0.1           # rail switch drop at the phase's peak current, share of VDD
 SWITCH_LENGTH_FACTOR = 1.0      # switches at the kit's shortest table length
 SWITCH_STEP_UM = 0.1
@@ -131,7 +136,7 @@ def switch_conductance(table, kind, width, level):
     return table.value("pmos", "gds", width, length, level, 0.0, vdd - level)
 
 
-def size_switch(tables, kinds, level, capacitance, window, share=1.0):
+def size_switch(tables, kinds, level, capacitance, window, share=1.0, taus=SETTLING_TAUS):
     """Smallest width (both devices equal) that settles capacitance within the window at every corner.
 
     level is the channel voltage, or a function of a corner's table that gives it. share
@@ -140,7 +145,7 @@ def size_switch(tables, kinds, level, capacitance, window, share=1.0):
     needed = UNIT_MIN_W_UM
     for table in tables.values():
         at = level(table) if callable(level) else level
-        resistance = share * window / (SETTLING_TAUS * capacitance)
+        resistance = share * window / (taus * capacitance)
 
         def conductance(width):
             return sum(switch_conductance(table, kind, width, at) for kind in kinds)
@@ -381,19 +386,25 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
     top = _duration(phases, "PH_SE")
     transfer = _duration(phases, "PH_A1")
     level = _duration(phases, "PH_A2")
+    output_series = c_i * NEXT_STAGE_FF / (c_i + NEXT_STAGE_FF)
+    summing_reset = (c_s + 2 * c_c + PARASITIC_SUM_FF + output_series) * 1e-15
     integrator = {
         "unit_ff": round(unit, 2), "unit_side_um": unit_side,
         "units": {"c_s": units_s, "c_snc": units_snc, "c_cls": units_cls, "c_i": units_i},
         "switches_um": {
             "input": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, sample),
-            "top_plate": size_switch(tables, ("nmos", "pmos"), middle, (c_s + units_snc * unit) * 1e-15, top),
-            "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer),
-            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset),
-            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level),
-            "snc": size_switch(tables, ("nmos", "pmos"), middle, units_snc * unit * 1e-15, _duration(phases, "PH_SNC")),
+            # The summing node carries both coupling capacitors while the gates are held at their bias
+            "top_plate": size_switch(tables, ("nmos", "pmos"), middle, summing_reset, top, taus=LOOP_TAUS),
+            "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer, taus=LOOP_TAUS),
+            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset,
+                                     taus=LOOP_TAUS),
+            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level,
+                                      taus=LOOP_TAUS),
+            "snc": size_switch(tables, ("nmos", "pmos"), middle, units_snc * unit * 1e-15, _duration(phases, "PH_SNC"),
+                               taus=LOOP_TAUS),
             "estimate": size_switch(tables, ("nmos", "pmos"), middle,
                                     network_rows["tt"]["load_a1"] - units_cls * unit * 1e-15 + NEXT_STAGE_FF * 1e-15,
-                                    transfer),
+                                    transfer, taus=LOOP_TAUS),
             "switch_length": short,
         },
     }
