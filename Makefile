@@ -6,17 +6,23 @@ PYTHON := $(VENV)/bin/python
 CIRFLOAT := $(PYTHON) -m cirfloat
 SIGNOFF ?= signoff
 
-IHP_CELLS := fia_core
+IHP_CELLS := fia_core fia_integrator
+IHP_LAYOUTS := fia_core
 KITS := ihp-sg13g2 sky130A
 SHEETS := build/ihp/predicted.yaml build/sky130/predicted.yaml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(IHP_CELLS:%=build/cells/ihp/%.spice)
-LAYOUTS := $(IHP_CELLS:%=build/gds/ihp/%.gds)
+LAYOUTS := $(IHP_LAYOUTS:%=build/gds/ihp/%.gds)
 SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
 ENGINE := $(wildcard cirfloat/*.py cirfloat/sizing/*.py)
 TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
-AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
+AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db fia_gain.a_op fia_gain.a_op_db cls_gain.a_eff \
+	cls_gain.a_eff_db snc.product offset.vos_mv offset.vos_snc_mv ratio.snc_error_pct ratio.gain_error_pct \
+	cm_drift.dvcm_mv supply.idd_ua
+# Figures whose misses are known; the closing notes and doc/engine.md give the reasons
+AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv
+AGREEMENT := $(AGREEMENT_FIGURES:%=--figure %) $(AGREEMENT_LISTED:%=--listed %)
 
 # Prints the wall time of a stage after running it: $(call stage,NAME,COMMAND)
 stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
@@ -48,7 +54,7 @@ build/sky130/predicted.yaml: specs/integrator_sky130.yaml build/tables/sky130A/m
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
-views: $(IHP_CELLS:%=build/views/ihp/%.png)
+views: $(IHP_LAYOUTS:%=build/views/ihp/%.png)
 
 build/views/ihp/%.png: build/gds/ihp/%.gds
 	$(CIRFLOAT) picture $< $@
@@ -72,7 +78,7 @@ signoff: all
 		$(SIGNOFF) run $$config || exit 1; \
 	done)
 
-# Predicted core_gain against the latest signoff run of the IHP configuration
+# Predicted figures against the latest signoff run of the IHP configuration
 agreement: setup
 	$(call stage,agreement,$(CIRFLOAT) agreement build/ihp/predicted.yaml build/signoff/fia_ihp $(AGREEMENT))
 

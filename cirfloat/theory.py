@@ -203,6 +203,19 @@ def cls_gain(a1, a2, beta1, beta2):
     return _numeric(cls_gain_model, (A_1, A_2, beta_1, beta_2))(*arguments)
 
 
+def settled_gain(gain, beta, intrinsic):
+    """Gain of one amplifier with the same end-of-phase error as a dynamic FIA in its loop.
+
+    In a loop the FIA integrates its input error, so the dynamic part of the error falls as
+    exp(-beta*A) rather than 1/(1 + beta*A), and what is left is set by the intrinsic gain
+    gm/gds at the end of the phase.
+    """
+    gain, beta = _positive("A", abs(_number("A", gain))), _feedback("beta", beta)
+    intrinsic = _positive("gm/gds", intrinsic)
+    residue = math.exp(-beta * gain) + 1 / (1 + beta * intrinsic)
+    return (1 / residue - 1) / beta
+
+
 # OFFSET WITH SNC
 
 @cache

@@ -388,7 +388,7 @@ def _mapping(change):
 def test_case_mapping_loads(integrator_sizes):
     assert integrator_sizes.unit_side == 5.72
     assert integrator_sizes.units == {"c_s": 20, "c_snc": 1, "c_cls": 16, "c_i": 40}
-    assert integrator_sizes.switches["estimate"] == 6.7
+    assert integrator_sizes.switches["estimate"] == 4.2
     assert integrator_sizes.switch_length == 0.13
 
 

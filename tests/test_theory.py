@@ -243,3 +243,21 @@ def test_hanging_ngspice_raises(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("PATH", str(tools) + os.pathsep + "/usr/bin:/bin")
     with pytest.raises(RuntimeError, match="did not finish"):
         theory.run_noise_rc(10e3, 1e-12, 27.0, tmp_path / "run", timeout=1)
+
+
+# SETTLED GAIN IN A LOOP
+
+def test_settled_gain_hand_value():
+    # exp(-0.62*12.4) + 1/(1 + 0.62*30) = 0.05148, so (1/0.05148 - 1)/0.62 = 29.72
+    assert theory.settled_gain(-12.4, 0.62, 30.0) == pytest.approx(29.72, rel=2e-3)
+
+
+def test_settled_gain_is_held_by_the_intrinsic_gain():
+    assert theory.settled_gain(1000.0, 0.5, 20.0) == pytest.approx(20.0, rel=1e-6)
+    assert theory.settled_gain(1000.0, 0.5, 40.0) > theory.settled_gain(1000.0, 0.5, 20.0)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.5, 20.0), (10.0, 1.5, 20.0), (10.0, 0.5, -1.0), ("x", 0.5, 20.0)])
+def test_settled_gain_refuses_bad_values(arguments):
+    with pytest.raises((ValueError, TypeError)):
+        theory.settled_gain(*arguments)

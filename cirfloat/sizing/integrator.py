@@ -27,11 +27,11 @@ PHASES = {
 # CHOICES AND ASSUMPTIONS
 UNIT_TARGET_FF = 50.0
 SETTLING_TAUS = 7
-# Switches inside the amplification loop, and the summing-node reset, which settles together
-# with the floating gates through their own switches, get a longer count. With 7 time constants
-# the integrator measured 30 dB of cls_gain and an SNC product of 0.1 at ss_cold, and with 11 on
-# the summing-node reset 37 dB.
-LOOP_TAUS = 14
+# The summing-node reset settles together with the floating gates through their own switches,
+# so it gets a longer count, as do the small SNC switches. With 7 time constants on the reset
+# the integrator measured 30 dB of cls_gain at ss_cold, and with 11 37 dB. The switches in the
+# amplification loop keep 7: at 14 they lowered cls_gain at ss_cold from 47 to 41 dB.
+RESET_TAUS = 14
 RAIL_DROP_SHARE = 0.1           # rail switch drop at the phase's peak current, share of VDD
 SWITCH_LENGTH_FACTOR = 1.0      # switches at the kit's shortest table length
 SWITCH_STEP_UM = 0.1
@@ -394,17 +394,15 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
         "switches_um": {
             "input": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, sample),
             # The summing node carries both coupling capacitors while the gates are held at their bias
-            "top_plate": size_switch(tables, ("nmos", "pmos"), middle, summing_reset, top, taus=LOOP_TAUS),
-            "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer, taus=LOOP_TAUS),
-            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset,
-                                     taus=LOOP_TAUS),
-            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level,
-                                      taus=LOOP_TAUS),
+            "top_plate": size_switch(tables, ("nmos", "pmos"), middle, summing_reset, top, taus=RESET_TAUS),
+            "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer),
+            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset),
+            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level),
             "snc": size_switch(tables, ("nmos", "pmos"), middle, units_snc * unit * 1e-15, _duration(phases, "PH_SNC"),
-                               taus=LOOP_TAUS),
+                               taus=RESET_TAUS),
             "estimate": size_switch(tables, ("nmos", "pmos"), middle,
                                     network_rows["tt"]["load_a1"] - units_cls * unit * 1e-15 + NEXT_STAGE_FF * 1e-15,
-                                    transfer, taus=LOOP_TAUS),
+                                    transfer),
             "switch_length": short,
         },
     }
@@ -512,6 +510,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
             "a_snc": traces["PH_SNC"].gain, "a1": traces["PH_A1"].gain, "a2": traces["PH_A2"].gain,
             "beta1": net["beta1"], "beta2": net["beta2"],
             "a_eff": theory.cls_gain(abs(traces["PH_A1"].gain), abs(traces["PH_A2"].gain), net["beta1"], net["beta2"]),
+            "intrinsic_gain_end_a1": traces["PH_A1"].end_gm_over_gds,
+            "a_eff_settled": theory.cls_gain(
+                theory.settled_gain(traces["PH_A1"].gain, net["beta1"], traces["PH_A1"].end_gm_over_gds),
+                theory.settled_gain(traces["PH_A2"].gain, net["beta2"], traces["PH_A2"].end_gm_over_gds),
+                net["beta1"], net["beta2"]),
             "reservoir_a_end": traces["PH_A2"].reservoir[-1], "reservoir_b_end": traces["PH_A1"].reservoir[-1],
             "intrinsic_gain_end_a2": end.end_gm_over_gds,
             "supply_ua": {"reservoirs": reservoir * 1e6, "switch_gates_and_buffers": gates * 1e6,
@@ -534,21 +537,25 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     _figure(result, "fia_gain.a_op", "fia_gain", "V/V", each("a_snc"), factor=UNBUILT_FACTOR)
     _figure(result, "fia_gain.a_op_db", "fia_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in each("a_snc").items()},
             factor=UNBUILT_FACTOR)
-    # The FIA inverts, so the output moves against the summing-node error
+    # The finite-gain form is the lower bound and sizes the design; the settled form, which the
+    # sheet reports beside it, is the upper one. The FIA inverts, so the output moves against the
+    # summing-node error.
     _figure(result, "cls_gain.a_eff", "cls_gain", "V/V", {k: -v for k, v in each("a_eff").items()},
             factor=UNBUILT_FACTOR)
-    _figure(result, "cls_gain.a_eff_db", "cls_gain", "dB", {k: 20 * math.log10(v) for k, v in each("a_eff").items()},
-            factor=UNBUILT_FACTOR)
+    _figure(result, "cls_gain.a_eff_db", "cls_gain", "dB",
+            {k: 20 * math.log10(v) for k, v in each("a_eff").items()}, factor=UNBUILT_FACTOR)
     _figure(result, "noise.snc_benefit_db", "snc_noise", "dB", each("snc_benefit_db"), factor=UNBUILT_FACTOR)
     _figure(result, "cm_drift.dvcm_mv", "cm_drift", "mV", {k: 0.0 for k in per_corner},
             bound=max(each("cm_drift_mv").values()))
     _figure(result, "snc.product", "snc_match", "", each("snc_product"), factor=UNBUILT_FACTOR)
     _figure(result, "supply.idd_ua", "supply_current", "uA", {k: v["supply_ua"]["total"] for k, v in per_corner.items()},
             factor=SUPPLY_FACTOR)
+    # Offsets are held as their spread over the mismatch samples
     offset = max(each("offset_3sigma_mv").values())
-    _figure(result, "offset.vos_mv", "offset", "mV", {k: 0.0 for k in per_corner}, bound=offset)
-    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", {k: 0.0 for k in per_corner},
-            bound=max(each("offset_snc_3sigma_mv").values()))
+    _figure(result, "offset.vos_mv", "offset", "mV", each("offset_3sigma_mv"), factor=UNBUILT_FACTOR)
+    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", each("offset_snc_3sigma_mv"), factor=UNBUILT_FACTOR)
+    for entry in result.figures[-2:]:
+        entry["statistic"] = "3sigma"
     # Ratio errors come from wiring coupling, held by the router's coupling limits per plate pair
     _figure(result, "ratio.snc_error_pct", "ratio_snc", "%", {k: 0.0 for k in per_corner},
             bound=100 * 0.1e-15 / c_snc)
@@ -560,7 +567,7 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
         result.checks.append({"name": name, "value": round(float(value), 4), "limit": limit, "sense": sense,
                               "unit": unit_text, "ok": judge(value, limit, sense)})
 
-    check("worst cls_gain (dB)", min(20 * math.log10(v) for v in each("a_eff").values()), CLS_TARGET_DB, "min", "dB")
+    check("worst cls_gain, finite-gain form (dB)", min(20 * math.log10(v) for v in each("a_eff").values()), CLS_TARGET_DB, "min", "dB")
     check("worst PH_SNC gain", min(abs(r["a_snc"]) for r in per_corner.values()), PHASE_GAIN_TARGET, "min", "V/V")
     check("worst core gain (dB)", min(20 * math.log10(abs(v)) for v in core.values()), 18.0, "min", "dB")
     check("supply current", max(v["supply_ua"]["total"] for v in per_corner.values()), SUPPLY_LIMIT_UA, "max", "uA")

@@ -8,10 +8,10 @@ units:
   c_i: 40
 switches_um:
   input: 2.8
-  top_plate: 9.6
-  transfer: 7.1
-  cls_reset: 5.2
-  cls_series: 6.3
+  top_plate: 11.1
+  transfer: 4.6
+  cls_reset: 3.2
+  cls_series: 3.8
   snc: 1.2
-  estimate: 6.7
+  estimate: 4.2
   switch_length: 0.13
