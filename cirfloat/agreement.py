@@ -108,18 +108,28 @@ def _report(signoff_dir):
     return path, report, items
 
 
-def _row_was_run(path, items, row):
-    matches = [item for item in items if isinstance(item, dict) and item.get("name") == row]
-    if len(matches) != 1:
-        raise AgreementError(f"{path}: row {row} appears {len(matches)} times among the spec items")
-    item = matches[0]
-    status, text = item.get("status"), item.get("text")
-    if status not in ("pass", "fail") or not isinstance(text, str):
-        raise AgreementError(f"{path}: row {row} has status {status!r} and text {text!r}")
+def _row_was_run(path, report, items, row):
+    """Raises unless the report shows that the row was measured: an item of its name, the item
+    of its schematic while the cell has no layout, or the note of a stretch row."""
+    found = []
+    for item in items:
+        if isinstance(item, dict) and item.get("name") in (row, row + "/schematic"):
+            found.append((item.get("name"), item.get("status"), item.get("text")))
+    notes = (report.get("checks", {}).get("spec", {}) or {}).get("notes", [])
+    for note in notes if isinstance(notes, list) else []:
+        if isinstance(note, str) and note.startswith(f"stretch row {row}, "):
+            found.append((row, "stretch", note[len(f"stretch row {row}, "):]))
+    names = [name for name, _, _ in found]
+    if not found or len(set(names)) != len(names):
+        raise AgreementError(f"{path}: row {row} appears {len(found)} times among the spec items and notes")
+    # The schematic item measures the row while the cell has no layout
+    name, status, text = next((one for one in found if one[0] == row + "/schematic"), found[0])
+    if status not in ("pass", "fail", "stretch") or not isinstance(text, str):
+        raise AgreementError(f"{path}: row {name} has status {status!r} and text {text!r}")
     # A bench that signoff skipped can still have run folders left from an older run,
     # so only the report's own text decides whether the logs are current.
-    if text.strip().startswith(NOT_RUN):
-        raise AgreementError(f"{path}: row {row} was not measured: {text}")
+    if text.strip().startswith(NOT_RUN) or text.strip().startswith("not measured"):
+        raise AgreementError(f"{path}: row {name} was not measured: {text}")
 
 
 def _read_log(path, figure):
@@ -167,8 +177,8 @@ def measured(signoff_dir, row, bench, figure, corners):
     signoff_dir = Path(signoff_dir)
     if not signoff_dir.is_dir():
         raise AgreementError(f"{signoff_dir}: no sign-off folder")
-    path, _, items = _report(signoff_dir)
-    _row_was_run(path, items, row)
+    path, report, items = _report(signoff_dir)
+    _row_was_run(path, report, items, row)
     if not corners:
         raise AgreementError(f"{signoff_dir}: no corner asked for {bench}.{figure}")
     runs = signoff_dir / "spec" / bench

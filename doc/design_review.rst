@@ -8,7 +8,7 @@ Status
 
 The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator cell and its phase schedule, the offset, ratio, common-mode, noise and supply benches, the maze router and the planted faults are not built yet. No cell is drawn on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The integrator layout, the capacitor array, the noise bench, the maze router and the layout faults are not built yet. No cell is drawn on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
@@ -28,25 +28,25 @@ Findings
      - PH_A1 and PH_A2 both drew on C_RES_B, so PH_A2 collected at most 2·ln2·C_RES/C_L (about 2.6 to 5.4). A_eff came to 29 to 38.6 dB against the 40 dB row.
      - high
      - C_RES_A serves PH_SNC and PH_A2 and is recharged during PH_A1, while C_RES_B serves PH_A1, so each amplification starts from a full reservoir. The core has both reservoirs with separate rail switches (``cirfloat/cells.py``). The engine predicts A1 and A2 each on a fresh reservoir with its own load and β. The integrator schedule is not built.
-     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V, open (``fia_ihp:spec:cls_gain``). ``tests/test_sizing.py`` runs a second phase on a drained reservoir through the engine and holds it under 2·ln2·C_RES/C_L, and ``tests/test_theory.py`` derives that bound. The long-form bench that reports A1, A2, β2 and the reservoir voltages is not built (``open:ihp:cell:fia_integrator``).
+     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V at three corners, met on the schematic (46.4 to 51.9 dB) and open until the layout (``fia_ihp:spec:cls_gain``). ``tests/test_sizing.py`` runs a second phase on a drained reservoir through the engine and holds it under 2·ln2·C_RES/C_L, and ``tests/test_theory.py`` derives that bound. ``make long`` reports A1, A2, β1, β2 and the reservoir voltages at 370 and 495 ns against the predictions (``doc/integrator_long.md``); A1 reads 2.2 to 2.5 times the prediction.
    * - 2
      - Gain model used outside its region, with wrong arithmetic
      - Eq. 5 of the CLS-assisted FIA paper (Section II) gives 16.9 at tt and 14.2 at ff_hot for C_RES = 1.8 pF, not 20. The start of the discharge is in moderate inversion, where the integrated gm gives only 0.6 to 0.68 of eq. 5.
      - high
      - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it (``cirfloat/sizing/core.py``). It sized 4 pF reservoirs for the core, and the bench holds reservoir A on the rails from 165 to 247 ns.
-     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.03). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is open (``fia_ihp:spec:fia_gain``).
+     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.03). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is met on the schematic (22.6 to 24.8 dB) and open until the layout (``fia_ihp:spec:fia_gain``).
    * - 3
      - SNC cancels the FIA offset, so nmos_half_width escaped the offset row
      - With SNC running the integrator offset is r·V_os with r = 1 − C_SNC·A_OP/C_X, about −0.09 to 0.2 over the corners. The 9 to 14 mV shift of the half-width NMOS shrinks to 5 mV or less and stays inside ±12 mV.
      - high
      - No change to the circuit. The offset row is measured with PH_SNC held low, and the SNC-on offset from the same samples goes to the stretch row offset_snc. Predictions carry r per corner.
-     - Signoff row offset (40 samples at tt, ss_cold and ff_hot) and stretch row offset_snc, both open (``fia_ihp:spec:offset``, ``open:ihp:stretch:offset_snc``). The nmos_half_width fault entry is not written (``open:ihp:fault:nmos_half_width``), and the check with a planted 10 mV ΔVt will come with the offset bench.
+     - Signoff row offset with PH_SNC low (40 samples at tt, ss_cold and ff_hot, within ±4.9 mV on the schematic) and stretch row offset_snc from the same runs (±1.9 mV at tt). The [[fault]] nmos_half_width in ``signoff/fia_ihp.toml`` halves one input NMOS through ``tests/faults/nmos_half_width.patch`` and must fail the offset row. The hand check with a planted 10 mV ΔVt is not run.
    * - 4
      - CI over budget, and a random noise figure in CI
      - The first count came to 314 ngspice runs per kit plus DRC, LVS and extraction of two cells and six fault copies on each kit, about 70 to 85 min on 2 cores. A noise benefit from 10 cycles has σ ≈ 2.7 dB, so a factor-2 test on it fails in about 60% of runs.
      - high
      - Offset in one transient per sample, extraction with "c", and fault copies that rebuild only what they touch. The noise bench runs both configurations in one deck with shared noise sources over about 50 cycles. No row or corner is dropped for time.
-     - ``make test`` prints the wall time of each stage (``Makefile``), although with one cell and one bench these times say little about the full load. The noise bench and its three-seed spread under 0.3 dB are open (``open:ihp:stretch:snc_noise``, ``open:engine:trnoise_sizing``), as are the offset bench and the fault copies.
+     - ``make test`` prints the wall time of each stage (``Makefile``), although with one cell and one bench these times say little about the full load. The offset bench runs one transient per sample, and the fault copies of the integrator rebuild only its netlist. The noise bench and its three-seed spread under 0.3 dB are open (``open:ihp:stretch:snc_noise``, ``open:engine:trnoise_sizing``).
    * - 5
      - Tied gates on SG13G2 leave almost no output range at ff_hot
      - At ff_hot sg13_lv_nmos has Vt ≈ 0.07 V, and with tied gates the intrinsic gain falls from 36 at VCM to about 6 at 80 mV below VCM. Gain rows with small steps at the reset point would still pass.
@@ -64,19 +64,19 @@ Findings
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
      - medium
      - Benches print signed linear gains beside the dB figures, and comparisons are made in signed linear units. Zero-centred figures are held to a predicted bound. The signed figure snc.product is held by the stretch row snc_match (0.7 to 1.3).
-     - ``benches/ihp/core_gain.sp`` prints the signed a_op beside a_op_db. ``cirfloat/agreement.py`` compares in signed linear units, and ``tests/test_agreement.py`` holds the unit cases (24.6 against 18.5 dB fails, against 19.0 passes, −17 against +17 fails, a missing or garbled figure fails). snc_match (``open:ihp:stretch:snc_match``) and the polarity-swap patch that must flip snc.product are open.
+     - ``benches/ihp/core_gain.sp`` and ``fia_gain.sp`` print the signed a_op beside a_op_db, and ``cls_gain.sp`` the signed a_eff. ``cirfloat/agreement.py`` compares in signed linear units, and ``tests/test_agreement.py`` holds the unit cases (24.6 against 18.5 dB fails, against 19.0 passes, −17 against +17 fails, a missing or garbled figure fails). ``tests/test_snc_polarity.py`` applies ``tests/faults/snc_polarity.patch`` to a copy, measures snc.product at tt on both netlists and holds that the product changes sign and that the swapped one fails the agreement comparison. snc_match is measured on the schematic and missed (0.14 to 0.64, ``open:ihp:stretch:snc_match``).
    * - 8
      - The fia_gain reading depends on where the step falls
      - The FIA collects 85% of its gain in the first 2 ns after PH_SNC rises. A step at 205 ns reads 15.1 dB and fails the 18 dB row on a good design, and dividing by ΔV_in instead of ΔV_X loses another 0.8 dB.
      - medium
      - In fia_gain the step edge is at t1 + 2 ns with a rise under 1 ns, before PH_SNC rises, and the gain is ΔV_SNC/ΔV_X. In core_gain the step comes before the reservoir connects.
-     - ``benches/ihp/core_gain.sp`` applies the step 158 ns into the cycle, before reservoir A connects at 165 ns (signoff row core_gain). fia_gain with the step at t1 + 2 ns and at 205 ns is open (``fia_ihp:spec:fia_gain``).
+     - ``benches/ihp/core_gain.sp`` applies the step 158 ns into the cycle, before reservoir A connects at 165 ns (signoff row core_gain). ``benches/ihp/fia_gain.sp`` steps at t1 + 2 ns with a 0.5 ns edge and divides by ΔV_X (22.6 to 24.8 dB on the schematic). ``make long`` runs the step at 162 and at 205 ns and compares the difference with the engine's PH_SNC trace (within 4% at tt and ff_hot, 0.63 of it at ss_cold).
    * - 9
      - A layout fault voids a bench that probes inner nets
      - cs_unit_missing_ratio is a layout-only fault, so LVS fails and signoff can probe only nets labelled in the top cell. A ratio bench that drives inner plate nets would be voided, and a crash is no catch.
      - medium
      - The plate nets, the summing nodes and RP/RN are labelled in the top cell, and benches use only ports and labelled nets. In fia_core RP and RN are labelled (``cirfloat/layout/floorplan.py``) and core_gain uses only ports.
-     - ``tests/test_layout.py`` checks the RP and RN labels. The plate nets and summing nodes belong to the integrator (``open:ihp:cell:fia_integrator``), and both cs_unit_missing entries are not written (``open:ihp:fault:cs_unit_missing_lvs``, ``open:ihp:fault:cs_unit_missing_ratio``).
+     - ``tests/test_layout.py`` checks the RP and RN labels of the core. The integrator names its summing nodes, plate nets and rails as labels of its Design (``tests/test_integrator.py``), and its benches probe only those and the ports. The integrator layout that must carry them (``open:ihp:cell:fia_integrator``) and both cs_unit_missing entries (``open:ihp:fault:cs_unit_missing_lvs``, ``open:ihp:fault:cs_unit_missing_ratio``) are not built.
 
 The same findings apply to SKY130, where the matching rows and faults stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 

@@ -312,3 +312,23 @@ def test_cli_bad_input(capsys, sheet, run, figures):
 
 def test_cli_without_figure(capsys):
     assert main([str(SHEETS / "close.yaml"), str(REAL)]) == 2
+
+
+# ROWS MEASURED ON THE SCHEMATIC AND STRETCH ROWS
+
+def test_schematic_item_stands_for_a_cell_without_layout():
+    assert measured(RUNS / "schematic", "fia_gain", "fia_gain", "a_op", ["tt"]) == {"tt": [-17.0]}
+
+
+def test_stretch_row_is_read_from_its_note():
+    assert measured(RUNS / "schematic", "snc_match", "snc", "product", ["tt"]) == {"tt": [0.63]}
+
+
+def test_stretch_row_not_measured_is_error():
+    with pytest.raises(AgreementError, match="snc_noise was not measured"):
+        measured(RUNS / "schematic", "snc_noise", "noise", "snc_benefit_db", ["tt"])
+
+
+def test_row_without_schematic_item_or_note_is_error():
+    with pytest.raises(AgreementError, match="appears 0 times"):
+        measured(RUNS / "schematic", "offset", "offset", "vos_mv", ["tt"])

@@ -28,9 +28,12 @@ PHASES = {
 UNIT_TARGET_FF = 50.0
 SETTLING_TAUS = 7
 # The summing-node reset settles together with the floating gates through their own switches,
-# so it gets a longer count, as do the small SNC switches. With 7 time constants on the reset
-# the integrator measured 30 dB of cls_gain at ss_cold, and with 11 37 dB. The switches in the
-# amplification loop keep 7: at 14 they lowered cls_gain at ss_cold from 47 to 41 dB.
+# and the input switch must settle before PH_SE falls, because what the bottom plate still moves
+# after that reaches the output through SNC. Both get a longer count, as do the small SNC
+# switches. With 7 time constants on the reset the integrator measured 30 dB of cls_gain at
+# ss_cold, and with the input switch settled over PH_S instead of PH_SE the sign of a_eff turned
+# there. Loop switches at 14 raised cls_gain at ss_cold from 45 to 54 dB, but the supply at
+# ff_hot from 13.3 to 14.3 uA on the schematic, before any wiring, so they keep 7.
 RESET_TAUS = 14
 RAIL_DROP_SHARE = 0.1           # rail switch drop at the phase's peak current, share of VDD
 SWITCH_LENGTH_FACTOR = 1.0      # switches at the kit's shortest table length
@@ -382,7 +385,6 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
                     c_c_units=c_c_units, c_c_side=c_c_side, c_res_units=c_res_units, c_res_side=c_res_side)
 
     # Integrator switches, for the integrator cell
-    sample = _duration(phases, "PH_S")
     top = _duration(phases, "PH_SE")
     transfer = _duration(phases, "PH_A1")
     level = _duration(phases, "PH_A2")
@@ -392,7 +394,7 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
         "unit_ff": round(unit, 2), "unit_side_um": unit_side,
         "units": {"c_s": units_s, "c_snc": units_snc, "c_cls": units_cls, "c_i": units_i},
         "switches_um": {
-            "input": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, sample),
+            "input": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, top, taus=RESET_TAUS),
             # The summing node carries both coupling capacitors while the gates are held at their bias
             "top_plate": size_switch(tables, ("nmos", "pmos"), middle, summing_reset, top, taus=RESET_TAUS),
             "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer),

@@ -7,7 +7,7 @@ units:
   c_cls: 16
   c_i: 40
 switches_um:
-  input: 2.8
+  input: 6.1
   top_plate: 11.1
   transfer: 4.6
   cls_reset: 3.2
