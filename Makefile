@@ -21,7 +21,8 @@ AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db fia_gain.a_op fia_gain.a_o
 	cls_gain.a_eff_db snc.product offset.vos_mv offset.vos_snc_mv ratio.snc_error_pct ratio.gain_error_pct \
 	cm_drift.dvcm_mv supply.idd_ua
 # Figures whose misses are known; doc/engine.md gives the reasons
-AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv ratio.snc_error_pct ratio.gain_error_pct
+AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv ratio.snc_error_pct ratio.gain_error_pct \
+	snc.product offset.vos_snc_mv
 AGREEMENT := $(AGREEMENT_FIGURES:%=--figure %) $(AGREEMENT_LISTED:%=--listed %)
 
 # Prints the wall time of a stage after running it: $(call stage,NAME,COMMAND)

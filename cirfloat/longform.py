@@ -16,6 +16,7 @@ from .devices import corners as kit_corners
 from .files import write_atomically
 from .kits import KitError
 from .kits import kit as lookup_kit
+from .sizes import read_yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -241,12 +242,7 @@ def measured(values):
 
 def load_sheet(path):
     path = Path(path)
-    try:
-        sheet = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise LongFormError(f"{path}: {error.strerror}; run make build/ihp/predicted.yaml") from None
-    except yaml.YAMLError as error:
-        raise LongFormError(f"{path}: garbled YAML ({error})") from None
+    sheet = read_yaml(path, LongFormError)
     if not isinstance(sheet, dict) or not isinstance(sheet.get("corners"), dict):
         raise LongFormError(f"{path}: no corners block")
     return sheet

@@ -69,15 +69,21 @@ def _positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
+def read_yaml(path, error=SizesError):
+    """The YAML of a sheet or sizes file; a missing or garbled file raises error."""
+    path = Path(path)
+    try:
+        return yaml.safe_load(path.read_text())
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror}; run make size") from None
+    except yaml.YAMLError as problem:
+        raise error(f"{path}: garbled YAML ({problem})") from None
+
+
 def load(path):
     """Core sizes from a predicted sheet (its sizes: core: block) or a bare sizes file."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise SizesError(f"{path}: {error.strerror}; run make size") from None
-    except yaml.YAMLError as error:
-        raise SizesError(f"{path}: garbled YAML ({error})") from None
+    data = read_yaml(path)
     if isinstance(data, dict) and isinstance(data.get("sizes"), dict) and "core" in data["sizes"]:
         data = data["sizes"]["core"]
     return from_mapping(data, str(path))
@@ -128,12 +134,7 @@ def integrator_from_mapping(mapping, source="sizes"):
 def load_integrator(path):
     """Integrator sizes from a predicted sheet (its sizes: integrator: block)."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise SizesError(f"{path}: {error.strerror}; run make size") from None
-    except yaml.YAMLError as error:
-        raise SizesError(f"{path}: garbled YAML ({error})") from None
+    data = read_yaml(path)
     if not (isinstance(data, dict) and isinstance(data.get("sizes"), dict) and "integrator" in data["sizes"]):
         raise SizesError(f"{path}: no sizes: integrator: block; run make size")
     return integrator_from_mapping(data["sizes"]["integrator"], str(path))

@@ -28,13 +28,13 @@ Findings
      - PH_A1 and PH_A2 both drew on C_RES_B, so PH_A2 collected at most 2·ln2·C_RES/C_L (about 2.6 to 5.4). A_eff came to 29 to 38.6 dB against the 40 dB row.
      - high
      - C_RES_A serves PH_SNC and PH_A2 and is recharged during PH_A1, while C_RES_B serves PH_A1, so each amplification starts from a full reservoir. The core has both reservoirs with separate rail switches (``cirfloat/cells.py``). The engine predicts A1 and A2 each on a fresh reservoir with its own load and β. The integrator schedule is not built.
-     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V at three corners, met on the schematic (46.4 to 51.9 dB) and open until the layout (``fia_ihp:spec:cls_gain``). ``tests/test_sizing.py`` runs a second phase on a drained reservoir through the engine and holds it under 2·ln2·C_RES/C_L, and ``tests/test_theory.py`` derives that bound. ``make long`` reports A1, A2, β1, β2 and the reservoir voltages at 370 and 495 ns against the predictions (``doc/integrator_long.md``); A1 reads 2.2 to 2.5 times the prediction.
+     - Signoff row cls_gain at vstate −0.2, 0 and 0.2 V at three corners, met on the schematic (45.7 to 49.6 dB) and open until the layout (``fia_ihp:spec:cls_gain``). ``tests/test_sizing.py`` runs a second phase on a drained reservoir through the engine and holds it under 2·ln2·C_RES/C_L, and ``tests/test_theory.py`` derives that bound. ``make long`` reports A1, A2, β1, β2 and the reservoir voltages at 370 and 495 ns against the predictions (``doc/integrator_long.md``); A1 reads 1.3 to 2.4 times the prediction and A2 1.2 to 2.0 times.
    * - 2
      - Gain model used outside its region, with wrong arithmetic
      - Eq. 5 of the CLS-assisted FIA paper (Section II) gives 16.9 at tt and 14.2 at ff_hot for C_RES = 1.8 pF, not 20. The start of the discharge is in moderate inversion, where the integrated gm gives only 0.6 to 0.68 of eq. 5.
      - high
      - The engine integrates gm from its tables along the discharge and reports eq. 5 with a charge-weighted n_eff beside it (``cirfloat/sizing/core.py``). It sized 4 pF reservoirs for the core, and the bench holds reservoir A on the rails from 165 to 247 ns.
-     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.03). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is met on the schematic (22.6 to 24.8 dB) and open until the layout (``fia_ihp:spec:fia_gain``).
+     - Signoff row core_gain at tt, ss_cold and ff_hot (``benches/ihp/core_gain.sp``) gives the measured A_OP, and ``make agreement`` holds the engine's integrated prediction against it within a stated factor of 1.3 (measured over predicted 0.92 to 1.03). The sheet sets eq. 5 beside it (the integrated gain is 0.61 to 0.63 of eq. 5), and ``tests/test_theory.py`` checks eq. 5 at the plan's first numbers. fia_gain is met on the schematic (23.2 to 24.6 dB) and open until the layout (``fia_ihp:spec:fia_gain``).
    * - 3
      - SNC cancels the FIA offset, so nmos_half_width escaped the offset row
      - With SNC running the integrator offset is r·V_os with r = 1 − C_SNC·A_OP/C_X, about −0.09 to 0.2 over the corners. The 9 to 14 mV shift of the half-width NMOS shrinks to 5 mV or less and stays inside ±12 mV.
@@ -70,7 +70,7 @@ Findings
      - The FIA collects 85% of its gain in the first 2 ns after PH_SNC rises. A step at 205 ns reads 15.1 dB and fails the 18 dB row on a good design, and dividing by ΔV_in instead of ΔV_X loses another 0.8 dB.
      - medium
      - In fia_gain the step edge is at t1 + 2 ns with a rise under 1 ns, before PH_SNC rises, and the gain is ΔV_SNC/ΔV_X. In core_gain the step comes before the reservoir connects.
-     - ``benches/ihp/core_gain.sp`` applies the step 158 ns into the cycle, before reservoir A connects at 165 ns (signoff row core_gain). ``benches/ihp/fia_gain.sp`` steps at t1 + 2 ns with a 0.5 ns edge and divides by ΔV_X (22.6 to 24.8 dB on the schematic). ``make long`` runs the step at 162 and at 205 ns and compares the difference with the engine's PH_SNC trace (within 4% at tt and ff_hot, 0.63 of it at ss_cold).
+     - ``benches/ihp/core_gain.sp`` applies the step 158 ns into the cycle, before reservoir A connects at 165 ns (signoff row core_gain). ``benches/ihp/fia_gain.sp`` steps at t1 + 2 ns with a 0.5 ns edge and divides by ΔV_X (23.2 to 24.6 dB on the schematic). ``make long`` runs the step at 162 and at 205 ns and compares the difference with the engine's PH_SNC trace (within 9% at tt and 3% at ff_hot, 0.52 of it at ss_cold).
    * - 9
      - A layout fault voids a bench that probes inner nets
      - cs_unit_missing_ratio is a layout-only fault, so LVS fails and signoff can probe only nets labelled in the top cell. A ratio bench that drives inner plate nets would be voided, and a crash is no catch.

@@ -134,7 +134,7 @@ def test_predicted_refuses_a_missing_or_garbled_figure(change):
 
 
 def test_missing_or_garbled_sheet_fails(tmp_path):
-    with pytest.raises(LongFormError, match="make build/ihp/predicted.yaml"):
+    with pytest.raises(LongFormError, match="No such file.*run make size"):
         longform.load_sheet(tmp_path / "predicted.yaml")
     garbled = tmp_path / "garbled.yaml"
     garbled.write_text("corners: [unclosed\n")

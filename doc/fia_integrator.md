@@ -55,7 +55,7 @@ The core keeps its signed-off sizes. The integrator adds per half:
 | C_SNC | 1 unit | (C_SNC/C_S)·A_OP = 1 at tt |
 | C_CLS | 16 units | cls_gain with margin at every corner, with C_C and C_RES |
 | C_I | 40 units | C_S/C_I = 0.5 |
-| input switch (SB to IN) | 2.8/0.13 | 7 time constants of C_S in PH_S |
+| input switch (SB to IN) | 6.1/0.13 | 14 time constants of C_S before PH_SE falls |
 | summing-node reset (X to VCM) | 11.1/0.13 | 14 time constants of C_S, both C_C and the output in PH_SE |
 | SB to VCM | 4.6/0.13 | 7 time constants of C_S in PH_A1 |
 | SNC switches | 1.2/0.13 | 14 time constants of C_SNC in PH_SNC |
@@ -63,7 +63,11 @@ The core keeps its signed-off sizes. The integrator adds per half:
 | C_CLS estimate switches | 3.2/0.13 | 7 time constants of C_CLS in PH_RST |
 | C_CLS level-shift switches | 3.8/0.13 | 7 time constants of C_CLS in PH_A2 |
 
-All switch lengths are the kit's shortest. With 7 time constants on the summing-node reset the integrator measured 30 dB of cls_gain at ss_cold, because the summing node settles together with the floating gates through their own switches. 14 time constants there gave 46.6 dB. Wider switches inside the loop lowered cls_gain at ss_cold (41 dB when every loop switch had 14 time constants), so they keep 7.
+All switch lengths are the kit's shortest. The counts come from the schematic at ss_cold:
+
+- With 7 time constants on the summing-node reset the integrator measured 30 dB of cls_gain, because the summing node settles together with the floating gates through their own switches.
+- The charge of C_S is fixed when PH_SE falls, and whatever the bottom plate still moves after that reaches the output through SNC. With the input switch settled over PH_S instead, a_eff changed sign at ss_cold.
+- Loop switches at 14 time constants raised cls_gain at ss_cold from 45 to 54 dB, but the supply at ff_hot from 13.3 to 14.3 uA before any wiring, so they keep 7.
 
 ## Benches
 
@@ -79,24 +83,24 @@ The benches in `benches/ihp/` are short forms of two to ten cycles with a 100 fF
 | cm_drift | dvcm_mv | output common mode at the end of PH_A2 less at the start of PH_A1, with the output at 0.2 V |
 | supply | idd_ua | average VDD current over cycles 3 to 10 with ±0.1 V inputs in turn |
 
-The ratio bench reaches C_S from INP with X on VCM, C_I from OUTP with X on VCM, and C_S + C_SNC from VCM with PH_A1, PH_SNC and PH_A2 all high, which ties X, C_SNC, both plates of C_CLS and F to OUTP. A lower frequency lets the leakage of open switches into the reading, and a higher one the resistance of the SNC switches. On the schematic, where the drawn ratios are exact, it reads up to −0.34% at ss_cold and −0.22% at ff_hot, which is the bench's own error.
+The ratio bench reaches C_S from INP with X on VCM, C_I from OUTP with X on VCM, and C_S + C_SNC from VCM with PH_A1, PH_SNC and PH_A2 all high, which ties X, C_SNC, both plates of C_CLS and F to OUTP. A lower frequency lets the leakage of open switches into the reading, and a higher one the resistance of the SNC switches. On the schematic, where the drawn ratios are exact, it reads up to −0.39% at ss_cold and −0.22% at ff_hot, which is the bench's own error.
 
 `make long` runs the long forms of `doc/integrator_long.md`.
 
 ## Results on the schematic
 
-From `signoff run signoff/fia_ihp.toml` on commit e671908 (the spec check on the schematic of fia_integrator).
+From `signoff run signoff/fia_ihp.toml` on commit 97056af (the spec check on the schematic of fia_integrator), SIGNOFF OPEN.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fia_gain (dB) | ≥ 18 | 24.60 | 22.57 | 24.77 |
-| cls_gain (dB), vstate −0.2 / 0 / 0.2 | ≥ 40 | 48.2 / 48.7 / 48.4 | 51.9 / 49.7 / 46.6 | 46.4 / 46.6 / 46.7 |
-| offset (mV), mean ± 3σ of 40 | ±12 | −4.81 to 4.46 | −4.85 to 4.44 | −4.92 to 4.56 |
-| ratio_snc (%) | ±0.5 | −0.002 | −0.34 | −0.016 |
-| ratio_gain (%) | ±0.5 | 0.000 | 0.005 | −0.22 |
-| cm_drift (mV) | ±40 | 6.6 | 12.7 | 9.0 |
-| supply_current (uA) | ≤ 15 | 10.6 | 8.5 | 13.1 |
-| offset_snc (mV), stretch, tt only | ±12 | −1.91 to 1.62 | | |
+| fia_gain (dB) | ≥ 18 | 24.28 | 23.21 | 24.57 |
+| cls_gain (dB), vstate −0.2 / 0 / 0.2 | ≥ 40 | 48.9 / 49.6 / 49.2 | 45.7 / 47.2 / 46.3 | 46.5 / 46.8 / 46.8 |
+| offset (mV), mean ± 3σ of 40 | ±12 | −4.77 to 4.41 | −4.75 to 4.42 | −4.92 to 4.57 |
+| ratio_snc (%) | ±0.5 | −0.002 | −0.39 | −0.016 |
+| ratio_gain (%) | ±0.5 | 0.000 | 0.008 | −0.22 |
+| cm_drift (mV) | ±40 | 11.7 | 15.3 | 16.5 |
+| supply_current (uA) | ≤ 15 | 10.6 | 8.5 | 13.3 |
+| offset_snc (mV), stretch, tt only | ±12 | −1.89 to 1.60 | | |
 | snc_match, stretch | 0.7 to 1.3 | 0.63 | 0.14 | 0.64 |
 
-SNC falls short at every corner and fails at ss_cold. The measured product is C_SNC·A_OP/C_X, where C_X also holds both C_C in series with the gates and C_I in series with the output load, so one unit of C_SNC gives about 0.63. At ss_cold the FIA has not settled the SNC charge at the end of PH_A1 (X is still 0.35 mV off against 0.02 mV at tt), and PH_A2 recovers only part of it.
+SNC falls short at every corner and fails at ss_cold. The measured product is C_SNC·A_OP/C_X, where C_X also holds both C_C in series with the gates and C_I in series with the output load, so one unit of C_SNC gives about 0.63. At ss_cold the FIA has not settled the SNC charge at the end of PH_A1 (X is still 0.40 mV off against 0.02 mV at tt), and PH_A2 recovers only part of it.
