@@ -15,7 +15,7 @@ INTEGRATOR_PORTS = [
     "PH_S", "PH_SE", "PH_RST", "PH_SNC", "PH_A1", "PH_A2", "PH_CHA", "PH_CHB",
 ]
 
-# Derived phases: each is the OR of its ports, made by a NOR and an inverter
+# Derived phases: each is the OR of its inputs, made by a NOR and an inverter
 DERIVED_PHASES = {
     "RA": ("PH_SNC", "PH_A2"),            # reservoir A serves PH_SNC and PH_A2
     # PH_A2 widened at its end by the buffer delay. C_CLS sits from the FIA output to VCM
@@ -53,7 +53,7 @@ def _core(devices, z, net):
         devices.mos(f"MP{half}", "pmos", out, gp, "RP", z.input_p, "input_p", z.input_units)
 
     # REPLICA BIAS
-    stack = [net("VDD")] + [f"VBS{index}" for index in range(1, z.replica_stack)] + ["VBN"]
+    stack = ["VDD"] + [f"VBS{index}" for index in range(1, z.replica_stack)] + ["VBN"]
     for index in range(z.replica_stack):
         suffix = "" if z.replica_stack == 1 else str(index)
         devices.mos(f"MBS{suffix}", "pmos", stack[index + 1], "VSS", stack[index], z.replica_source, "bias_p")

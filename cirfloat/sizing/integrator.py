@@ -427,12 +427,14 @@ def judge(value, limit, sense):
     return bool(value >= limit if sense == "min" else value <= limit)
 
 
-def _figure(result, name, row, unit, values, factor=None, bound=None):
+def _figure(result, name, row, unit, values, factor=None, bound=None, statistic=None):
     entry = {"name": name, "row": row, "unit": unit}
     if factor is not None:
         entry["factor"] = factor
     else:
         entry["bound"] = round(bound, 4)
+    if statistic is not None:
+        entry["statistic"] = statistic
     entry["predicted"] = {corner: round(float(value), 4) for corner, value in values.items()}
     result.figures.append(entry)
 
@@ -539,9 +541,8 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     _figure(result, "fia_gain.a_op", "fia_gain", "V/V", each("a_snc"), factor=UNBUILT_FACTOR)
     _figure(result, "fia_gain.a_op_db", "fia_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in each("a_snc").items()},
             factor=UNBUILT_FACTOR)
-    # The finite-gain form is the lower bound and sizes the design; the settled form, which the
-    # sheet reports beside it, is the upper one. The FIA inverts, so the output moves against the
-    # summing-node error.
+    # The finite-gain form sizes the design and is the figure; the sheet reports the settled form
+    # beside it. The FIA inverts, so the output moves against the summing-node error.
     _figure(result, "cls_gain.a_eff", "cls_gain", "V/V", {k: -v for k, v in each("a_eff").items()},
             factor=UNBUILT_FACTOR)
     _figure(result, "cls_gain.a_eff_db", "cls_gain", "dB",
@@ -554,10 +555,10 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
             factor=SUPPLY_FACTOR)
     # Offsets are held as their spread over the mismatch samples
     offset = max(each("offset_3sigma_mv").values())
-    _figure(result, "offset.vos_mv", "offset", "mV", each("offset_3sigma_mv"), factor=UNBUILT_FACTOR)
-    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", each("offset_snc_3sigma_mv"), factor=UNBUILT_FACTOR)
-    for entry in result.figures[-2:]:
-        entry["statistic"] = "3sigma"
+    _figure(result, "offset.vos_mv", "offset", "mV", each("offset_3sigma_mv"), factor=UNBUILT_FACTOR,
+            statistic="3sigma")
+    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", each("offset_snc_3sigma_mv"), factor=UNBUILT_FACTOR,
+            statistic="3sigma")
     # Ratio errors come from wiring coupling, held by the router's coupling limits per plate pair
     _figure(result, "ratio.snc_error_pct", "ratio_snc", "%", {k: 0.0 for k in per_corner},
             bound=100 * 0.1e-15 / c_snc)
