@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from .cells import fia_core, fia_integrator
+from .cells import fia_caps, fia_core, fia_integrator
 from .design import DesignError
 from .files import write_atomically
 from .kits import KitError
@@ -14,6 +14,7 @@ from .netlist import subckt
 CELLS = {
     "fia_core": lambda kit, sheet: fia_core(kit, load_sizes(sheet)),
     "fia_integrator": lambda kit, sheet: fia_integrator(kit, load_sizes(sheet), load_integrator(sheet)),
+    "fia_caps": lambda kit, sheet: fia_caps(kit, load_integrator(sheet)),
 }
 
 
@@ -50,6 +51,30 @@ def _size(args):
     return 0
 
 
+def _draw_array(design, output):
+    """The capacitor array, and its coupling report beside the GDS."""
+    from pathlib import Path
+
+    from .layout.caps import report
+    from .layout.caps import draw as draw_array
+
+    drawing = draw_array(design)
+    lines, failed = report(drawing)
+    path = Path(output)
+    verdict = ("Over the limit: " + ", ".join(f"{a} to {b}" for a, b in failed) + ".") if failed else \
+        "Every limited pair is within its limit."
+    text = "\n".join([
+        f"# Plate coupling of {design.cell}", "",
+        "Written by python -m cirfloat layout from the drawn shapes and the nominal coefficients of Magic's "
+        "extraction file for ihp-sg13g2: area overlap less what the layers between cover, sidewall within 2 um, "
+        "and fringe spread over 1 um beyond each edge. What one unit gives between its own plates when drawn "
+        "alone is taken off, once per unit.", "",
+        *lines, "", verdict, ""])
+    write_atomically(path.with_suffix(".coupling.md"), lambda temporary: temporary.write_text(text))
+    write_atomically(output, lambda temporary: drawing.layout.write(str(temporary)))
+    print(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cirfloat")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -69,6 +94,11 @@ def main(argv=None):
     tables = commands.add_parser("tables")
     tables.add_argument("--kit", required=True)
     tables.add_argument("--out", default=None)
+    check = commands.add_parser("check-layout")
+    check.add_argument("cell")
+    check.add_argument("--kit", default="ihp-sg13g2")
+    check.add_argument("--sizes", default="build/ihp/predicted.yaml", help="predicted sheet or sizes file")
+    check.add_argument("--gds", default=None, help="layout to check (default build/gds/ihp/CELL.gds)")
     agreement = commands.add_parser("agreement", add_help=False)
     agreement.add_argument("rest", nargs=argparse.REMAINDER)
     args, rest = parser.parse_known_args(argv)
@@ -78,6 +108,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.command == "size":
         return _size(args)
+    if args.command == "check-layout":
+        from .layout.check import run
+        return run(args.cell, args.kit, args.sizes, args.gds, CELLS)
     if args.command == "tables":
         from .devices import TableError, write_tables
         try:
@@ -99,6 +132,8 @@ def main(argv=None):
         if args.command == "netlist":
             text = subckt(design, generator="python -m cirfloat netlist")
             write_atomically(args.output, lambda temporary: temporary.write_text(text))
+        elif design.cell == "fia_caps":
+            _draw_array(design, args.output)
         else:
             from .layout.floorplan import draw
             layout = draw(design).layout

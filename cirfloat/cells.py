@@ -175,6 +175,33 @@ def fia_integrator(kit_name, sizes, integrator):
     return design.check()
 
 
+CAPS_PORTS = [
+    "VSS", "VCM", "XP", "XN", "SBP", "SBN", "OUTP", "OUTN",
+    "SNCP", "SNCN", "CLTP", "CLTN", "CLBP", "CLBN",
+]
+
+
+def fia_caps(kit_name, integrator):
+    """The integrator's C_S, C_SNC, C_CLS and C_I units of both halves, with the integrator's plate nets as ports."""
+    kit = lookup_kit(kit_name)
+    if integrator is None:
+        raise SizesError("fia_caps needs the engine's sizes (python -m cirfloat size)")
+    devices = _Devices()
+    side = integrator.unit_side
+    units = integrator.units
+    for half in ("P", "N"):
+        x = f"X{half}"
+        devices.cap(f"CS{half}", x, f"SB{half}", side, "c_s", units["c_s"])
+        devices.cap(f"CSNC{half}", f"SNC{half}", "VCM", side, "c_snc", units["c_snc"])
+        devices.cap(f"CCLS{half}", f"CLT{half}", f"CLB{half}", side, "c_cls", units["c_cls"])
+        devices.cap(f"CI{half}", x, f"OUT{half}", side, "c_i", units["c_i"])
+
+    # VSS ties the guard ring and the dummy units, which the schematic leaves out
+    design = Design("fia_caps", kit.name, list(CAPS_PORTS), list(devices), supplies=("VSS",))
+    design.notes["units"] = dict(units)
+    return design.check()
+
+
 def _gate_widths(devices):
     widths = {}
     for device in devices:

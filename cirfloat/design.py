@@ -116,7 +116,7 @@ class Design:
             else:
                 problems.append(f"{device!r} is not a device")
         for port in self.ports:
-            if port not in used:
+            if port not in used and port not in self.supplies:
                 problems.append(f"port {port} reaches no device")
         for net in self.labels:
             if net in self.ports or net not in used:

@@ -72,7 +72,7 @@ def test_units_add_up_to_each_device(core, core_layout):
 
 
 def test_every_group_has_a_ring(core, core_layout):
-    groups = {(d.kind, d.group) for d in core.mos()}
+    groups = {(d.kind, d.group) for d in core.mos()} | {("nmos", "capacitors")}
     assert {(kind, group) for kind, group, _ in core_layout.rings} == groups
 
 

@@ -98,6 +98,8 @@ def _channel_nets(design):
         nets["main"].add("VSS")
     if _groups(design.devices, "pmos"):
         nets["main"].add("VDD")
+    if any(isinstance(device, Cap) for device in design.devices):
+        nets["cap"].add("VSS")
     return {name: sorted(found) for name, found in nets.items()}
 
 
@@ -209,19 +211,32 @@ def draw(design):
     bands["cap"] = y
     y += channel_height("cap") + BAND_GAP
 
-    # CAPACITOR ROW
+    # CAPACITOR ROW, in its own ptap ring
     caps = [d for d in design.devices if isinstance(d, Cap)]
-    x = 0.0
-    cap_base = None
-    for cap in caps:
-        part = parts.cap_unit(layout, cap.w, cap.l)
-        if cap_base is None:
-            cap_base = y - part.bottom
-        canvas.place(part.cell, x - part.left, cap_base)
-        for pin in ("top", "bottom"):
-            px, py = moved(part.terminals[pin], x - part.left, cap_base)
-            drops.append(Drop(cap.pins[pin], "cap", px, py, "metal2"))
-        x += part.right - part.left + 3.0
+    if caps:
+        y += parts.TAP + CLEAR["nmos"]
+        inner_left = parts.TAP
+        x = inner_left + CLEAR["nmos"]
+        cap_base = None
+        cap_top = y
+        for cap in caps:
+            part = parts.cap_unit(layout, cap.w, cap.l)
+            if cap_base is None:
+                cap_base = y - part.bottom
+            canvas.place(part.cell, x - part.left, cap_base)
+            for pin in ("top", "bottom"):
+                px, py = moved(part.terminals[pin], x - part.left, cap_base)
+                drops.append(Drop(cap.pins[pin], "cap", px, py, "metal2"))
+            cap_top = max(cap_top, cap_base + part.top)
+            x += part.right - part.left + 3.0
+        inner_right = x - 3.0 + CLEAR["nmos"]
+        ring = parts.guard_ring(canvas, "nmos", inner_left, y - CLEAR["nmos"], inner_right,
+                                cap_top + CLEAR["nmos"])
+        rings.append(("nmos", "capacitors", ring))
+        tie_x, tie_y = inner_left - parts.TAP / 2, y - CLEAR["nmos"] - parts.TAP / 2
+        canvas.square("via1", tie_x, tie_y, parts.VIA)
+        drops.append(Drop("VSS", "cap", tie_x, tie_y, "metal2"))
+        x_right = max(x_right, ring[2])
 
     # TRACKS AND DROPS
     def track_y(channel, net):

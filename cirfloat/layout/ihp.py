@@ -22,6 +22,10 @@ LAYERS = {
     "metal5": (67, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
 }
 
 LIBRARY = "SG13_dev"

@@ -1,0 +1,497 @@
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
+ARRAY_GROUPS = ("c_s", "c_snc", "c_cls", "c_i")
+TOLERANCE = 1e-6    # um, float noise in centroid sums
+SHOWN = 5           # locations listed in a problem line
+
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "psd": (14, 0),
+    "nwell": (31, 0),
+    "metal1": (8, 0),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+}
+STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+         "topvia1", "topmetal1", "topvia2", "topmetal2")
+LABEL_DATATYPES = (2, 25)   # MetalN.pin and MetalN.text
+LABELLED = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
+
+
+class CheckError(RuntimeError):
+    """The layout can't be checked."""
+
+
+@dataclass
+class Ring:
+    kind: str            # ptap, ntap, or tap when its implant and well disagree
+    box: tuple           # um
+    holes: int
+    net: str
+    gates: int = 0
+    units: int = 0
+    problems: list = field(default_factory=list)
+
+    def line(self):
+        left, bottom, right, top = self.box
+        verdict = "PASS" if not self.problems else "FAIL " + ", ".join(self.problems)
+        return (f"ring {self.kind:4}  ({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f}) um  "
+                f"holes {self.holes}  net {self.net}  encloses {self.gates} gates, {self.units} MIM  {verdict}")
+
+
+@dataclass
+class Group:
+    name: str
+    kind: str            # nmos, pmos or cap
+    members: list
+    units: int = 0
+    centre: tuple = None
+    step: tuple = None                              # um, x and y
+    offsets: list = field(default_factory=list)     # (member, dx, dy) in um
+    problems: list = field(default_factory=list)
+
+    def steps(self, dx, dy):
+        return max(abs(dx) / self.step[0], abs(dy) / self.step[1])
+
+    def worst(self):
+        """(member, offset in steps) of the member farthest from the centre, or None."""
+        if not self.offsets or self.step is None:
+            return None
+        member, dx, dy = max(self.offsets, key=lambda entry: self.steps(entry[1], entry[2]))
+        return member, self.steps(dx, dy)
+
+    def line(self):
+        verdict = "PASS" if not self.problems else "FAIL " + ", ".join(self.problems)
+        head = f"group {self.name} ({self.kind})  members {', '.join(self.members)}  units {self.units}"
+        if self.step is None:
+            return f"{head}  {verdict}"
+        sx, sy = self.step
+        parts = [f"{member} dx {dx:+.3f} um ({dx / sx:+.3f} steps) dy {dy:+.3f} um ({dy / sy:+.3f} steps)"
+                 for member, dx, dy in self.offsets]
+        return (f"{head}  centre ({self.centre[0]:.3f}, {self.centre[1]:.3f}) um  "
+                f"{'  '.join(parts)}  step {sx:.3f} x {sy:.3f} um  {verdict}")
+
+
+@dataclass
+class Report:
+    cell: str
+    rings: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+    notes: list = field(default_factory=list)       # counts a designer wants to see
+    problems: list = field(default_factory=list)    # failures outside the ring and group lines
+
+    @property
+    def passed(self):
+        return (not self.problems and all(not ring.problems for ring in self.rings)
+                and all(not group.problems for group in self.groups))
+
+    @property
+    def worst(self):
+        """(group, member, offset in steps) farthest from its centre over every group, or None."""
+        found = None
+        for group in self.groups:
+            entry = group.worst()
+            if entry is not None and (found is None or entry[1] > found[2]):
+                found = (group.name, entry[0], entry[1])
+        return found
+
+    def lines(self):
+        lines = list(self.notes)
+        lines += [ring.line() for ring in self.rings]
+        lines += [group.line() for group in self.groups]
+        if self.worst is not None:
+            group, member, steps = self.worst
+            lines.append(f"worst offset: {member} in {group}, {steps:.3f} steps")
+        lines += [f"FAIL {problem}" for problem in self.problems]
+        failed = (len(self.problems) + sum(bool(ring.problems) for ring in self.rings)
+                  + sum(bool(group.problems) for group in self.groups))
+        if self.passed:
+            lines.append(f"{self.cell}: PASS")
+        else:
+            lines.append(f"{self.cell}: FAIL ({failed} failing {'line' if failed == 1 else 'lines'})")
+        return lines
+
+
+def read(path, cell):
+    """The GDS at path, whose single top cell must be named cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"can't read {path}: {error}") from None
+    tops = [top.name for top in layout.top_cells()]
+    if tops != [cell]:
+        raise CheckError(f"{path}: top cell {', '.join(tops) or 'missing'}, expected {cell}")
+    return layout
+
+
+def _um(layout, value):
+    return value * layout.dbu
+
+
+def _centre(layout, polygon):
+    centre = polygon.bbox().center()
+    return (_um(layout, centre.x), _um(layout, centre.y))
+
+
+def _where(points):
+    shown = ", ".join(f"({x:.3f}, {y:.3f})" for x, y in points[:SHOWN])
+    return shown + (", ..." if len(points) > SHOWN else "")
+
+
+def _inner_point(polygon):
+    """A point inside polygon, for probing; the bbox centre of a ring falls in its hole."""
+    piece = polygon.decompose_convex(db.Polygon.PO_any)[0]
+    points = list(piece.each_point())
+    return db.Point(round(sum(p.x for p in points) / len(points)),
+                    round(sum(p.y for p in points) / len(points)))
+
+
+def _pitch(values):
+    """Smallest nonzero difference between values, or None."""
+    ordered = sorted(values)
+    gaps = [b - a for a, b in zip(ordered, ordered[1:]) if b - a > TOLERANCE]
+    return min(gaps) if gaps else None
+
+
+def _step(centres):
+    sx = _pitch([x for x, _ in centres])
+    sy = _pitch([y for _, y in centres])
+    if sx is None and sy is None:
+        return None
+    return (sx or sy, sy or sx)
+
+
+def _mean(points):
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def _root(name):
+    return re.sub(r"_\d+$", "", name)
+
+
+class Extraction:
+    """Flat geometry and KLayout's netlist of one top cell."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        top = layout.top_cell()
+        top.flatten(True)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.flat = {}
+        self.deep = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = layout.layer(number, datatype)
+            self.flat[name] = db.Region(top.begin_shapes_rec(index))
+            self.deep[name] = self.l2n.make_polygon_layer(index, name)
+
+        # DERIVED LAYERS
+        flat, deep = self.flat, self.deep
+        self.gates = (flat["activ"] & flat["gatpoly"]).merged()
+        self.taps = flat["activ"].merged().not_interacting(self.gates)
+        self.nmos_gates = self.gates.outside(flat["nwell"])
+        self.pmos_gates = self.gates.inside(flat["nwell"])
+        self.stray_gates = self.gates.not_outside(flat["nwell"]).not_inside(flat["nwell"])
+        self.mim = flat["mim"].merged()
+
+        deep_gates = deep["activ"] & deep["gatpoly"]
+        diffusion = deep["activ"].interacting(deep_gates) - deep["gatpoly"]
+        self.tap_layer = deep["activ"].not_interacting(deep_gates)
+        n_diffusion = diffusion - deep["nwell"]
+        p_diffusion = diffusion & deep["nwell"]
+        for region, name in ((self.tap_layer, "tap"), (n_diffusion, "ndiff"), (p_diffusion, "pdiff")):
+            self.l2n.register(region, name)
+
+        # DEVICES, one per drawn gate since nothing is combined
+        for kind, region, sd in (("NMOS", deep_gates - deep["nwell"], n_diffusion),
+                                 ("PMOS", deep_gates & deep["nwell"], p_diffusion)):
+            self.l2n.register(region, kind.lower() + "_gate")
+            self.l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
+                                     {"SD": sd, "G": region, "P": deep["gatpoly"]})
+
+        # CONNECTIVITY
+        for name in STACK + ("gatpoly", "cont", "mim", "vmim"):
+            self.l2n.connect(deep[name])
+        for lower, upper in zip(STACK, STACK[1:]):
+            self.l2n.connect(deep[lower], deep[upper])
+        for region in (self.tap_layer, n_diffusion, p_diffusion):
+            self.l2n.connect(region)
+            self.l2n.connect(deep["cont"], region)
+        self.l2n.connect(deep["cont"], deep["metal1"])
+        self.l2n.connect(deep["cont"], deep["gatpoly"])
+        self.l2n.connect(deep["mim"], deep["vmim"])
+        self.l2n.connect(deep["vmim"], deep["topmetal1"])
+        for metal in LABELLED:
+            number = LAYERS[metal][0]
+            for datatype in LABEL_DATATYPES:
+                labels = self.l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_{datatype}")
+                self.l2n.connect(deep[metal], labels)
+        self.l2n.extract_netlist()
+        self.circuit = self.l2n.netlist().circuit_by_name(top.name)
+
+    def probe(self, layer, point):
+        return self.l2n.probe_net(layer, point)
+
+    def mos_units(self):
+        """(kind, x, y, source, drain, gate) of every drawn gate, names from the labels."""
+        nwell = self.flat["nwell"]
+        pieces = (self.gates - nwell) + (self.gates & nwell)
+        centres = {(p.bbox().center().x, p.bbox().center().y) for p in pieces.each()}
+        units = []
+        for device in self.circuit.each_device() if self.circuit else ():
+            x, y = device.trans.disp.x, device.trans.disp.y
+            if (round(x / self.layout.dbu), round(y / self.layout.dbu)) not in centres:
+                raise CheckError(f"device at ({x:.3f}, {y:.3f}) is not at a gate centre")
+            names = [_name(device.net_for_terminal(pin)) for pin in ("S", "D", "G")]
+            units.append((device.device_class().name.lower(), x, y, *names))
+        return units
+
+
+def _name(net):
+    if net is None:
+        return "none"
+    return net.name or net.expanded_name()
+
+
+# RULE 1, GUARD RINGS
+
+def _rings(extraction, report):
+    layout = extraction.layout
+    flat = extraction.flat
+    holes = {"ptap": db.Region(), "ntap": db.Region()}
+    for polygon in extraction.taps.each():
+        alone = db.Region(polygon)
+        if not alone.outside(flat["nwell"]).is_empty() and (alone - flat["psd"]).is_empty():
+            kind = "ptap"
+        elif not alone.inside(flat["nwell"]).is_empty() and (alone & flat["psd"]).is_empty():
+            kind = "ntap"
+        else:
+            kind = "tap"
+        net = _name(extraction.probe(extraction.tap_layer, _inner_point(polygon)))
+        box = polygon.bbox()
+        ring = Ring(kind, tuple(_um(layout, v) for v in (box.left, box.bottom, box.right, box.top)),
+                    polygon.holes(), net)
+        if kind == "tap":
+            ring.problems.append("pSD and NWell match neither ptap nor ntap")
+        if ring.holes != 1:
+            ring.problems.append("open" if ring.holes == 0 else f"{ring.holes} holes")
+        else:
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+            if kind in holes:
+                holes[kind] += hole
+            gates = extraction.nmos_gates if kind == "ptap" else extraction.pmos_gates
+            if kind != "tap":
+                ring.gates = gates.inside(hole).count()
+            if kind == "ptap":
+                ring.units = extraction.mim.inside(hole).count()
+        if kind in SUPPLY and net != SUPPLY[kind]:
+            ring.problems.append(f"not tied to {SUPPLY[kind]}")
+        if ring.holes == 1 and ring.gates + ring.units == 0:
+            ring.problems.append("encloses nothing")
+        report.rings.append(ring)
+    report.rings.sort(key=lambda ring: (ring.kind, ring.box[1], ring.box[0]))
+
+    # ENCLOSURE
+    for what, region, kind in (("NMOS gates", extraction.nmos_gates, "ptap"),
+                               ("PMOS gates", extraction.pmos_gates, "ntap"),
+                               ("MIM units", extraction.mim, "ptap")):
+        outside = region.not_inside(holes[kind].merged())
+        if not outside.is_empty():
+            points = sorted(_centre(layout, p) for p in outside.each())
+            report.problems.append(f"{len(points)} {what} outside a closed {kind} ring: {_where(points)}")
+    if not extraction.stray_gates.is_empty():
+        points = sorted(_centre(layout, p) for p in extraction.stray_gates.each())
+        report.problems.append(f"{len(points)} gates across an NWell edge: {_where(points)}")
+
+
+# RULE 2, CENTROIDS
+
+def _centroid_groups(design):
+    groups = {}
+    for device in design.mos():
+        groups.setdefault((device.kind, device.group or device.name), []).append(device)
+    return {key: devices for key, devices in groups.items()
+            if len(devices) > 1 and len({d.units for d in devices}) == 1 and devices[0].units % 2 == 0}
+
+
+def _mos_groups(extraction, design, report):
+    checked = _centroid_groups(design)
+    if not checked:
+        return
+    found = {device.name: [] for devices in checked.values() for device in devices}
+    ambiguous = {}
+    for kind, x, y, source, drain, gate in extraction.mos_units():
+        matches = [d for d in design.mos() if d.kind == kind and {d.s, d.d} == {source, drain}]
+        if len(matches) > 1:
+            matches = [d for d in matches if d.g == gate] or matches
+        if len(matches) == 1:
+            if matches[0].name in found:
+                found[matches[0].name].append((x, y))
+        else:
+            for device in matches:
+                ambiguous.setdefault(device.name, []).append((x, y))
+
+    for (kind, name), devices in checked.items():
+        group = Group(name, kind, [d.name for d in devices])
+        for device in devices:
+            count = len(found[device.name])
+            if device.name in ambiguous:
+                group.problems.append(f"{device.name} shares its nets with another device "
+                                      f"at {_where(ambiguous[device.name])}")
+            if count != device.units:
+                group.problems.append(f"{device.name} has {count} units, {device.units} expected")
+        group.units = sum(len(found[d.name]) for d in devices)
+        if all(found[d.name] for d in devices):
+            centres = [point for d in devices for point in found[d.name]]
+            _place(group, centres, _mean(centres), _step(centres),
+                   [(d.name, _mean(found[d.name])) for d in devices])
+        report.groups.append(group)
+
+
+def _place(group, centres, centre, step, centroids):
+    if step is None:
+        group.problems.append("no unit pitch")
+        return
+    group.centre = centre
+    group.step = step
+    for member, (x, y) in centroids:
+        dx, dy = round(x - centre[0], 6) + 0.0, round(y - centre[1], 6) + 0.0
+        group.offsets.append((member, dx, dy))
+        if abs(dx) > step[0] + TOLERANCE or abs(dy) > step[1] + TOLERANCE:
+            group.problems.append(f"{member} more than a step off centre")
+
+
+def _cap_groups(extraction, design, report):
+    array_caps = [c for c in design.caps() if c.group in ARRAY_GROUPS]
+    if not array_caps:
+        return
+    layout = extraction.layout
+    by_nets = {}
+    for cap in design.caps():
+        by_nets.setdefault((cap.top, cap.bottom), set()).add(_root(cap.name))
+    root_group = {_root(c.name): c.group for c in array_caps}
+
+    dummies = []
+    found = {}
+    unmatched = {}
+    for polygon in extraction.mim.each():
+        point = _inner_point(polygon)
+        top = extraction.probe(extraction.deep["mim"], point)
+        bottom = extraction.probe(extraction.deep["metal5"], point)
+        centre = _centre(layout, polygon)
+        if top is not None and bottom is not None and top.cluster_id == bottom.cluster_id:
+            dummies.append((polygon, centre))
+            continue
+        nets = (_name(top), _name(bottom))
+        roots = sorted(by_nets.get(nets, ()))
+        if len(roots) == 1:
+            if roots[0] in root_group:
+                found.setdefault(roots[0], []).append((polygon, centre))
+        else:
+            unmatched.setdefault((*nets, ", ".join(roots)), []).append(centre)
+    for (top, bottom, roots), points in unmatched.items():
+        reason = f"match {roots} alike" if roots else "match no Cap"
+        report.problems.append(f"{len(points)} MIM units with top {top} and bottom {bottom} {reason}: "
+                               f"{_where(sorted(points))}")
+
+    units = dummies + [unit for listed in found.values() for unit in listed]
+    if not units:
+        report.problems.append("no MIM unit is a dummy or matches a capacitor of the array")
+        return
+    box = db.Box()
+    for polygon, _ in units:
+        box += polygon.bbox()
+    centre = (_um(layout, box.center().x), _um(layout, box.center().y))
+    step = _step([point for _, point in units])
+    report.notes.append(f"capacitor array: {len(units)} MIM units, {len(dummies)} dummies, "
+                        f"centre ({centre[0]:.3f}, {centre[1]:.3f}) um")
+
+    members = {}
+    for cap in array_caps:
+        members.setdefault(_root(cap.name), []).append(cap)
+    checked = [(root, [root]) for root in members]
+    for name in ARRAY_GROUPS:
+        roots = [root for root in members if root_group[root] == name]
+        if roots:
+            checked.append((name, roots))
+    for name, roots in checked:
+        group = Group(name, "cap", roots)
+        for root in roots:
+            count = len(found.get(root, []))
+            if count != len(members[root]):
+                group.problems.append(f"{root} has {count} units, {len(members[root])} expected")
+        centres = [point for root in roots for _, point in found.get(root, [])]
+        group.units = len(centres)
+        if centres:
+            _place(group, centres, centre, step, [("+".join(roots), _mean(centres))])
+        report.groups.append(group)
+
+
+def check(layout, design):
+    """Rings and centroids of a Layout against its Design; raises CheckError when it can't check."""
+    if design.kit != KIT:
+        raise CheckError(f"the layout check knows {KIT} only, not {design.kit}")
+    if not design.devices:
+        raise CheckError(f"{design.cell} has no devices to check")
+    # Work on a copy because the extraction flattens the top cell.
+    extraction = Extraction(layout.dup())
+    if extraction.taps.is_empty():
+        raise CheckError(f"{design.cell}: no tap diffusion, so no guard ring, in the layout")
+    if design.mos() and extraction.gates.is_empty():
+        raise CheckError(f"{design.cell}: no MOS gate in the layout")
+    if design.caps() and extraction.mim.is_empty():
+        raise CheckError(f"{design.cell}: no MIM unit in the layout")
+
+    report = Report(design.cell)
+    report.notes.append(
+        f"{design.cell}: {extraction.nmos_gates.count()} NMOS and {extraction.pmos_gates.count()} PMOS "
+        f"gates, {extraction.mim.count()} MIM units, {extraction.taps.count()} tap polygons")
+    _rings(extraction, report)
+    _mos_groups(extraction, design, report)
+    _cap_groups(extraction, design, report)
+    return report
+
+
+def check_file(path, design):
+    return check(read(path, design.cell), design)
+
+
+def run(cell, kit, sizes, gds, cells):
+    """The check-layout command; 0 when every rule holds, 1 when one fails, 2 when it can't run."""
+    try:
+        if kit != KIT:
+            raise CheckError(f"check-layout knows the {KIT} layers only; kit {kit!r} is refused")
+        if cell not in cells:
+            raise CheckError(f"unknown cell {cell!r}; known cells: {', '.join(sorted(cells))}")
+        design = cells[cell](kit, sizes).check()
+        report = check_file(gds or f"build/gds/ihp/{cell}.gds", design)
+    except Exception as error:  # noqa: BLE001  a check that stops is reported, never passed
+        print(f"cirfloat: check-layout {cell}: {error}", file=sys.stderr)
+        return 2
+    for line in report.lines():
+        print(line)
+    return 0 if report.passed else 1

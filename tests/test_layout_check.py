@@ -1,0 +1,331 @@
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cirfloat.design import Cap, Design, Mos
+from cirfloat.layout.check import CheckError, check_file
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = "ihp-sg13g2"
+GRID = 0.005
+PITCH = 5.0         # capacitor unit pitch, um
+SIDE = 2.0          # MIM square, um
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "metal1": (8, 0),
+    "metal1.text": (8, 25), "metal5": (67, 0), "metal5.text": (67, 25), "mim": (36, 0),
+    "vmim": (129, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topmetal1.text": (126, 25),
+}
+
+
+class Sketch:
+    def __init__(self, cell="cell"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(cell)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DText(text, x, y))
+
+    def ring(self, left, bottom, right, top, net="VSS", gap=0.0):
+        """A ptap ring of 1 um bars with its inner edge on the box; gap cuts the right bar."""
+        for x1, y1, x2, y2 in ((left - 1, bottom - 1, right + 1, bottom), (left - 1, top, right + 1, top + 1),
+                               (left - 1, bottom, left, top), (right, bottom, right + 1, top)):
+            self.box("metal1", x1, y1, x2, y2)
+            self.box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+            if gap and x1 == right:
+                middle = (bottom + top) / 2
+                self.box("activ", x1, y1, x2, middle)
+                self.box("activ", x1, middle + gap, x2, y2)
+            else:
+                self.box("activ", x1, y1, x2, y2)
+        for x in range(int(left), int(right)):
+            self.box("cont", x + 0.42, bottom - 0.58, x + 0.58, bottom - 0.42)
+        if net:
+            self.label("metal1.text", net, left, bottom - 0.5)
+
+    def mim(self, x, y, top=None, bottom=None):
+        """A MIM unit centred on (x, y); without nets both plates are tied through a TopVia1."""
+        half = SIDE / 2
+        self.box("metal5", x - half - 0.6, y - half - 0.6, x + half + 0.6, y + half + 1.6)
+        self.box("mim", x - half, y - half, x + half, y + half)
+        self.box("vmim", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        if top is None:
+            self.box("topmetal1", x - half, y - half, x + half, y + half + 1.4)
+            self.box("topvia1", x - 0.21, y + half + 0.7, x + 0.21, y + half + 1.12)
+        else:
+            self.box("topmetal1", x - half, y - half, x + half, y + half)
+            self.label("topmetal1.text", top, x, y)
+            self.label("metal5.text", bottom, x, y + half + 1.2)
+
+    def finger(self, x, source, drain):
+        """An NMOS finger with its gate centre at (x + 0.4, 0.5)."""
+        self.box("activ", x, 0, x + 0.8, 1)
+        self.box("gatpoly", x + 0.35, -0.3, x + 0.45, 1.3)
+        for left, net in ((x + 0.03, source), (x + 0.51, drain)):
+            self.box("cont", left + 0.05, 0.42, left + 0.21, 0.58)
+            self.box("metal1", left, 0.3, left + 0.26, 0.7)
+            self.label("metal1.text", net, left + 0.13, 0.5)
+
+    def save(self, folder, name="cell.gds"):
+        path = Path(folder) / name
+        self.layout.write(str(path))
+        return path
+
+
+def cap_design(*caps):
+    devices = [Cap(name, top, bottom, SIDE, SIDE, group) for name, top, bottom, group in caps]
+    ports = sorted({net for cap in devices for net in (cap.top, cap.bottom)} | {"VSS"})
+    return Design("cell", KIT, ports, devices)
+
+
+CSP = ("CSP_0", "XP", "SBP", "c_s")
+CIP = ("CIP_0", "XP", "OUTP", "c_i")
+
+
+def cap_row(units, axis="x", ring=True, **ring_options):
+    """units: (position in pitches, top, bottom) along one axis; nets None make a dummy."""
+    sketch = Sketch()
+    places = []
+    for position, top, bottom in units:
+        x, y = (position * PITCH, 0.0) if axis == "x" else (0.0, position * PITCH)
+        sketch.mim(x, y, top, bottom)
+        places.append((x, y))
+    if ring:
+        xs = [x for x, _ in places]
+        ys = [y for _, y in places]
+        sketch.ring(min(xs) - 3, min(ys) - 3, max(xs) + 3, max(ys) + 4, **ring_options)
+    return sketch
+
+
+def groups(report):
+    return {group.name: group for group in report.groups}
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "cirfloat", "check-layout", *arguments,
+                           "--sizes", "tests/cases/sizes/ihp_core.yaml"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+# CAPACITOR CENTROIDS
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, passed", [(-2 * GRID, False), (2 * GRID, True)])
+def test_cap_centroid_limit(tmp_path, axis, shift, passed):
+    # Moving an end dummy by two grid steps moves the array centre by one. Left or low, the
+    # CSP unit three pitches out is 5 nm past one step from the centre, right or high, 5 nm inside.
+    first, last = min(shift, 0) / PITCH, 4 + max(shift, 0) / PITCH
+    units = [(first, None, None), (1, None, None), (2, None, None), (3, "XP", "SBP"), (last, None, None)]
+    path = cap_row(units, axis).save(tmp_path)
+    report = check_file(path, cap_design(CSP))
+    found = groups(report)
+    assert set(found) == {"CSP", "c_s"}
+    assert found["CSP"].step == pytest.approx((PITCH, PITCH))
+    _, dx, dy = found["CSP"].offsets[0]
+    offset = dx if axis == "x" else dy
+    assert offset == pytest.approx(PITCH + (GRID if shift < 0 else -GRID))
+    assert report.passed is passed
+    assert (not found["CSP"].problems) is passed
+    assert (not found["c_s"].problems) is passed
+
+
+@pytest.mark.parametrize("off_centre", ["CSP", "CIP"])
+@pytest.mark.parametrize("order", [(CSP, CIP), (CIP, CSP)])
+def test_worst_group_whatever_the_order(tmp_path, off_centre, order):
+    nets = {"CSP": ("XP", "SBP"), "CIP": ("XP", "OUTP")}
+    other = "CIP" if off_centre == "CSP" else "CSP"
+    units = [(position, None, None) for position in (0, 1, 2, 5, 6)]
+    units += [(4, *nets[off_centre]), (3, *nets[other])]
+    report = check_file(cap_row(units).save(tmp_path), cap_design(*order))
+    assert report.passed
+    group, member, steps = report.worst
+    assert steps == pytest.approx(1.0)
+    assert member == off_centre
+    assert group in {off_centre, {"CSP": "c_s", "CIP": "c_i"}[off_centre]}
+    assert f"worst offset: {off_centre} in {group}, 1.000 steps" in report.lines()
+
+
+def test_unit_matching_no_cap_fails(tmp_path):
+    units = [(0, None, None), (1, "XP", "SBP"), (2, "XP", "NOWHERE"), (3, None, None)]
+    report = check_file(cap_row(units).save(tmp_path), cap_design(CSP))
+    assert not report.passed
+    assert "1 MIM units with top XP and bottom NOWHERE match no Cap: (10.000, 0.000)" in report.problems
+
+
+def test_every_unit_of_a_root_is_matched(tmp_path):
+    units = [(0, None, None), (1, "XP", "SBP"), (2, None, None), (3, "XP", "SBP"), (4, None, None)]
+    design = cap_design(CSP, ("CSP_1", "XP", "SBP", "c_s"))
+    report = check_file(cap_row(units).save(tmp_path), design)
+    assert groups(report)["CSP"].units == 2
+    assert report.passed
+
+
+def test_cap_root_without_units_fails(tmp_path):
+    units = [(0, None, None), (1, "XP", "SBP"), (2, None, None)]
+    report = check_file(cap_row(units).save(tmp_path), cap_design(CSP, CIP))
+    assert not report.passed
+    assert "CIP has 0 units, 1 expected" in groups(report)["CIP"].problems
+
+
+# GUARD RINGS
+
+@pytest.mark.parametrize("gap, passed", [(GRID, False), (0.0, True)])
+def test_ring_gap(tmp_path, gap, passed):
+    units = [(0, None, None), (1, "XP", "SBP"), (2, None, None)]
+    report = check_file(cap_row(units, gap=gap).save(tmp_path), cap_design(CSP))
+    [ring] = report.rings
+    assert ring.holes == (0 if gap else 1)
+    assert ("open" in ring.problems) is not passed
+    assert report.passed is passed
+
+
+def test_untied_ring_fails(tmp_path):
+    units = [(0, None, None), (1, "XP", "SBP"), (2, None, None)]
+    report = check_file(cap_row(units, net=None).save(tmp_path), cap_design(CSP))
+    [ring] = report.rings
+    assert ring.holes == 1 and ring.units == 3
+    assert ring.problems == ["not tied to VSS"]
+    assert not report.passed
+
+
+def test_ring_on_two_supplies_fails(tmp_path):
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP"), (2, None, None)])
+    sketch.label("metal1.text", "VDD", -3.5, -3.5)
+    report = check_file(sketch.save(tmp_path), cap_design(CSP))
+    [ring] = report.rings
+    assert ring.net == "VDD,VSS"
+    assert ring.problems == ["not tied to VSS"]
+
+
+def test_unit_outside_ring_fails(tmp_path):
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP"), (2, None, None)])
+    sketch.mim(40.0, 0.0)
+    report = check_file(sketch.save(tmp_path), cap_design(CSP))
+    assert not report.passed
+    assert any(problem.startswith("1 MIM units outside a closed ptap ring") for problem in report.problems)
+
+
+def test_ring_round_nothing_fails(tmp_path):
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP"), (2, None, None)])
+    sketch.ring(30, 0, 34, 4)
+    report = check_file(sketch.save(tmp_path), cap_design(CSP))
+    assert [ring.problems for ring in report.rings] == [[], ["encloses nothing"]]
+
+
+# MOS CENTROIDS
+
+@pytest.mark.parametrize("shift, passed", [(-0.02, False), (0.02, True)])
+def test_mos_centroid_limit(tmp_path, shift, passed):
+    # A sits on fingers 0, 1, 2 and 7 of eight at 1 um, B on 3 to 6, so A is one step off centre.
+    # Moving finger 0 out by 20 nm puts A 2.5 nm past the step, moving finger 7 out puts it inside.
+    sketch = Sketch()
+    for index in range(8):
+        x = index + (shift if (index == 0 and shift < 0) or (index == 7 and shift > 0) else 0.0)
+        sketch.finger(x, "VSS", "OUTA" if index in (0, 1, 2, 7) else "OUTB")
+    sketch.ring(-1, -1, 9, 2)
+    design = Design("cell", KIT, ["VSS", "OUTA", "OUTB", "GA", "GB"], [
+        Mos("MA", "nmos", "OUTA", "GA", "VSS", "VSS", 4.0, 0.1, units=4, group="pair"),
+        Mos("MB", "nmos", "OUTB", "GB", "VSS", "VSS", 4.0, 0.1, units=4, group="pair")])
+    report = check_file(sketch.save(tmp_path), design)
+    group = groups(report)["pair"]
+    assert group.step == pytest.approx((1.0, 1.0))
+    assert group.offsets[0][1] == pytest.approx(-1.0 + (0.0025 if passed else -0.0025))
+    assert report.rings[0].gates == 8
+    assert report.passed is passed
+
+
+# CAN'T RUN
+
+def test_design_of_other_kit_is_refused(tmp_path):
+    path = cap_row([(0, None, None), (1, "XP", "SBP")]).save(tmp_path)
+    design = cap_design(CSP)
+    design.kit = "nokit"
+    with pytest.raises(CheckError, match="nokit"):
+        check_file(path, design)
+
+
+def test_layout_without_units_cannot_run(tmp_path):
+    sketch = Sketch()
+    sketch.ring(0, 0, 4, 4)
+    with pytest.raises(CheckError, match="no MIM unit"):
+        check_file(sketch.save(tmp_path), cap_design(CSP))
+
+
+def test_layout_without_rings_cannot_run(tmp_path):
+    path = cap_row([(0, None, None), (1, "XP", "SBP")], ring=False).save(tmp_path)
+    with pytest.raises(CheckError, match="no guard ring"):
+        check_file(path, cap_design(CSP))
+
+
+def _garbled(folder):
+    path = folder / "garbled.gds"
+    path.write_bytes(random.Random(7).randbytes(4096))
+    return path
+
+
+def _truncated(folder):
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP")])
+    whole = sketch.save(folder, "whole.gds").read_bytes()
+    path = folder / "truncated.gds"
+    path.write_bytes(whole[: len(whole) // 2])
+    return path
+
+
+def _wrong_top(folder):
+    return Sketch("other").save(folder, "other.gds")
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda folder: folder / "missing.gds", "no layout at"),
+    (_wrong_top, "top cell other, expected fia_core"),
+    (_garbled, "can't read"),
+    (_truncated, "can't read"),
+])
+def test_cli_cannot_run(tmp_path, make, message):
+    result = run_cli("fia_core", "--gds", str(make(tmp_path)))
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "PASS" not in result.stdout
+
+
+def test_cli_unknown_cell_cannot_run(tmp_path):
+    result = run_cli("fia_nothing", "--gds", str(_wrong_top(tmp_path)))
+    assert result.returncode == 2
+    assert "unknown cell 'fia_nothing'" in result.stderr
+
+
+def test_cli_refuses_other_kit(tmp_path):
+    result = run_cli("fia_core", "--kit", "nokit", "--gds", str(tmp_path / "any.gds"))
+    assert result.returncode == 2
+    assert "kit 'nokit' is refused" in result.stderr
+
+
+# FIA CORE
+
+@pytest.fixture(scope="session")
+def core_gds(core_layout, tmp_path_factory):
+    path = tmp_path_factory.mktemp("core") / "fia_core.gds"
+    core_layout.layout.write(str(path))
+    return path
+
+
+def test_core_inverter_pairs(core, core_gds):
+    report = check_file(core_gds, core)
+    found = groups(report)
+    assert set(found) == {"input_n", "input_p"}
+    assert found["input_n"].members == ["MNP", "MNN"]
+    assert found["input_p"].members == ["MPP", "MPN"]
+    for group in found.values():
+        assert group.units == 4
+        assert group.problems == []
+        assert group.step[0] > 0
+    assert all(not ring.problems for ring in report.rings)
+    assert len(report.rings) == 7      # six device groups and the capacitor row
