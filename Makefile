@@ -6,8 +6,8 @@ PYTHON := $(VENV)/bin/python
 CIRFLOAT := $(PYTHON) -m cirfloat
 SIGNOFF ?= signoff
 
-IHP_CELLS := fia_core fia_integrator
-IHP_LAYOUTS := fia_core
+IHP_CELLS := fia_core fia_caps fia_integrator
+IHP_LAYOUTS := fia_core fia_caps
 KITS := ihp-sg13g2 sky130A
 SHEETS := build/ihp/predicted.yaml build/sky130/predicted.yaml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,7 +17,8 @@ LAYOUTS := $(IHP_LAYOUTS:%=build/gds/ihp/%.gds)
 SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
 ENGINE := $(wildcard cirfloat/*.py cirfloat/sizing/*.py)
 TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
-AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db fia_gain.a_op fia_gain.a_op_db cls_gain.a_eff \
+AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db core_gain_light.a_op core_gain_light.a_op_db \
+	core_gain_heavy.a_op core_gain_heavy.a_op_db fia_gain.a_op fia_gain.a_op_db cls_gain.a_eff \
 	cls_gain.a_eff_db snc.product offset.vos_mv offset.vos_snc_mv ratio.snc_error_pct ratio.gain_error_pct \
 	cm_drift.dvcm_mv supply.idd_ua
 # Figures whose misses are known; doc/engine.md gives the reasons
@@ -29,7 +30,7 @@ AGREEMENT := $(AGREEMENT_FIGURES:%=--figure %) $(AGREEMENT_LISTED:%=--listed %)
 stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup tables size netlists layouts views commit-netlists unit signoff agreement long pending test clean
+.PHONY: all setup tables size netlists layouts views commit-netlists check-layouts unit signoff agreement long pending test clean
 
 all: setup size netlists layouts
 
@@ -47,7 +48,8 @@ size: $(SHEETS)
 build/tables/%/mismatch.yaml: cirfloat/devices.py cirfloat/kits.py $(wildcard signoff/*.limits.toml) $(VENV)/.installed
 	$(CIRFLOAT) tables --kit $*
 
-build/ihp/predicted.yaml: specs/integrator_ihp.yaml build/tables/ihp-sg13g2/mismatch.yaml benches/ihp/core_gain.sp $(ENGINE)
+build/ihp/predicted.yaml: specs/integrator_ihp.yaml build/tables/ihp-sg13g2/mismatch.yaml benches/ihp/core_gain.sp \
+		signoff/fia_ihp.toml signoff/fia_ihp.limits.toml $(ENGINE)
 	$(CIRFLOAT) size $<
 
 build/sky130/predicted.yaml: specs/integrator_sky130.yaml build/tables/sky130A/mismatch.yaml $(ENGINE)
@@ -69,6 +71,12 @@ build/gds/ihp/%.gds: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
 # The committed schematics are the built ones; signoff's [[rebuilt]] check holds them equal.
 commit-netlists: netlists
 	cp $(NETLISTS) cells/ihp/
+
+# Guard rings and centroids of every layout, which extraction can't see
+check-layouts: layouts
+	$(call stage,layout check,for cell in $(IHP_LAYOUTS); do \
+		$(CIRFLOAT) check-layout $$cell --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml || exit 1; \
+	done; cat build/gds/ihp/fia_caps.coupling.md)
 
 unit: setup
 	$(call stage,unit tests,$(PYTHON) -m pytest -q)
@@ -93,6 +101,7 @@ pending:
 
 test:
 	$(call stage,build,$(MAKE) --no-print-directory -j2 all)
+	@$(MAKE) --no-print-directory check-layouts
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory agreement
