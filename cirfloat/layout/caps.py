@@ -504,7 +504,7 @@ def report(drawing):
              "|---|---|---|---|---|---|"]
     failed = []
     for pair, (count, value) in sorted(drawing.coupling.items()):
-        limit = LIMITS_FF.get(pair)
+        limit = LIMITS_FF.get(pair, LIMITS_FF.get(pair[::-1]))
         result = "no limit" if limit is None else ("ok" if value <= limit else "over")
         if result == "over":
             failed.append(pair)

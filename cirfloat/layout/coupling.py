@@ -34,11 +34,11 @@ def coefficients(path=None):
     path = Path(path or tech_file())
     try:
         text = path.read_text()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise CouplingError(f"can't read {path}: {error}") from None
     overlap, sidewall, fringe = {}, {}, {}
     started = False
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
@@ -49,19 +49,27 @@ def coefficients(path=None):
         if words[0] == "defaultoverlap" and len(words) == 6:
             upper, lower = MAGIC_NAMES.get(words[1]), MAGIC_NAMES.get(words[3])
             if upper and lower:
-                overlap[(upper, lower)] = float(words[5])
+                overlap[(upper, lower)] = _number(words[5], path, number)
         elif words[0] == "defaultsideoverlap" and len(words) == 6:
             edge = MAGIC_NAMES.get(words[1].split(",")[0])
             plate = MAGIC_NAMES.get(words[3].split(",")[0])
             if edge and plate:
-                fringe[(edge, plate)] = float(words[5])
+                fringe[(edge, plate)] = _number(words[5], path, number)
         elif words[0] == "defaultsidewall" and len(words) >= 4:
             layer = MAGIC_NAMES.get(words[1])
             if layer:
-                sidewall[layer] = (float(words[3]), float(words[4]) if len(words) > 4 else 0.0)
+                sidewall[layer] = (_number(words[3], path, number),
+                                   _number(words[4], path, number) if len(words) > 4 else 0.0)
     if not overlap or not sidewall or not fringe:
         raise CouplingError(f"{path}: no defaultoverlap, defaultsidewall or defaultsideoverlap lines for the metals")
     return overlap, sidewall, fringe
+
+
+def _number(word, path, line):
+    try:
+        return float(word)
+    except ValueError:
+        raise CouplingError(f"{path}:{line}: {word!r} is not a number") from None
 
 
 def _regions(shapes):

@@ -236,7 +236,6 @@ def draw(design):
         tie_x, tie_y = inner_left - parts.TAP / 2, y - CLEAR["nmos"] - parts.TAP / 2
         canvas.square("via1", tie_x, tie_y, parts.VIA)
         drops.append(Drop("VSS", "cap", tie_x, tie_y, "metal2"))
-        x_right = max(x_right, ring[2])
 
     # TRACKS AND DROPS
     def track_y(channel, net):

@@ -1,0 +1,301 @@
+import dataclasses
+import random
+import re
+from fractions import Fraction
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from cirfloat.cells import fia_caps
+from cirfloat.kits import kit
+from cirfloat.layout import caps
+from cirfloat.layout.coupling import CouplingError, coefficients, couplings, tech_file
+from cirfloat.sizes import integrator_from_mapping, read_yaml
+
+INTEGRATOR_CASE = Path(__file__).parent / "cases" / "sizes" / "ihp_integrator.yaml"
+GROUPS = ("CSP", "CIP", "CCLSP", "CSNCP", "CSN", "CIN", "CCLSN", "CSNCN")
+
+# Magic's extraction of fia_caps at commit 18ee1ec, from the sign-off pex netlist, in fF
+# between the plate nets (the N half gave the same)
+MAGIC_TOTAL_FF = {("XP", "OUTP"): 18.7901, ("XP", "SBP"): 9.56236, ("SNCP", "VCM"): 0.42794}
+# One 5.72 um cmim unit drawn alone, extracted with Magic 8.3 and the kit's magicrc
+MAGIC_UNIT_FF = 0.33291
+
+# caps_ratio bench at tt on the same extracted fia_caps, in F
+EXTRACTED_F = {"cs_p": (1.0094183600e-12, 20), "ci_p": (2.0185021000e-12, 40), "snc_p": (5.0420740000e-14, 1)}
+UNIT_SIDE_UM = 5.72
+
+
+def _mapping(**units):
+    mapping = read_yaml(INTEGRATOR_CASE)
+    mapping["units"].update(units)
+    return mapping
+
+
+def _design(**units):
+    return fia_caps("ihp-sg13g2", integrator_from_mapping(_mapping(**units), str(INTEGRATOR_CASE)))
+
+
+@pytest.fixture(scope="module")
+def design():
+    return _design()
+
+
+@pytest.fixture(scope="module")
+def plan(design):
+    return caps.plan(design)
+
+
+@pytest.fixture(scope="module")
+def drawing(design):
+    if not (kit("ihp-sg13g2").root() / "libs.tech" / "klayout").is_dir():
+        pytest.fail("ihp-sg13g2 has no klayout folder under PDK_ROOT; fia_caps can't be drawn")
+    return caps.draw(design)
+
+
+def _both_halves(plan):
+    cells = {}
+    for unit in plan.units:
+        image = caps.mirror_name(unit.name)
+        cells.setdefault(unit.name.partition("_")[0], []).append((unit.column, unit.row))
+        cells.setdefault(image.partition("_")[0], []).append((plan.columns - 1 - unit.column, plan.rows - 1 - unit.row))
+    return cells
+
+
+# PLACEMENT
+
+def test_grid_is_filled_once(plan):
+    assert (plan.columns, plan.rows) == (14, 11)
+    placed = [cell for cells in _both_halves(plan).values() for cell in cells]
+    ring = [(column, row) for column in range(-1, plan.columns + 1) for row in range(-1, plan.rows + 1)
+            if column in (-1, plan.columns) or row in (-1, plan.rows)]
+    assert len(ring) == 54
+    everything = placed + ring
+    assert len(everything) == len(set(everything)) == 16 * 13
+
+
+def test_drawing_has_54_dummies(drawing):
+    assert sum(1 for unit in drawing.units if not unit.name) == 54
+    assert len(drawing.units) == 16 * 13
+
+
+@pytest.mark.parametrize("group", GROUPS)
+def test_group_centroid(plan, group):
+    cells = _both_halves(plan)[group]
+    x = sum(Fraction(column) for column, _ in cells) / len(cells) - Fraction(plan.columns - 1, 2)
+    y = sum(Fraction(row) for _, row in cells) / len(cells) - Fraction(plan.rows - 1, 2)
+    sign = 1 if group.endswith("P") else -1
+    expected_x = {"CSNC": Fraction(-1, 2), "CCLS": Fraction(1, 16)}.get(group[:-1], 0)
+    assert (x, y) == (sign * expected_x, 0)
+
+
+def test_snc_units_take_the_two_centre_cells(plan):
+    cells = _both_halves(plan)
+    middle = (plan.rows - 1) // 2
+    assert sorted(cells["CSNCP"] + cells["CSNCN"]) == [(plan.columns // 2 - 1, middle), (plan.columns // 2, middle)]
+
+
+@pytest.mark.parametrize("units", [{"c_cls": 15}, {"c_s": 21, "c_i": 39}, {"c_s": 19}],
+                         ids=["c_cls 15", "odd c_s", "odd c_s and 59 summing-node units"])
+def test_counts_without_arrangement_are_refused(units):
+    design = _design(**units)
+    with pytest.raises(caps.ArrayError, match="no common-centroid arrangement"):
+        caps.plan(design)
+
+
+def test_unit_of_another_size_is_refused():
+    design = _design()
+    index = next(i for i, device in enumerate(design.devices) if device.name == "CIN_7")
+    design.devices[index] = dataclasses.replace(design.devices[index], w=5.0, l=5.0)
+    with pytest.raises(caps.ArrayError, match="same 5.72 um square"):
+        caps.plan(design)
+
+
+# COUPLING REPORT
+
+def _report(coupling):
+    lines, failed = caps.report(SimpleNamespace(coupling=coupling))
+    results = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        top, _, bottom = cells[0].partition(" to ")
+        results[(top, bottom)] = cells[-1]
+    return results, failed
+
+
+@pytest.mark.parametrize("value, result", [(2.001, "over"), (1.999, "ok"), (2.0, "ok")])
+def test_limit_edge(value, result):
+    results, failed = _report({("XP", "SBP"): (20, value)})
+    assert results[("XP", "SBP")] == result
+    assert failed == ([("XP", "SBP")] if result == "over" else [])
+
+
+def test_snc_limit_edge():
+    results, failed = _report({("SNCP", "VCM"): (1, 0.1), ("SNCN", "VCM"): (1, 0.1001)})
+    assert results == {("SNCP", "VCM"): "ok", ("SNCN", "VCM"): "over"}
+    assert failed == [("SNCN", "VCM")]
+
+
+def test_pair_without_limit():
+    results, failed = _report({("CLTP", "CLBP"): (16, 50.0)})
+    assert results[("CLTP", "CLBP")] == "no limit"
+    assert failed == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_pairs_over(order):
+    entries = [(("XP", "OUTP"), (40, 4.0)), (("SNCN", "VCM"), (1, 0.2))]
+    if order:
+        entries.reverse()
+    results, failed = _report(dict(entries + [(("XN", "SBN"), (20, 1.0))]))
+    assert sorted(failed) == [("SNCN", "VCM"), ("XP", "OUTP")]
+    assert results[("XN", "SBN")] == "ok"
+
+
+def test_pair_in_other_net_order_keeps_its_limit():
+    results, failed = _report({("SBP", "XP"): (20, 3.0)})
+    assert results[("SBP", "XP")] == "over"
+    assert failed == [("SBP", "XP")]
+
+
+# EXTRACTION COEFFICIENTS
+
+def test_missing_tech_file(tmp_path):
+    with pytest.raises(CouplingError, match="can't read"):
+        coefficients(tmp_path / "absent.tech")
+
+
+def test_random_text(tmp_path):
+    generator = random.Random(7)
+    words = ["".join(generator.choice("abcdefghij0123456789 .,") for _ in range(40)) for _ in range(200)]
+    path = tmp_path / "random.tech"
+    path.write_text("\n".join(words))
+    with pytest.raises(CouplingError):
+        coefficients(path)
+
+
+def test_no_overlap_lines(tmp_path):
+    text = tech_file().read_text()
+    path = tmp_path / "no_overlap.tech"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.split()[:1] == ["defaultoverlap"]))
+    with pytest.raises(CouplingError, match="defaultoverlap"):
+        coefficients(path)
+
+
+def test_binary_garbage(tmp_path):
+    path = tmp_path / "binary.tech"
+    path.write_bytes(bytes(random.Random(7).randrange(128, 256) for _ in range(2000)))
+    with pytest.raises(CouplingError):
+        coefficients(path)
+
+
+def test_garbled_coefficient(tmp_path):
+    text = tech_file().read_text().replace("allm3 metal3 37.679", "allm3 metal3 3x.679", 1)
+    path = tmp_path / "garbled.tech"
+    path.write_text(text)
+    with pytest.raises(CouplingError):
+        coefficients(path)
+
+
+# COUPLING BY HAND
+
+def _first_numbers(keyword, *layers):
+    """Numbers after the first line of keyword and layers; the nominal set comes first in the file."""
+    pattern = re.compile(rf"^\s*{keyword}\s+" + r"\s+".join(layers) + r"\s+(-?[\d.]+)(?:\s+(-?[\d.]+))?\s*$",
+                         re.MULTILINE)
+    found = pattern.search(tech_file().read_text())
+    if not found:
+        pytest.fail(f"{tech_file()} has no {keyword} line for {' '.join(layers)}")
+    return [float(number) for number in found.groups() if number is not None]
+
+
+def test_sidewall_between_parallel_lines():
+    cap, offset = _first_numbers("defaultsidewall", "allm3", "metal3")
+    length, distance = 10.0, 0.5
+    shapes = [("metal3", (0, 0, length, 0.2), "A"), ("metal3", (0, 0.2 + distance, length, 0.4 + distance), "B")]
+    expected = cap * length / (distance + offset) * 1e-3
+    assert couplings(shapes, [("A", "B")])[("A", "B")] == pytest.approx(expected, rel=1e-6)
+
+
+def test_line_between_removes_sidewall():
+    shapes = [("metal3", (0, 0, 10, 0.2), "A"), ("metal3", (0, 0.7, 10, 0.9), "B"),
+              ("metal3", (0, 0.4, 10, 0.5), "C")]
+    assert couplings(shapes, [("A", "B")])[("A", "B")] == 0
+
+
+def test_overlap_of_stacked_plates():
+    (coefficient,) = _first_numbers("defaultoverlap", "allm4", "metal4", "allm3", "metal3")
+    shapes = [("metal4", (0, 0, 4, 4), "A"), ("metal3", (0, 0, 4, 4), "B")]
+    assert couplings(shapes, [("A", "B")])[("A", "B")] == pytest.approx(16 * coefficient * 1e-3, rel=1e-6)
+
+
+def test_layer_between_removes_overlap():
+    (coefficient,) = _first_numbers("defaultoverlap", "allm4", "metal4", "allm2", "metal2")
+    plates = [("metal4", (0, 0, 4, 4), "A"), ("metal2", (0, 0, 4, 4), "B")]
+    assert couplings(plates, [("A", "B")])[("A", "B")] == pytest.approx(16 * coefficient * 1e-3, rel=1e-6)
+    shield = ("metal3", (-1, -1, 5, 5), "S")
+    assert couplings(plates + [shield], [("A", "B")])[("A", "B")] == 0
+
+
+# WIRING COUPLING AGAINST MAGIC
+
+@pytest.mark.parametrize("pair", list(MAGIC_TOTAL_FF), ids=lambda pair: "-".join(pair))
+def test_wiring_coupling_against_magic(drawing, pair):
+    units, model = drawing.coupling[pair]
+    magic = MAGIC_TOTAL_FF[pair] - units * MAGIC_UNIT_FF
+    assert 0.5 <= model / magic <= 2.0, f"{pair}: model {model:.3f} fF, Magic {magic:.3f} fF"
+
+
+# UNIT CAPACITANCE BY HAND
+
+def _model_parameter(path, name, pattern):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        pytest.fail(f"can't read {path}: {error.strerror}")
+    found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        pytest.fail(f"{path}: no {name} for the cmim unit")
+    return float(found.group(1))
+
+
+def _unit_ff(models):
+    # Typical corner of cornerCAP.lib, and the edge term of cmim_core
+    typical = re.escape(".LIB cap_typ") + r"\s*\n(?:\*.*\n)*" + r"\.param\s+cap_carea\s*=\s*([\d.eE+-]+)"
+    area = _model_parameter(models / "cornerCAP.lib", "typical cap_carea", typical)
+    edge = _model_parameter(models / "capacitors_mod.lib", "CJSW of cmim_core",
+                            r"^\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*([\d.eE+-]+)")
+    return (area * UNIT_SIDE_UM ** 2 + edge * 4 * UNIT_SIDE_UM) * 1e15
+
+
+@pytest.fixture(scope="module")
+def unit_ff():
+    return _unit_ff(kit("ihp-sg13g2").root() / "libs.tech" / "ngspice" / "models")
+
+
+def _within_window(extracted_f, units, unit_ff):
+    excess = extracted_f * 1e15 / (units * unit_ff) - 1
+    return 0 <= excess <= 0.02
+
+
+def test_unit_from_model(unit_ff):
+    assert unit_ff == pytest.approx(49.99, abs=0.005)
+
+
+def test_missing_model_parameter(tmp_path):
+    (tmp_path / "cornerCAP.lib").write_text(".LIB cap_typ\n.param cap_cpara = 1.0\n.ENDL cap_typ\n")
+    (tmp_path / "capacitors_mod.lib").write_text(".model cmim_core C (CJ=cap_carea)\n")
+    with pytest.raises(pytest.fail.Exception, match="no typical cap_carea"):
+        _unit_ff(tmp_path)
+
+
+@pytest.mark.parametrize("name", list(EXTRACTED_F))
+def test_extracted_capacitor(unit_ff, name):
+    extracted, units = EXTRACTED_F[name]
+    assert _within_window(extracted, units, unit_ff), f"{name}: {extracted * 1e15:.2f} fF for {units} units"
+
+
+def test_missing_unit_leaves_the_window(unit_ff):
+    extracted, _ = EXTRACTED_F["cs_p"]
+    assert not _within_window(extracted, 19, unit_ff)
