@@ -16,14 +16,12 @@ from cirfloat.sizes import integrator_from_mapping, read_yaml
 INTEGRATOR_CASE = Path(__file__).parent / "cases" / "sizes" / "ihp_integrator.yaml"
 GROUPS = ("CSP", "CIP", "CCLSP", "CSNCP", "CSN", "CIN", "CCLSN", "CSNCN")
 
-# Magic's extraction of fia_caps at commit 18ee1ec, from the sign-off pex netlist, in fF
-# between the plate nets (the N half gave the same)
-MAGIC_TOTAL_FF = {("XP", "OUTP"): 18.7901, ("XP", "SBP"): 9.56236, ("SNCP", "VCM"): 0.42794}
-# One 5.72 um cmim unit drawn alone, extracted with Magic 8.3 and the kit's magicrc
-MAGIC_UNIT_FF = 0.33291
+# Magic's extraction of fia_caps and of one unit alone (tests/cases/coupling/README.md)
+COUPLING_CASES = Path(__file__).parent / "cases" / "coupling"
+MAGIC_PAIRS = [("XP", "OUTP"), ("XP", "SBP"), ("SNCP", "VCM")]
 
-# caps_ratio bench at tt on the same extracted fia_caps, in F
-EXTRACTED_F = {"cs_p": (1.0094183600e-12, 20), "ci_p": (2.0185021000e-12, 40), "snc_p": (5.0420740000e-14, 1)}
+# caps_ratio bench at tt on the same extracted fia_caps (tests/cases/coupling/caps_ratio_tt.log)
+EXTRACTED_UNITS = {"cs_p": 20, "ci_p": 40, "snc_p": 1}
 UNIT_SIDE_UM = 5.72
 
 
@@ -240,10 +238,36 @@ def test_layer_between_removes_overlap():
 
 # WIRING COUPLING AGAINST MAGIC
 
-@pytest.mark.parametrize("pair", list(MAGIC_TOTAL_FF), ids=lambda pair: "-".join(pair))
+def _magic_coupling(path, first, second):
+    """Total capacitance in fF that Magic's netlist puts between two nets."""
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "": 1.0}
+    total = 0.0
+    found = False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].startswith("C") and {words[1], words[2]} == {first, second}:
+            value = re.fullmatch(r"([0-9.eE+-]+)([fap]?)", words[3])
+            if value is None:
+                pytest.fail(f"{path}: unreadable capacitance {words[3]!r}")
+            total += float(value.group(1)) * scale[value.group(2)] * 1e15
+            found = True
+    if not found:
+        pytest.fail(f"{path}: no capacitance between {first} and {second}")
+    return total
+
+
+def test_magic_reader_refuses_missing_pairs(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing\n")
+    with pytest.raises(pytest.fail.Exception):
+        _magic_coupling(path, "XP", "SBP")
+
+
+@pytest.mark.parametrize("pair", MAGIC_PAIRS, ids=lambda pair: "-".join(pair))
 def test_wiring_coupling_against_magic(drawing, pair):
     units, model = drawing.coupling[pair]
-    magic = MAGIC_TOTAL_FF[pair] - units * MAGIC_UNIT_FF
+    alone = _magic_coupling(COUPLING_CASES / "one_unit.spice", "T", "B")
+    magic = _magic_coupling(COUPLING_CASES / "fia_caps_pex.spice", *pair) - units * alone
     assert 0.5 <= model / magic <= 2.0, f"{pair}: model {model:.3f} fF, Magic {magic:.3f} fF"
 
 
@@ -290,12 +314,28 @@ def test_missing_model_parameter(tmp_path):
         _unit_ff(tmp_path)
 
 
-@pytest.mark.parametrize("name", list(EXTRACTED_F))
+def _extracted(path, name):
+    """A capacitance in F that the caps_ratio bench printed in its run log."""
+    found = re.search(rf"^\S*{name} = ([0-9.eE+-]+)$", Path(path).read_text(), re.MULTILINE)
+    if not found:
+        pytest.fail(f"{path}: the bench printed no {name}")
+    return float(found.group(1))
+
+
+def test_extracted_reader_refuses_a_garbled_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("ac1.cs_p = one picofarad\n")
+    with pytest.raises(pytest.fail.Exception):
+        _extracted(path, "cs_p")
+
+
+@pytest.mark.parametrize("name", list(EXTRACTED_UNITS))
 def test_extracted_capacitor(unit_ff, name):
-    extracted, units = EXTRACTED_F[name]
+    extracted = _extracted(COUPLING_CASES / "caps_ratio_tt.log", name)
+    units = EXTRACTED_UNITS[name]
     assert _within_window(extracted, units, unit_ff), f"{name}: {extracted * 1e15:.2f} fF for {units} units"
 
 
 def test_missing_unit_leaves_the_window(unit_ff):
-    extracted, _ = EXTRACTED_F["cs_p"]
+    extracted = _extracted(COUPLING_CASES / "caps_ratio_tt.log", "cs_p")
     assert not _within_window(extracted, 19, unit_ff)
