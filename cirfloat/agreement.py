@@ -10,6 +10,7 @@ import yaml
 NAME = re.compile(r"[A-Za-z0-9_]+\.[A-Za-z0-9_]+")
 WORD = re.compile(r"[A-Za-z0-9_]+")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+VALUE = re.compile(r"[-+]?[0-9.]+([eE][-+]?\d+)?[A-Za-z]*")
 NOT_RUN = "there is no"
 
 
@@ -40,6 +41,18 @@ def _check_figure(path, index, figure, seen):
     unit = figure.get("unit")
     if not isinstance(unit, str):
         raise AgreementError(f"{where} has unit {unit!r}, not a string")
+    bench = figure.get("bench", name.split(".")[0])
+    if not isinstance(bench, str) or not WORD.fullmatch(bench):
+        raise AgreementError(f"{where} has bench {bench!r}, not a bench name")
+    if "at" in figure:
+        at = figure["at"]
+        if not isinstance(at, dict) or not at:
+            raise AgreementError(f"{where} has at {at!r}, not a mapping of parameters to values")
+        for key, value in at.items():
+            text = value if isinstance(value, str) else repr(value)
+            if not isinstance(key, str) or not WORD.fullmatch(key) or not (
+                    _is_number(value) or isinstance(value, str) and VALUE.fullmatch(value)):
+                raise AgreementError(f"{where} has at {key!r} = {text}, not a parameter and its value")
 
     predicted = figure.get("predicted")
     if not isinstance(predicted, dict) or not predicted:
@@ -154,10 +167,17 @@ def _read_log(path, figure):
     return values
 
 
-def _run_folders(runs, corner, corners):
-    """The folders of one corner: CORNER itself, or CORNER_ with a sample or a swept value."""
+def _run_folders(runs, corner, corners, at=None, swept=()):
+    """The folders of one corner: CORNER itself, or CORNER_ with a sample or a swept value.
+
+    A figure with at values has exactly the folder that signoff names after them,
+    CORNER_KEY_VALUE. Any other figure leaves out the folders of the keys in swept, which
+    belong to other rows of the same bench.
+    """
     if not runs.is_dir():
         raise AgreementError(f"{runs}: no run folder")
+    if at:
+        return [runs / (corner + "".join(f"_{key}_{value}" for key, value in at.items()))]
     longer = [other for other in corners if other != corner and other.startswith(corner + "_")]
     found = []
     for folder in sorted(runs.iterdir()):
@@ -166,13 +186,15 @@ def _run_folders(runs, corner, corners):
             continue
         if any(name == other or name.startswith(other + "_") for other in longer):
             continue
+        if any(name.startswith(f"{corner}_{key}_") for key in swept):
+            continue
         found.append(folder)
     if not found:
         raise AgreementError(f"{runs / corner}: no run folder")
     return found
 
 
-def measured(signoff_dir, row, bench, figure, corners):
+def measured(signoff_dir, row, bench, figure, corners, at=None, swept=()):
     """{corner: [every value that the row's runs at that corner printed]}."""
     signoff_dir = Path(signoff_dir)
     if not signoff_dir.is_dir():
@@ -182,7 +204,7 @@ def measured(signoff_dir, row, bench, figure, corners):
     if not corners:
         raise AgreementError(f"{signoff_dir}: no corner asked for {bench}.{figure}")
     runs = signoff_dir / "spec" / bench
-    return {corner: [value for folder in _run_folders(runs, corner, corners)
+    return {corner: [value for folder in _run_folders(runs, corner, corners, at, swept)
                      for value in _read_log(folder / "run.log", figure)]
             for corner in corners}
 
@@ -230,6 +252,10 @@ def _ratio(predicted, measured_value, unit):
     return measured_value / predicted
 
 
+def _bench(figure):
+    return figure.get("bench", figure["name"].split(".")[0])
+
+
 def check(sheet_path, signoff_dir, figures):
     sheet = load_sheet(sheet_path)
     if isinstance(figures, str) or not figures:
@@ -247,12 +273,19 @@ def check(sheet_path, signoff_dir, figures):
             raise AgreementError(
                 f"{path}: run {report.get('name')!r}, but {sheet_path} is for {sheet['signoff']!r}")
 
+    # Parameters that some figure sets through at, by bench
+    swept = {}
+    for figure in sheet["figures"]:
+        swept.setdefault(_bench(figure), set()).update(figure.get("at", {}))
+
     rows = []
     for name in dict.fromkeys(figures):
         figure = by_name[name]
-        bench, quantity = name.split(".")
+        bench, quantity = _bench(figure), name.split(".")[1]
         factor, bound = figure.get("factor"), figure.get("bound")
-        values = measured(signoff_dir, figure["row"], bench, quantity, list(figure["predicted"]))
+        at = {key: value if isinstance(value, str) else str(value) for key, value in figure.get("at", {}).items()}
+        values = measured(signoff_dir, figure["row"], bench, quantity, list(figure["predicted"]),
+                          at=at, swept=swept[bench])
         for corner, predicted in figure["predicted"].items():
             # A spread over mismatch samples is one figure; otherwise every printed value is held
             found = [three_sigma(values[corner])] if figure.get("statistic") == "3sigma" else values[corner]

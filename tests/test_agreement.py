@@ -1,6 +1,10 @@
+import math
+import re
+import shutil
 from pathlib import Path
 
 import pytest
+import yaml
 
 from cirfloat.agreement import AgreementError, check, compare, load_sheet, main, measured, three_sigma
 
@@ -332,3 +336,106 @@ def test_stretch_row_not_measured_is_error():
 def test_row_without_schematic_item_or_note_is_error():
     with pytest.raises(AgreementError, match="appears 0 times"):
         measured(RUNS / "schematic", "offset", "offset", "vos_mv", ["tt"])
+
+
+# CORE GAIN AT OTHER LOADS
+
+LOADS = RUNS / "loads"
+LIGHT = {"row": "core_gain_light", "at": "500f", "measured": -21.981, "measured_db": 26.841}
+HEAVY = {"row": "core_gain_heavy", "at": "1800f", "measured": -10.317, "measured_db": 20.271}
+
+
+def _load_sheet(folder, predicted):
+    """A sheet for the loads run, predicted is {figure name: value at tt}."""
+    figures = []
+    for name, value in predicted.items():
+        row, quantity = name.split(".")
+        figure = {"name": name, "row": row, "unit": "dB" if quantity.endswith("_db") else "V/V"}
+        if row != "core_gain":
+            figure.update(bench="core_gain", at={"cl": (LIGHT if row == LIGHT["row"] else HEAVY)["at"]})
+        figures.append(dict(figure, factor=1.3, predicted={"tt": value}))
+    path = folder / "sheet.yaml"
+    path.write_text(yaml.safe_dump({"signoff": "fia_ihp", "figures": figures}, sort_keys=False))
+    return path
+
+
+def test_each_load_reads_its_own_folder(tmp_path):
+    sheet = _load_sheet(tmp_path, {"core_gain.a_op": -17.4, "core_gain_light.a_op": -22.3,
+                                   "core_gain_heavy.a_op": -10.5})
+    rows = check(sheet, LOADS, ["core_gain.a_op", "core_gain_light.a_op", "core_gain_heavy.a_op"])
+    assert [(row["figure"], row["measured"]) for row in rows] == [
+        ("core_gain.a_op", -17.092), ("core_gain_light.a_op", -21.981), ("core_gain_heavy.a_op", -10.317)]
+    assert all(row["ok"] for row in rows)
+
+
+def test_design_load_leaves_out_the_load_folders():
+    values = measured(LOADS, "core_gain", "core_gain", "a_op", ["tt", "ss_cold"], swept={"cl"})
+    assert values == {"tt": [-17.092], "ss_cold": [-18.413]}
+
+
+def test_heavy_folder_is_not_taken_for_the_light_load():
+    assert measured(LOADS, "core_gain_heavy", "core_gain", "a_op", ["ss_cold"], at={"cl": "1800f"}) == {
+        "ss_cold": [-11.072]}
+    with pytest.raises(AgreementError, match="ss_cold_cl_500f: no run folder"):
+        measured(LOADS, "core_gain_light", "core_gain", "a_op", ["ss_cold"], at={"cl": "500f"})
+
+
+def test_design_folder_is_not_taken_for_a_load(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(LOADS, run)
+    shutil.rmtree(run / "spec" / "core_gain" / "tt_cl_500f")
+    with pytest.raises(AgreementError, match="tt_cl_500f: no run folder"):
+        measured(run, "core_gain_light", "core_gain", "a_op", ["tt"], at={"cl": "500f"})
+
+
+# 1.301 and 1/1.301 are just past the factor of 1.3, 1.299 and 1/1.299 just inside
+@pytest.mark.parametrize("load", [LIGHT, HEAVY], ids=["light", "heavy"])
+@pytest.mark.parametrize("ratio, ok", [(1.301, False), (1.299, True), (1 / 1.301, False), (1 / 1.299, True)])
+@pytest.mark.parametrize("quantity", ["a_op", "a_op_db"])
+def test_load_prediction_at_the_factor(tmp_path, load, ratio, ok, quantity):
+    if quantity == "a_op":
+        predicted = load["measured"] / ratio
+    else:
+        predicted = load["measured_db"] - 20 * math.log10(ratio)
+    name = f"{load['row']}.{quantity}"
+    rows = check(_load_sheet(tmp_path, {name: predicted}), LOADS, [name])
+    assert len(rows) == 1
+    assert rows[0]["ratio"] == pytest.approx(ratio)
+    assert rows[0]["ok"] is ok
+
+
+@pytest.mark.parametrize("name, words", [
+    ("core_gain_light.a_op", "ff_hot_cl_500f/run.log: no run log"),
+    ("core_gain_heavy.a_op", "'a_op = -9.72.01' is not a finite number"),
+])
+def test_load_run_log_missing_or_garbled(tmp_path, name, words):
+    sheet = _load_sheet(tmp_path, {name: -15.0})
+    sheet.write_text(sheet.read_text().replace("tt: -15.0", "tt: -15.0\n    ff_hot: -15.0"))
+    with pytest.raises(AgreementError, match=re.escape(words)):
+        check(sheet, LOADS, [name])
+
+
+def test_load_rows_on_the_command_line(capsys, tmp_path):
+    sheet = _load_sheet(tmp_path, {"core_gain.a_op": -17.4, "core_gain_light.a_op": -22.3,
+                                   "core_gain_heavy.a_op": -10.5 * 1.31})
+    code, output = _run(capsys, sheet, LOADS, ["core_gain.a_op", "core_gain_light.a_op", "core_gain_heavy.a_op"])
+    assert code == 1
+    assert output.out.count("MISS") == 1
+    assert "core_gain_heavy.a_op" in next(line for line in output.out.splitlines() if "MISS" in line)
+
+
+@pytest.mark.parametrize("extra, words", [
+    ({"at": ["cl", "500f"]}, "not a mapping"),
+    ({"at": {}}, "not a mapping"),
+    ({"at": {"cl": "../500f"}}, "not a parameter and its value"),
+    ({"at": {"cl": None}}, "not a parameter and its value"),
+    ({"at": {"cl": True}}, "not a parameter and its value"),
+    ({"bench": "core gain"}, "not a bench name"),
+])
+def test_bad_load_figure(tmp_path, extra, words):
+    sheet = tmp_path / "sheet.yaml"
+    figure = dict({"name": "core_gain_light.a_op", "row": "core_gain_light", "bench": "core_gain",
+                   "at": {"cl": "500f"}, "unit": "V/V", "factor": 1.3, "predicted": {"tt": -22.3}}, **extra)
+    sheet.write_text(yaml.safe_dump({"figures": [figure]}))
+    with pytest.raises(AgreementError, match=f"core_gain_light.a_op has .*{words}"):
+        load_sheet(sheet)

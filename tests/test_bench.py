@@ -26,3 +26,9 @@ def test_prints_the_row_figure_and_the_signed_gain():
     text = BENCH.read_text()
     assert "print a_op a_op_db" in text
     assert "let a_op_db = 20 * log10(abs(a_op))" in text
+
+
+def test_load_follows_the_cl_parameter():
+    # signoff sets .param cl for the rows that run the bench at other loads
+    loads = [line.split() for line in _lines() if line.upper().startswith(("CLP", "CLN"))]
+    assert [load[1:] for load in loads] == [["outp", "0", "{cl}"], ["outn", "0", "{cl}"]]

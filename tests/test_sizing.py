@@ -264,6 +264,28 @@ def test_ihp_sheet():
     assert all(value < 0 for value in figures["core_gain.a_op"]["predicted"].values())
 
 
+def test_ihp_sheet_predicts_the_core_at_each_row_load(ihp, core_sizes):
+    """The light and heavy figures are the core integration of the design row at their own load."""
+    figures = {figure["name"]: figure for figure in load_sheet(_built("ihp"))["figures"]}
+    loads = {"core_gain": sheet.bench_load(IHP.name)}
+    for row, load in sheet.load_rows(IHP.name).items():
+        for name in (f"{row}.a_op", f"{row}.a_op_db"):
+            assert (figures[name]["row"], figures[name]["bench"], figures[name]["at"]) == (row, "core_gain", load["at"])
+            assert figures[name]["factor"] == figures["core_gain.a_op"]["factor"]
+        loads[row] = load["load_ff"]
+    assert set(loads) == {"core_gain", "core_gain_light", "core_gain_heavy"}
+    for corner in CORNERS:
+        point = ihp[corner]
+        for row, load in loads.items():
+            gain = core.phase_gain(point.table, core_sizes, point.bias, core_sizes.c_res * 1e-15, load * 1e-15,
+                                   _window("PH_SNC"), curve=point.curve).gain
+            assert figures[f"{row}.a_op"]["predicted"][corner] == pytest.approx(gain, abs=1e-3)
+            assert figures[f"{row}.a_op_db"]["predicted"][corner] == pytest.approx(20 * math.log10(-gain), abs=1e-3)
+        light, design, heavy = (figures[f"{row}.a_op"]["predicted"][corner]
+                                for row in ("core_gain_light", "core_gain", "core_gain_heavy"))
+        assert light < design < heavy < 0
+
+
 def test_ihp_sheet_matches_the_sizes_case(core_sizes):
     assert sizes.load(_built("ihp")) == core_sizes, (
         f"the core sizes of build/ihp/predicted.yaml differ from {CORE_CASE.relative_to(ROOT)}; "
@@ -291,6 +313,68 @@ def test_bench_without_a_load(tmp_path, case):
     shutil.copy(CASES / "sizing" / case, folder / "core_gain.sp")
     with pytest.raises(ValueError, match="cl="):
         sheet.bench_load(IHP.name, root=tmp_path)
+
+
+# LOADS OF OTHER CORE GAIN ROWS
+
+@pytest.mark.parametrize("value, farads", [("500f", 5e-13), ("1.8p", 1.8e-12), ("1800F", 1.8e-12), (1.8e-12, 1.8e-12),
+                                           ("2e-12", 2e-12), ("1meg", 1e6), ("3m", 3e-3)])
+def test_spice_value(value, farads):
+    assert sheet.spice_value(value) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("value", ["1.8 pF", "1.8pF", "p", "", "nan", True, None, float("inf")])
+def test_spice_value_refused(value):
+    with pytest.raises(ValueError):
+        sheet.spice_value(value)
+
+
+def test_load_rows_of_the_ihp_configuration():
+    assert sheet.load_rows(IHP.name) == {"core_gain_light": {"at": {"cl": "500f"}, "load_ff": 500.0},
+                                         "core_gain_heavy": {"at": {"cl": "1800f"}, "load_ff": 1800.0}}
+
+
+def _config(root, rows, limits=""):
+    folder = root / "signoff"
+    folder.mkdir(parents=True)
+    if limits is not None:
+        (folder / "fia_ihp.limits.toml").write_text(limits)
+    (folder / "fia_ihp.toml").write_text('include = "signoff/fia_ihp.limits.toml"\n' + rows)
+
+
+def _row(name, at):
+    return f'[[spec]]\nname = "{name}"\nfigure = "core_gain.a_op_db"\nmin = 18\nat = {at}\n'
+
+
+def test_load_rows_from_an_included_file(tmp_path):
+    _config(tmp_path, _row("light", '{cl = ["0.5p"]}') + _row("states", "{vstate = [0.2]}"),
+            limits=_row("core_gain", "{temp = [27]}") + _row("heavy", "{cl = 1.8e-12}"))
+    assert sheet.load_rows(IHP.name, root=tmp_path) == {"light": {"at": {"cl": "0.5p"}, "load_ff": 500.0},
+                                                        "heavy": {"at": {"cl": 1.8e-12}, "load_ff": 1800.0}}
+
+
+def test_load_rows_without_a_configuration(tmp_path):
+    assert sheet.load_rows(SKY130.name, root=tmp_path) == {}
+
+
+@pytest.mark.parametrize("rows, words", [
+    (_row("light", '{cl = ["500f", "1800f"]}'), "one load"),
+    (_row("light", '{cl = ["500f"], vdd = [1.1]}'), "one load"),
+    (_row("light", '{cl = ["500"]}'), "not a load"),
+    (_row("light", '{cl = ["0.5 pF"]}'), "not a SPICE number"),
+    (_row("light", '{cl = ["500f"]}') * 2, "written twice"),
+    ('[[spec]\nname = "light"\n', "not valid TOML"),
+])
+def test_load_rows_refused(tmp_path, rows, words):
+    _config(tmp_path, rows)
+    with pytest.raises(ValueError, match=words):
+        sheet.load_rows(IHP.name, root=tmp_path)
+
+
+def test_load_rows_with_a_missing_include(tmp_path):
+    _config(tmp_path, _row("light", '{cl = ["500f"]}'), limits=None)
+    with pytest.raises(ValueError, match="fia_ihp.limits.toml: can't read"):
+        sheet.load_rows(IHP.name, root=tmp_path)
 
 
 # SHEET FILES

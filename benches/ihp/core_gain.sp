@@ -5,6 +5,8 @@
 XDUT vdd vss vcm inp inn outp outn rst rst_b ra ra_b rb rb_b cha cha_b chb chb_b fia_core
 
 * SUPPLIES AND LOAD
+* cl is the whole load on each output. The engine predicts core_gain at this value and at the cl
+* of each row that sets it through at, so no wiring estimate is added here.
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCM vcm 0 {vcm}

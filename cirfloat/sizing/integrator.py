@@ -9,6 +9,7 @@ from ..devices import Table, corners, load_mismatch, table_path
 from ..kits import kit as lookup_kit
 from ..sizes import CoreSizes, GRID
 from .core import SizingError, discharge_curve, phase_gain, replica
+from .sheet import load_rows
 
 # TIMELINE
 # Edges of the 500 ns baseline cycle; the engine scales them with the clock period.
@@ -265,9 +266,14 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
 
 
 
-def size(spec, tables_root=None, progress=print, bench_load_ff=None):
-    """Sizes the integrator and its FIA core for a spec and predicts its figures per corner."""
+def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=None):
+    """Sizes the integrator and its FIA core for a spec and predicts its figures per corner.
+
+    row_loads are the core_gain rows at other loads, read from the kit's signoff configuration
+    unless given (see sheet.load_rows).
+    """
     kit = lookup_kit(spec.kit)
+    row_loads = load_rows(kit.name) if row_loads is None else row_loads
     started = time.monotonic()
     names = [corner.name for corner in corners(kit.name)]
     tables = {}
@@ -409,7 +415,7 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None):
         },
     }
     result = Result(kit.name, spec, sizes, integrator, phases, seconds=seconds)
-    predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff)
+    predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, row_loads)
     result.seconds["predict"] = round(time.monotonic() - started - sum(result.seconds.values()), 1)
     result.seconds["total"] = round(time.monotonic() - started, 1)
     progress(f"size {kit.name}: done in {result.seconds['total']} s")
@@ -427,8 +433,13 @@ def judge(value, limit, sense):
     return bool(value >= limit if sense == "min" else value <= limit)
 
 
-def _figure(result, name, row, unit, values, factor=None, bound=None, statistic=None):
-    entry = {"name": name, "row": row, "unit": unit}
+def _figure(result, name, row, unit, values, factor=None, bound=None, statistic=None, bench=None, at=None):
+    entry = {"name": name, "row": row}
+    if bench is not None:
+        entry["bench"] = bench
+    if at is not None:
+        entry["at"] = dict(at)
+    entry["unit"] = unit
     if factor is not None:
         entry["factor"] = factor
     else:
@@ -439,7 +450,7 @@ def _figure(result, name, row, unit, values, factor=None, bound=None, statistic=
     result.figures.append(entry)
 
 
-def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
+def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, row_loads=None):
     sizes, spec = result.sizes, result.spec
     key = _key(sizes)
     unit = result.integrator["unit_ff"]
@@ -447,7 +458,9 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     c_snc = result.integrator["units"]["c_snc"] * unit * 1e-15
     frequency = 1e9 / spec.period_ns
     core_load = (bench_load_ff if bench_load_ff is not None else sizes.c_load) * 1e-15
+    row_loads = row_loads or {}
     per_corner = {}
+    row_gains = {row: {} for row in row_loads}
     for name, table in tables.items():
         bias, curve = biases[key, name], curves[key, name]
         net = network_rows[name]
@@ -460,6 +473,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
         core = traces["core"]
         swing = core.reservoir[0] - core.reservoir[-1]
         eq5 = theory.gain_eq5(sizes.c_res * 1e-15, swing / 2, core.n_eff, core_load, table.temp + 273.15)
+
+        # Core bench at the rows' other loads, on the same reservoir and window
+        for row, load in row_loads.items():
+            row_gains[row][name] = phase_gain(table, sizes, bias, sizes.c_res * 1e-15, load["load_ff"] * 1e-15,
+                                              _duration(result.phases, "PH_SNC"), curve=curve).gain
 
         # Supply terms, A
         reservoir = frequency * sum(traces[phase].charge for phase in ("PH_SNC", "PH_A1", "PH_A2"))
@@ -538,6 +556,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff):
     _figure(result, "core_gain.a_op", "core_gain", "V/V", core, factor=GAIN_FACTOR)
     _figure(result, "core_gain.a_op_db", "core_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in core.items()},
             factor=GAIN_FACTOR)
+    for row, gains in row_gains.items():
+        at = row_loads[row]["at"]
+        _figure(result, f"{row}.a_op", row, "V/V", gains, factor=GAIN_FACTOR, bench="core_gain", at=at)
+        _figure(result, f"{row}.a_op_db", row, "dB", {k: 20 * math.log10(abs(v)) for k, v in gains.items()},
+                factor=GAIN_FACTOR, bench="core_gain", at=at)
     _figure(result, "fia_gain.a_op", "fia_gain", "V/V", each("a_snc"), factor=UNBUILT_FACTOR)
     _figure(result, "fia_gain.a_op_db", "fia_gain", "dB", {k: 20 * math.log10(abs(v)) for k, v in each("a_snc").items()},
             factor=UNBUILT_FACTOR)

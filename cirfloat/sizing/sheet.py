@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import yaml
@@ -19,6 +20,67 @@ def bench_load(kit_name, root=None):
     if not match:
         raise ValueError(f"{path}: no .param cl=...f line")
     return float(match[1])
+
+
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(value):
+    """A number as ngspice reads it in a .param, from a TOML number or a string such as '1.8p'."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        number = float(value)
+    else:
+        match = SPICE_NUMBER.fullmatch(value) if isinstance(value, str) else None
+        if not match:
+            raise ValueError(f"{value!r} is not a SPICE number")
+        number = float(match[1]) * SPICE_SCALE.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(number):
+        raise ValueError(f"{value!r} is not a finite number")
+    return number
+
+
+def _config_rows(path, root, seen=()):
+    if path in seen:
+        raise ValueError(f"{path}: includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ValueError(f"{path}: can't read the configuration: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not valid TOML: {error}") from error
+    rows = list(data.get("spec", []))
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += _config_rows(Path(root) / name, root, (*seen, path))
+    return rows
+
+
+def load_rows(kit_name, root=None):
+    """{row: {"at": {"cl": as written}, "load_ff": load}} for every row of the kit's signoff configuration
+    that runs the core_gain bench at another load through at = {cl = [...]}."""
+    kit = lookup_kit(kit_name)
+    root = Path(root or ROOT)
+    path = root / "signoff" / f"fia_{kit.short}.toml"
+    if not path.is_file():
+        return {}
+    found = {}
+    for row in _config_rows(path, root):
+        at = row.get("at") or {}
+        if not str(row.get("figure", "")).startswith("core_gain.") or "cl" not in at:
+            continue
+        name = row.get("name")
+        values = at["cl"] if isinstance(at["cl"], list) else [at["cl"]]
+        # One load per row, so that each row's prediction names exactly one run folder
+        if len(at) != 1 or len(values) != 1:
+            raise ValueError(f"{path}: row {name} must set cl alone, to one load, not {at!r}")
+        if name in found:
+            raise ValueError(f"{path}: row {name} is written twice")
+        farads = spice_value(values[0])
+        if not 1e-15 <= farads <= 1e-10:
+            raise ValueError(f"{path}: row {name} sets cl = {values[0]!r}, which is not a load in fF to pF")
+        found[name] = {"at": {"cl": values[0]}, "load_ff": round(farads * 1e15, 6)}
+    return found
 
 
 def _plain(value):

@@ -1,0 +1,1 @@
+cd ff_hot_cl_500f && ngspice -b run.sp

@@ -67,6 +67,8 @@ These estimates enter the sizing and are written once here:
 
 Each figure in `predicted.yaml` names its bench figure and row, with a value per corner and either a stated agreement factor, in signed linear units, or a bound for figures that centre on zero. The offsets are held as their spread: the figure says `statistic: 3sigma`, and the agreement check sets three sample standard deviations of the 40 samples at a corner against the predicted 3σ. The core gain carries a factor of 1.3, because the integration leaves out the rail-switch drop, the junction loads and the drift of the gates with the rails. Figures of cells that are not yet built carry 1.5. The sheet also holds the sizes, every supply term, the offset with PH_SNC low and with SNC (r per corner), the output-range headroom and the input-referred noise, together with the engine's own checks.
 
+The core also drives other loads in the integrator, about 0.5 pF in PH_A2 and 1.8 pF in PH_A1, so the IHP configuration runs the core_gain bench at those loads as the stretch rows core_gain_light and core_gain_heavy (`at = {cl = [...]}`). The bench's cl is the whole load on each output, and the engine predicts at exactly that value with the reservoir, the PH_SNC window and the core of the design row. It reads the design load from the bench's `.param cl` and the other loads from the rows in `signoff/fia_ihp.toml`, so each load is written once. Such a figure is named after its row (`core_gain_light.a_op`) and carries its bench and at values. The agreement check reads it from exactly the run folder that signoff names after them (`tt_cl_500f`), and the figures of the same bench without at values leave those folders out.
+
 ## Results
 
 core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integrator_ihp.yaml`, and the measurement from `signoff run signoff/fia_ihp.toml` (signoff 1.6c, extracted netlist, 850 fF load) on commit 24c484b, compared by `python -m cirfloat agreement`:
@@ -76,6 +78,19 @@ core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integ
 | tt | -17.37 | -16.97 | 0.977 | 24.80 | 24.59 |
 | ss_cold | -17.89 | -18.44 | 1.031 | 25.05 | 25.31 |
 | ff_hot | -17.25 | -15.90 | 0.922 | 24.74 | 24.03 |
+
+The core at the other loads, from `signoff sim signoff/fia_ihp.toml core_gain --schematic --at cl=500f,850f,1800f` and `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c). The extracted run repeats the design-load figures above. Ratios are measured over predicted a_op.
+
+| load | corner | predicted a_op | schematic a_op | ratio | extracted a_op | ratio | extracted dB |
+|---|---|---|---|---|---|---|---|
+| 0.5 pF | tt | -22.29 | -21.98 | 0.986 | -21.83 | 0.979 | 26.78 |
+| 0.5 pF | ss_cold | -23.29 | -23.89 | 1.026 | -23.87 | 1.025 | 27.56 |
+| 0.5 pF | ff_hot | -22.01 | -20.74 | 0.942 | -20.51 | 0.932 | 26.24 |
+| 1.8 pF | tt | -10.47 | -10.32 | 0.985 | -10.28 | 0.981 | 20.24 |
+| 1.8 pF | ss_cold | -10.64 | -11.07 | 1.041 | -11.16 | 1.049 | 20.95 |
+| 1.8 pF | ff_hot | -10.47 | -9.72 | 0.929 | -9.60 | 0.917 | 19.65 |
+
+Every ratio is inside the factor of 1.3, and the core holds 18 dB at 1.8 pF with 1.65 dB to spare at ff_hot.
 
 The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm². `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
