@@ -1,14 +1,14 @@
 Design review findings
 ======================
 
-The first integrator of cirfloat is a fully differential switched-capacitor stage around a floating inverter amplifier (FIA). The FIA draws its charge from a reservoir switched onto the floating rails RP and RN, and the stage uses correlated level shifting (CLS) and sampling noise cancellation (SNC) through a shared C_SNC. A review of the plan, "Design review of the first plan", raised nine findings against it. They concern the gain of the FIA and of the two CLS phases, the offset row under SNC, the output range on SG13G2, the budget of the C_SNC ratio, the CI run time, and the way benches and the agreement test read their figures. The plan was corrected for each of them, and we keep the findings here beside the part of the project that carries each one.
+The first integrator of cirfloat is a fully differential switched-capacitor stage around a floating inverter amplifier (FIA). The FIA draws its charge from a reservoir switched onto the floating rails RP and RN, and the stage uses correlated level shifting (CLS) and sampling noise cancellation (SNC) through a shared C_SNC. A review of the plan, "Design review of the first plan", raised nine findings against it, and a second review, "Review of the gain measurement and the capacitor placement", four more after the first core was signed off. They concern the gain of the FIA and of the two CLS phases, the offset row under SNC, the output range on SG13G2, the budget of the C_SNC ratio, the CI run time, and the way benches and the agreement test read their figures. The plan was corrected for each of them, and we keep the findings here beside the part of the project that carries each one.
 
 Status
 ------
 
 The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The integrator layout, the capacitor array, the noise bench, the maze router and the layout faults are not built yet. No cell is drawn on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. No cell is drawn on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
@@ -58,7 +58,7 @@ Findings
      - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
      - medium
      - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The maze router is not built (``open:layout:maze_router``).
-     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.110% and +0.018% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. It puts the summing-node pairs over their 2 fF limit (4.01 fF to OUTP, 2.17 fF to SBP) and C_SNC at 0.168 fF against 0.1 fF, where Magic gives 0.095 fF; ``doc/fia_caps.md`` gives the analysis. The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
    * - 7
      - The agreement test cannot see a factor of 2 or a sign on dB figures
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
@@ -76,7 +76,31 @@ Findings
      - cs_unit_missing_ratio is a layout-only fault, so LVS fails and signoff can probe only nets labelled in the top cell. A ratio bench that drives inner plate nets would be voided, and a crash is no catch.
      - medium
      - The plate nets, the summing nodes and RP/RN are labelled in the top cell, and benches use only ports and labelled nets. In fia_core RP and RN are labelled (``cirfloat/layout/floorplan.py``) and core_gain uses only ports.
-     - ``tests/test_layout.py`` checks the RP and RN labels of the core. The integrator names its summing nodes, plate nets and rails as labels of its Design (``tests/test_integrator.py``), and its benches probe only those and the ports. The integrator layout that must carry them (``open:ihp:cell:fia_integrator``) and both cs_unit_missing entries (``open:ihp:fault:cs_unit_missing_lvs``, ``open:ihp:fault:cs_unit_missing_ratio``) are not built.
+     - ``tests/test_layout.py`` checks the RP and RN labels of the core. The integrator names its summing nodes, plate nets and rails as labels of its Design (``tests/test_integrator.py``), and its benches probe only those and the ports. fia_caps labels every plate net as a port, and its bench uses only ports. The [[fault]] entries cs_unit_missing_lvs and cs_unit_missing_ratio leave one C_S unit out of the array and fail lvs and caps_ratio_gain; the ratio run prints its figure rather than being voided. The integrator layout that must carry the labels (``open:ihp:cell:fia_integrator``) is not built.
+   * - 10
+     - The CLS budget took A1 at the PH_SNC load
+     - The core's gain was measured into 0.95 pF. Into PH_A1's 1.8 pF the same core gave −8.99 at tt and −8.47 at ff_hot, and the CLS formula then gives 35.8 to 39.8 dB against the 40 dB row.
+     - high
+     - Every phase is budgeted at its own load and time. C_CLS is a free variable, and the engine sizes C_C, the reservoirs and the phase times for cls_gain with margin.
+     - The project's stretch rows core_gain_light (0.5 pF) and core_gain_heavy (1.8 pF) run the core_gain bench on the extracted fia_core at three corners beside the design row, and ``make agreement`` holds the engine's prediction at each load within its factor of 1.3 (``doc/engine.md``). ``make long`` reports A1, A2, β2 and the reservoir voltages, and cls_gain runs at three corners and three output states, met on the schematic and open until the layout (``fia_ihp:spec:cls_gain``).
+   * - 11
+     - C_C over the device rows adds Miller coupling
+     - With the summing node on every top plate, drain and output lines under the floating gate plate of C_C couple about 3.5 fF per gate, which takes A_eff at ff_hot to about 39.3 dB.
+     - medium
+     - The more sensitive node of each capacitor is its top plate, and only quiet wiring runs under C_C. Wiring under any plate is counted in the coupling report and in the engine's gate-side capacitance.
+     - core_gain after the core is redrawn with its capacitors over the devices, and the router's coupling report for every C_C plate. Neither is built: fia_core still draws its capacitors in a row of their own, now inside a ptap ring, and the router is open (``open:layout:maze_router``).
+   * - 12
+     - The area estimate used a pitch that breaks DRC, and left out the channels
+     - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.21 = 7.13 µm, not 7 µm, and the array with its dummy ring takes about 11400 µm². With the core's channels the integrator comes to about 23100 µm² against the 20000 µm² stretch row.
+     - medium
+     - The budget uses the 7.13 µm pitch, and the area row stays a stretch row with its figure until the devices and routing are compacted under the capacitors.
+     - fia_caps is drawn at 7.13 µm and signoff reports its area, 15756 µm², of which the dummy ring and the units inside it take 10530 µm² and the channels and guard ring the rest (``doc/fia_caps.md``). The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
+   * - 13
+     - fia_caps held to the whole ratio budget
+     - The integrator adds up to 0.1 fF of routed coupling on C_SNC (0.2%), and wiring capacitance stays fixed while cap_cmim falls to 0.9 of nominal at bcs, so an array at +0.40% reads +0.60 to +0.67% in the integrator.
+     - medium
+     - fia_caps has its own rows caps_ratio_snc and caps_ratio_gain at ±0.25% on all three corners.
+     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps: −0.091 to −0.110% and +0.015 to +0.018% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
 
 The same findings apply to SKY130, where the matching rows and faults stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 
