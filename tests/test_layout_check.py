@@ -51,8 +51,9 @@ class Sketch:
         if net:
             self.label("metal1.text", net, left, bottom - 0.5)
 
-    def mim(self, x, y, top=None, bottom=None):
-        """A MIM unit centred on (x, y); without nets both plates are tied through a TopVia1."""
+    def mim(self, x, y, top=None, bottom=None, dummy="VSS"):
+        """A MIM unit centred on (x, y); without nets both plates are tied through a TopVia1 to
+        the net dummy (None leaves them floating)."""
         half = SIDE / 2
         self.box("metal5", x - half - 0.6, y - half - 0.6, x + half + 0.6, y + half + 1.6)
         self.box("mim", x - half, y - half, x + half, y + half)
@@ -60,6 +61,8 @@ class Sketch:
         if top is None:
             self.box("topmetal1", x - half, y - half, x + half, y + half + 1.4)
             self.box("topvia1", x - 0.21, y + half + 0.7, x + 0.21, y + half + 1.12)
+            if dummy:
+                self.label("topmetal1.text", dummy, x, y)
         else:
             self.box("topmetal1", x - half, y - half, x + half, y + half)
             self.label("topmetal1.text", top, x, y)
@@ -168,6 +171,16 @@ def test_every_unit_of_a_root_is_matched(tmp_path):
     assert report.passed
 
 
+@pytest.mark.parametrize("net, passed", [("VSS", True), (None, False), ("XP", False)])
+def test_dummy_must_sit_on_a_supply(tmp_path, net, passed):
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP")], ring=False)
+    sketch.mim(2 * PITCH, 0.0, dummy=net)
+    sketch.ring(-3, -3, 2 * PITCH + 3, 4)
+    report = check_file(sketch.save(tmp_path), cap_design(CSP))
+    assert report.passed is passed
+    assert any("no supply" in problem for problem in report.problems) is not passed
+
+
 def test_cap_root_without_units_fails(tmp_path):
     units = [(0, None, None), (1, "XP", "SBP"), (2, None, None)]
     report = check_file(cap_row(units).save(tmp_path), cap_design(CSP, CIP))
@@ -272,7 +285,7 @@ def _garbled(folder):
 
 
 def _truncated(folder):
-    sketch = cap_row([(0, None, None), (1, "XP", "SBP")])
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP")], ring=False)
     whole = sketch.save(folder, "whole.gds").read_bytes()
     path = folder / "truncated.gds"
     path.write_bytes(whole[: len(whole) // 2])

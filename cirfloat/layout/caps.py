@@ -24,7 +24,7 @@ TOPVIA2 = 0.9           # TV2.a
 TOPVIA2_TOP = 0.5       # TV2.c and TV2.d
 TOPMETAL1_SPACE = 1.64  # TM1.b
 TOPMETAL2_HALF = 1.0    # TM2.a asks 2 um
-LINE_HALF = 0.15        # Metal3 tracks, Metal4 stubs and spines
+LINE_HALF = 0.15        # Metal3 tracks, Metal4 stubs, Metal2 and Metal4 spines
 SLOT_BASE = 0.5         # lowest track above the row's MIM edge
 SLOT_PITCH = 0.6
 SPINE_PITCH = 0.7
@@ -304,13 +304,12 @@ def draw(design):
 
     # CHANNEL GEOMETRY
     # Beyond the dummy row: the dummies' own TopVia1 ties, then the TopMetal1 exit pads of the
-    # straps, then the buses. Left of the dummy column: the VSS spine, the exit of the middle
-    # row, then the other spines.
+    # straps. The buses run under the dummy row, and the spines under the dummy column, except
+    # the VSS spine, which collects the dummy ties left of the column.
     top_edge = rows * pitch + side + MIM_ENCLOSURE
-    tie_reach = top_edge + TIE_EXTENSION
     tie_via = top_edge + TIE_EXTENSION - TOPVIA1 / 2 - TOPVIA1_METAL5
     exit_y = tie_via + TOPVIA1 / 2 + TOPVIA1_TOP + TOPMETAL1_SPACE + TOPVIA2 / 2 + TOPVIA2_TOP
-    bus_base = exit_y + TOPVIA2 / 2 + TOPVIA2_TOP + 1.0
+    bus_base = rows * pitch + SLOT_BASE
     channel = ["XP", "CLTP", "SNCP", "VSS", "XN", "CLTN"]
 
     def bus_y(net, where):
@@ -323,13 +322,14 @@ def draw(design):
     vss_spine = left_edge - TIE_EXTENSION - 0.6
     exit_x = vss_spine - LINE_HALF - TOPMETAL1_SPACE - TOPVIA2 / 2 - TOPVIA2_TOP
     exit_via = exit_x - EXIT_OFFSET
-    spines = ["OUTP", "CLTP", "SBP", "CLBP", "XP"]     # no spine beside the other plate of its capacitor
+    spines = ["XP", "CLTP", "OUTP", "SBP", "CLBP"]     # tracks never cross the spine of their other plate
     spine_x = {"VSS": vss_spine}
     for index, net in enumerate(spines):
-        spine_x[net] = exit_via - 0.9 - index * SPINE_PITCH
-    channel_left = spine_x[spines[-1]] - 1.0
-    lowest = height - (bus_base + (len(channel) - 1) * BUS_PITCH)
+        spine_x[net] = -pitch + SLOT_BASE + index * SPINE_PITCH
+    spine_via = {net: "via3" if net == "VSS" else "via2" for net in spine_x}
+    channel_left = exit_via - TOPVIA1 / 2 - TOPVIA1_TOP - 0.5
     highest = bus_base + (len(channel) - 1) * BUS_PITCH
+    lowest = height - highest
     metal3 = {}      # net -> Metal3 boxes, for the labels
     reach = {}       # (row, net) or ("bus", where, net) -> the farthest connection from the spine
 
@@ -410,7 +410,8 @@ def draw(design):
             margin = y + side + MIM_ENCLOSURE / 2
             draw2.square("via4", drop_x, margin, parts.VIA, "VSS")
             target = bus_y("VSS", "up")
-            draw2.box("metal4", drop_x - LINE_HALF, margin - LINE_HALF, drop_x + LINE_HALF, target + LINE_HALF, "VSS")
+            draw2.box("metal4", drop_x - LINE_HALF, min(margin, target) - LINE_HALF, drop_x + LINE_HALF,
+                      max(margin, target) + LINE_HALF, "VSS")
             draw2.square("via3", drop_x, target, parts.VIA, "VSS")
             extend(("bus", "up", "VSS"), drop_x)
 
@@ -424,7 +425,7 @@ def draw(design):
             track(net, y, channel_left, width / 2)
             continue
         track(net, y, spine_x[net], right)
-        draw2.square("via3", spine_x[net], y, parts.VIA, net)
+        draw2.square(spine_via[net], spine_x[net], y, parts.VIA, net)
 
     # BUSES ABOVE AND BELOW
     for key, right in reach.items():
@@ -434,19 +435,20 @@ def draw(design):
         y = bus_y(net, where)
         if net in spine_x:
             track(net, y, spine_x[net], right)
-            draw2.square("via3", spine_x[net], y, parts.VIA, net)
+            draw2.square(spine_via[net], spine_x[net], y, parts.VIA, net)
         else:
             track(net, y, channel_left, right)
 
     # SPINES
     for net, x in spine_x.items():
-        draw2.box("metal4", x - LINE_HALF, lowest - 0.3, x + LINE_HALF, highest + 0.3, net)
+        metal = "metal4" if net == "VSS" else "metal2"
+        draw2.box(metal, x - LINE_HALF, lowest - 0.3, x + LINE_HALF, highest + 0.3, net)
 
     # GUARD RING, tied to the VSS spines at its upper and lower bars
     ring_left = channel_left - RING_CLEAR
     ring_right = width - ring_left
-    ring_bottom = lowest - 0.3 - RING_CLEAR
-    ring_top = height - ring_bottom
+    ring_top = exit_y + TOPVIA2 / 2 + TOPVIA2_TOP + RING_CLEAR
+    ring_bottom = height - ring_top
     ring = parts.guard_ring(canvas, "nmos", ring_left, ring_bottom, ring_right, ring_top)
     tie_y = ring_top + parts.TAP / 2
     for tie_x, y in ((vss_spine, tie_y), (width - vss_spine, height - tie_y)):

@@ -396,6 +396,7 @@ def _cap_groups(extraction, design, report):
     root_group = {_root(c.name): c.group for c in array_caps}
 
     dummies = []
+    untied = {}      # dummies whose plates sit on a net that is no supply
     found = {}
     unmatched = {}
     for polygon in extraction.mim.each():
@@ -405,6 +406,8 @@ def _cap_groups(extraction, design, report):
         centre = _centre(layout, polygon)
         if top is not None and bottom is not None and top.cluster_id == bottom.cluster_id:
             dummies.append((polygon, centre))
+            if _name(top) not in design.supplies:
+                untied.setdefault(_name(top), []).append(centre)
             continue
         nets = (_name(top), _name(bottom))
         roots = sorted(by_nets.get(nets, ()))
@@ -413,6 +416,11 @@ def _cap_groups(extraction, design, report):
                 found.setdefault(roots[0], []).append((polygon, centre))
         else:
             unmatched.setdefault((*nets, ", ".join(roots)), []).append(centre)
+    if untied:
+        points = sorted(point for listed in untied.values() for point in listed)
+        nets = ", ".join(sorted(untied)[:SHOWN]) + (", ..." if len(untied) > SHOWN else "")
+        report.problems.append(f"{len(points)} dummy units on {len(untied)} nets that are no supply ({nets}): "
+                               f"{_where(points)}")
     for (top, bottom, roots), points in unmatched.items():
         reason = f"match {roots} alike" if roots else "match no Cap"
         report.problems.append(f"{len(points)} MIM units with top {top} and bottom {bottom} {reason}: "
