@@ -58,7 +58,7 @@ Findings
      - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
      - medium
      - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The maze router is not built (``open:layout:maze_router``).
-     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.110% and +0.018% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. It puts the summing-node pairs over their 2 fF limit (4.01 fF to OUTP, 2.17 fF to SBP) and C_SNC at 0.168 fF against 0.1 fF, where Magic gives 0.095 fF; ``doc/fia_caps.md`` gives the analysis. The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.117% and +0.015% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. It puts the summing-node pairs over their 2 fF limit (4.06 fF to OUTP, 2.10 fF to SBP) and C_SNC at 0.168 fF against 0.1 fF, where Magic gives 0.095 fF; ``doc/fia_caps.md`` gives the analysis. The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
    * - 7
      - The agreement test cannot see a factor of 2 or a sign on dB figures
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
@@ -94,13 +94,13 @@ Findings
      - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.21 = 7.13 µm, not 7 µm, and the array with its dummy ring takes about 11400 µm². With the core's channels the integrator comes to about 23100 µm² against the 20000 µm² stretch row.
      - medium
      - The budget uses the 7.13 µm pitch, and the area row stays a stretch row with its figure until the devices and routing are compacted under the capacitors.
-     - fia_caps is drawn at 7.13 µm and signoff reports its area, 15756 µm², of which the dummy ring and the units inside it take 10530 µm² and the channels and guard ring the rest (``doc/fia_caps.md``). The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
+     - fia_caps is drawn at 7.13 µm and signoff reports its area, 13816 µm², of which the dummy ring and the units inside it take 10530 µm² and the exits and the guard ring the rest (``doc/fia_caps.md``). The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
    * - 13
      - fia_caps held to the whole ratio budget
      - The integrator adds up to 0.1 fF of routed coupling on C_SNC (0.2%), and wiring capacitance stays fixed while cap_cmim falls to 0.9 of nominal at bcs, so an array at +0.40% reads +0.60 to +0.67% in the integrator.
      - medium
      - fia_caps has its own rows caps_ratio_snc and caps_ratio_gain at ±0.25% on all three corners.
-     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps: −0.091 to −0.110% and +0.015 to +0.018% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
+     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps: −0.096 to −0.117% and +0.012 to +0.015% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
 
 The same findings apply to SKY130, where the matching rows and faults stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 

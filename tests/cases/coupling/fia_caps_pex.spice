@@ -209,94 +209,94 @@ X205 CLTP CLBP cap_cmim l=5.72u w=5.72u
 X206 XN SBN cap_cmim l=5.72u w=5.72u
 X207 VSS VSS cap_cmim l=5.72u w=5.72u
 Cw0 CLBN CLBP 1.50927e-14
-Cw1 CLBN CLTN 7.72644e-15
-Cw2 CLBN CLTP 2.3744e-16
-Cw3 CLBN OUTN 2.72006e-14
-Cw4 CLBN OUTP 2.43274e-14
-Cw5 CLBN SBN 1.3802e-13
-Cw6 CLBN SBP 1.09217e-14
-Cw7 CLBN SNCN 8.664e-17
-Cw8 CLBN SNCP 2.38e-18
-Cw9 CLBN VCM 4.88329e-15
-Cw10 CLBN VSS 3.36923e-14
-Cw11 CLBN XN 1.46273e-14
-Cw12 CLBN XP 8.6745e-16
-Cw13 CLBP CLTN 2.3744e-16
-Cw14 CLBP CLTP 7.72644e-15
-Cw15 CLBP OUTN 2.43274e-14
-Cw16 CLBP OUTP 2.72006e-14
-Cw17 CLBP SBN 1.09217e-14
-Cw18 CLBP SBP 1.3802e-13
-Cw19 CLBP SNCN 2.38e-18
-Cw20 CLBP SNCP 8.664e-17
-Cw21 CLBP VCM 4.88329e-15
-Cw22 CLBP VSS 3.36923e-14
-Cw23 CLBP XN 8.6745e-16
-Cw24 CLBP XP 1.46273e-14
-Cw25 CLTN CLTP 1.90992e-15
-Cw26 CLTN OUTN 1.45652e-14
-Cw27 CLTN OUTP 6.8511e-16
-Cw28 CLTN SBN 1.42109e-14
-Cw29 CLTN SBP 2.391e-16
-Cw30 CLTN SNCN 9.35054e-15
-Cw31 CLTN SNCP 4.87e-17
-Cw32 CLTN VCM 2.2958e-16
-Cw33 CLTN VSS 1.3387e-14
-Cw34 CLTN XN 3.32051e-14
-Cw35 CLTN XP 9.40095e-15
-Cw36 CLTP OUTN 6.8511e-16
-Cw37 CLTP OUTP 1.45652e-14
-Cw38 CLTP SBN 2.391e-16
-Cw39 CLTP SBP 1.42109e-14
-Cw40 CLTP SNCN 4.87e-17
-Cw41 CLTP SNCP 9.35054e-15
-Cw42 CLTP VCM 2.2958e-16
-Cw43 CLTP VSS 1.3387e-14
-Cw44 CLTP XN 9.40095e-15
-Cw45 CLTP XP 3.32051e-14
-Cw46 OUTN OUTP 1.1304e-13
-Cw47 OUTN SBN 9.57157e-14
-Cw48 OUTN SBP 2.62393e-14
-Cw49 OUTN SNCN 2.2663e-16
-Cw50 OUTN SNCP 4.235e-17
-Cw51 OUTN VCM 8.612e-17
-Cw52 OUTN VSS 6.71017e-14
-Cw53 OUTN XN 1.87901e-14
-Cw54 OUTN XP 3.04097e-15
-Cw55 OUTP SBN 2.62393e-14
-Cw56 OUTP SBP 9.57157e-14
-Cw57 OUTP SNCN 4.235e-17
-Cw58 OUTP SNCP 2.2663e-16
-Cw59 OUTP VCM 8.612e-17
-Cw60 OUTP VSS 6.71017e-14
-Cw61 OUTP XN 3.04097e-15
-Cw62 OUTP XP 1.87901e-14
-Cw63 SBN SBP 2.95154e-14
-Cw64 SBN SNCN 2.0899e-16
-Cw65 SBN SNCP 7.684e-17
-Cw66 SBN VCM 3.31329e-15
-Cw67 SBN VSS 3.01028e-14
-Cw68 SBN XN 9.56236e-15
-Cw69 SBN XP 1.67287e-15
-Cw70 SBP SNCN 7.684e-17
-Cw71 SBP SNCP 2.0899e-16
-Cw72 SBP VCM 3.31329e-15
-Cw73 SBP VSS 3.01028e-14
-Cw74 SBP XN 1.67287e-15
-Cw75 SBP XP 9.56236e-15
+Cw1 CLBN CLTN 7.32179e-15
+Cw2 CLBN CLTP 2.3813e-16
+Cw3 CLBN OUTN 2.66361e-14
+Cw4 CLBN OUTP 2.4442e-14
+Cw5 CLBN SBN 1.1739e-13
+Cw6 CLBN SBP 1.095e-14
+Cw7 CLBN SNCN 8.25e-17
+Cw8 CLBN SNCP 2.82e-18
+Cw9 CLBN VCM 4.60609e-15
+Cw10 CLBN VSS 3.07211e-14
+Cw11 CLBN XN 9.6806e-16
+Cw12 CLBN XP 1.93602e-15
+Cw13 CLBP CLTN 2.3813e-16
+Cw14 CLBP CLTP 7.32179e-15
+Cw15 CLBP OUTN 2.4442e-14
+Cw16 CLBP OUTP 2.66361e-14
+Cw17 CLBP SBN 1.095e-14
+Cw18 CLBP SBP 1.1739e-13
+Cw19 CLBP SNCN 2.82e-18
+Cw20 CLBP SNCP 8.25e-17
+Cw21 CLBP VCM 4.60609e-15
+Cw22 CLBP VSS 3.07211e-14
+Cw23 CLBP XN 1.93602e-15
+Cw24 CLBP XP 9.6806e-16
+Cw25 CLTN CLTP 1.91569e-15
+Cw26 CLTN OUTN 1.04557e-14
+Cw27 CLTN OUTP 6.8653e-16
+Cw28 CLTN SBN 2.8896e-16
+Cw29 CLTN SBP 2.3971e-16
+Cw30 CLTN SNCN 8.04889e-15
+Cw31 CLTN SNCP 5.146e-17
+Cw32 CLTN VCM 4.6426e-16
+Cw33 CLTN VSS 1.78611e-14
+Cw34 CLTN XN 4.06635e-14
+Cw35 CLTN XP 9.40208e-15
+Cw36 CLTP OUTN 6.8653e-16
+Cw37 CLTP OUTP 1.04557e-14
+Cw38 CLTP SBN 2.3971e-16
+Cw39 CLTP SBP 2.8896e-16
+Cw40 CLTP SNCN 5.146e-17
+Cw41 CLTP SNCP 8.04889e-15
+Cw42 CLTP VCM 4.6426e-16
+Cw43 CLTP VSS 1.78611e-14
+Cw44 CLTP XN 9.40208e-15
+Cw45 CLTP XP 4.06635e-14
+Cw46 OUTN OUTP 1.1305e-13
+Cw47 OUTN SBN 1.0138e-13
+Cw48 OUTN SBP 2.62428e-14
+Cw49 OUTN SNCN 2.1256e-16
+Cw50 OUTN SNCP 4.298e-17
+Cw51 OUTN VCM 9.668e-17
+Cw52 OUTN VSS 6.15905e-14
+Cw53 OUTN XN 1.89876e-14
+Cw54 OUTN XP 3.3133e-15
+Cw55 OUTP SBN 2.62428e-14
+Cw56 OUTP SBP 1.0138e-13
+Cw57 OUTP SNCN 4.298e-17
+Cw58 OUTP SNCP 2.1256e-16
+Cw59 OUTP VCM 9.668e-17
+Cw60 OUTP VSS 6.15905e-14
+Cw61 OUTP XN 3.3133e-15
+Cw62 OUTP XP 1.89876e-14
+Cw63 SBN SBP 2.95164e-14
+Cw64 SBN SNCN 1.9799e-16
+Cw65 SBN SNCP 7.724e-17
+Cw66 SBN VCM 3.32345e-15
+Cw67 SBN VSS 2.86134e-14
+Cw68 SBN XN 9.62716e-15
+Cw69 SBN XP 1.96129e-15
+Cw70 SBP SNCN 7.724e-17
+Cw71 SBP SNCP 1.9799e-16
+Cw72 SBP VCM 3.32345e-15
+Cw73 SBP VSS 2.86134e-14
+Cw74 SBP XN 1.96129e-15
+Cw75 SBP XP 9.62716e-15
 Cw76 SNCN SNCP 4.9973e-16
 Cw77 SNCN VCM 4.2794e-16
-Cw78 SNCN VSS 1.06558e-14
-Cw79 SNCN XN 4.18007e-15
-Cw80 SNCN XP 1.86465e-15
+Cw78 SNCN VSS 1.18057e-14
+Cw79 SNCN XN 4.17034e-15
+Cw80 SNCN XP 1.77091e-15
 Cw81 SNCP VCM 4.2794e-16
-Cw82 SNCP VSS 1.06545e-14
-Cw83 SNCP XN 1.86465e-15
-Cw84 SNCP XP 4.18007e-15
-Cw85 VCM VSS 5.94584e-15
-Cw86 VCM XN 1.4808e-16
-Cw87 VCM XP 1.4808e-16
-Cw88 VSS XN 5.39528e-14
-Cw89 VSS XP 5.39528e-14
-Cw90 XN XP 5.26737e-14
+Cw82 SNCP VSS 1.18057e-14
+Cw83 SNCP XN 1.77091e-15
+Cw84 SNCP XP 4.17034e-15
+Cw85 VCM VSS 5.82554e-15
+Cw86 VCM XN 1.4757e-16
+Cw87 VCM XP 1.4757e-16
+Cw88 VSS XN 6.20562e-14
+Cw89 VSS XP 6.20562e-14
+Cw90 XN XP 5.28908e-14
 .ends fia_caps

@@ -79,7 +79,7 @@ core_gain on SG13G2. The prediction is from `python -m cirfloat size specs/integ
 | ss_cold | -17.89 | -18.44 | 1.031 | 25.05 | 25.31 |
 | ff_hot | -17.25 | -15.90 | 0.922 | 24.74 | 24.03 |
 
-The core at the other loads, from `signoff sim signoff/fia_ihp.toml core_gain --schematic --at cl=500f,850f,1800f` and `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c). The extracted run repeats the design-load figures above. Ratios are measured over predicted a_op.
+The core at the other loads, from `signoff sim signoff/fia_ihp.toml core_gain --schematic --at cl=500f,850f,1800f` on a working tree between commits 3162452 and 9c5897a, with the core schematic that is committed now, and from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit aa49f07. The extracted run repeats the design-load figures above. Ratios are measured over predicted a_op.
 
 | load | corner | predicted a_op | schematic a_op | ratio | extracted a_op | ratio | extracted dB |
 |---|---|---|---|---|---|---|---|

@@ -38,11 +38,11 @@ The sizes come from the sizing engine (`python -m cirfloat size specs/integrator
 
 ## Layout
 
-Devices are placed in two rows, NMOS below and PMOS above, each device group inside its own guard ring (ptap1 or ntap1 bars). Every device terminal drops on a vertical line to a horizontal Metal3 track of its net. NMOS lines are Metal2. PMOS source and drain lines are Metal4, so they never meet the NMOS lines in the shared channel. Nets that appear in more than one channel are joined by Metal4 spines on the right. The capacitors form a row on top and reach their own channel on Metal2.
+Devices are placed in two rows, NMOS below and PMOS above, each device group inside its own guard ring (ptap1 or ntap1 bars). Every device terminal drops on a vertical line to a horizontal Metal3 track of its net. NMOS lines are Metal2. PMOS source and drain lines are Metal4, so they never meet the NMOS lines in the shared channel. Nets that appear in more than one channel are joined by Metal4 spines on the right. The capacitors form a row on top, inside a ptap ring of their own tied to VSS, and reach their own channel on Metal2. The spines stay beside the device rows, because spines placed beyond the wide capacitor row stretched every gate track across it and cost 0.8 dB of core_gain in a trial extraction. `python -m cirfloat check-layout fia_core` finds all seven rings closed and tied and both input pairs exactly on their common centres.
 
 ## Results
 
-core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit 24c484b, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and an 850 fF load on each output (C_SNC + C_CLS of the engine). The schematic column is `signoff sim ... --schematic` on the same commit, and the prediction is the engine's. The requirement is a_op_db of at least 18 dB at every corner.
+core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit aa49f07, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and an 850 fF load on each output (C_SNC + C_CLS of the engine). The extracted figures are those of the earlier run on commit 24c484b to the last digit shown. The schematic column is `signoff sim ... --schematic` on commit 24c484b, whose core schematic is the one committed now, and the prediction is the engine's. The requirement is a_op_db of at least 18 dB at every corner.
 
 | corner | a_op, predicted | a_op, schematic | a_op, extracted | a_op_db, extracted |
 |---|---|---|---|---|
@@ -50,4 +50,4 @@ core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit 24c48
 | ss_cold | -17.89 | -18.41 | -18.44 | 25.31 |
 | ff_hot | -17.25 | -16.12 | -15.90 | 24.03 |
 
-The gain is negative because each half is an inverter. The core now reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold, and falls just short at ff_hot (15.90). Against the first cut (600 fF C_C, 3.5 pF reservoirs, 950 fF load, -13.6 to -14.7 extracted) the engine raised C_C and the reservoirs and set the load to its own C_SNC + C_CLS. The share of each change was not measured separately. The cell measures 29256 um2.
+The gain is negative because each half is an inverter. The core now reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold, and falls just short at ff_hot (15.90). Against the first cut (600 fF C_C, 3.5 pF reservoirs, 950 fF load, -13.6 to -14.7 extracted) the engine raised C_C and the reservoirs and set the load to its own C_SNC + C_CLS. The share of each change was not measured separately. The cell measures 30896 µm² on commit aa49f07, against 29256 µm² before its capacitor row had a guard ring. The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF, and `doc/engine.md` sets them against the engine's predictions.
