@@ -5,34 +5,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .ihp import LAYERS
+
 KIT = "ihp-sg13g2"
 SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
 ARRAY_GROUPS = ("c_s", "c_snc", "c_cls", "c_i")
 TOLERANCE = 1e-6    # um, float noise in centroid sums
 SHOWN = 5           # locations listed in a problem line
 
-LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "psd": (14, 0),
-    "nwell": (31, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-    "mim": (36, 0),
-    "vmim": (129, 0),
-}
 STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
          "topvia1", "topmetal1", "topvia2", "topmetal2")
 LABEL_DATATYPES = (2, 25)   # MetalN.pin and MetalN.text

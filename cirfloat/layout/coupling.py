@@ -84,6 +84,14 @@ def _regions(shapes):
     return found
 
 
+def _between(by_layer, low, high):
+    """Every shape on the layers strictly between two indices of STACK."""
+    region = db.Region()
+    for layer in STACK[low + 1:high]:
+        region.insert(by_layer.get(layer, db.Region()))
+    return region
+
+
 def couplings(shapes, pairs, path=None):
     """Coupling in fF between the nets of each pair: area overlap across the stack, less what
     the layers between them cover, and sidewall coupling between facing edges on one layer within
@@ -103,9 +111,7 @@ def couplings(shapes, pairs, path=None):
                 lower = STACK[lower_index]
                 if upper == "mim" or lower == "mim":
                     continue
-                between = db.Region()
-                for layer in STACK[lower_index + 1:upper_index]:
-                    between.insert(by_layer.get(layer, db.Region()))
+                between = _between(by_layer, lower_index, upper_index)
                 for top_net, bottom_net in ((a, b), (b, a)):
                     high = regions.get((upper, top_net))
                     low = regions.get((lower, bottom_net))
@@ -123,10 +129,7 @@ def couplings(shapes, pairs, path=None):
             for plate_index, plate_layer in enumerate(STACK):
                 if edge_index == plate_index or "mim" in (edge_layer, plate_layer):
                     continue
-                low, high = sorted((edge_index, plate_index))
-                between = db.Region()
-                for layer in STACK[low + 1:high]:
-                    between.insert(by_layer.get(layer, db.Region()))
+                between = _between(by_layer, *sorted((edge_index, plate_index)))
                 for edge_net, plate_net in ((a, b), (b, a)):
                     edges = regions.get((edge_layer, edge_net))
                     plate = regions.get((plate_layer, plate_net))
