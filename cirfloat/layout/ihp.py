@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -50,7 +51,16 @@ def load_pcells():
             raise PdkError(f"missing {path}; is ihp-sg13g2 installed under PDK_ROOT?")
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
+    # The library writes its preprocessed modules under fixed names in the temporary folder and
+    # deletes them after import, so two processes that load it at once break each other. Each
+    # process loads it from a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="cirfloat-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the library
+        finally:
+            tempfile.tempdir = shared
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise PdkError(f"{LIBRARY} did not register")
