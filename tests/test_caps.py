@@ -11,7 +11,7 @@ from cirfloat.cells import fia_caps
 from cirfloat.kits import kit
 from cirfloat.layout import caps
 from cirfloat.layout.coupling import CouplingError, coefficients, couplings, tech_file
-from cirfloat.sizes import integrator_from_mapping, read_yaml
+from cirfloat.sizes import SizesError, integrator_from_mapping, read_yaml
 
 INTEGRATOR_CASE = Path(__file__).parent / "cases" / "sizes" / "ihp_integrator.yaml"
 GROUPS = ("CSP", "CIP", "CCLSP", "CSNCP", "CSN", "CIN", "CCLSN", "CSNCN")
@@ -238,36 +238,41 @@ def test_layer_between_removes_overlap():
 
 # WIRING COUPLING AGAINST MAGIC
 
-def _magic_coupling(path, first, second):
-    """Total capacitance in fF that Magic's netlist puts between two nets."""
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "": 1.0}
-    total = 0.0
-    found = False
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0].startswith("C") and {words[1], words[2]} == {first, second}:
-            value = re.fullmatch(r"([0-9.eE+-]+)([fap]?)", words[3])
-            if value is None:
-                pytest.fail(f"{path}: unreadable capacitance {words[3]!r}")
-            total += float(value.group(1)) * scale[value.group(2)] * 1e15
-            found = True
-    if not found:
-        pytest.fail(f"{path}: no capacitance between {first} and {second}")
-    return total
+def _magic_coupling(path):
+    """Magic's plate-pair capacitances in fF and its value for one unit alone."""
+    try:
+        report = read_yaml(path)
+    except SizesError as error:
+        pytest.fail(str(error))
+    array, alone = report.get("array") if isinstance(report, dict) else None, None
+    if isinstance(report, dict):
+        alone = report.get("one_unit")
+    if not isinstance(array, dict) or not isinstance(alone, (int, float)):
+        pytest.fail(f"{path}: needs an array mapping and a one_unit value")
+    pairs = {}
+    for key, value in array.items():
+        nets = tuple(str(key).split())
+        if len(nets) != 2 or not isinstance(value, (int, float)):
+            pytest.fail(f"{path}: {key!r}: {value!r} is not a plate pair and its capacitance")
+        pairs[nets] = float(value)
+    return pairs, float(alone)
 
 
-def test_magic_reader_refuses_missing_pairs(tmp_path):
-    path = tmp_path / "empty.spice"
-    path.write_text("* nothing\n")
+@pytest.mark.parametrize("text", ["* nothing\n", "array: {XP SBP: many}\none_unit: 0.3\n", "array: {}\n"])
+def test_magic_reader_refuses_garbled_reports(tmp_path, text):
+    path = tmp_path / "magic.yaml"
+    path.write_text(text)
     with pytest.raises(pytest.fail.Exception):
-        _magic_coupling(path, "XP", "SBP")
+        _magic_coupling(path)
 
 
 @pytest.mark.parametrize("pair", MAGIC_PAIRS, ids=lambda pair: "-".join(pair))
 def test_wiring_coupling_against_magic(drawing, pair):
     units, model = drawing.coupling[pair]
-    alone = _magic_coupling(COUPLING_CASES / "one_unit.spice", "T", "B")
-    magic = _magic_coupling(COUPLING_CASES / "fia_caps_pex.spice", *pair) - units * alone
+    pairs, alone = _magic_coupling(COUPLING_CASES / "magic_coupling.yaml")
+    if pair not in pairs:
+        pytest.fail(f"magic_coupling.yaml has no {pair}")
+    magic = pairs[pair] - units * alone
     assert 0.5 <= model / magic <= 2.0, f"{pair}: model {model:.3f} fF, Magic {magic:.3f} fF"
 
 
