@@ -76,7 +76,7 @@ Findings
      - cs_unit_missing_ratio is a layout-only fault, so LVS fails and signoff can probe only nets labelled in the top cell. A ratio bench that drives inner plate nets would be voided, and a crash is no catch.
      - medium
      - The plate nets, the summing nodes and RP/RN are labelled in the top cell, and benches use only ports and labelled nets. In fia_core RP and RN are labelled (``cirfloat/layout/floorplan.py``) and core_gain uses only ports.
-     - ``tests/test_layout.py`` checks the RP and RN labels of the core. The integrator names its summing nodes, plate nets and rails as labels of its Design (``tests/test_integrator.py``), and its benches probe only those and the ports. fia_caps labels every plate net as a port, and its bench uses only ports. The [[fault]] entries cs_unit_missing_lvs and cs_unit_missing_ratio leave one C_S unit out of the array and fail lvs and caps_ratio_gain; the ratio run prints its figure rather than being voided. The integrator layout that must carry the labels (``open:ihp:cell:fia_integrator``) is not built.
+     - ``tests/test_layout.py`` checks the RP and RN labels of the core. The integrator names its summing nodes, plate nets and rails as labels of its Design (``tests/test_integrator.py``), and its benches probe only those and the ports. fia_caps labels every plate net as a port, and its bench uses only ports. The [[fault]] entries cs_unit_missing_lvs and cs_unit_missing_ratio leave one C_S unit out of the array and fail lvs and caps_ratio_gain. The ratio run under that fault prints its figure (−4.98% on the P half) and is not voided. The integrator layout that must carry the labels (``open:ihp:cell:fia_integrator``) is not built.
    * - 10
      - The CLS budget took A1 at the PH_SNC load
      - The core's gain was measured into 0.95 pF. Into PH_A1's 1.8 pF the same core gave −8.99 at tt and −8.47 at ff_hot, and the CLS formula then gives 35.8 to 39.8 dB against the 40 dB row.

@@ -15,7 +15,7 @@ The capacitor array `fia_caps` holds every unit capacitor of the first integrato
 | CLBP, CLBN | bottom | C_CLS |
 | VSS | | guard ring and dummies |
 
-Every port is labelled on Metal3 at the edge of the array, the P half on the left and the N half on the right.
+Every port is labelled on Metal3 near a side of the array, the P half on the left and the N half on the right.
 
 ## Placement
 
