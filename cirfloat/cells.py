@@ -197,7 +197,7 @@ def fia_caps(kit_name, integrator):
         devices.cap(f"CI{half}", x, f"OUT{half}", side, "c_i", units["c_i"])
 
     # VSS ties the guard ring and the dummy units, which the schematic leaves out
-    design = Design("fia_caps", kit.name, list(CAPS_PORTS), list(devices), supplies=("VSS",))
+    design = Design("fia_caps", kit.name, list(CAPS_PORTS), list(devices), supplies=("VSS",), layout_only=("VSS",))
     design.notes["units"] = dict(units)
     return design.check()
 

@@ -41,6 +41,13 @@ class Cap:
         return {"top": self.top, "bottom": self.bottom}
 
 
+def common_centroid(devices):
+    """Whether a group of devices is placed in common centroid: two or more, split into the
+    same even number of units."""
+    counts = {device.units for device in devices}
+    return len(devices) > 1 and len(counts) == 1 and next(iter(counts)) % 2 == 0
+
+
 @dataclass
 class Design:
     cell: str
@@ -49,6 +56,7 @@ class Design:
     devices: list = field(default_factory=list)
     supplies: tuple = ("VDD", "VSS")
     labels: tuple = ()   # inner nets labelled in the layout's top cell for probing
+    layout_only: tuple = ()   # ports that reach only guard rings and dummies, which the schematic leaves out
     notes: dict = field(default_factory=dict)
 
     def nets(self):
@@ -116,8 +124,11 @@ class Design:
             else:
                 problems.append(f"{device!r} is not a device")
         for port in self.ports:
-            if port not in used and port not in self.supplies:
+            if port not in used and port not in self.layout_only:
                 problems.append(f"port {port} reaches no device")
+        for port in self.layout_only:
+            if port not in self.ports or port in used:
+                problems.append(f"{port} is not a port that reaches no device")
         for net in self.labels:
             if net in self.ports or net not in used:
                 problems.append(f"label {net!r} is not an inner net")

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from cirfloat.cells import CORE_PORTS, fia_core
-from cirfloat.design import Cap, Design, DesignError, Mos
+from cirfloat.design import Cap, Design, DesignError, Mos, common_centroid
 from cirfloat.kits import KitError
 from cirfloat.sizes import SizesError
 
@@ -88,6 +88,22 @@ def test_duplicate_device_is_refused():
 def test_port_without_device_is_refused():
     with pytest.raises(DesignError, match="port B reaches no device"):
         _minimal(*_inverter(), ports=("VDD", "VSS", "A", "Y", "B")).check()
+
+
+def test_supply_without_device_is_refused_unless_layout_only():
+    devices = [Cap("C1", "A", "Y", 5.0, 5.0)]
+    with pytest.raises(DesignError, match="port VSS reaches no device"):
+        Design("cell", "ihp-sg13g2", ["VSS", "A", "Y"], devices, supplies=("VSS",)).check()
+    Design("cell", "ihp-sg13g2", ["VSS", "A", "Y"], devices, supplies=("VSS",), layout_only=("VSS",)).check()
+    with pytest.raises(DesignError, match="Y is not a port that reaches no device"):
+        Design("cell", "ihp-sg13g2", ["VSS", "A", "Y"], devices, supplies=("VSS",), layout_only=("VSS", "Y")).check()
+
+
+@pytest.mark.parametrize("counts, placed", [((2, 2), True), ((4, 4, 4), True), ((2,), False),
+                                            ((3, 3), False), ((2, 4), False), ((4, 2), False)])
+def test_common_centroid_groups(counts, placed):
+    devices = [Mos(f"M{index}", "nmos", "D", "G", "S", "VSS", 1.0, 0.13, units) for index, units in enumerate(counts)]
+    assert common_centroid(devices) is placed
 
 
 def test_dangling_inner_net_is_refused():

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..design import common_centroid
 from .ihp import LAYERS
 
 KIT = "ihp-sg13g2"
@@ -314,8 +315,7 @@ def _centroid_groups(design):
     groups = {}
     for device in design.mos():
         groups.setdefault((device.kind, device.group or device.name), []).append(device)
-    return {key: devices for key, devices in groups.items()
-            if len(devices) > 1 and len({d.units for d in devices}) == 1 and devices[0].units % 2 == 0}
+    return {key: devices for key, devices in groups.items() if common_centroid(devices)}
 
 
 def _mos_groups(extraction, design, report):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..design import Cap, Mos
+from ..design import Cap, Mos, common_centroid
 from . import ihp_parts as parts
 from .canvas import Canvas, moved
 from .ihp import LAYERS, TECHNOLOGY
@@ -62,8 +62,7 @@ class Drop:
 
 def _units(devices):
     """Units of one group in placement order; equal split devices go in common centroid (ABBA)."""
-    counts = {d.units for d in devices}
-    if len(devices) > 1 and len(counts) == 1 and counts.pop() % 2 == 0:
+    if common_centroid(devices):
         half = devices[0].units // 2
         order = []
         for step in range(half):
