@@ -8,12 +8,14 @@ SIGNOFF ?= signoff
 
 IHP_CELLS := fia_core fia_caps fia_integrator
 IHP_LAYOUTS := fia_core fia_caps
+SKY130_CELLS := prim_nfet prim_pfet prim_mim fia_core
+SKY130_LAYOUTS := $(SKY130_CELLS)
 KITS := ihp-sg13g2 sky130A
 SHEETS := build/ihp/predicted.yaml build/sky130/predicted.yaml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-NETLISTS := $(IHP_CELLS:%=build/cells/ihp/%.spice)
-LAYOUTS := $(IHP_LAYOUTS:%=build/gds/ihp/%.gds)
+NETLISTS := $(IHP_CELLS:%=build/cells/ihp/%.spice) $(SKY130_CELLS:%=build/cells/sky130/%.spice)
+LAYOUTS := $(IHP_LAYOUTS:%=build/gds/ihp/%.gds) $(SKY130_LAYOUTS:%=build/gds/sky130/%.gds)
 SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
 ENGINE := $(wildcard cirfloat/*.py cirfloat/sizing/*.py)
 TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
@@ -25,6 +27,7 @@ AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db core_gain_light.a_op core_
 AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv ratio.snc_error_pct ratio.gain_error_pct \
 	snc.product offset.vos_snc_mv
 AGREEMENT := $(AGREEMENT_FIGURES:%=--figure %) $(AGREEMENT_LISTED:%=--listed %)
+SKY130_AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
 
 # Prints the wall time of a stage after running it: $(call stage,NAME,COMMAND)
 stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
@@ -52,14 +55,15 @@ build/ihp/predicted.yaml: specs/integrator_ihp.yaml build/tables/ihp-sg13g2/mism
 		signoff/fia_ihp.toml signoff/fia_ihp.limits.toml $(ENGINE)
 	$(CIRFLOAT) size $<
 
-build/sky130/predicted.yaml: specs/integrator_sky130.yaml build/tables/sky130A/mismatch.yaml $(ENGINE)
+build/sky130/predicted.yaml: specs/integrator_sky130.yaml build/tables/sky130A/mismatch.yaml benches/sky130/core_gain.sp \
+		signoff/fia_sky130.toml signoff/fia_sky130.limits.toml $(ENGINE)
 	$(CIRFLOAT) size $<
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
-views: $(IHP_LAYOUTS:%=build/views/ihp/%.png)
+views: $(IHP_LAYOUTS:%=build/views/ihp/%.png) $(SKY130_LAYOUTS:%=build/views/sky130/%.png)
 
-build/views/ihp/%.png: build/gds/ihp/%.gds
+build/views/%.png: build/gds/%.gds
 	$(CIRFLOAT) picture $< $@
 
 build/cells/ihp/%.spice: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
@@ -68,9 +72,16 @@ build/cells/ihp/%.spice: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
 build/gds/ihp/%.gds: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
 	$(CIRFLOAT) layout $* $@ --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
 
+build/cells/sky130/%.spice: $(SOURCES) build/sky130/predicted.yaml $(VENV)/.installed
+	$(CIRFLOAT) netlist $* $@ --kit sky130A --sizes build/sky130/predicted.yaml
+
+build/gds/sky130/%.gds: $(SOURCES) build/sky130/predicted.yaml $(VENV)/.installed
+	$(CIRFLOAT) layout $* $@ --kit sky130A --sizes build/sky130/predicted.yaml
+
 # The committed schematics are the built ones; signoff's [[rebuilt]] check holds them equal.
 commit-netlists: netlists
-	cp $(NETLISTS) cells/ihp/
+	cp $(IHP_CELLS:%=build/cells/ihp/%.spice) cells/ihp/
+	cp $(SKY130_CELLS:%=build/cells/sky130/%.spice) cells/sky130/
 
 # Guard rings and centroids of every layout, which extraction can't see
 check-layouts: layouts
@@ -81,15 +92,27 @@ check-layouts: layouts
 unit: setup
 	$(call stage,unit tests,$(PYTHON) -m pytest -q)
 
+# The configurations run side by side. The first prints as it goes, and the log of each other
+# one is printed once it has ended.
 signoff: all
-	$(call stage,signoff,for config in $(CONFIGS); do \
-		echo "-- $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done)
+	$(call stage,signoff,mkdir -p build/logs; pids=""; \
+	for config in $(wordlist 2,99,$(CONFIGS)); do \
+		log=build/logs/$$(basename $$config .toml).log; \
+		( start=$$(date +%s); $(SIGNOFF) run $$config > $$log 2>&1; status=$$?; \
+		  echo "-- $$config: $$(( $$(date +%s) - start )) s, exit $$status" >> $$log; exit $$status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	failed=0; echo "-- $(SIGNOFF) run $(firstword $(CONFIGS))"; \
+	$(SIGNOFF) run $(firstword $(CONFIGS)) || failed=1; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(wordlist 2,99,$(CONFIGS)); do \
+		echo "-- $(SIGNOFF) run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; exit $$failed)
 
-# Predicted figures against the latest signoff run of the IHP configuration
+# Predicted figures against the latest signoff run of each configuration
 agreement: setup
-	$(call stage,agreement,$(CIRFLOAT) agreement build/ihp/predicted.yaml build/signoff/fia_ihp $(AGREEMENT))
+	$(call stage,agreement,$(CIRFLOAT) agreement build/ihp/predicted.yaml build/signoff/fia_ihp $(AGREEMENT) && \
+		$(CIRFLOAT) agreement build/sky130/predicted.yaml build/signoff/fia_sky130 $(SKY130_AGREEMENT))
 
 # Long-form benches of fia_integrator against the predicted sheet, into build/long; not part of test
 long: setup

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from .cells import fia_caps, fia_core, fia_integrator
+from .cells import PRIMITIVES, fia_caps, fia_core, fia_integrator, primitive
 from .design import DesignError
 from .files import write_atomically
 from .kits import KitError
@@ -15,6 +15,7 @@ CELLS = {
     "fia_core": lambda kit, sheet: fia_core(kit, load_sizes(sheet)),
     "fia_integrator": lambda kit, sheet: fia_integrator(kit, load_sizes(sheet), load_integrator(sheet)),
     "fia_caps": lambda kit, sheet: fia_caps(kit, load_integrator(sheet)),
+    **{name: (lambda kit, sheet, name=name: primitive(name, kit)) for name in PRIMITIVES},
 }
 
 
@@ -134,6 +135,10 @@ def main(argv=None):
             write_atomically(args.output, lambda temporary: temporary.write_text(text))
         elif design.cell == "fia_caps":
             _draw_array(design, args.output)
+        elif design.cell in PRIMITIVES:
+            from .layout.primitives import draw as draw_primitive
+            layout = draw_primitive(design)
+            write_atomically(args.output, lambda temporary: layout.write(str(temporary)))
         else:
             from .layout.floorplan import draw
             layout = draw(design).layout

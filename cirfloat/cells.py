@@ -1,6 +1,6 @@
 import math
 
-from .design import Cap, Design, Mos
+from .design import Cap, Design, DesignError, Mos
 from .kits import kit as lookup_kit
 from .sizes import SizesError
 
@@ -228,3 +228,35 @@ def _nor(devices, name, inputs, y, width, length):
         devices.mos(f"MO{name}{index}N", "nmos", y, a, "VSS", (width, length), "logic_n")
         devices.mos(f"MO{name}{index}P", "pmos", chain[index + 1], a, chain[index],
                     (round(PMOS_RATIO * len(inputs) * width, 3), length), "logic_p")
+
+
+# PRIMITIVE TEST CELLS, sky130A only
+# The kit minimum and the sizes of the core's switches, input units, replica and capacitors
+PRIMITIVE_MOS = {
+    "nmos": ((0.42, 0.15), (1.1, 0.15), (16.0, 0.25), (0.5, 1.0)),
+    "pmos": ((0.42, 0.15), (1.7, 0.15), (16.0, 0.25), (0.5, 10.0)),
+}
+PRIMITIVE_MIM = (2.0, 4.85, 19.85)   # um, square sides
+PRIMITIVES = ("prim_nfet", "prim_pfet", "prim_mim")
+
+
+def primitive(name, kit_name):
+    """A test cell of the own sky130A primitives: each device with its own ports."""
+    kit = lookup_kit(kit_name)
+    if name not in PRIMITIVES:
+        raise DesignError(f"unknown primitive cell {name!r}; known: {', '.join(PRIMITIVES)}")
+    if kit.short != "sky130":
+        raise DesignError(f"{name} is drawn on sky130A only; {kit.name} uses the kit's own devices")
+    devices = []
+    ports = []
+    if name == "prim_mim":
+        for index, side in enumerate(PRIMITIVE_MIM, 1):
+            devices.append(Cap(f"C{index}", f"T{index}", f"B{index}", side, side, "mim"))
+            ports += [f"T{index}", f"B{index}"]
+        return Design(name, kit.name, ports, devices, supplies=()).check()
+    kind = "nmos" if name == "prim_nfet" else "pmos"
+    body = "VSS" if kind == "nmos" else "VDD"
+    for index, (w, l) in enumerate(PRIMITIVE_MOS[kind], 1):
+        devices.append(Mos(f"M{index}", kind, f"D{index}", f"G{index}", f"S{index}", body, w, l, 1, kind))
+        ports += [f"D{index}", f"G{index}", f"S{index}"]
+    return Design(name, kit.name, ports + [body], devices, supplies=(body,)).check()

@@ -2,8 +2,9 @@ from .design import Cap, Mos
 from .kits import kit as lookup_kit
 
 
-def _um(value):
-    return f"{value:.6g}u"
+def _size(kit, value):
+    # sky130 subcircuits take microns under the kit's scale option
+    return f"{value:.6g}u" if kit.short == "ihp" else f"{value:.6g}"
 
 
 def subckt(design, generator="cirfloat"):
@@ -16,10 +17,11 @@ def subckt(design, generator="cirfloat"):
     for device in design.devices:
         if isinstance(device, Mos):
             model = kit.nmos if device.kind == "nmos" else kit.pmos
+            fingers = "ng=1 " if kit.short == "ihp" else ""
             lines.append(f"X{device.name} {device.d} {device.g} {device.s} {device.b} {model} "
-                         f"w={_um(device.w)} l={_um(device.l)} ng=1 m=1")
+                         f"w={_size(kit, device.w)} l={_size(kit, device.l)} {fingers}m=1")
         elif isinstance(device, Cap):
             lines.append(f"X{device.name} {device.top} {device.bottom} {kit.cap} "
-                         f"w={_um(device.w)} l={_um(device.l)} m=1")
+                         f"w={_size(kit, device.w)} l={_size(kit, device.l)} m=1")
     lines.append(f".ends {design.cell}")
     return "\n".join(lines) + "\n"

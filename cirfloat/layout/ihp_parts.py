@@ -126,3 +126,11 @@ def guard_ring(canvas, kind, left, bottom, right, top):
             if kind == "nmos":
                 canvas.box("psd", x - 0.03, y - 0.03, x + TAP + 0.03, y + TAP_GAP + 0.03)
     return (left - TAP, bottom - TAP, right + TAP, top + TAP)
+
+
+# FLOORPLAN HOOKS
+STACK_RISE = 0.06   # a stacked unit's top above its active
+
+
+def via(canvas, name, x, y):
+    canvas.square(name, x, y, VIA)
