@@ -63,8 +63,11 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 views: $(IHP_LAYOUTS:%=build/views/ihp/%.png) $(SKY130_LAYOUTS:%=build/views/sky130/%.png)
 
-build/views/%.png: build/gds/%.gds
-	$(CIRFLOAT) picture $< $@
+build/views/ihp/%.png: build/gds/ihp/%.gds
+	$(CIRFLOAT) picture $< $@ --kit ihp-sg13g2
+
+build/views/sky130/%.png: build/gds/sky130/%.gds
+	$(CIRFLOAT) picture $< $@ --kit sky130A
 
 build/cells/ihp/%.spice: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
 	$(CIRFLOAT) netlist $* $@ --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml

@@ -88,6 +88,7 @@ def main(argv=None):
     picture = commands.add_parser("picture")
     picture.add_argument("gds")
     picture.add_argument("output")
+    picture.add_argument("--kit", default="ihp-sg13g2")
     size = commands.add_parser("size")
     size.add_argument("spec")
     size.add_argument("--out", default=None, help="folder of the predicted sheet (default build/KIT)")
@@ -123,8 +124,8 @@ def main(argv=None):
     if args.command == "picture":
         from .layout.picture import render
         try:
-            render(args.gds, args.output)
-        except (OSError, RuntimeError) as error:
+            render(args.gds, args.output, args.kit)
+        except (OSError, RuntimeError, KitError) as error:
             print(f"cirfloat: {error}", file=sys.stderr)
             return 2
         return 0

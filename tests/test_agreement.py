@@ -9,6 +9,7 @@ import yaml
 from cirfloat.agreement import AgreementError, check, compare, load_sheet, main, measured, three_sigma
 
 HERE = Path(__file__).parent
+ROOT = HERE.parent
 SHEETS = HERE / "cases" / "agreement" / "sheets"
 RUNS = HERE / "cases" / "agreement" / "runs"
 REAL = HERE / "fixtures" / "agreement" / "fia_ihp"
@@ -439,3 +440,30 @@ def test_bad_load_figure(tmp_path, extra, words):
     sheet.write_text(yaml.safe_dump({"figures": [figure]}))
     with pytest.raises(AgreementError, match=f"core_gain_light.a_op has .*{words}"):
         load_sheet(sheet)
+
+
+# SKY130 CORE
+
+SKY130_RUN = HERE / "fixtures" / "agreement" / "fia_sky130"
+
+
+def test_sky130_core_gain_of_the_signed_off_run():
+    values = measured(SKY130_RUN, "core_gain", "core_gain", "a_op", ["tt", "ss_cold", "ff_hot"])
+    assert values["tt"] == [pytest.approx(-20.51543318)]
+    assert values["ff_hot"] == [pytest.approx(-19.04931767)]
+
+
+def test_sky130_core_gain_agrees_with_the_engine():
+    sheet = ROOT / "build" / "sky130" / "predicted.yaml"
+    if not sheet.is_file():
+        pytest.fail(f"{sheet} is missing; run make size")
+    rows = check(sheet, SKY130_RUN, BOTH)
+    assert [(row["figure"], row["corner"]) for row in rows] == [
+        (name, corner) for name in BOTH for corner in ("tt", "ss_cold", "ff_hot")]
+    assert all(row["ok"] for row in rows)
+
+
+def test_sky130_sheet_refuses_the_ihp_run():
+    sheet = ROOT / "build" / "sky130" / "predicted.yaml"
+    with pytest.raises(AgreementError, match="fia_ihp"):
+        check(sheet, REAL, BOTH)
