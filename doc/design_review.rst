@@ -8,7 +8,7 @@ Status
 
 The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. No cell is drawn on SKY130. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``). The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
@@ -102,7 +102,7 @@ Findings
      - fia_caps has its own rows caps_ratio_snc and caps_ratio_gain at ±0.25% on all three corners.
      - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps: −0.096 to −0.117% and +0.012 to +0.015% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
 
-The same findings apply to SKY130, where the matching rows and faults stand open under the ``fia_sky130`` and ``open:sky130`` keys.
+The same findings apply to SKY130. There the signoff row core_gain is met on the extracted fia_core at every corner (26.24, 26.08 and 25.60 dB at tt, ss_cold and ff_hot), and ``make agreement`` holds it against the engine's integrated prediction (measured over predicted 0.83 to 0.90), which covers findings 2 and 5 for the core alone. The core has the split, capacitively biased gates of finding 5 on SKY130 too, where they give each input device its own bias at ss_cold (1.62 V, −40 °C), the headroom case of the plan. The output range at ff_hot and the CLS gain need the SKY130 integrator, so the other rows and every fault stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 
 Not taken
 ---------
@@ -112,4 +112,4 @@ The review also held that PMOS switch leakage into RP at ff_hot moves the output
 Budgets
 -------
 
-Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The engine now predicts 14.6 µA at ff_hot on SG13G2 but 17.7 µA on SKY130, where the reservoirs alone take 11.0 µA. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).
+Two budgets were recounted without being shown to fail. The supply current comes to 12 to 15 µA at ff_hot on SKY130 once the phase buffers, the phase wiring and the replica bias are counted, against the 15 µA supply_current row. The engine now predicts 14.6 µA at ff_hot on SG13G2 but 18.7 µA on SKY130, where the reservoirs alone take 11.0 µA. The area of the integrator comes closer to 18000 µm² with the capm.2b pitch, the coupling capacitors and the reservoirs, against the 20000 µm² stretch row. The budget table of the plan carries both figures. The rows are open (``fia_sky130:spec:supply_current``, ``fia_ihp:spec:supply_current``, ``open:ihp:stretch:area``, ``open:sky130:stretch:area``).

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import klayout.db as db
 
 GRID = 0.005
@@ -7,6 +9,17 @@ def dbu(value):
     """um to database units on the 5 nm grid."""
     steps = round(value / GRID)
     return int(steps * 5)
+
+
+@dataclass
+class Part:
+    """A drawn primitive and where its terminals are."""
+    cell: object
+    terminals: dict     # pin -> (x, y) in the part's own frame
+    left: float
+    right: float
+    bottom: float
+    top: float
 
 
 class Canvas:

@@ -1,6 +1,4 @@
-from dataclasses import dataclass
-
-from .canvas import Canvas
+from .canvas import Canvas, Part
 from .ihp import LAYERS, pcell
 
 VIA = 0.19          # Via1 to Via4
@@ -13,16 +11,6 @@ GATE_Y = -0.45      # gate contact centre below the active
 UNIT_BOTTOM = -0.65 # lowest edge of a unit, its gate pad
 TAP = 1.0           # guard-ring bar width (NBL.a needs 1 um on ntap1)
 TAP_GAP = 0.4       # between a side bar and the top or bottom bar, bridged without contacts
-
-
-@dataclass
-class Part:
-    cell: object
-    terminals: dict     # pin -> (x, y) in the part's own frame
-    left: float
-    right: float
-    bottom: float
-    top: float
 
 
 def via_stack(canvas, x, y, upto):

@@ -1,26 +1,15 @@
 """Own sky130A primitives in klayout.db: MOS units, MIM units, taps, guard rings and vias."""
 
 import math
-from dataclasses import dataclass
 
 from ..kits import SKY130
 from . import sky130 as rules
-from .canvas import GRID, Canvas
+from .canvas import GRID, Canvas, Part
 from .sky130 import LAYERS, VIAS
 
 
 class PrimitiveError(ValueError):
     pass
-
-
-@dataclass
-class Part:
-    cell: object
-    terminals: dict     # pin -> (x, y) in the part's own frame
-    left: float
-    right: float
-    bottom: float
-    top: float
 
 
 # UNIT FRAME

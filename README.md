@@ -1,10 +1,10 @@
 # cirfloat
 
-cirfloat sizes floating-inverter-amplifier (FIA) switched-capacitor blocks and draws them on open PDKs. A cell is described once in Python (a Design), and both its SPICE netlist and its layout are written from that description. Layouts use the kit's own devices (the SG13_dev PCells on IHP SG13G2), placed and wired by the project's generator.
+cirfloat sizes floating-inverter-amplifier (FIA) switched-capacitor blocks and draws them on open PDKs. A cell is described once in Python (a Design), and both its SPICE netlist and its layout are written from that description. On IHP SG13G2 the layouts use the kit's SG13_dev PCells. On SKY130 (sky130A) the project draws its own transistors, MIM capacitors, taps, guard rings and vias (`doc/sky130_primitives.md`). The same generator places and wires the cells on both kits.
 
 A YAML spec goes in (`specs/`). The sizing engine runs its own ngspice sweeps of each kit's devices, sizes the integrator and its FIA core, and writes a predicted figure sheet for each kit (`build/ihp/predicted.yaml`, `build/sky130/predicted.yaml`, each with a readable `predicted.md`). The engine is described in `doc/engine.md`.
 
-The first cell is the FIA core on IHP SG13G2 (`fia_core`): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches. Its sizes come from the engine. The second is the first integrator around it (`fia_integrator`, `doc/fia_integrator.md`), with C_S, C_SNC, C_CLS and C_I as unit capacitors, its switches and its own phase logic. It exists as a schematic, and its testbenches run in signoff on that schematic until it is laid out. Its unit capacitors of both halves form the third cell, the capacitor array `fia_caps` (`doc/fia_caps.md`), drawn in common centroid with a ring of dummy units and a ptap guard ring, and signed off alone with its own ratio rows.
+The first cell is the FIA core (`fia_core`, on both kits): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches. Its sizes come from the engine. On SKY130 it is signed off with three test cells of the own primitives (`prim_nfet`, `prim_pfet`, `prim_mim`). The second is the first integrator around it (`fia_integrator`, `doc/fia_integrator.md`), with C_S, C_SNC, C_CLS and C_I as unit capacitors, its switches and its own phase logic. It exists as a schematic, and its testbenches run in signoff on that schematic until it is laid out. Its unit capacitors of both halves form the third cell, the capacitor array `fia_caps` (`doc/fia_caps.md`), drawn in common centroid with a ring of dummy units and a ptap guard ring, and signed off alone with its own ratio rows.
 
 ## Setup and test
 
@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `.venv`, installs the package with its pinned dependencies, builds the device tables of both kits (`build/tables/`), sizes both specs and builds every netlist and layout under `build/`. `make test` builds everything, runs the project's layout check on every layout (guard rings closed and tied, centroids of the capacitor groups and inverter pairs on their centres), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, compares every predicted figure of the core and the integrator with the signoff measurement (figures with known misses are printed as listed misses), prints the open items of `signoff/pending` and the time of each stage. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make` creates a Python virtual environment in `.venv`, installs the package with its pinned dependencies, builds the device tables of both kits (`build/tables/`), sizes both specs and builds every netlist and layout under `build/`. `make test` builds everything, runs the project's layout check on every SG13G2 layout (guard rings closed and tied, centroids of the capacitor groups and inverter pairs on their centres), runs the unit tests, runs `signoff run` on every configuration in `signoff/` side by side, compares every predicted figure of the core and the integrator with the signoff measurement on each kit (figures with known misses are printed as listed misses), prints the open items of `signoff/pending` and the time of each stage. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 ## Tools the project needs
 
@@ -36,8 +36,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | cirfloat/ | the spec reader, device tables, theory, sizing engine, Design description, netlist writer and layout generator |
 | specs/ | the specs of the integrator on each kit |
-| cells/ihp/ | generated schematic netlists, committed (`make commit-netlists` refreshes them) |
-| benches/ihp/ | ngspice testbenches that signoff runs |
+| cells/ihp/, cells/sky130/ | generated schematic netlists, committed (`make commit-netlists` refreshes them) |
+| benches/ihp/, benches/sky130/ | ngspice testbenches that signoff runs |
 | signoff/ | signoff configurations, the locked limits and the open-item list |
 | tests/ | unit tests, with their own inputs in tests/cases/ and copied files in tests/fixtures/; the planted-fault patches in tests/faults/ |
 | doc/ | engineering notes |
@@ -54,14 +54,18 @@ python -m cirfloat layout fia_core build/gds/ihp/fia_core.gds --kit ihp-sg13g2 -
 python -m cirfloat netlist fia_integrator build/cells/ihp/fia_integrator.spice --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
 python -m cirfloat layout fia_caps build/gds/ihp/fia_caps.gds --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
 python -m cirfloat check-layout fia_caps --kit ihp-sg13g2
+python -m cirfloat layout fia_core build/gds/sky130/fia_core.gds --kit sky130A --sizes build/sky130/predicted.yaml
+python -m cirfloat layout prim_nfet build/gds/sky130/prim_nfet.gds --kit sky130A
+python -m cirfloat picture build/gds/sky130/fia_core.gds build/views/sky130/fia_core.png --kit sky130A
 signoff sim signoff/fia_ihp.toml core_gain --corner tt
 signoff sim signoff/fia_ihp.toml cls_gain --corner ss_cold --schematic
+signoff run signoff/fia_sky130.toml --only drc,lvs
 python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
 make long
 ```
 
 `make long` runs the long-form benches of the integrator (per-phase gains, feedback factors, reservoir voltages and fia_gain at two step times) against the predicted sheet and writes `build/long/report.md`; it is not part of `make test`.
 
-`layout fia_caps` also writes the coupling of every plate pair beside the GDS (`build/gds/ihp/fia_caps.coupling.md`). `check-layout` prints each guard ring and each group with its centroid offset, and exits 1 when a rule fails and 2 when the GDS, its top cell or the Design can't be read.
+`make views` draws a picture of every layout in the kit's colours under `build/views/`. `layout fia_caps` also writes the coupling of every plate pair beside the GDS (`build/gds/ihp/fia_caps.coupling.md`). `check-layout` prints each guard ring and each group with its centroid offset, and exits 1 when a rule fails and 2 when the GDS, its top cell or the Design can't be read.
 
 `tables` and `size` print a line for each long step. A bad spec, cell, kit or sizes file is refused with a message that names the key, and nothing is written. `agreement` exits 1 when a figure is outside its stated factor or bound and 2 when a figure or report is missing or garbled.

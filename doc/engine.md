@@ -94,7 +94,9 @@ Every ratio is inside the factor of 1.3, and the core holds 18 dB at 1.8 pF with
 
 The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm². `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
-On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 0.8 pF, 3.5 pF reservoirs split into two squares and C_CLS = 10 units. It predicts 17.7 µA of supply at ff_hot against the 15 µA row, of which the reservoirs take 11.0 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
+On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 0.8 pF, 3.5 pF reservoirs split into two squares and C_CLS = 10 units. It predicts 18.7 µA of supply at ff_hot against the 15 µA row (the sheet of commit 956f009), of which the reservoirs take 11.0 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
+
+core_gain on SKY130, from `signoff run signoff/fia_sky130.toml` (signoff 1.6c, extracted netlist, 550 fF load) on the working tree of commit 956f009, is held by `make agreement` within the same factor of 1.3. Measured over predicted a_op is 0.872 at tt (-20.52 against -23.54), 0.895 at ss_cold and 0.834 at ff_hot. The schematic reads 0.92 to 1.01 of the prediction, and the extracted wiring takes the rest (`doc/fia_core.md`).
 
 On both kits the noise with SNC is predicted at about 102 to 105 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
 

@@ -1,4 +1,4 @@
-# FIA core on IHP SG13G2
+# FIA core
 
 The FIA core is the amplifier of the first integrator. It has one CMOS inverter per half whose sources sit on the floating rails RP and RN. The NMOS and PMOS gates of each inverter are split, and each is coupled to the half's input through its own C_C. During reset the gates are tied through transmission gates to VBN and VBP, which come from a replica bias shared by both halves, and the outputs are tied to VCM. Two reservoirs, C_RES_A and C_RES_B, are recharged to VDD and connected across RP and RN for an amplification. The core has no tail source and no common-mode feedback, because the floating reservoir forces equal NMOS and PMOS currents.
 
@@ -51,3 +51,29 @@ core_gain from `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit aa49f
 | ff_hot | -17.25 | -16.12 | -15.90 | 24.03 |
 
 The gain is negative because each half is an inverter. The core now reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold, and falls just short at ff_hot (15.90). Against the first cut (600 fF C_C, 3.5 pF reservoirs, 950 fF load, -13.6 to -14.7 extracted) the engine raised C_C and the reservoirs and set the load to its own C_SNC + C_CLS. The share of each change was not measured separately. The cell measures 30896 µm² on commit aa49f07, against 29256 µm² before its capacitor row had a guard ring. The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF, and `doc/engine.md` sets them against the engine's predictions.
+
+## On SKY130
+
+The same Design is drawn on sky130A from the project's own primitives (`doc/sky130_primitives.md`) by the same floorplan, with sizes from `python -m cirfloat size specs/integrator_sky130.yaml`. The schematic is `cells/sky130/fia_core.spice` and the layout `build/gds/sky130/fia_core.gds`. VDD is 1.8 V, and the split gates give each input device its own bias, which the threshold sum of the 1.8 V devices needs at ss_cold (1.62 V, −40 °C).
+
+| devices | W/L (um) | notes |
+|---|---|---|
+| input NMOS and PMOS, each half | 32/0.25 | two 16 um units each, in common centroid (ABBA) |
+| replica source | 2 x 0.5/10 in series | |
+| replica NMOS diode, mirror, PMOS diode | 0.5/1 | |
+| gate transmission gates | 1.1/0.15 both | |
+| output transmission gates | 4.2/0.15 both | |
+| reservoir rail switches | 8.9/0.15 both | |
+| reservoir charge switches | 0.5/0.15 NMOS, 1.7/0.15 PMOS | |
+| C_C | 800 fF, cap_mim_m3_1 19.85 um square | four |
+| C_RES_A, C_RES_B | 3500 fF, two cap_mim_m3_1 29.43 um squares each | |
+
+core_gain from `signoff run signoff/fia_sky130.toml` (signoff 1.6c) on the working tree of commit 956f009, with the extracted netlist, the bench `benches/sky130/core_gain.sp` and a 550 fF load on each output (C_SNC + C_CLS of the engine, eleven 50 fF units). The schematic column is `signoff sim signoff/fia_sky130.toml core_gain --schematic` on the same tree. Ratios are extracted over predicted a_op.
+
+| corner | a_op, predicted | a_op, schematic | a_op, extracted | a_op_db, extracted | ratio |
+|---|---|---|---|---|---|
+| tt | -23.54 | -22.79 | -20.52 | 26.24 | 0.872 |
+| ss_cold | -22.50 | -22.61 | -20.13 | 26.08 | 0.895 |
+| ff_hot | -22.83 | -21.02 | -19.05 | 25.60 | 0.834 |
+
+Every corner meets the 18 dB row with more than 7.5 dB to spare, and `make agreement` holds the prediction within its factor of 1.3. Extraction costs 10% of the gain here, against about 1% on SG13G2. The extracted netlist puts 75 to 84 fF of wiring on each floating gate, which lowers the C_C coupling, and about 40 fF on each output against the 550 fF load. The gate nets reach their capacitors through the capacitor channel and a spine, across the whole width of the capacitor row. The cell measures 26549 µm².
