@@ -229,3 +229,32 @@ def test_sky130_core_is_drawn_from_the_same_floorplan():
     gates = _region(layout, layout.top_cell(), "diff") & _region(layout, layout.top_cell(), "poly")
     assert gates.count() == sum(device.units for device in design.mos())
     assert _region(layout, layout.top_cell(), "capm").count() == len(design.caps())
+
+
+# COMMAND LINE
+
+def _cirfloat(*args):
+    import subprocess
+    import sys
+    return subprocess.run([sys.executable, "-m", "cirfloat", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_primitive_cell_is_written(tmp_path):
+    result = _cirfloat("layout", "prim_mim", str(tmp_path / "prim_mim.gds"), "--kit", SKY130)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "prim_mim.gds"))
+    assert layout.top_cell().name == "prim_mim"
+
+
+@pytest.mark.parametrize("args,words", [
+    (["layout", "prim_nfet", "--kit", "ihp-sg13g2"], "drawn on sky130A only"),
+    (["netlist", "prim_nfet", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["layout", "fia_core", "--kit", SKY130, "--sizes", "tests/cases/sizes/ihp_core.yaml"],
+     "l = 0.13 um is below the kit minimum of 0.15 um"),
+])
+def test_refused_drawing_writes_nothing(tmp_path, args, words):
+    result = _cirfloat(args[0], args[1], str(tmp_path / "out"), *args[2:])
+    assert result.returncode == 2
+    assert words in result.stderr
+    assert not list(tmp_path.iterdir())
