@@ -86,10 +86,13 @@ commit-netlists: netlists
 	cp $(IHP_CELLS:%=build/cells/ihp/%.spice) cells/ihp/
 	cp $(SKY130_CELLS:%=build/cells/sky130/%.spice) cells/sky130/
 
-# Guard rings and centroids of every layout, which extraction can't see
+# Guard rings and centroids of every layout, which extraction can't see. prim_mim holds bare
+# MIM units with no ring, so it is left out.
 check-layouts: layouts
 	$(call stage,layout check,for cell in $(IHP_LAYOUTS); do \
 		$(CIRFLOAT) check-layout $$cell --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml || exit 1; \
+	done; for cell in $(filter-out prim_mim,$(SKY130_LAYOUTS)); do \
+		$(CIRFLOAT) check-layout $$cell --kit sky130A --sizes build/sky130/predicted.yaml || exit 1; \
 	done; cat build/gds/ihp/fia_caps.coupling.md)
 
 unit: setup

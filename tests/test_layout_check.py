@@ -6,11 +6,19 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from cirfloat.cells import fia_core
 from cirfloat.design import Cap, Design, Mos
-from cirfloat.layout.check import CheckError, check_file
+from cirfloat.layout import sky130_parts
+from cirfloat.layout.canvas import Canvas, moved
+from cirfloat.layout.check import CheckError, check, check_file
+from cirfloat.layout.floorplan import draw
+from cirfloat.layout.sky130 import LAYERS as SKY130_LAYERS
+from cirfloat.sizes import load
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
+SKY130 = "sky130A"
+SKY130_SIZES = ROOT / "tests" / "cases" / "sizes" / "sky130_core.yaml"
 GRID = 0.005
 PITCH = 5.0         # capacitor unit pitch, um
 SIDE = 2.0          # MIM square, um
@@ -112,9 +120,11 @@ def groups(report):
     return {group.name: group for group in report.groups}
 
 
-def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "cirfloat", "check-layout", *arguments,
-                           "--sizes", "tests/cases/sizes/ihp_core.yaml"],
+def run_cli(*arguments, kit=KIT):
+    chosen = [] if kit == KIT else ["--kit", kit]
+    return subprocess.run([sys.executable, "-m", "cirfloat", "check-layout", *arguments, *chosen,
+                           "--sizes", "tests/cases/sizes/sky130_core.yaml" if kit == SKY130 else
+                           "tests/cases/sizes/ihp_core.yaml"],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -296,14 +306,15 @@ def _wrong_top(folder):
     return Sketch("other").save(folder, "other.gds")
 
 
+@pytest.mark.parametrize("kit", [KIT, SKY130])
 @pytest.mark.parametrize("make, message", [
     (lambda folder: folder / "missing.gds", "no layout at"),
     (_wrong_top, "top cell other, expected fia_core"),
     (_garbled, "can't read"),
     (_truncated, "can't read"),
 ])
-def test_cli_cannot_run(tmp_path, make, message):
-    result = run_cli("fia_core", "--gds", str(make(tmp_path)))
+def test_cli_cannot_run(tmp_path, make, message, kit):
+    result = run_cli("fia_core", "--gds", str(make(tmp_path)), kit=kit)
     assert result.returncode == 2
     assert message in result.stderr
     assert "PASS" not in result.stdout
@@ -330,8 +341,7 @@ def core_gds(core_layout, tmp_path_factory):
     return path
 
 
-def test_core_inverter_pairs(core, core_gds):
-    report = check_file(core_gds, core)
+def _input_pairs_pass(report):
     found = groups(report)
     assert set(found) == {"input_n", "input_p"}
     assert found["input_n"].members == ["MNP", "MNN"]
@@ -340,5 +350,222 @@ def test_core_inverter_pairs(core, core_gds):
         assert group.units == 4
         assert group.problems == []
         assert group.step[0] > 0
+
+
+def test_core_inverter_pairs(core, core_gds):
+    report = check_file(core_gds, core)
+    _input_pairs_pass(report)
     assert all(not ring.problems for ring in report.rings)
     assert len(report.rings) == 7      # six device groups and the capacitor row
+
+
+# SKY130A CORE
+
+@pytest.fixture
+def sky130_core():
+    return fia_core(SKY130, load(SKY130_SIZES))
+
+
+@pytest.fixture(scope="session")
+def sky130_layout():
+    return draw(fia_core(SKY130, load(SKY130_SIZES))).layout
+
+
+def _tap_ring(layout, box):
+    """The merged tap polygon of the ring whose bounding box in um is box."""
+    taps = db.Region(layout.top_cell().shapes(layout.layer(*SKY130_LAYERS["tap"]))).merged()
+    [ring] = [polygon for polygon in taps.each() if polygon.bbox() == db.DBox(*box).to_itype(layout.dbu)]
+    return ring
+
+
+def _first_ring(report, kind):
+    return next(ring for ring in report.rings if ring.kind == kind)
+
+
+def _same_ring(report, box):
+    [ring] = [ring for ring in report.rings if ring.box == pytest.approx(box)]
+    return ring
+
+
+def test_sky130_core_passes(sky130_core, sky130_layout):
+    report = check(sky130_layout, sky130_core)
+    _input_pairs_pass(report)
+    assert [(ring.kind, ring.net) for ring in report.rings] == [("ntap", "VDD")] * 3 + [("ptap", "VSS")] * 4
+    assert all(ring.holes == 1 and not ring.problems for ring in report.rings)
+    assert sum(ring.units for ring in report.rings) == len(sky130_core.caps())
+    assert sum(ring.gates for ring in report.rings) == sum(device.units for device in sky130_core.mos())
+    assert report.problems == []
+    assert report.passed
+    assert report.lines()[-1] == "fia_core: PASS"
+
+
+@pytest.mark.parametrize("kind, what", [("ptap", "NMOS gates"), ("ntap", "PMOS gates")])
+def test_sky130_ring_gap(sky130_core, sky130_layout, kind, what):
+    clean = _first_ring(check(sky130_layout, sky130_core), kind)
+    layout = sky130_layout.dup()
+
+    # slit across the right bar
+    left, bottom, right, top = clean.box
+    middle = round((bottom + top) / 2 / GRID) * GRID
+    slit = db.DBox(right - sky130_parts.TAP - 0.1, middle, right + 0.1, middle + GRID)
+    shapes = layout.top_cell().shapes(layout.layer(*SKY130_LAYERS["tap"]))
+    cut = db.Region(shapes) - db.Region(slit.to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(cut)
+
+    report = check(layout, sky130_core)
+    ring = _same_ring(report, clean.box)
+    assert ring.holes == 0
+    assert "open" in ring.problems
+    assert any(problem.startswith(f"{clean.gates} {what} outside a closed {kind} ring")
+               for problem in report.problems)
+    assert not report.passed
+    assert report.lines()[-1].startswith("fia_core: FAIL")
+
+
+@pytest.mark.parametrize("kind, supply, other", [("ptap", "VSS", "VDD"), ("ntap", "VDD", "VSS")])
+@pytest.mark.parametrize("label", [False, True])
+def test_sky130_ring_untied_or_on_the_wrong_supply(sky130_core, sky130_layout, kind, supply, other, label):
+    clean = _first_ring(check(sky130_layout, sky130_core), kind)
+    layout = sky130_layout.dup()
+
+    # The tie of a ring is its only via1 in the top cell.
+    ring = db.Region(_tap_ring(layout, clean.box))
+    vias = layout.top_cell().shapes(layout.layer(*SKY130_LAYERS["via1"]))
+    ties = [shape for shape in vias.each() if (db.Region(shape.polygon) - ring).is_empty()]
+    assert len(ties) == 1
+    vias.erase(ties[0])
+
+    # label of the other supply
+    if label:
+        left, bottom, _, top = clean.box
+        layout.top_cell().shapes(layout.layer(*SKY130_LAYERS["metal1.pin"])).insert(
+            db.DText(other, left + sky130_parts.TAP / 2, (bottom + top) / 2))
+
+    report = check(layout, sky130_core)
+    ring = _same_ring(report, clean.box)
+    if label:
+        assert ring.net == other
+    else:
+        assert ring.net.startswith("$")
+    assert ring.problems == [f"not tied to {supply}"]
+    assert not report.passed
+
+
+@pytest.mark.parametrize("implant", ["psdm", "nsdm"])
+def test_sky130_ring_without_its_implant_is_no_tap(sky130_core, sky130_layout, implant):
+    # The units draw their implant in the unit cells, so clearing it from the top cell strips the rings only.
+    layout = sky130_layout.dup()
+    layout.top_cell().shapes(layout.layer(*SKY130_LAYERS[implant])).clear()
+    report = check(layout, sky130_core)
+    changed = [ring for ring in report.rings if ring.kind == "tap"]
+    assert len(changed) == (4 if implant == "psdm" else 3)
+    for ring in changed:
+        assert "psdm, nsdm and nwell match neither ptap nor ntap" in ring.problems
+    assert not report.passed
+
+
+def test_sky130_mim_plates_stay_apart():
+    # With their plates shorted these units would read as dummies on SBP,XP.
+    design = Design("cell", SKY130, ["XP", "SBP", "VSS"],
+                    [Cap(f"CSP_{index}", "XP", "SBP", 4.85, 4.85, "c_s") for index in range(2)])
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cell")
+    canvas = Canvas(layout, top, SKY130_LAYERS)
+    for index in range(2):
+        x = index * 8.0
+        part = sky130_parts.cap_unit(layout, 4.85, 4.85)
+        canvas.place(part.cell, x, 0.0)
+        canvas.text("metal4.text", "XP", x + 2.425, 2.425)
+        canvas.text("metal3.text", "SBP", x + 2.425, 2.425)
+    outer = sky130_parts.guard_ring(canvas, "nmos", -1.5, -3.5, 14.5, 6.5)
+    canvas.text("metal1.pin", "VSS", outer[0] + sky130_parts.TAP / 2, 0.0)
+    report = check(layout, design)
+    assert groups(report)["CSP"].units == 2
+    assert groups(report)["CSP"].offsets == [("CSP", 0.0, 0.0)]
+    assert report.rings[0].units == 2
+    assert report.passed
+
+
+# SKY130A INPUT PAIR
+
+def sky130_pair(tmp_path, on_a, shifted, shift):
+    """Eight NMOS units 2 um apart, those at positions on_a in MNP and the rest in MNN; the unit at
+    position shifted moves by shift um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cell")
+    canvas = Canvas(layout, top, SKY130_LAYERS)
+    for index in range(8):
+        x = 2.0 * index + (shift if index == shifted else 0.0)
+        part = sky130_parts.mos_unit(layout, "nmos", 1.0, 0.15, stacked=False)
+        canvas.place(part.cell, x, 0.0)
+        drain, gate = ("OUTP", "GNP") if index in on_a else ("OUTN", "GNN")
+        for pin, net in (("s", "RN"), ("d", drain), ("g", gate)):
+            canvas.text("metal2.pin", net, *moved(part.terminals[pin], x, 0.0))
+    outer = sky130_parts.guard_ring(canvas, "nmos", -1.5, -1.5, 17.5, 2.5)
+    canvas.text("metal1.pin", "VSS", outer[0] + sky130_parts.TAP / 2, 0.5)
+    design = Design("cell", SKY130, ["RN", "OUTP", "OUTN", "GNP", "GNN", "VSS"], [
+        Mos("MNP", "nmos", "OUTP", "GNP", "RN", "VSS", 4.0, 0.15, units=4, group="input_n"),
+        Mos("MNN", "nmos", "OUTN", "GNN", "RN", "VSS", 4.0, 0.15, units=4, group="input_n")])
+    path = tmp_path / "cell.gds"
+    layout.write(str(path))
+    return check_file(path, design)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("outward, passed", [(True, False), (False, True)])
+def test_sky130_input_pair_centroid_limit(tmp_path, mirrored, outward, passed):
+    # MNP holds both ends and three units next to one of them, so both members sit one step of
+    # 2 um off the pair's centre. Moving MNP's end unit on that side out by 40 nm puts them 5 nm
+    # past the step, and moving its other end unit out puts them 5 nm inside.
+    on_a = (0, 5, 6, 7) if mirrored else (0, 1, 2, 7)
+    heavy = 7 if mirrored else 0
+    shifted = heavy if outward else 7 - heavy
+    report = sky130_pair(tmp_path, on_a, shifted, 0.04 if shifted == 7 else -0.04)
+    group = groups(report)["input_n"]
+    assert group.units == 8
+    assert group.step == pytest.approx((2.0, 2.0))
+    offset = (1 if mirrored else -1) * (2.0 + (-GRID if passed else GRID))
+    assert [(member, dx) for member, dx, _ in group.offsets] == [
+        ("MNP", pytest.approx(offset)), ("MNN", pytest.approx(-offset))]
+    assert report.worst[2] == pytest.approx(abs(offset) / 2.0)
+    assert report.rings[0].gates == 8
+    assert (not group.problems) is passed
+    assert report.passed is passed
+
+
+# SKY130A COMMAND LINE
+
+def test_sky130_cli_defaults_follow_the_kit(tmp_path, sky130_layout):
+    command = [sys.executable, "-m", "cirfloat", "check-layout", "fia_core", "--kit", SKY130]
+    sizes = tmp_path / "build" / "sky130" / "predicted.yaml"
+    sizes.parent.mkdir(parents=True)
+    sizes.write_text(SKY130_SIZES.read_text())
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no layout at build/gds/sky130/fia_core.gds" in result.stderr
+
+    gds = tmp_path / "build" / "gds" / "sky130" / "fia_core.gds"
+    gds.parent.mkdir(parents=True)
+    sky130_layout.write(str(gds))
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "fia_core: PASS"
+
+
+def test_sky130_cli_refuses_an_ihp_layout(core_gds):
+    result = run_cli("fia_core", "--gds", str(core_gds), kit=SKY130)
+    assert result.returncode == 2
+    assert "no tap diffusion" in result.stderr
+    assert "PASS" not in result.stdout
+
+
+def test_ihp_cli_refuses_a_sky130_layout(tmp_path, sky130_layout):
+    path = tmp_path / "fia_core.gds"
+    sky130_layout.write(str(path))
+    result = run_cli("fia_core", "--gds", str(path))
+    assert result.returncode == 2
+    assert "no tap diffusion" in result.stderr
+    assert "PASS" not in result.stdout

@@ -6,22 +6,76 @@ from pathlib import Path
 import klayout.db as db
 
 from ..design import common_centroid
-from .ihp import LAYERS
+from ..kits import kit as lookup_kit
+from . import ihp, sky130
 
-KIT = "ihp-sg13g2"
 SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
 ARRAY_GROUPS = ("c_s", "c_snc", "c_cls", "c_i")
 TOLERANCE = 1e-6    # um, float noise in centroid sums
 SHOWN = 5           # locations listed in a problem line
 
-STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
-         "topvia1", "topmetal1", "topvia2", "topmetal2")
-LABEL_DATATYPES = (2, 25)   # MetalN.pin and MetalN.text
-LABELLED = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
-
 
 class CheckError(RuntimeError):
     """The layout can't be checked."""
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Layers of one kit as the check reads them, by the logical names of the kit's LAYERS."""
+    layers: dict
+    diffusion: str
+    tap: str                # the diffusion layer itself when taps are told apart by their lack of gates
+    poly: str
+    contact: str            # from diffusion and poly to the first layer of metals
+    metals: tuple           # conductors and their vias from the contact up
+    mim: str
+    mim_via: str            # from the MIM layer to its top plate
+    mim_top: str
+    mim_bottom: str
+    ptap_implant: str
+    ntap_implant: str       # empty when an ntap is any tap in the well without ptap_implant
+    implant_words: str      # the layers named when a tap is neither kind
+    label_datatypes: tuple
+    labelled: tuple
+
+
+STACKS = {
+    "ihp-sg13g2": Stack(
+        layers=ihp.LAYERS,
+        diffusion="activ",
+        tap="activ",
+        poly="gatpoly",
+        contact="cont",
+        metals=("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+                "topvia1", "topmetal1", "topvia2", "topmetal2"),
+        mim="mim",
+        mim_via="vmim",
+        mim_top="topmetal1",
+        mim_bottom="metal5",
+        ptap_implant="psd",
+        ntap_implant="",
+        implant_words="pSD and NWell",
+        label_datatypes=(2, 25),    # MetalN.pin and MetalN.text
+        labelled=("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"),
+    ),
+    "sky130A": Stack(
+        layers=sky130.LAYERS,
+        diffusion="diff",
+        tap="tap",
+        poly="poly",
+        contact="licon",
+        metals=("li1", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4"),
+        mim="capm",
+        mim_via="via3",
+        mim_top="metal4",
+        mim_bottom="metal3",
+        ptap_implant="psdm",
+        ntap_implant="nsdm",
+        implant_words="psdm, nsdm and nwell",
+        label_datatypes=(16, 5),    # metN.pin and metN.label
+        labelled=("metal1", "metal2", "metal3", "metal4"),
+    ),
+}
 
 
 @dataclass
@@ -178,33 +232,35 @@ def _root(name):
 class Extraction:
     """Flat geometry and KLayout's netlist of one top cell."""
 
-    def __init__(self, layout):
+    def __init__(self, layout, stack):
         self.layout = layout
+        self.stack = stack
         top = layout.top_cell()
         top.flatten(True)
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.flat = {}
         self.deep = {}
-        for name, (number, datatype) in LAYERS.items():
+        for name, (number, datatype) in stack.layers.items():
             index = layout.layer(number, datatype)
             self.flat[name] = db.Region(top.begin_shapes_rec(index))
             self.deep[name] = self.l2n.make_polygon_layer(index, name)
 
         # DERIVED LAYERS
         flat, deep = self.flat, self.deep
-        self.gates = (flat["activ"] & flat["gatpoly"]).merged()
-        self.taps = flat["activ"].merged().not_interacting(self.gates)
+        diffusion, tap, poly = stack.diffusion, stack.tap, stack.poly
+        self.gates = (flat[diffusion] & flat[poly]).merged()
+        self.taps = flat[tap].merged().not_interacting(self.gates)
         self.nmos_gates = self.gates.outside(flat["nwell"])
         self.pmos_gates = self.gates.inside(flat["nwell"])
         self.stray_gates = self.gates.not_outside(flat["nwell"]).not_inside(flat["nwell"])
-        self.mim = flat["mim"].merged()
+        self.mim = flat[stack.mim].merged()
 
-        deep_gates = deep["activ"] & deep["gatpoly"]
-        diffusion = deep["activ"].interacting(deep_gates) - deep["gatpoly"]
-        self.tap_layer = deep["activ"].not_interacting(deep_gates)
-        n_diffusion = diffusion - deep["nwell"]
-        p_diffusion = diffusion & deep["nwell"]
-        for region, name in ((self.tap_layer, "tap"), (n_diffusion, "ndiff"), (p_diffusion, "pdiff")):
+        deep_gates = deep[diffusion] & deep[poly]
+        source_drain = deep[diffusion].interacting(deep_gates) - deep[poly]
+        self.tap_layer = deep[tap].not_interacting(deep_gates)
+        n_diffusion = source_drain - deep["nwell"]
+        p_diffusion = source_drain & deep["nwell"]
+        for region, name in ((self.tap_layer, "tap_ring"), (n_diffusion, "ndiff"), (p_diffusion, "pdiff")):
             self.l2n.register(region, name)
 
         # DEVICES, one per drawn gate since nothing is combined
@@ -212,25 +268,37 @@ class Extraction:
                                  ("PMOS", deep_gates & deep["nwell"], p_diffusion)):
             self.l2n.register(region, kind.lower() + "_gate")
             self.l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
-                                     {"SD": sd, "G": region, "P": deep["gatpoly"]})
+                                     {"SD": sd, "G": region, "P": deep[poly]})
+
+        # MIM VIAS
+        # A plate via that is also a via of the metal stack (via3 on sky130A capm) is split, and its
+        # cuts on the MIM layer join the top plate only. Joining the metal below as well would short
+        # the plates of every unit.
+        conductors = {name: deep[name] for name in stack.metals}
+        plate_via = deep[stack.mim_via]
+        if stack.mim_via in conductors:
+            plate_via = deep[stack.mim_via] & deep[stack.mim]
+            conductors[stack.mim_via] = deep[stack.mim_via] - deep[stack.mim]
+            self.l2n.register(plate_via, "plate_via")
+            self.l2n.register(conductors[stack.mim_via], "stack_via")
 
         # CONNECTIVITY
-        for name in STACK + ("gatpoly", "cont", "mim", "vmim"):
-            self.l2n.connect(deep[name])
-        for lower, upper in zip(STACK, STACK[1:]):
-            self.l2n.connect(deep[lower], deep[upper])
+        for region in (*conductors.values(), deep[poly], deep[stack.contact], deep[stack.mim], plate_via):
+            self.l2n.connect(region)
+        for lower, upper in zip(stack.metals, stack.metals[1:]):
+            self.l2n.connect(conductors[lower], conductors[upper])
         for region in (self.tap_layer, n_diffusion, p_diffusion):
             self.l2n.connect(region)
-            self.l2n.connect(deep["cont"], region)
-        self.l2n.connect(deep["cont"], deep["metal1"])
-        self.l2n.connect(deep["cont"], deep["gatpoly"])
-        self.l2n.connect(deep["mim"], deep["vmim"])
-        self.l2n.connect(deep["vmim"], deep["topmetal1"])
-        for metal in LABELLED:
-            number = LAYERS[metal][0]
-            for datatype in LABEL_DATATYPES:
+            self.l2n.connect(deep[stack.contact], region)
+        self.l2n.connect(deep[stack.contact], conductors[stack.metals[0]])
+        self.l2n.connect(deep[stack.contact], deep[poly])
+        self.l2n.connect(deep[stack.mim], plate_via)
+        self.l2n.connect(plate_via, conductors[stack.mim_top])
+        for metal in stack.labelled:
+            number = stack.layers[metal][0]
+            for datatype in stack.label_datatypes:
                 labels = self.l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_{datatype}")
-                self.l2n.connect(deep[metal], labels)
+                self.l2n.connect(conductors[metal], labels)
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(top.name)
 
@@ -260,24 +328,29 @@ def _name(net):
 
 # RULE 1, GUARD RINGS
 
+def _tap_kind(extraction, polygon):
+    flat, stack = extraction.flat, extraction.stack
+    alone = db.Region(polygon)
+    p_implant = flat[stack.ptap_implant]
+    if not alone.outside(flat["nwell"]).is_empty() and (alone - p_implant).is_empty():
+        return "ptap"
+    if not alone.inside(flat["nwell"]).is_empty() and (alone & p_implant).is_empty():
+        if not stack.ntap_implant or (alone - flat[stack.ntap_implant]).is_empty():
+            return "ntap"
+    return "tap"
+
+
 def _rings(extraction, report):
     layout = extraction.layout
-    flat = extraction.flat
     holes = {"ptap": db.Region(), "ntap": db.Region()}
     for polygon in extraction.taps.each():
-        alone = db.Region(polygon)
-        if not alone.outside(flat["nwell"]).is_empty() and (alone - flat["psd"]).is_empty():
-            kind = "ptap"
-        elif not alone.inside(flat["nwell"]).is_empty() and (alone & flat["psd"]).is_empty():
-            kind = "ntap"
-        else:
-            kind = "tap"
+        kind = _tap_kind(extraction, polygon)
         net = _name(extraction.probe(extraction.tap_layer, _inner_point(polygon)))
         box = polygon.bbox()
         ring = Ring(kind, tuple(_um(layout, v) for v in (box.left, box.bottom, box.right, box.top)),
                     polygon.holes(), net)
         if kind == "tap":
-            ring.problems.append("pSD and NWell match neither ptap nor ntap")
+            ring.problems.append(f"{extraction.stack.implant_words} match neither ptap nor ntap")
         if ring.holes != 1:
             ring.problems.append("open" if ring.holes == 0 else f"{ring.holes} holes")
         else:
@@ -381,8 +454,8 @@ def _cap_groups(extraction, design, report):
     unmatched = {}
     for polygon in extraction.mim.each():
         point = _inner_point(polygon)
-        top = extraction.probe(extraction.deep["mim"], point)
-        bottom = extraction.probe(extraction.deep["metal5"], point)
+        top = extraction.probe(extraction.deep[extraction.stack.mim], point)
+        bottom = extraction.probe(extraction.deep[extraction.stack.mim_bottom], point)
         centre = _centre(layout, polygon)
         if top is not None and bottom is not None and top.cluster_id == bottom.cluster_id:
             dummies.append((polygon, centre))
@@ -441,12 +514,12 @@ def _cap_groups(extraction, design, report):
 
 def check(layout, design):
     """Rings and centroids of a Layout against its Design; raises CheckError when it can't check."""
-    if design.kit != KIT:
-        raise CheckError(f"the layout check knows {KIT} only, not {design.kit}")
+    if design.kit not in STACKS:
+        raise CheckError(f"the layout check knows {' and '.join(STACKS)} only, not {design.kit}")
     if not design.devices:
         raise CheckError(f"{design.cell} has no devices to check")
     # Work on a copy because the extraction flattens the top cell.
-    extraction = Extraction(layout.dup())
+    extraction = Extraction(layout.dup(), STACKS[design.kit])
     if extraction.taps.is_empty():
         raise CheckError(f"{design.cell}: no tap diffusion, so no guard ring, in the layout")
     if design.mos() and extraction.gates.is_empty():
@@ -471,12 +544,13 @@ def check_file(path, design):
 def run(cell, kit, sizes, gds, cells):
     """The check-layout command; 0 when every rule holds, 1 when one fails, 2 when it can't run."""
     try:
-        if kit != KIT:
-            raise CheckError(f"check-layout knows the {KIT} layers only; kit {kit!r} is refused")
+        if kit not in STACKS:
+            raise CheckError(f"check-layout knows the {' and '.join(STACKS)} layers only; kit {kit!r} is refused")
         if cell not in cells:
             raise CheckError(f"unknown cell {cell!r}; known cells: {', '.join(sorted(cells))}")
-        design = cells[cell](kit, sizes).check()
-        report = check_file(gds or f"build/gds/ihp/{cell}.gds", design)
+        short = lookup_kit(kit).short
+        design = cells[cell](kit, sizes or f"build/{short}/predicted.yaml").check()
+        report = check_file(gds or f"build/gds/{short}/{cell}.gds", design)
     except Exception as error:  # noqa: BLE001  a check that stops is reported, never passed
         print(f"cirfloat: check-layout {cell}: {error}", file=sys.stderr)
         return 2

@@ -53,4 +53,4 @@ From `signoff run signoff/fia_sky130.toml` (signoff 1.6c) on the working tree of
 
 `tests/test_sky130_parts.py` draws each unit alone and measures it: the gate (diffusion and poly) at the requested W and L, the capm at the requested area, the implant round every diffusion, closed rings of tap, li1 and Metal1, the via enclosures, and the MIM landing 1.2 µm from the bottom plate. It also holds the refusals above and the kit name nokit.
 
-The project's layout check (`check-layout`) reads the SG13G2 layers only, so it is not run on the SKY130 layouts (`open:sky130:layout_check`).
+The project's layout check (`python -m cirfloat check-layout CELL --kit sky130A`) reads the sky130A layers too, and `make test` runs it on fia_core, prim_nfet and prim_pfet. On the core it finds all seven rings closed and tied (three ntap on VDD, four ptap on VSS, the last round the eight MIM units) and both input pairs exactly on their common centres. prim_mim holds bare MIM units with no ring and is left out. The check joins via3 on capm to the top plate only, because via3 is also an ordinary Metal3 to Metal4 via on this kit.
