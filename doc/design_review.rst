@@ -8,7 +8,7 @@ Status
 
 The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``). The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``), and the layout check passes on it. The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
