@@ -17,11 +17,18 @@ TAP = 0.5             # guard-ring bar width
 SD_PITCH = 0.66       # source to drain terminal, room for two Metal4 lines (m4.1, m4.2)
 GATE_Y = -0.42        # gate contact centre below the active, clear of the S/D local interconnect
 PAD = 0.32            # Metal1 and Metal2 pad round a stacked mcon and via1
+STRIPE_HALF = rules.VIA1 / 2 + rules.M1_VIA1[0]   # Metal1 over the S/D mcons, wide enough for via1
+LI_LENGTH = 0.42      # shortest S/D li1 stripe, over li.6 at the li1 width
 STACK_PAD = (0.34, 0.72)   # Metal3 and Metal4 pads of a via stack, wide enough for m3.6 and m4.4a
 UNIT_BOTTOM = GATE_Y - rules.LICON / 2 - rules.NPC_ENCLOSURE   # lowest edge of a unit, its npc
 SD_INSET = rules.LICON_DIFF_ENCLOSURE + rules.LICON / 2
 TERMINAL_DROP = SD_INSET               # S/D terminal below the top of the active
 STACK_RISE = round(STACK_PAD[1] / 2 - TERMINAL_DROP, 3)   # a stacked unit's top above its active
+
+# RING FRAME
+CUT_PITCH = 0.5       # licons and mcons along a ring
+CUT_CLEAR = 0.4       # closest cut centres at a corner, over licon.2 and ct.2
+NWELL_MARGIN = 0.5    # nwell past an ntap ring
 
 # MIM FRAME
 PLATE_TAB = 0.4       # bottom-plate and top-plate tabs in from the plate's sides
@@ -53,6 +60,8 @@ def via(canvas, name, x, y):
 
 def via_stack(canvas, x, y, upto):
     """Vias from Metal1 at (x, y) up to the metal named by upto, with pads on the way."""
+    if upto not in ("metal2", "metal3", "metal4"):
+        raise PrimitiveError(f"no via stack up to {upto}")
     via(canvas, "via1", x, y)
     if upto == "metal2":
         return
@@ -62,8 +71,6 @@ def via_stack(canvas, x, y, upto):
         return
     via(canvas, "via3", x, y)
     canvas.box("metal4", x - STACK_PAD[0] / 2, y - STACK_PAD[1] / 2, x + STACK_PAD[0] / 2, y + STACK_PAD[1] / 2)
-    if upto != "metal4":
-        raise PrimitiveError(f"no via stack up to {upto}")
 
 
 def _column(low, high, size, space):
@@ -81,8 +88,8 @@ def mos_unit(layout, kind, w, l, stacked):
     """
     if kind not in ("nmos", "pmos"):
         raise PrimitiveError(f"kind {kind!r} is neither nmos nor pmos")
-    _check_size(f"{kind} w", w, 0.42)
-    _check_size(f"{kind} l", l, rules.POLY_WIDTH)
+    _check_size(f"{kind} w", w, SKY130.min_w_um)
+    _check_size(f"{kind} l", l, SKY130.min_l_um)
     name = f"unit_{kind}_w{w:g}_l{l:g}".replace(".", "p") + ("_stacked" if stacked else "")
     gap = on_grid(max(rules.LICON_GATE_SPACE + rules.LICON / 2, (SD_PITCH - l) / 2))
     source_x = SD_INSET
@@ -121,7 +128,7 @@ def mos_unit(layout, kind, w, l, stacked):
         low = rules.LICON_DIFF_ENCLOSURE
         licons = _column(low, w - rules.LICON_DIFF_ENCLOSURE, rules.LICON, rules.LICON_SPACE)
         li_top = licons[0] + rules.LICON / 2 + rules.LI_END
-        li_bottom = min(licons[-1] - rules.LICON / 2 - rules.LI_END, li_top - 0.42)
+        li_bottom = min(licons[-1] - rules.LICON / 2 - rules.LI_END, li_top - LI_LENGTH)
         mcons = _column(li_bottom, terminal_y + rules.MCON / 2, rules.MCON, rules.MCON_SPACE)
         for x in (source_x, drain_x):
             for y in licons:
@@ -131,7 +138,7 @@ def mos_unit(layout, kind, w, l, stacked):
                 canvas.square("mcon", x, y, rules.MCON)
             metal_bottom = mcons[-1] - rules.MCON / 2 - rules.M1_MCON[1]
             metal_top = terminal_y + rules.VIA1 / 2 + rules.M1_VIA1[1]
-            canvas.box("metal1", x - PAD / 2 + 0.03, metal_bottom, x + PAD / 2 - 0.03, metal_top)
+            canvas.box("metal1", x - STRIPE_HALF, metal_bottom, x + STRIPE_HALF, metal_top)
             via_stack(canvas, x, terminal_y, "metal4" if stacked else "metal2")
     return Part(cell, terminals, 0.0, length, UNIT_BOTTOM, top)
 
@@ -184,7 +191,7 @@ def cap_unit(layout, w, l):
     return Part(cell, terminals, -margin, w + margin, top_y - STACK_PAD[1] / 2, l + margin)
 
 
-def _cuts_along(start, end, size, pitch):
+def _cuts_along(start, end, pitch):
     """Centres of cuts along a bar from start to end (its centre line), at least pitch apart."""
     length = end - start
     count = max(1, int(length / pitch + 1e-9))
@@ -207,7 +214,7 @@ def guard_ring(canvas, kind, left, bottom, right, top):
         for layer in ("li1", "metal1"):
             canvas.box(layer, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
     if kind == "pmos":
-        margin = 0.5
+        margin = NWELL_MARGIN
         canvas.box("nwell", outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
 
     # CONTACTS along the centre line, corners once
@@ -215,13 +222,13 @@ def guard_ring(canvas, kind, left, bottom, right, top):
     x_low, x_high = left - middle, right + middle
     y_low, y_high = bottom - middle, top + middle
     points = set()
-    for x in _cuts_along(x_low, x_high, rules.LICON, 0.5) + [x_low, x_high]:
+    for x in _cuts_along(x_low, x_high, CUT_PITCH) + [x_low, x_high]:
         points.update({(on_grid(x), on_grid(y_low)), (on_grid(x), on_grid(y_high))})
-    for y in _cuts_along(y_low, y_high, rules.LICON, 0.5):
+    for y in _cuts_along(y_low, y_high, CUT_PITCH):
         points.update({(on_grid(x_low), on_grid(y)), (on_grid(x_high), on_grid(y))})
     kept = []
     for point in sorted(points):
-        if all(max(abs(point[0] - x), abs(point[1] - y)) >= 0.4 for x, y in kept):
+        if all(max(abs(point[0] - x), abs(point[1] - y)) >= CUT_CLEAR for x, y in kept):
             kept.append(point)
     for x, y in kept:
         canvas.square("licon", x, y, rules.LICON)
