@@ -118,8 +118,7 @@ def _swept(kit):
 
 
 def _um(kit, value):
-    # sg13_lv_* take metres, the sky130 subcircuits take microns under the kit's scale option
-    return f"{value}u" if kit.name == "ihp-sg13g2" else f"{value}"
+    return f"{value}{kit.size_unit}"
 
 
 def _devices(kit):

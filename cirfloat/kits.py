@@ -19,6 +19,8 @@ class Kit:
     cap_max_side_um: float
     min_w_um: float
     min_l_um: float
+    size_unit: str       # suffix of W and L in a netlist
+    mos_extra: str = ""  # instance parameters every MOS line carries
 
     def root(self):
         pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -40,6 +42,8 @@ IHP = Kit(
     cap_max_side_um=75.0,
     min_w_um=0.15,
     min_l_um=0.13,
+    size_unit="u",
+    mos_extra="ng=1 ",
 )
 
 # capm.1 and capm.2a give the side limits of cap_mim_m3_1
@@ -54,6 +58,7 @@ SKY130 = Kit(
     cap_max_side_um=30.0,
     min_w_um=0.42,
     min_l_um=0.15,
+    size_unit="",       # the subcircuits take microns under the kit's scale option
 )
 
 KITS = {IHP.name: IHP, SKY130.name: SKY130}

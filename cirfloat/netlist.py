@@ -3,8 +3,7 @@ from .kits import kit as lookup_kit
 
 
 def _size(kit, value):
-    # sky130 subcircuits take microns under the kit's scale option
-    return f"{value:.6g}u" if kit.short == "ihp" else f"{value:.6g}"
+    return f"{value:.6g}{kit.size_unit}"
 
 
 def subckt(design, generator="cirfloat"):
@@ -17,9 +16,8 @@ def subckt(design, generator="cirfloat"):
     for device in design.devices:
         if isinstance(device, Mos):
             model = kit.nmos if device.kind == "nmos" else kit.pmos
-            fingers = "ng=1 " if kit.short == "ihp" else ""
             lines.append(f"X{device.name} {device.d} {device.g} {device.s} {device.b} {model} "
-                         f"w={_size(kit, device.w)} l={_size(kit, device.l)} {fingers}m=1")
+                         f"w={_size(kit, device.w)} l={_size(kit, device.l)} {kit.mos_extra}m=1")
         elif isinstance(device, Cap):
             lines.append(f"X{device.name} {device.top} {device.bottom} {kit.cap} "
                          f"w={_size(kit, device.w)} l={_size(kit, device.l)} m=1")

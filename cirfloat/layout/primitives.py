@@ -6,11 +6,10 @@ import klayout.db as db
 from ..design import Cap, Mos
 from . import sky130_parts as parts
 from .canvas import Canvas, moved
+from .floorplan import SKY130_FRAME as FRAME
 from .sky130 import LAYERS, TECHNOLOGY
 
-UNIT_GAP = 1.5
-CLEAR = {"nmos": 1.0, "pmos": 1.2}
-CAP_GAP = 3.0
+UNIT_GAP = 1.5        # wider than the floorplan's, so each device keeps its own pads clear
 PIN = 0.2
 
 
@@ -36,13 +35,13 @@ def draw(design):
             canvas.place(part.cell, x - part.left, -part.bottom)
             for pin, net in cap.pins.items():
                 _label(canvas, "metal2", net, *moved(part.terminals[pin], x - part.left, -part.bottom))
-            x += part.right - part.left + CAP_GAP
+            x += part.right - part.left + FRAME.cap_gap
         return layout
 
     devices = [device for device in design.devices if isinstance(device, Mos)]
     kind = devices[0].kind
     stacked = kind == "pmos"
-    clear = CLEAR[kind]
+    clear = FRAME.clear[kind]
     base = -parts.UNIT_BOTTOM
     x = 0.0
     tallest = 0.0
