@@ -22,10 +22,10 @@ TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
 AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db core_gain_light.a_op core_gain_light.a_op_db \
 	core_gain_heavy.a_op core_gain_heavy.a_op_db fia_gain.a_op fia_gain.a_op_db cls_gain.a_eff \
 	cls_gain.a_eff_db snc.product offset.vos_mv offset.vos_snc_mv ratio.snc_error_pct ratio.gain_error_pct \
-	cm_drift.dvcm_mv supply.idd_ua
+	cm_drift.dvcm_mv supply.idd_ua transfer.dc_gain_db transfer.leak_pct transfer.gain_error_pct
 # Figures whose misses are known; doc/engine.md gives the reasons
-AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv ratio.snc_error_pct ratio.gain_error_pct \
-	snc.product offset.vos_snc_mv
+AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv ratio.snc_error_pct offset.vos_snc_mv \
+	transfer.dc_gain_db transfer.leak_pct transfer.gain_error_pct
 AGREEMENT := $(AGREEMENT_FIGURES:%=--figure %) $(AGREEMENT_LISTED:%=--listed %)
 SKY130_AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
 

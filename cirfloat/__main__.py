@@ -76,6 +76,24 @@ def _draw_array(design, output):
     print(text)
 
 
+def _transfer_fit(args):
+    from .transfer import TransferError, fit, load
+
+    try:
+        result = fit(*load(args.file), ideal=args.ideal)
+    except TransferError as error:
+        print(f"cirfloat: {error}", file=sys.stderr)
+        return 2
+    for name in ("gain_error_pct", "leak_pct", "p", "g", "c", "condition", "dc_gain_se_db", "dc_gain_db"):
+        value = getattr(result, name)
+        if value is not None:
+            print(f"{name} = {value:.12g}")
+    if result.reason:
+        print(f"transfer: {result.reason}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cirfloat")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,6 +119,9 @@ def main(argv=None):
     check.add_argument("--kit", default="ihp-sg13g2")
     check.add_argument("--sizes", help="predicted sheet or sizes file (default build/KIT/predicted.yaml)")
     check.add_argument("--gds", default=None, help="layout to check (default build/gds/KIT/CELL.gds)")
+    transfer = commands.add_parser("transfer-fit")
+    transfer.add_argument("file", help="transfer.txt from the transfer bench")
+    transfer.add_argument("--ideal", type=float, default=0.5, help="ideal gain C_S/C_I")
     agreement = commands.add_parser("agreement", add_help=False)
     agreement.add_argument("rest", nargs=argparse.REMAINDER)
     args, rest = parser.parse_known_args(argv)
@@ -110,6 +131,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.command == "size":
         return _size(args)
+    if args.command == "transfer-fit":
+        return _transfer_fit(args)
     if args.command == "check-layout":
         from .layout.check import run
         return run(args.cell, args.kit, args.sizes, args.gds, CELLS)

@@ -205,8 +205,17 @@ def measured(signoff_dir, row, bench, figure, corners, at=None, swept=()):
         raise AgreementError(f"{signoff_dir}: no corner asked for {bench}.{figure}")
     runs = signoff_dir / "spec" / bench
     return {corner: [value for folder in _run_folders(runs, corner, corners, at, swept)
-                     for value in _read_log(folder / "run.log", figure)]
+                     for value in _read_log(_log_of(folder, figure), figure)]
             for corner in corners}
+
+
+def _log_of(folder, figure):
+    """The log that prints the figure: a bench's post script prints into post.log, which only
+    exists for such a bench, and the deck into run.log."""
+    post = folder / "post.log"
+    if post.is_file() and re.search(rf"^\s*{re.escape(figure)}\s*=", post.read_text(errors="replace"), re.M):
+        return post
+    return folder / "run.log"
 
 
 def three_sigma(values):

@@ -17,11 +17,15 @@ INTEGRATOR_PORTS = [
 
 # Derived phases: each is the OR of its inputs, made by a NOR and an inverter
 DERIVED_PHASES = {
-    "RA": ("PH_SNC", "PH_A2"),            # reservoir A serves PH_SNC and PH_A2
-    # PH_A2 widened at its end by the buffer delay. C_CLS sits from the FIA output to VCM
-    # while LS is low, so it never meets the series switches of PH_A2.
+    "RA": ("PH_SNC", "A2_T"),             # reservoir A serves PH_SNC and PH_A2
+    # PH_A2 widened at its end by the buffer delay. The bottom plate of C_CLS sits on VCM while
+    # LS is low, so it never meets the series switches of PH_A2.
     "LS": ("PH_A2", "A2_T"),
-    "INT": ("PH_A1", "PH_A2"),             # C_S bottom plates on VCM
+    # C_CLS top plate on the FIA output. It stays off from the end of PH_A2 to the end of
+    # PH_RST, because C_CLS still holds the output state there and would pull the FIA output,
+    # and with it the floating gates and the summing node, by most of that state.
+    "EST": ("PH_SNC", "PH_A1"),
+    "INT": ("PH_A1", "A2_T"),              # C_S bottom plates on VCM
 }
 BUFFERED_PHASES = ("PH_S", "PH_SE", "PH_RST", "PH_SNC", "PH_A1", "PH_A2", "PH_CHA", "PH_CHB")
 BUFFER_FANOUT = 4.0
@@ -132,10 +136,11 @@ def fia_integrator(kit_name, sizes, integrator):
 
         # CLS: estimate on C_CLS in PH_A1, then C_CLS in series with the output in PH_A2
         devices.gate(f"MFO{half}", f, out, "A1_T", "A1_B", width["estimate"], short, "switch")
-        devices.gate(f"MCLTF{half}", cls_top, f, "LS_B", "LS_T", width["cls_reset"], short, "switch")
-        devices.gate(f"MCLBV{half}", cls_bottom, "VCM", "LS_B", "LS_T", width["cls_reset"], short, "switch")
+        devices.gate(f"MCLTF{half}", cls_top, f, "EST_T", "EST_B", width["cls_estimate"], short, "switch")
+        devices.gate(f"MCLTV{half}", cls_top, "VCM", "RST_T", "RST_B", width["cls_reset"], short, "switch")
+        devices.gate(f"MCLBV{half}", cls_bottom, "VCM", "LS_B", "LS_T", width["cls_estimate"], short, "switch")
         devices.gate(f"MCLTO{half}", cls_top, out, "A2_T", "A2_B", width["cls_series"], short, "switch")
-        devices.gate(f"MCLBF{half}", cls_bottom, f, "A2_T", "A2_B", width["cls_series"], short, "switch")
+        devices.gate(f"MCLBF{half}", cls_bottom, f, "LS_T", "LS_B", width["cls_series"], short, "switch")
 
         devices.cap(f"CS{half}", x, bottom, side, "c_s", units["c_s"])
         devices.cap(f"CSNC{half}", snc, "VCM", side, "c_snc", units["c_snc"])

@@ -89,7 +89,7 @@ def load(path):
     return from_mapping(data, str(path))
 
 
-INTEGRATOR_SWITCHES = ("input", "top_plate", "transfer", "cls_reset", "cls_series", "snc", "estimate")
+INTEGRATOR_SWITCHES = ("input", "top_plate", "transfer", "cls_reset", "cls_estimate", "cls_series", "snc", "estimate")
 INTEGRATOR_UNITS = ("c_s", "c_snc", "c_cls", "c_i")
 
 

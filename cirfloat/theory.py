@@ -182,6 +182,46 @@ def c_snc_for(c_s, a_op):
     return _numeric(snc_capacitance, (C_S, A_OP))(_positive("C_S", c_s), _positive("A_OP", a_op))
 
 
+# LOOP OF THE INTEGRATOR
+
+@cache
+def loop_model():
+    """Pole p and input gain g of y[n+1] = p*y[n] + g*u[n+1] for an integrator of finite gain A.
+
+    At the end of each transfer the summing node sits at -y/A. PH_SE then returns it to VCM
+    while the output floats on C_I against its load C_O, so the output follows by the share
+    C_I/(C_I + C_O). The next transfer conserves the summing-node charge, where C_X is every
+    capacitance on that node but C_I.
+    """
+    state, gain, C_O = sp.symbols("y A C_O", positive=True)
+    share = C_I / (C_I + C_O)
+    held = state * (1 + share / gain)
+    closing = 1 + (C_I + C_X) / (C_I * gain)
+    pole = sp.simplify(held / state / closing)
+    input_gain = sp.simplify(C_S / C_I / closing)
+    return pole, input_gain, sp.simplify(input_gain / (1 - pole))
+
+
+def _loop_pole():
+    return loop_model()[0]
+
+
+def _loop_gain():
+    return loop_model()[1]
+
+
+def _loop_dc_gain():
+    return loop_model()[2]
+
+
+def loop_transfer(c_s, c_i, c_x, c_out, a):
+    """Pole, input gain and DC gain g/(1 - p) of the integrator loop for the gain magnitude a."""
+    symbols = (C_S, C_I, C_X, sp.Symbol("C_O", positive=True), sp.Symbol("A", positive=True))
+    arguments = (_positive("C_S", c_s), _positive("C_I", c_i), _positive("C_X", c_x),
+                 _non_negative("C_O", c_out), _positive("A", a))
+    return tuple(_numeric(part, symbols)(*arguments) for part in (_loop_pole, _loop_gain, _loop_dc_gain))
+
+
 # CLS GAIN
 
 @cache

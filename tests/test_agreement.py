@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from cirfloat import agreement
 from cirfloat.agreement import AgreementError, check, compare, load_sheet, main, measured, three_sigma
 
 HERE = Path(__file__).parent
@@ -449,8 +450,8 @@ SKY130_RUN = HERE / "fixtures" / "agreement" / "fia_sky130"
 
 def test_sky130_core_gain_of_the_signed_off_run():
     values = measured(SKY130_RUN, "core_gain", "core_gain", "a_op", ["tt", "ss_cold", "ff_hot"])
-    assert values["tt"] == [pytest.approx(-20.51543318)]
-    assert values["ff_hot"] == [pytest.approx(-19.04931767)]
+    assert values["tt"] == [pytest.approx(-19.73729152)]
+    assert values["ff_hot"] == [pytest.approx(-18.81526119)]
 
 
 def test_sky130_core_gain_agrees_with_the_engine():
@@ -467,3 +468,32 @@ def test_sky130_sheet_refuses_the_ihp_run():
     sheet = ROOT / "build" / "sky130" / "predicted.yaml"
     with pytest.raises(AgreementError, match="fia_ihp"):
         check(sheet, REAL, BOTH)
+
+
+# FIGURES OF A POST SCRIPT
+
+def _run_folder(tmp_path, run_log, post_log=None):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+    return folder
+
+
+def test_figure_of_the_post_script_is_read_from_its_log(tmp_path):
+    folder = _run_folder(tmp_path, "y = 0.2\nedge_top_mv = 0.27\n", "leak_pct = 0.44\ndc_gain_db = 41.07\n")
+    assert agreement._read_log(agreement._log_of(folder, "dc_gain_db"), "dc_gain_db") == [41.07]
+    assert agreement._read_log(agreement._log_of(folder, "edge_top_mv"), "edge_top_mv") == [0.27]
+
+
+def test_figure_missing_from_both_logs_fails(tmp_path):
+    folder = _run_folder(tmp_path, "y = 0.2\n", "leak_pct = 0.44\n")
+    with pytest.raises(agreement.AgreementError, match="no line 'dc_gain_db = ...'"):
+        agreement._read_log(agreement._log_of(folder, "dc_gain_db"), "dc_gain_db")
+
+
+def test_garbled_figure_of_the_post_script_fails(tmp_path):
+    folder = _run_folder(tmp_path, "y = 0.2\n", "dc_gain_db = nan\n")
+    with pytest.raises(agreement.AgreementError, match="not a finite number"):
+        agreement._read_log(agreement._log_of(folder, "dc_gain_db"), "dc_gain_db")

@@ -10,11 +10,17 @@ import pytest
 from cirfloat.cells import fia_caps
 from cirfloat.kits import kit
 from cirfloat.layout import caps
+from cirfloat.layout.check import check
 from cirfloat.layout.coupling import CouplingError, coefficients, couplings, tech_file
 from cirfloat.sizes import SizesError, integrator_from_mapping, read_yaml
 
 INTEGRATOR_CASE = Path(__file__).parent / "cases" / "sizes" / "ihp_integrator.yaml"
 GROUPS = ("CSP", "CIP", "CCLSP", "CSNCP", "CSN", "CIN", "CCLSN", "CSNCN")
+
+# Active grid and the P half's offsets from the centre in pitches for each C_SNC count
+GRIDS = {1: (14, 11), 2: (12, 13)}
+OFFSETS = {1: {"CSNC": Fraction(-1, 2), "CCLS": Fraction(1, 16)},
+           2: {"CSNC": Fraction(-1), "CCLS": Fraction(-1, 4)}}
 
 # Magic's extraction of fia_caps and of one unit alone (tests/cases/coupling/README.md)
 COUPLING_CASES = Path(__file__).parent / "cases" / "coupling"
@@ -26,8 +32,10 @@ UNIT_SIDE_UM = 5.72
 
 
 def _mapping(**units):
+    """The integrator case with one C_SNC unit, the array that Magic's extraction and the
+    coupling cases were taken on, unless units say otherwise."""
     mapping = read_yaml(INTEGRATOR_CASE)
-    mapping["units"].update(units)
+    mapping["units"].update({"c_snc": 1, **units})
     return mapping
 
 
@@ -40,16 +48,30 @@ def design():
     return _design()
 
 
-@pytest.fixture(scope="module")
-def plan(design):
-    return caps.plan(design)
+@pytest.fixture(scope="module", params=[1, 2], ids=["1 C_SNC unit", "2 C_SNC units"])
+def snc_plan(request):
+    return request.param, caps.plan(_design(c_snc=request.param))
+
+
+def _draw(design):
+    if not (kit("ihp-sg13g2").root() / "libs.tech" / "klayout").is_dir():
+        pytest.fail("ihp-sg13g2 has no klayout folder under PDK_ROOT; fia_caps can't be drawn")
+    return caps.draw(design)
 
 
 @pytest.fixture(scope="module")
 def drawing(design):
-    if not (kit("ihp-sg13g2").root() / "libs.tech" / "klayout").is_dir():
-        pytest.fail("ihp-sg13g2 has no klayout folder under PDK_ROOT; fia_caps can't be drawn")
-    return caps.draw(design)
+    return _draw(design)
+
+
+@pytest.fixture(scope="module")
+def two_snc_design():
+    return _design(c_snc=2)
+
+
+@pytest.fixture(scope="module")
+def two_snc_drawing(two_snc_design):
+    return _draw(two_snc_design)
 
 
 def _both_halves(plan):
@@ -63,39 +85,68 @@ def _both_halves(plan):
 
 # PLACEMENT
 
-def test_grid_is_filled_once(plan):
-    assert (plan.columns, plan.rows) == (14, 11)
+def test_grid_is_filled_once(snc_plan):
+    units, plan = snc_plan
+    assert (plan.columns, plan.rows) == GRIDS[units]
     placed = [cell for cells in _both_halves(plan).values() for cell in cells]
     ring = [(column, row) for column in range(-1, plan.columns + 1) for row in range(-1, plan.rows + 1)
             if column in (-1, plan.columns) or row in (-1, plan.rows)]
     assert len(ring) == 54
     everything = placed + ring
-    assert len(everything) == len(set(everything)) == 16 * 13
+    assert len(everything) == len(set(everything)) == (plan.columns + 2) * (plan.rows + 2)
 
 
-def test_drawing_has_54_dummies(drawing):
+@pytest.mark.parametrize("name, grid", [("drawing", 16 * 13), ("two_snc_drawing", 14 * 15)],
+                         ids=["1 C_SNC unit", "2 C_SNC units"])
+def test_drawing_has_54_dummies(request, name, grid):
+    drawing = request.getfixturevalue(name)
     assert sum(1 for unit in drawing.units if not unit.name) == 54
-    assert len(drawing.units) == 16 * 13
+    assert len(drawing.units) == grid
 
 
 @pytest.mark.parametrize("group", GROUPS)
-def test_group_centroid(plan, group):
+def test_group_centroid(snc_plan, group):
+    units, plan = snc_plan
     cells = _both_halves(plan)[group]
     x = sum(Fraction(column) for column, _ in cells) / len(cells) - Fraction(plan.columns - 1, 2)
     y = sum(Fraction(row) for _, row in cells) / len(cells) - Fraction(plan.rows - 1, 2)
     sign = 1 if group.endswith("P") else -1
-    expected_x = {"CSNC": Fraction(-1, 2), "CCLS": Fraction(1, 16)}.get(group[:-1], 0)
-    assert (x, y) == (sign * expected_x, 0)
+    assert (x, y) == (sign * OFFSETS[units].get(group[:-1], 0), 0)
 
 
-def test_snc_units_take_the_two_centre_cells(plan):
+def test_snc_units_take_the_centre_cells_of_the_middle_row(snc_plan):
+    units, plan = snc_plan
     cells = _both_halves(plan)
     middle = (plan.rows - 1) // 2
-    assert sorted(cells["CSNCP"] + cells["CSNCN"]) == [(plan.columns // 2 - 1, middle), (plan.columns // 2, middle)]
+    centre = plan.columns // 2
+    assert sorted(cells["CSNCP"]) == [(column, middle) for column in range(centre - units, centre)]
+    assert sorted(cells["CSNCN"]) == [(column, middle) for column in range(centre, centre + units)]
 
 
-@pytest.mark.parametrize("units", [{"c_cls": 15}, {"c_s": 21, "c_i": 39}, {"c_s": 19}],
-                         ids=["c_cls 15", "odd c_s", "odd c_s and 59 summing-node units"])
+def test_middle_row_gives_one_cls_slot_to_each_snc_unit(snc_plan):
+    units, plan = snc_plan
+    middle = (plan.rows - 1) // 2
+    row = sorted(column for column, row in _both_halves(plan)["CCLSP"] if row == middle)
+    assert row == list(range(plan.columns // 2 - units))
+
+
+def test_snc_units_of_a_half_share_one_strap_upwards(snc_plan):
+    _, plan = snc_plan
+    straps = [strap for strap in plan.straps if strap.net == "SNCP"]
+    assert [strap.exit for strap in straps] == ["up"]
+    assert sorted(straps[0].cells) == sorted(_both_halves(plan)["CSNCP"])
+
+
+@pytest.mark.parametrize("design_name, drawing_name", [("design", "drawing"), ("two_snc_design", "two_snc_drawing")],
+                         ids=["1 C_SNC unit", "2 C_SNC units"])
+def test_drawn_array_passes_the_layout_check(request, design_name, drawing_name):
+    design = request.getfixturevalue(design_name)
+    report = check(request.getfixturevalue(drawing_name).layout, design)
+    assert report.passed, "\n".join(report.lines())
+
+
+@pytest.mark.parametrize("units", [{"c_cls": 15}, {"c_s": 21, "c_i": 39}, {"c_s": 19}, {"c_snc": 3}],
+                         ids=["c_cls 15", "odd c_s", "odd c_s and 59 summing-node units", "c_snc 3"])
 def test_counts_without_arrangement_are_refused(units):
     design = _design(**units)
     with pytest.raises(caps.ArrayError, match="no common-centroid arrangement"):
@@ -354,4 +405,11 @@ def test_missing_unit_leaves_the_window(unit_ff):
                                        "C_SNC against 2 and 0.1 fF (doc/fia_caps.md)")
 def test_drawn_array_within_coupling_limits(drawing):
     _, failed = caps.report(drawing)
+    assert failed == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 4.14 fF between XP and OUTP against 2 fF, and 0.285 fF on "
+                                       "the two C_SNC units against 0.1 fF")
+def test_drawn_array_with_two_snc_units_within_coupling_limits(two_snc_drawing):
+    _, failed = caps.report(two_snc_drawing)
     assert failed == []

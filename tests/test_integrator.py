@@ -41,8 +41,9 @@ SWITCHES = {
     "MSNCF": (("SNC", "F"), "snc"),
     "MSNCX": (("SNC", "X"), "snc"),
     "MFO": (("F", "OUT"), "estimate"),
-    "MCLTF": (("CLT", "F"), "cls_reset"),
-    "MCLBV": (("CLB", "VCM"), "cls_reset"),
+    "MCLTF": (("CLT", "F"), "cls_estimate"),
+    "MCLTV": (("CLT", "VCM"), "cls_reset"),
+    "MCLBV": (("CLB", "VCM"), "cls_estimate"),
     "MCLTO": (("CLT", "OUT"), "cls_series"),
     "MCLBF": (("CLB", "F"), "cls_series"),
 }
@@ -59,7 +60,8 @@ CONDUCTS = {
     "MSNCF": lambda p: p["PH_SNC"],
     "MSNCX": lambda p: p["PH_A1"],
     "MFO": lambda p: p["PH_A1"],
-    "MCLTF": lambda p: not p["PH_A2"],
+    "MCLTF": lambda p: p["PH_SNC"] or p["PH_A1"],
+    "MCLTV": lambda p: p["PH_RST"],
     "MCLBV": lambda p: not p["PH_A2"],
     "MCLTO": lambda p: p["PH_A2"],
     "MCLBF": lambda p: p["PH_A2"],
@@ -71,7 +73,7 @@ CONDUCTS = {
     "MCA": lambda p: p["PH_CHA"],
     "MCB": lambda p: p["PH_CHB"],
 }
-SWITCH_NAME = re.compile(r"^(MIN|MTOP|MBOT|MSNCF|MSNCX|MFO|MCLTF|MCLBV|MCLTO|MCLBF|MSGN|MSGP|MSO)[PN][NP]$"
+SWITCH_NAME = re.compile(r"^(MIN|MTOP|MBOT|MSNCF|MSNCX|MFO|MCLTF|MCLTV|MCLBV|MCLTO|MCLBF|MSGN|MSGP|MSO)[PN][NP]$"
                          r"|^(MRA|MRB|MCA|MCB)[PN]$")
 
 # Nets of one half against the other
@@ -287,13 +289,25 @@ def test_every_switch_gate_has_one_driver(integrator):
 def test_nor_stack_is_in_series_from_vdd(integrator):
     logic = Logic(integrator)
     nors = {net: gates for net, gates in logic.inputs.items() if len(gates) > 1}
-    assert set(nors) == {"RA_B", "LS_B", "INT_B"}
-    assert sorted(nors["RA_B"]) == ["PH_A2", "PH_SNC"]
+    assert set(nors) == {"RA_B", "LS_B", "INT_B", "EST_B"}
+    assert sorted(nors["RA_B"]) == ["A2_T", "PH_SNC"]
     assert sorted(nors["LS_B"]) == ["A2_T", "PH_A2"]
-    assert sorted(nors["INT_B"]) == ["PH_A1", "PH_A2"]
+    assert sorted(nors["INT_B"]) == ["A2_T", "PH_A1"]
+    assert sorted(nors["EST_B"]) == ["PH_A1", "PH_SNC"]
     for net, gates in nors.items():
         chain = logic.pull_up(net)
         assert len(chain) == len(gates) and sorted(chain) == sorted(gates), net
+
+
+def test_held_output_is_let_go_first(integrator):
+    # The output's last switch opens on A2_T; the reservoir, the sampling plates and the
+    # bottom of C_CLS let go one gate later, once the output charge is fixed
+    gates = {device.name: device.g for device in integrator.devices if isinstance(device, Mos)}
+    assert gates["MCLTOPN"] == "A2_T" and gates["MCLTONN"] == "A2_T"
+    logic = Logic(integrator)
+    for net in ("RA_B", "INT_B", "LS_B"):
+        assert "A2_T" in logic.inputs[net], net
+    assert gates["MCLBFPN"] == "LS_T" and gates["MRAN"] == "RA_T"
 
 
 def test_logic_inputs_are_ports_or_logic(integrator):
@@ -346,7 +360,7 @@ def test_switches_conduct_in_their_phases(integrator):
 
 
 def test_conduction_check_catches_a_swapped_gate(integrator):
-    integrator.replace_device("MCLTFPN", g="LS_T")
+    integrator.replace_device("MCLTFPN", g="LS_B")
     logic = Logic(integrator)
     values = logic.evaluate({phase: False for phase in PHASES})
     device = integrator.device("MCLTFPN")
@@ -387,7 +401,7 @@ def _mapping(change):
 
 def test_case_mapping_loads(integrator_sizes):
     assert integrator_sizes.unit_side == 5.72
-    assert integrator_sizes.units == {"c_s": 20, "c_snc": 1, "c_cls": 16, "c_i": 40}
+    assert integrator_sizes.units == {"c_s": 20, "c_snc": 2, "c_cls": 16, "c_i": 40}
     assert integrator_sizes.switches["estimate"] == 4.2
     assert integrator_sizes.switch_length == 0.13
 

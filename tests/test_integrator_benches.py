@@ -20,7 +20,14 @@ FIGURES = {
     "ratio": ("snc_error_pct", "gain_error_pct"),
     "cm_drift": ("dvcm_mv",),
     "supply": ("idd_ua",),
+    "transfer": ("edge_top_mv", "edge_bottom_mv"),
+    "transfer_check": ("pole", "leak_pct", "g"),
 }
+
+# Cycle time at which the output state is read, before PH_A2 falls at 495 ns
+READ_NS = 494
+# A measure named *_after reads across the edge on purpose, to give the edge's own step
+OUTPUT_READ = re.compile(r"^meas tran (\w+) find (?:vo|vx|vcm_out) at=([0-9.]+)n\s*$", re.M)
 ECHOED = {"ratio": 2}   # once per half
 
 
@@ -82,6 +89,30 @@ def units():
 @pytest.mark.parametrize("name", sorted(FIGURES))
 def test_deck_is_consistent(name):
     assert problems(name, (BENCHES / f"{name}.sp").read_text()) == []
+
+
+def late_reads(text):
+    """Output reads that fall between the held reading point and the end of the cycle, where
+    the PH_A2 falling edge moves the output."""
+    return [float(time) for name, time in OUTPUT_READ.findall(text)
+            if READ_NS < float(time) % 500 < 500 and not name.endswith("_after")]
+
+
+@pytest.mark.parametrize("name", sorted(FIGURES))
+def test_output_is_read_before_the_ph_a2_edge(name):
+    assert late_reads((BENCHES / f"{name}.sp").read_text()) == []
+
+
+@pytest.mark.parametrize("time, late", [("494n", False), ("994n", False), ("494.5n", True), ("498n", True),
+                                        ("1499n", True), ("1254n", False)])
+def test_late_read_edge(time, late):
+    assert bool(late_reads(f"meas tran o1 find vo at={time}\n")) == late
+    assert not late_reads(f"meas tran top_after find vo at={time}\n")
+
+
+def test_transfer_reads_each_cycle_before_the_edge():
+    text = (BENCHES / "transfer.sp").read_text()
+    assert re.search(rf"^\s*let t_out = cycle \* 500n \+ {READ_NS}n\s*$", text, re.M)
 
 
 def test_every_integrator_deck_is_listed():

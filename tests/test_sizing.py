@@ -302,7 +302,7 @@ def test_sky130_sheet():
 
 def test_bench_load_is_the_engine_load():
     load = sheet.bench_load(IHP.name)
-    assert load == 850.0
+    assert load == 900.0
     assert load == round(load_sheet(_built("ihp"))["sizes"]["core"]["c_load"])
 
 
@@ -417,3 +417,57 @@ def test_sheet_write_failing_late(tmp_path, core_sizes):
     with pytest.raises(OSError):
         sheet.write(_result(core_sizes), folder)
     assert not list(folder.glob("*.part"))
+
+
+# SNC CLOSURE
+
+def _product(per_unit, slope=0.0):
+    """C_SNC*A_OP/C_X that grows by per_unit with each unit, and by slope for each ns of window."""
+    def product(units, window):
+        value = units * per_unit * (1 + slope * (window - 82.0))
+        return value, 16.0 * value / units / per_unit
+    return product
+
+
+def test_snc_closure_takes_the_nearest_count():
+    closure = integrator.close_snc(_product(0.54, 0.01), 1, 165.0, 247.0)
+    assert closure["units"] == 2 and closure["window_ns"] == [165.0, 247.0]
+    assert closure["miss"] == pytest.approx(2 * 0.54 - 1, rel=1e-9)
+
+
+@pytest.mark.parametrize("per_unit, moved", [(0.5745, False), (0.5755, True)])
+def test_snc_closure_edge_of_the_miss(per_unit, moved):
+    # Two units against 1/0.5745 = 1.7406 miss by 14.9%, against 1/0.5755 by 15.1%
+    assert (2 * per_unit - 1 > integrator.SNC_UNIT_MISS) == moved
+    closure = integrator.close_snc(_product(per_unit, 0.01), 1, 165.0, 247.0)
+    assert (closure["window_ns"][0] > 165.0) == moved
+
+
+def test_snc_closure_moves_the_window_onto_a_whole_count():
+    # 1.4 units on the full window: two units, and a later start lowers the product onto 1
+    closure = integrator.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0)
+    assert closure["units"] == 2
+    assert 165.0 < closure["window_ns"][0] < 247.0 - integrator.MIN_SNC_WINDOW_NS
+    assert abs(closure["miss"]) < 0.02
+    assert closure["units_at_full_window"] == pytest.approx(1.4, rel=1e-9)
+
+
+def test_snc_closure_under_one_unit_shortens_the_window():
+    closure = integrator.close_snc(_product(1 / 0.6, 0.01), 1, 165.0, 247.0)
+    assert closure["units"] == 1 and closure["window_ns"][0] > 165.0
+    assert abs(closure["miss"]) < 0.02
+
+
+def test_snc_closure_out_of_the_window_reach_keeps_the_miss():
+    # The product hardly falls with the window, so no start brings two units down to 1
+    closure = integrator.close_snc(_product(1 / 1.4, 0.0001), 1, 165.0, 247.0)
+    assert closure["units"] == 1 and closure["window_ns"] == [165.0, 247.0]
+    assert closure["miss"] < -integrator.SNC_UNIT_MISS
+
+
+def test_ihp_sheet_holds_the_snc_closure():
+    data = load_sheet(_built("ihp"))
+    closure = data["snc_closure"]
+    assert data["sizes"]["integrator"]["units"]["c_snc"] == closure["units"]
+    assert abs(closure["miss"]) <= integrator.SNC_UNIT_MISS
+    assert data["phases_ns"]["PH_SNC"][0] == closure["window_ns"]

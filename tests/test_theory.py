@@ -261,3 +261,49 @@ def test_settled_gain_is_held_by_the_intrinsic_gain():
 def test_settled_gain_refuses_bad_values(arguments):
     with pytest.raises((ValueError, TypeError)):
         theory.settled_gain(*arguments)
+
+
+# LOOP OF THE INTEGRATOR
+
+def test_loop_dc_gain_is_a_times_cs_over_the_summing_node():
+    _, _, dc = theory.loop_model()
+    gain, c_out = sp.symbols("A C_O", positive=True)
+    floating = C_I * c_out / (C_I + c_out)
+    assert sp.simplify(dc - gain * C_S / (C_X + floating)) == 0
+
+
+def test_loop_hand_check():
+    # A = 200, C_S = 1 pF, C_I = 2 pF, C_X = 1.2 pF, 130 fF of load: the output follows the
+    # summing-node reset by 2/2.13, and g/(1 - p) = 200/(1.2 + 0.12207) = 151.28
+    pole, gain, dc = theory.loop_transfer(1e-12, 2e-12, 1.2e-12, 0.13e-12, 200)
+    share = 2 / 2.13
+    assert pole == pytest.approx((1 + share / 200) / (1 + 3.2 / 400), rel=1e-12)
+    assert gain == pytest.approx(0.5 / (1 + 3.2 / 400), rel=1e-12)
+    assert dc == pytest.approx(151.2784, rel=1e-6)
+    assert dc == pytest.approx(gain / (1 - pole), rel=1e-9)
+
+
+def test_loop_without_output_load_leaks_by_cx_only():
+    pole, gain, dc = theory.loop_transfer(1e-12, 2e-12, 1.2e-12, 0.0, 200)
+    assert dc == pytest.approx(200 / 1.2, rel=1e-12)
+    assert pole < 1
+
+
+@pytest.mark.parametrize("gains", [(100, 400), (400, 100)])
+def test_loop_leak_falls_with_gain(gains):
+    low, high = sorted(gains)
+    assert theory.loop_transfer(1e-12, 2e-12, 1.2e-12, 0.1e-12, high)[2] > theory.loop_transfer(
+        1e-12, 2e-12, 1.2e-12, 0.1e-12, low)[2]
+
+
+@pytest.mark.parametrize("arguments", [
+    (1e-12, 2e-12, 1.2e-12, 0.1e-12, 0.0),
+    (1e-12, 2e-12, 1.2e-12, 0.1e-12, -200),
+    (1e-12, 2e-12, 1.2e-12, -1e-15, 200),
+    (0.0, 2e-12, 1.2e-12, 0.1e-12, 200),
+    (1e-12, 2e-12, math.nan, 0.1e-12, 200),
+    (1e-12, "2p", 1.2e-12, 0.1e-12, 200),
+])
+def test_loop_refuses_bad_values(arguments):
+    with pytest.raises(ValueError):
+        theory.loop_transfer(*arguments)

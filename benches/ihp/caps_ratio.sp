@@ -25,7 +25,7 @@ VCLBN clbn 0 {vcm}
 let w = 2 * pi * 3e3
 * Drawn unit counts of one half
 let cs_units = 20
-let snc_units = 1
+let snc_units = 2
 let ci_units = 40
 
 * C_S: bottom plate driven, current into the summing node

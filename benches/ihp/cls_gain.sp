@@ -26,17 +26,20 @@ VCHB chb 0 pulse({vdd} 0 250n {tr} {tr} {375n-250n-tr} {tp})
 .param vwalk={vstate-ds/2}
 VINP inp 0 pwl(0 {vcm+vwalk} 300n {vcm+vwalk} 301n {vcm} 800n {vcm} 801n {vcm+ds/2})
 VINN inn 0 pwl(0 {vcm-vwalk} 300n {vcm-vwalk} 301n {vcm} 800n {vcm} 801n {vcm-ds/2})
-.ic v(outp)={vcm} v(outn)={vcm}
+* The SNC capacitors float at the start; a set level keeps the operating point off the
+* transient fallback
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sncp)={vcm} v(xdut.sncn)={vcm}
 
 .options reltol=1e-4
 .control
 tran 1n 1500n
 let vo = v(outp) - v(outn)
 let vx = v(xdut.xp) - v(xdut.xn)
-meas tran o_hold find vo at=994.5n
-meas tran x_hold find vx at=994.5n
-meas tran o_step find vo at=1494.5n
-meas tran x_step find vx at=1494.5n
+* Read at 494 ns of a cycle, before PH_A2 falls
+meas tran o_hold find vo at=994n
+meas tran x_hold find vx at=994n
+meas tran o_step find vo at=1494n
+meas tran x_step find vx at=1494n
 let a_eff = (o_step - o_hold) / (x_step - x_hold)
 let a_eff_db = 20 * log10(abs(a_eff))
 print a_eff a_eff_db

@@ -24,14 +24,17 @@ VCHB chb 0 pulse({vdd} 0 250n {tr} {tr} {375n-250n-tr} {tp})
 * The first cycle walks the differential output to vwalk, the next two hold it
 VINP inp 0 pwl(0 {vcm+vwalk} 300n {vcm+vwalk} 301n {vcm})
 VINN inn 0 pwl(0 {vcm-vwalk} 300n {vcm-vwalk} 301n {vcm})
-.ic v(outp)={vcm} v(outn)={vcm}
+* The SNC capacitors float at the start; a set level keeps the operating point off the
+* transient fallback
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sncp)={vcm} v(xdut.sncn)={vcm}
 
 .options reltol=1e-4
 .control
 tran 1n 1500n
 let vcm_out = (v(outp) + v(outn)) / 2
 meas tran cm_start find vcm_out at=1254n
-meas tran cm_end find vcm_out at=1494.5n
+* The end is read at 494 ns of the cycle, before PH_A2 falls
+meas tran cm_end find vcm_out at=1494n
 let dvcm_mv = 1000 * (cm_end - cm_start)
 print dvcm_mv
 .endc

@@ -27,7 +27,9 @@ VINP inp 0 pwl(0 {vcm} 662n {vcm} {662n+ts} {vcm+dv/2} 800n {vcm+dv/2} 801n {vcm
 + 1162n {vcm} {1162n+ts} {vcm-dv/2} 1300n {vcm-dv/2} 1301n {vcm})
 VINN inn 0 pwl(0 {vcm} 662n {vcm} {662n+ts} {vcm-dv/2} 800n {vcm-dv/2} 801n {vcm}
 + 1162n {vcm} {1162n+ts} {vcm+dv/2} 1300n {vcm+dv/2} 1301n {vcm})
-.ic v(outp)={vcm} v(outn)={vcm}
+* The SNC capacitors float at the start; a set level keeps the operating point off the
+* transient fallback
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sncp)={vcm} v(xdut.sncn)={vcm}
 
 .options reltol=1e-4
 .control

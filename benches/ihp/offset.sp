@@ -26,20 +26,27 @@ VINP inp 0 pwl(0 {vcm} 800n {vcm} 801n {vcm+dvin/2} 1300n {vcm+dvin/2} 1301n {vc
 + 1800n {vcm} 1801n {vcm+dvin/2})
 VINN inn 0 pwl(0 {vcm} 800n {vcm} 801n {vcm-dvin/2} 1300n {vcm-dvin/2} 1301n {vcm}
 + 1800n {vcm} 1801n {vcm-dvin/2})
-.ic v(outp)={vcm} v(outn)={vcm}
+
+* OPERATING POINT
+* The SNC capacitors float at the start, with PH_SNC and PH_A1 low. Starting them at vcm lets
+* the operating point converge directly, without the transient fallback.
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sncp)={vcm} v(xdut.sncn)={vcm}
 
 .options reltol=1e-4
 .control
-tran 1n 2500n
+* A 50 ns step limit lets the error control put the time points on the clock edges. The run
+* ends after the last reading, before the last PH_A2 edge.
+tran 1n 2495n 0 50n
 let vo = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 meas tran step find vin at=1200n
 meas tran step_snc find vin at=2200n
-meas tran o1 find vo at=498n
-meas tran o2 find vo at=998n
-meas tran o3 find vo at=1498n
-meas tran o4 find vo at=1998n
-meas tran o5 find vo at=2498n
+* Readings at 494 ns of each cycle, before PH_A2 falls
+meas tran o1 find vo at=494n
+meas tran o2 find vo at=994n
+meas tran o3 find vo at=1494n
+meas tran o4 find vo at=1994n
+meas tran o5 find vo at=2494n
 let drift = o2 - o1
 let gain = (o3 - o2 - drift) / step
 let drift_snc = o4 - o3

@@ -28,7 +28,7 @@ VCHB chb 0 0
 let w = 2 * pi * 3e3
 * Drawn unit counts of one half
 let cs_units = 20
-let snc_units = 1
+let snc_units = 2
 let ci_units = 40
 
 * C_S: bottom plate on INP through PH_S, top plate on VCM through PH_SE

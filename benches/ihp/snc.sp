@@ -27,7 +27,9 @@ VINP inp 0 pwl(0 {vcm} 662n {vcm} {662n+ts} {vcm+dv/2} 800n {vcm+dv/2} 801n {vcm
 + 1162n {vcm} {1162n+ts} {vcm-dv/2} 1300n {vcm-dv/2} 1301n {vcm})
 VINN inn 0 pwl(0 {vcm} 662n {vcm} {662n+ts} {vcm-dv/2} 800n {vcm-dv/2} 801n {vcm}
 + 1162n {vcm} {1162n+ts} {vcm+dv/2} 1300n {vcm+dv/2} 1301n {vcm})
-.ic v(outp)={vcm} v(outn)={vcm}
+* The SNC capacitors float at the start; a set level keeps the operating point off the
+* transient fallback
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sncp)={vcm} v(xdut.sncn)={vcm}
 
 .options reltol=1e-4
 .control
@@ -38,9 +40,10 @@ let vin = v(inp) - v(inn)
 let ci_over_cs = 2
 meas tran in_up find vin at=700n
 meas tran in_down find vin at=1200n
-meas tran o1 find vo at=498n
-meas tran o2 find vo at=998n
-meas tran o3 find vo at=1498n
+* Outputs are read at 494 ns of a cycle, before PH_A2 falls
+meas tran o1 find vo at=494n
+meas tran o2 find vo at=994n
+meas tran o3 find vo at=1494n
 let product = ci_over_cs * ((o2 - o1) - (o3 - o2)) / (in_up - in_down)
 print product
 .endc

@@ -24,7 +24,9 @@ VCHB chb 0 pulse({vdd} 0 250n {tr} {tr} {375n-250n-tr} {tp})
 * +vin and -vin differential in turn, each set after PH_S of the cycle before
 VINP inp 0 pulse({vcm+vin/2} {vcm-vin/2} 300n {tr} {tr} {tp-tr} {2*tp})
 VINN inn 0 pulse({vcm-vin/2} {vcm+vin/2} 300n {tr} {tr} {tp-tr} {2*tp})
-.ic v(outp)={vcm} v(outn)={vcm}
+* The SNC capacitors float at the start; a set level keeps the operating point off the
+* transient fallback
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sncp)={vcm} v(xdut.sncn)={vcm}
 
 .control
 tran 1n 5000n

@@ -1,5 +1,5 @@
 * core_gain: FIA core open-loop gain on reservoir A into C_SNC + C_CLS
-.param vdd={vdd} vcm={vdd/2} dv=2m cl=550f
+.param vdd={vdd} vcm={vdd/2} dv=2m cl=650f
 .param tp=500n tr=1n
 
 XDUT vdd vss vcm inp inn outp outn rst rst_b ra ra_b rb rb_b cha cha_b chb chb_b fia_core

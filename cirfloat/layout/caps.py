@@ -1,5 +1,6 @@
 """Unit capacitor array in common centroid with a dummy ring, strap wiring and a ptap guard ring."""
 
+import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -111,73 +112,65 @@ def plan(design):
     """Unit positions of the P half; the N half is its image through the array centre.
 
     Every column holds an upper and a lower segment of one top-plate net each, strapped on
-    TopMetal1 to the edge. The middle row holds C_CLS on both sides and the two C_SNC units
-    at the centre, which leave on TopMetal2.
+    TopMetal2 to the edge. The middle row holds C_CLS on both sides and the C_SNC units at the
+    centre, which leave on TopMetal2.
     """
     groups = _counts(design)
     cs, snc, cls, ci = (groups[key] for key in ("CSP", "CSNCP", "CCLSP", "CIP"))
     side = cs[0].w
     if any(cap.w != side or cap.l != side for cap in design.caps()):
         raise ArrayError(f"{design.cell}: every unit must be the same {side} um square")
-    if len(snc) != 1:
-        raise ArrayError(f"{design.cell}: the array places one C_SNC unit per half, not {len(snc)}")
     x_count = len(cs) + len(ci)
 
     # SEGMENT LENGTH AND COLUMN COUNT
-    # The middle row carries columns / 2 - 1 C_CLS units per half, the rest of C_CLS fills one
-    # column, and every other column carries one segment of each half's summing node.
+    # The middle row carries the C_SNC units and columns / 2 - len(snc) C_CLS units per half, two
+    # segments carry the rest of C_CLS, and every other segment belongs to one half's summing node.
     choice = None
     for segment in range(1, 20):
-        columns = 2 * (len(cls) - 2 * segment + 1)
-        if columns >= 6 and (columns - 2) * segment == x_count and len(cs) % 2 == 0:
+        columns = 2 * (len(cls) - 2 * segment + len(snc))
+        if (columns >= 6 and columns // 2 > len(snc) and (columns - 2) * segment == x_count
+                and len(cs) % 2 == 0):
             shape = abs(columns - (2 * segment + 1))
             if choice is None or shape < choice[2]:
                 choice = (segment, columns, shape)
     if choice is None:
-        raise ArrayError(f"{design.cell}: {len(cs)} C_S, {len(cls)} C_CLS and {len(ci)} C_I units per half "
-                         "have no common-centroid arrangement in this array")
+        raise ArrayError(f"{design.cell}: {len(cs)} C_S, {len(snc)} C_SNC, {len(cls)} C_CLS and {len(ci)} C_I "
+                         "units per half have no common-centroid arrangement in this array")
     segment, columns, _ = choice
     rows = 2 * segment + 1
     middle = segment
     centre_left = columns // 2 - 1
-
-    # COLUMN ROLES
-    # Pairs of columns mirrored about the centre alternate between A (upper segment on XP) and B
-    # (lower segment on XP); the C_CLS column goes where its centroid lands nearest the centre.
-    middle_sum = sum(range(centre_left))
-    target = len(cls) * (columns - 1) / 2
-    pairs = [(centre_left - k, columns // 2 + k) for k in range(columns // 2)]
-    candidates = [pair for pair in pairs[1:]]
-    best = min(candidates, key=lambda pair: (abs(middle_sum + 2 * segment * pair[1] - target), pair[1]))
-    cls_column = best[1]
-    roles = {}
-    toggle = True
-    for pair in pairs:
-        if pair == best:
-            continue
-        for column in pair:
-            roles[column] = "A" if toggle else "B"
-        toggle = not toggle
-
     upper = list(range(middle + 1, rows))
     lower = list(range(0, middle))
-    x_cells = [(c, r) for c, role in roles.items() for r in (upper if role == "A" else lower)]
-
-    # C_S AMONG THE SUMMING-NODE UNITS
-    # Pairs mirrored in x, one pair per row of each band, so that both C_S and C_I centre.
-    a_columns = sorted((p for p in pairs if p != best and roles[p[0]] == "A"), key=lambda p: p[0], reverse=True)
-    b_columns = sorted((p for p in pairs if p != best and roles[p[0]] == "B"), key=lambda p: p[0], reverse=True)
-    chosen = set()
-    pairs_needed = len(cs) // 2
-    if pairs_needed > 2 * segment:
+    middle_cls = [(c, middle) for c in range(columns // 2 - len(snc))]
+    snc_cells = [(centre_left - k, middle) for k in range(len(snc))]
+    if len(cs) // 2 > 2 * segment:
         raise ArrayError(f"{design.cell}: {len(cs)} C_S units are more than two per row of the array")
-    band_rows = [(r, a_columns) for r in upper] + [(r, b_columns) for r in reversed(lower)]
-    order = [band_rows[i] for i in _spread(len(band_rows))]
-    for index, (r, column_pairs) in enumerate(order[:pairs_needed]):
-        pair = column_pairs[index % len(column_pairs)]
-        chosen.update({(pair[0], r), (pair[1], r)})
-    if sum(r for _, r in chosen) != len(cs) * middle:
+
+    # SEGMENTS AND C_S
+    # Among the arrangements of the best rank, C_S takes first its share of the bridged units of
+    # the C_SNC column, which have no strap over them and so less wiring coupling, and then the
+    # spread about the centre nearest that of the whole summing node, so that C_S and C_I see a
+    # bowed gradient alike.
+    pairs = [(centre_left - k, columns // 2 + k) for k in range(columns // 2)]
+    middle_offset = sum(2 * c - (columns - 1) for c, _ in middle_cls)
+    band_rows = {"upper": upper, "lower": lower}
+    best = None
+    for rank, segments in _arrangements(pairs, segment, middle_offset):
+        if best is not None and rank > best[0][0]:
+            break
+        chosen = _cs_cells(segments, pairs, upper, lower, middle, len(cs))
+        if chosen is None:
+            continue
+        x_cells = [(c, r) for (c, band), group in segments.items() if group == "X" for r in band_rows[band]]
+        bridged = sum(1 for r in upper if (centre_left, r) in chosen)
+        key = (rank, abs(bridged * x_count - len(upper) * len(cs)),
+               abs(_spread_of(chosen, columns, middle) - _spread_of(x_cells, columns, middle)))
+        if best is None or key < best[0]:
+            best = (key, segments, chosen, x_cells)
+    if best is None:
         raise ArrayError(f"{design.cell}: C_S has no centred arrangement with {len(cs)} units")
+    _, segments, chosen, x_cells = best
 
     result = Plan(columns, rows, round(side + 2 * MIM_ENCLOSURE + METAL5_SPACE, 3), side)
     cs_names = iter(cap.name for cap in cs)
@@ -188,32 +181,115 @@ def plan(design):
         else:
             result.units.append(Unit(c, r, next(ci_names), ci[0].top, ci[0].bottom))
     cls_names = iter(cap.name for cap in cls)
-    cls_cells = [(c, middle) for c in range(centre_left)] + [(cls_column, r) for r in upper + lower]
+    cls_column = {band: c for (c, band), group in segments.items() if group == "CLS"}
+    cls_cells = middle_cls + [(cls_column["upper"], r) for r in upper] + [(cls_column["lower"], r) for r in lower]
     for c, r in cls_cells:
         result.units.append(Unit(c, r, next(cls_names), cls[0].top, cls[0].bottom))
-    result.units.append(Unit(centre_left, middle, snc[0].name, snc[0].top, snc[0].bottom))
+    for cap, (c, r) in zip(snc, snc_cells):
+        result.units.append(Unit(c, r, cap.name, cap.top, cap.bottom))
 
     # STRAPS
     # The upper segment of the C_SNC column joins its neighbour's on TopMetal1, which leaves
-    # the C_SNC column to the TopMetal2 line of C_SNC.
-    for c, role in sorted(roles.items()):
-        if role == "A" and c != centre_left:
-            result.straps.append(Strap(cs[0].top, [(c, r) for r in upper], "up"))
-            if c == centre_left + 1:
-                result.bridges += [((centre_left, r), (c, r)) for r in upper]
-    result.straps.append(Strap(cls[0].top, [(cls_column, r) for r in upper], "up"))
-    result.straps.append(Strap(cls[0].top, [(c, middle) for c in reversed(range(centre_left))], "left"))
-    for c, role in sorted(roles.items()):
-        if role == "B":
-            # The lower segments of B columns are the P half's; they leave downwards, which the
-            # N half's upper segments mirror
-            result.straps.append(Strap(cs[0].top, [(c, r) for r in reversed(lower)], "down"))
-    result.straps.append(Strap(cls[0].top, [(cls_column, r) for r in reversed(lower)], "down"))
-    result.straps.append(Strap(snc[0].top, [(centre_left, middle)], "up"))
+    # the C_SNC column to the TopMetal2 line of C_SNC. Upper segments leave upwards and lower
+    # segments downwards, which the N half mirrors.
+    nets = {"X": cs[0].top, "CLS": cls[0].top}
+    for band, direction in (("upper", "up"), ("lower", "down")):
+        cells = upper if band == "upper" else list(reversed(lower))
+        for group in ("X", "CLS"):
+            for c in sorted(c for (c, b), g in segments.items() if (b, g) == (band, group)):
+                if (c, band) == (centre_left, "upper"):
+                    result.bridges += [((centre_left, r), (centre_left + 1, r)) for r in upper]
+                    continue
+                result.straps.append(Strap(nets[group], [(c, r) for r in cells], direction))
+        if band == "upper":
+            result.straps.append(Strap(cls[0].top, list(reversed(middle_cls)), "left"))
+    result.straps.append(Strap(snc[0].top, snc_cells, "up"))
 
     if len(list(cs_names)) or len(list(ci_names)) or len(list(cls_names)):
         raise ArrayError(f"{design.cell}: units left over after placement")
     return result
+
+
+def _arrangements(pairs, segment, middle_offset):
+    """Ranks and segments of the P half as {(column, band): "X" or "CLS"}, best first.
+
+    The P half owns two of the four segments of a column pair: both upper (A), both lower (B)
+    or one whole column. Pairs that are not whole columns alternate between A and B outwards
+    from the centre pair, which stays A on the summing node for the C_SNC line. One upper and
+    one lower segment take the rest of C_CLS. The summing node must centre exactly, and C_CLS
+    comes as near the centre as it can, in one column where possible.
+    """
+    columns = 2 * len(pairs)
+
+    def offset(column):     # half pitches from the array centre
+        return 2 * column - (columns - 1)
+
+    found = []
+    for kinds in itertools.product(("AB", "left", "right"), repeat=len(pairs) - 1):
+        owned = []
+        toggle = True
+        for (left, right), kind in zip(pairs, ("AB",) + kinds):
+            if kind == "AB":
+                band = "upper" if toggle else "lower"
+                owned += [(left, band), (right, band)]
+                toggle = not toggle
+            else:
+                column = left if kind == "left" else right
+                owned += [(column, "upper"), (column, "lower")]
+        if 2 * sum(1 for _, band in owned if band == "upper") != len(owned):
+            continue
+        total = sum(offset(c) for c, _ in owned)
+        whole = len(kinds) - kinds.count("AB")
+        for up in (cell for cell in owned[2:] if cell[1] == "upper"):
+            for down in (cell for cell in owned[2:] if cell[1] == "lower"):
+                if total - offset(up[0]) - offset(down[0]) != 0:
+                    continue
+                error = abs(middle_offset + segment * (offset(up[0]) + offset(down[0])))
+                segments = {cell: "CLS" if cell in (up, down) else "X" for cell in owned}
+                found.append(((error, up[0] != down[0], whole), len(found), segments))
+    return [(rank, segments) for rank, _, segments in sorted(found, key=lambda entry: entry[:2])]
+
+
+def _cs_cells(segments, pairs, upper, lower, middle, count):
+    """C_S cells of the P half in mirrored pairs of summing-node units, one pair a row, or None."""
+    a_columns = [pair for pair in pairs if all(segments.get((c, "upper")) == "X" for c in pair)]
+    b_columns = [pair for pair in pairs if all(segments.get((c, "lower")) == "X" for c in pair)]
+    band_rows = [(r, a_columns) for r in upper if a_columns] + [(r, b_columns) for r in reversed(lower) if b_columns]
+    needed = count // 2
+    spare = len(band_rows) - needed
+    if spare < 0:
+        return None
+
+    # Rows left out come in pairs mirrored about the middle row, so that C_S stays centred, and at
+    # the distances that keep its spread in y that of the whole band
+    if spare:
+        distances = [d for d in range(1, len(upper) + 1)
+                     if {middle + d, middle - d} <= {r for r, _ in band_rows}]
+        band_square = sum((r - middle) ** 2 for r, _ in band_rows)
+        options = itertools.combinations(distances, spare // 2) if spare % 2 == 0 else []
+        dropped = min(options, key=lambda ds: abs(len(band_rows) * 2 * sum(d * d for d in ds) - spare * band_square),
+                      default=None)
+        if dropped is None:
+            return None
+        band_rows = [(r, column_pairs) for r, column_pairs in band_rows if abs(r - middle) not in dropped]
+
+    # Pairs mirrored in x, so that both C_S and C_I centre
+    chosen = set()
+    order = [band_rows[i] for i in _spread(len(band_rows))]
+    for index, (r, column_pairs) in enumerate(order):
+        # The bands take turns in the order, so an even number of pairs is stepped through by
+        # half the index, or every other pair would be left out
+        step = index if len(column_pairs) % 2 else index // 2
+        pair = column_pairs[step % len(column_pairs)]
+        chosen.update({(pair[0], r), (pair[1], r)})
+    if sum(r for _, r in chosen) != count * middle:
+        return None
+    return chosen
+
+
+def _spread_of(cells, columns, middle):
+    """Mean square distance of cells from the array centre, in square pitches."""
+    return sum(((2 * c - (columns - 1)) / 2) ** 2 + (r - middle) ** 2 for c, r in cells) / len(cells)
 
 
 def _spread(count):
@@ -374,6 +450,11 @@ def draw(design):
         end = exit_y if sign > 0 else height - exit_y
         draw2.box("topmetal2", x - TOPMETAL2_HALF, min(y, end) - TOPMETAL2_HALF, x + TOPMETAL2_HALF,
                   max(y, end) + TOPMETAL2_HALF, strap.net)
+        # Further C_SNC units join the first along the middle row
+        beside = [centre(*cell)[0] + shift for cell in strap.cells if cell[1] == strap.cells[0][1]]
+        if len(beside) > 1:
+            draw2.box("topmetal2", min(beside) - TOPMETAL2_HALF, y - TOPMETAL2_HALF, max(beside) + TOPMETAL2_HALF,
+                      y + TOPMETAL2_HALF, strap.net)
         drop_x = x - sign * EXIT_OFFSET
         _exit(draw2, (x, end), (drop_x, end), strap.net)
         target = bus_y(strap.net, strap.exit)

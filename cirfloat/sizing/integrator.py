@@ -36,6 +36,14 @@ SETTLING_TAUS = 7
 # there. Loop switches at 14 raised cls_gain at ss_cold from 45 to 54 dB, but the supply at
 # ff_hot from 13.3 to 14.3 uA on the schematic, before any wiring, so they keep 7.
 RESET_TAUS = 14
+# In PH_A1 C_CLS takes the estimate from the FIA output through its top and bottom switches in
+# series, while that output still moves, so it lags by R*C*dV/dt rather than by a settled
+# exponential. With the pair at 7 time constants the loop gain measured 37.8 dB at ss_cold, and
+# 40.5 dB at 14 with the top switch wider still. The series switches of PH_A2 inject a share
+# of their channel charge that follows the output into the held output as PH_A2 ends. At 4 time
+# constants instead of 7 the loop gain rose by 0.7 dB at ss_cold.
+ESTIMATE_TAUS = 14
+SERIES_TAUS = 4
 RAIL_DROP_SHARE = 0.1           # rail switch drop at the phase's peak current, share of VDD
 SWITCH_LENGTH_FACTOR = 1.0      # switches at the kit's shortest table length
 SWITCH_STEP_UM = 0.1
@@ -46,10 +54,13 @@ INPUT_MAX_W_UM = 40.0
 REPLICA_LENGTHS_UM = (1.0, 2.0)  # replica diodes; the longer one halves the start current
 OFFSET_SHARE = 0.5              # share of the offset limit given to the input pair
 OFFSET_LIMIT_MV = 12.0
-C_C_CANDIDATES_FF = (600.0, 800.0, 1000.0, 1200.0)
+C_C_CANDIDATES_FF = (600.0, 800.0, 1000.0, 1200.0, 1600.0, 2000.0)
 C_RES_CANDIDATES_FF = (3000.0, 3500.0, 4000.0, 4500.0, 5000.0, 6000.0)
 C_CLS_UNITS = tuple(range(6, 41, 2))
 CLS_TARGET_DB = 41.0            # the 40 dB row with 1 dB of margin
+LOOP_TARGET_DB = 40.0           # loop_dc_gain row, on the finite-gain form of A_eff
+SNC_UNIT_MISS = 0.15            # whole C_SNC units against C_X/A_OP
+MIN_SNC_WINDOW_NS = 20.0
 PHASE_GAIN_TARGET = 16.0
 SUPPLY_LIMIT_UA = 15.0
 PARASITIC_SUM_FF = 30.0         # summing-node wiring, estimate
@@ -80,10 +91,17 @@ class Result:
     checks: list = field(default_factory=list)
     seconds: dict = field(default_factory=dict)
     traces: dict = field(default_factory=dict)     # (corner, phase) -> Trace, for the plots
+    snc_closure: dict = field(default_factory=dict)
+    snc_network: object = None      # (table, A_OP) -> C_X of PH_SNC
 
 
 def _key(sizes):
     return sizes.input_n, sizes.replica_n
+
+
+def _geometric_mean(values):
+    values = list(values)
+    return math.exp(sum(math.log(value) for value in values) / len(values))
 
 
 def _round_up(value, step):
@@ -180,13 +198,16 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
     typical = tables["tt"]
 
     # FEEDBACK NETWORK
-    def gate_side(table, c_c):
+    def gate_side(table, c_c, miller=0.0):
+        """Capacitance that the floating gates put on the summing node, where the FIA output
+        has moved miller times the summing node against it and pushes charge back through C_gd."""
         w, l = chosen.input_n
         bias = biases[_key(chosen), table.corner]
         gates = 0.0
         for kind, vgs in (("nmos", bias.vbn), ("pmos", table.vdd - bias.vbp)):
             cgg = table.value(kind, "cgg", w, l, vgs, table.vdd / 2)
-            gates += c_c * cgg / (c_c + cgg)
+            cgd = table.value(kind, "cgd", w, l, vgs, table.vdd / 2)
+            gates += c_c * (cgg + miller * cgd) / (c_c + cgg)
         return gates
 
     def network(table, c_c, units_cls, units_snc):
@@ -199,7 +220,9 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
         c_out = series + NEXT_STAGE_FF * 1e-15
         beta2 = beta1 * c_cls / (c_cls + c_out)
         parasitic = PARASITIC_OUT_FF * 1e-15
-        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "beta1": beta1, "beta2": beta2,
+        floating = c_int * NEXT_STAGE_FF * 1e-15 / (c_int + NEXT_STAGE_FF * 1e-15)
+        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "c_floating": floating, "beta1": beta1,
+                "beta2": beta2,
                 "load_snc": c_snc + c_cls + parasitic, "load_a1": c_cls + series + parasitic,
                 "load_a2": c_cls * c_out / (c_cls + c_out) + parasitic}
 
@@ -229,17 +252,29 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
         values = grid[c_c, c_res, name, phase][which]
         return float(np.interp(1 / load, (1 / loads)[::-1], np.array(values)[::-1]))
 
-    def evaluate(c_c, c_res, units_cls):
+    def evaluate(c_c, c_res, units_cls, units=None):
         rows = {}
         for name, table in tables.items():
-            net = network(table, c_c * 1e-15, units_cls, units_snc)
+            net = network(table, c_c * 1e-15, units_cls, units_snc if units is None else units)
             a_snc = gain_at(c_c, c_res, name, "PH_SNC", net["load_snc"])
             a1 = gain_at(c_c, c_res, name, "PH_A1", net["load_a1"])
             a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
             a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
+
+            # In PH_SNC the output floats on C_I against the next stage, C_SNC hangs on the FIA
+            # output, and the FIA output moves A_OP times the summing node. When the loop state
+            # is held at the end of PH_A2, C_SNC is off the summing node and the FIA output still
+            # carries what the PH_A1 estimate left, grown by beta1/beta2 because C_CLS gives up
+            # charge to the output load as the FIA output moves.
+            wiring = (c_s + PARASITIC_SUM_FF) * 1e-15
+            left = a_eff * net["beta1"] / net["beta2"] / (1 + net["beta1"] * abs(a1))
+            net["c_x_snc"] = wiring + gate_side(table, c_c * 1e-15, abs(a_snc)) + net["c_floating"]
+            net["c_held"] = wiring + gate_side(table, c_c * 1e-15, left)
+            loop = theory.loop_transfer(c_s * 1e-15, c_i * 1e-15, net["c_held"], NEXT_STAGE_FF * 1e-15, a_eff)
             charge = sum(gain_at(c_c, c_res, name, phase, net[load], which=1)
                          for phase, load in (("PH_SNC", "load_snc"), ("PH_A1", "load_a1"), ("PH_A2", "load_a2")))
-            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff, reservoir_ua=charge * 1e15 / spec.period_ns)
+            rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=a_eff, loop_dc=loop[2],
+                              reservoir_ua=charge * 1e15 / spec.period_ns)
         return rows
 
     best = None
@@ -248,22 +283,65 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
             for units_cls in C_CLS_UNITS:
                 rows = evaluate(c_c, c_res, units_cls)
                 worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
-                # Least reservoir current first, then the smaller capacitors for area
+                worst_loop = min(20 * math.log10(row["loop_dc"]) for row in rows.values())
+                # Least reservoir current first, then the best loop gain, then the smaller
+                # capacitors for area. C_C costs area but hardly any current, and on the
+                # schematic it raised the loop gain by 1.5 dB at tt from 600 to 1000 fF.
                 reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
-                cost = (round(reservoir_ua, 2), c_res, c_c, units_cls)
+                cost = (round(reservoir_ua, 1), -round(worst_loop, 1), c_res, c_c, units_cls)
                 feasible = worst_eff >= CLS_TARGET_DB
                 key = (not feasible, cost if feasible else -worst_eff)
                 if best is None or key < best[0]:
                     best = (key, c_c, c_res, units_cls, rows, worst_eff)
     _, c_c, c_res, units_cls, rows, worst_eff = best
+    worst_loop = min(20 * math.log10(row["loop_dc"]) for row in rows.values())
     replica_ua = max(2 * biases[_key(chosen), name].current * 1e6 for name in tables)
     supply_ua = max(row["reservoir_ua"] for row in rows.values()) + replica_ua
     progress(f"size {kit.name}: {chosen.replica_n[1]} um replica: C_C {c_c:.0f} fF, C_RES {c_res:.0f} fF, "
              f"C_CLS {units_cls} units, C_SNC {units_snc} unit, worst A_eff {worst_eff:.1f} dB, "
+             f"worst loop gain {worst_loop:.1f} dB, "
              f"reservoirs and replica {supply_ua:.1f} uA")
     return {"sizes": chosen, "units_snc": units_snc, "c_c": c_c, "c_res": c_res, "units_cls": units_cls,
-            "rows": rows, "worst_eff": worst_eff, "feasible": worst_eff >= CLS_TARGET_DB, "supply_ua": supply_ua}
+            "evaluate": lambda units: evaluate(c_c, c_res, units_cls, units),
+            "c_x_snc": lambda table, gain: ((c_s + PARASITIC_SUM_FF) * 1e-15 + gate_side(table, c_c * 1e-15, gain)
+                                            + network(table, c_c * 1e-15, units_cls, 1)["c_floating"]),
+            "rows": rows, "worst_eff": worst_eff, "worst_loop": worst_loop, "feasible": worst_eff >= CLS_TARGET_DB,
+            "supply_ua": supply_ua}
 
+
+
+def close_snc(product, units, start, stop):
+    """C_SNC count and PH_SNC start for C_SNC*A_OP = C_X.
+
+    product(units, window_ns) gives the geometric mean over the corners of C_SNC*A_OP/C_X and
+    of A_OP. The count is the nearest whole one to C_X/A_OP on the full window. Where that
+    misses by more than SNC_UNIT_MISS, the next count up is taken and PH_SNC starts later,
+    which lowers A_OP onto it. Where even the shortest window can't get there, the nearest
+    count keeps the full window and the miss stands; a unit of its own size is not built.
+    """
+    for _ in range(4):
+        value, a_op = product(units, stop - start)
+        target = units / value
+        closest = max(1, round(target))
+        if closest == units:
+            break
+        units = closest
+    closure = {"units_at_full_window": target}
+    latest = stop - MIN_SNC_WINDOW_NS
+    if abs(units / target - 1) > SNC_UNIT_MISS and product(math.ceil(target), stop - latest)[0] <= 1:
+        units = math.ceil(target)
+        early, late = start, latest
+        while late - early > 0.5:
+            middle = (early + late) / 2
+            if product(units, stop - middle)[0] > 1:
+                early = middle
+            else:
+                late = middle
+        start = float(round(early))
+        value, a_op = product(units, stop - start)
+        target = units / value
+    closure.update(units_target=target, units=units, miss=units / target - 1, a_op=a_op, window_ns=[start, stop])
+    return closure
 
 
 def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=None):
@@ -343,10 +421,32 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
                                              item["supply_ua"] if item["feasible"] else -item["worst_eff"]))
     chosen, units_snc, c_c, c_res, units_cls = (choice[name] for name in ("sizes", "units_snc", "c_c", "c_res",
                                                                           "units_cls"))
-    network_rows = choice["rows"]
     progress(f"size {kit.name}: chose {chosen.input_n[0]}/{chosen.input_n[1]} um inputs on a "
              f"{chosen.replica_n[1]} um replica")
     seconds["search"] = round(time.monotonic() - started - sum(seconds.values()), 1)
+
+    # SNC CLOSURE
+    # C_SNC = C_X/A_OP, with C_X of the PH_SNC network and A_OP at the geometric mean of the
+    # corners. C_SNC loads PH_SNC, so A_OP is taken again for each count.
+    def snc_product(units, window):
+        """Geometric mean over the corners of units*unit*A_OP/C_X, with C_X taken at that A_OP."""
+        products, gains = [], []
+        for name, table in tables.items():
+            load = network_rows[name]["load_snc"] - network_rows[name]["c_snc"] + units * unit * 1e-15
+            gain = abs(phase_gain(table, chosen, biases[_key(chosen), name], c_res * 1e-15, load, window,
+                                  c_c=c_c * 1e-15, curve=curves[_key(chosen), name]).gain)
+            products.append(units * unit * 1e-15 * gain / choice["c_x_snc"](table, gain))
+            gains.append(gain)
+        return _geometric_mean(products), _geometric_mean(gains)
+
+    start, stop = phases["PH_SNC"][0]
+    network_rows = choice["evaluate"](units_snc)
+    snc_closure = close_snc(lambda units, window: snc_product(units, window * 1e-9), units_snc, start, stop)
+    units_snc = snc_closure["units"]
+    phases["PH_SNC"] = [[snc_closure["window_ns"][0], stop]]
+    network_rows = choice["evaluate"](units_snc)
+    progress(f"size {kit.name}: C_SNC {units_snc} units against C_X/A_OP = {snc_closure['units_target']:.2f} units "
+             f"(A_OP {snc_closure['a_op']:.2f}) with PH_SNC from {snc_closure['window_ns'][0]:g} to {stop:g} ns")
 
     # SWITCHES
     vdd = typical.vdd
@@ -404,8 +504,12 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
             # The summing node carries both coupling capacitors while the gates are held at their bias
             "top_plate": size_switch(tables, ("nmos", "pmos"), middle, summing_reset, top, taus=RESET_TAUS),
             "transfer": size_switch(tables, ("nmos", "pmos"), middle, c_s * 1e-15, transfer),
-            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset),
-            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level),
+            # C_CLS is reset, and takes the estimate, through its top and its bottom switch in series
+            "cls_reset": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, reset, share=0.5),
+            "cls_estimate": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, transfer,
+                                        share=0.5, taus=ESTIMATE_TAUS),
+            "cls_series": size_switch(tables, ("nmos", "pmos"), middle, units_cls * unit * 1e-15, level,
+                                      taus=SERIES_TAUS),
             "snc": size_switch(tables, ("nmos", "pmos"), middle, units_snc * unit * 1e-15, _duration(phases, "PH_SNC"),
                                taus=RESET_TAUS),
             "estimate": size_switch(tables, ("nmos", "pmos"), middle,
@@ -414,7 +518,8 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
             "switch_length": short,
         },
     }
-    result = Result(kit.name, spec, sizes, integrator, phases, seconds=seconds)
+    result = Result(kit.name, spec, sizes, integrator, phases, seconds=seconds, snc_closure=snc_closure,
+                    snc_network=choice["c_x_snc"])
     predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, row_loads)
     result.seconds["predict"] = round(time.monotonic() - started - sum(result.seconds.values()), 1)
     result.seconds["total"] = round(time.monotonic() - started, 1)
@@ -456,9 +561,12 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
     unit = result.integrator["unit_ff"]
     c_s = result.integrator["units"]["c_s"] * unit * 1e-15
     c_snc = result.integrator["units"]["c_snc"] * unit * 1e-15
+    c_i = result.integrator["units"]["c_i"] * unit * 1e-15
     frequency = 1e9 / spec.period_ns
     core_load = (bench_load_ff if bench_load_ff is not None else sizes.c_load) * 1e-15
     row_loads = row_loads or {}
+    # The core bench keeps the baseline PH_SNC window, whatever the SNC closure made of it
+    core_window = _duration(_scaled_phases(spec), "PH_SNC")
     per_corner = {}
     row_gains = {row: {} for row in row_loads}
     for name, table in tables.items():
@@ -467,7 +575,7 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
         traces = {}
         for phase, load in (("PH_SNC", net["load_snc"]), ("PH_A1", net["load_a1"]), ("PH_A2", net["load_a2"]),
                             ("core", core_load)):
-            duration = _duration(result.phases, "PH_SNC" if phase == "core" else phase)
+            duration = core_window if phase == "core" else _duration(result.phases, phase)
             traces[phase] = phase_gain(table, sizes, bias, sizes.c_res * 1e-15, load, duration, curve=curve)
         result.traces.update({(name, phase): trace for phase, trace in traces.items()})
         core = traces["core"]
@@ -477,7 +585,7 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
         # Core bench at the rows' other loads, on the same reservoir and window
         for row, load in row_loads.items():
             row_gains[row][name] = phase_gain(table, sizes, bias, sizes.c_res * 1e-15, load["load_ff"] * 1e-15,
-                                              _duration(result.phases, "PH_SNC"), curve=curve).gain
+                                              core_window, curve=curve).gain
 
         # Supply terms, A
         reservoir = frequency * sum(traces[phase].charge for phase in ("PH_SNC", "PH_A1", "PH_A2"))
@@ -501,7 +609,8 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
         start = curve[1][0]
         share_n = start[1] / (start[1] + start[2])
         sigma = math.sqrt((share_n * a_vt["nmos"]) ** 2 + ((1 - share_n) * a_vt["pmos"]) ** 2) / math.sqrt(w * l)
-        r = theory.offset_factor(c_snc, abs(traces["PH_SNC"].gain), net["c_sum"])
+        c_x_snc = result.snc_network(table, abs(traces["PH_SNC"].gain))
+        r = theory.offset_factor(c_snc, abs(traces["PH_SNC"].gain), c_x_snc)
 
         # Common-mode drift bound: half of each output reset switch's channel charge on the
         # load with no cancellation between NMOS and PMOS, and the rail switch leakage of a
@@ -523,15 +632,21 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
         gamma = core.n_eff / 2
         ktc = theory.ktc_v2(c_s, table.temp + 273.15)
         fia = theory.integrator_noise_v2(c_s, table.temp + 273.15, gamma)
-        product = c_snc * abs(traces["PH_SNC"].gain) / c_s
+        product = c_snc * abs(traces["PH_SNC"].gain) / c_x_snc
         residual = 2 * ktc * (1 - product) ** 2
+        # Loop of the integrator on the finite-gain form of A_eff, with the summing node held
+        a_eff = theory.cls_gain(abs(traces["PH_A1"].gain), abs(traces["PH_A2"].gain), net["beta1"], net["beta2"])
+        pole, loop_gain, loop_dc = theory.loop_transfer(c_s, c_i, net["c_held"], NEXT_STAGE_FF * 1e-15, a_eff)
+
         per_corner[name] = {
             "vdd": table.vdd, "replica_ua": bias.current * 1e6, "vbn": bias.vbn, "vbp": bias.vbp,
             "core_gain": core.gain, "core_n_eff": core.n_eff, "core_eq5": -eq5,
             "core_start_ua": core.start_current * 1e6, "core_reservoir_end": core.reservoir[-1],
             "a_snc": traces["PH_SNC"].gain, "a1": traces["PH_A1"].gain, "a2": traces["PH_A2"].gain,
             "beta1": net["beta1"], "beta2": net["beta2"],
-            "a_eff": theory.cls_gain(abs(traces["PH_A1"].gain), abs(traces["PH_A2"].gain), net["beta1"], net["beta2"]),
+            "a_eff": a_eff,
+            "c_x_snc_ff": c_x_snc * 1e15, "c_held_ff": net["c_held"] * 1e15,
+            "loop_pole": pole, "loop_gain": loop_gain, "loop_dc_gain_db": 20 * math.log10(loop_dc),
             "intrinsic_gain_end_a1": traces["PH_A1"].end_gm_over_gds,
             "a_eff_settled": theory.cls_gain(
                 theory.settled_gain(traces["PH_A1"].gain, net["beta1"], traces["PH_A1"].end_gm_over_gds),
@@ -570,6 +685,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
             factor=UNBUILT_FACTOR)
     _figure(result, "cls_gain.a_eff_db", "cls_gain", "dB",
             {k: 20 * math.log10(v) for k, v in each("a_eff").items()}, factor=UNBUILT_FACTOR)
+    _figure(result, "transfer.dc_gain_db", "loop_dc_gain", "dB", each("loop_dc_gain_db"), factor=UNBUILT_FACTOR)
+    _figure(result, "transfer.leak_pct", "loop_dc_gain", "%", {k: 100 * (1 - v) for k, v in each("loop_pole").items()},
+            factor=UNBUILT_FACTOR)
+    _figure(result, "transfer.gain_error_pct", "loop_dc_gain", "%",
+            {k: 100 * (1 - v * c_i / c_s) for k, v in each("loop_gain").items()}, factor=UNBUILT_FACTOR)
     _figure(result, "noise.snc_benefit_db", "snc_noise", "dB", each("snc_benefit_db"), factor=UNBUILT_FACTOR)
     _figure(result, "cm_drift.dvcm_mv", "cm_drift", "mV", {k: 0.0 for k in per_corner},
             bound=max(each("cm_drift_mv").values()))
@@ -594,6 +714,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
                               "unit": unit_text, "ok": judge(value, limit, sense)})
 
     check("worst cls_gain, finite-gain form (dB)", min(20 * math.log10(v) for v in each("a_eff").values()), CLS_TARGET_DB, "min", "dB")
+    check("worst loop DC gain, finite-gain form (dB)", min(each("loop_dc_gain_db").values()), LOOP_TARGET_DB, "min",
+          "dB")
+    closure = result.snc_closure
+    check(f"C_SNC of {closure['units']} units against C_X/A_OP = {closure['units_target']:.3g} units, miss",
+          abs(closure["miss"]), SNC_UNIT_MISS, "max", "")
     check("worst PH_SNC gain", min(abs(r["a_snc"]) for r in per_corner.values()), PHASE_GAIN_TARGET, "min", "V/V")
     check("worst core gain (dB)", min(20 * math.log10(abs(v)) for v in core.values()), 18.0, "min", "dB")
     check("supply current", max(v["supply_ua"]["total"] for v in per_corner.values()), SUPPLY_LIMIT_UA, "max", "uA")

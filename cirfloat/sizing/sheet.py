@@ -104,6 +104,7 @@ def sheet(result):
         "figures": result.figures,
         "sizes": {"core": result.sizes.as_mapping(), "integrator": result.integrator},
         "phases_ns": result.phases,
+        "snc_closure": result.snc_closure,
         "corners": result.corners,
         "checks": result.checks,
         "seconds": result.seconds,

@@ -3,15 +3,16 @@ unit_ff: 49.99
 unit_side_um: 5.72
 units:
   c_s: 20
-  c_snc: 1
+  c_snc: 2
   c_cls: 16
   c_i: 40
 switches_um:
   input: 6.1
-  top_plate: 11.1
+  top_plate: 15.4
   transfer: 4.6
-  cls_reset: 3.2
-  cls_series: 3.8
-  snc: 1.2
+  cls_reset: 5.2
+  cls_estimate: 9.1
+  cls_series: 2.7
+  snc: 2.0
   estimate: 4.2
   switch_length: 0.13
