@@ -1,14 +1,14 @@
 Design review findings
 ======================
 
-The first integrator of cirfloat is a fully differential switched-capacitor stage around a floating inverter amplifier (FIA). The FIA draws its charge from a reservoir switched onto the floating rails RP and RN, and the stage uses correlated level shifting (CLS) and sampling noise cancellation (SNC) through a shared C_SNC. A review of the plan, "Design review of the first plan", raised nine findings against it, and a second review, "Review of the gain measurement and the capacitor placement", four more after the first core was signed off. They concern the gain of the FIA and of the two CLS phases, the offset row under SNC, the output range on SG13G2, the budget of the C_SNC ratio, the CI run time, and the way benches and the agreement test read their figures. The plan was corrected for each of them, and we keep the findings here beside the part of the project that carries each one.
+The first integrator of cirfloat is a fully differential switched-capacitor stage around a floating inverter amplifier (FIA). The FIA draws its charge from a reservoir switched onto the floating rails RP and RN, and the stage uses correlated level shifting (CLS) and sampling noise cancellation (SNC) through a shared C_SNC. A review of the plan, "Design review of the first plan", raised nine findings against it, a second review, "Review of the gain measurement and the capacitor placement", four more after the first core was signed off, and a third, "Review of the loop row, the SNC closure, the engine's reach and the CI budget", five more after the integrator's schematic landed. They concern the gain of the FIA and of the two CLS phases, the offset row under SNC, the output range on SG13G2, the budget of the C_SNC ratio, the CI run time, and the way benches and the agreement test read their figures. The plan was corrected for each of them, and we keep the findings here beside the part of the project that carries each one.
 
 Status
 ------
 
 The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift and supply) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``), and the layout check passes on it. The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift, supply, transfer and transfer_check) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``), and the layout check passes on it. The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
@@ -58,13 +58,13 @@ Findings
      - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
      - medium
      - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The maze router is not built (``open:layout:maze_router``).
-     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.117% and +0.015% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. It puts the summing-node pairs over their 2 fF limit (4.06 fF to OUTP, 2.10 fF to SBP) and C_SNC at 0.168 fF against 0.1 fF, where Magic gives 0.095 fF; ``doc/fia_caps.md`` gives the analysis. The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.081% and +0.026% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.14 fF, XP to SBP 1.90 fF) and C_SNC at 0.285 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.168 fF; ``doc/fia_caps.md`` gives the analysis. The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
    * - 7
      - The agreement test cannot see a factor of 2 or a sign on dB figures
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
      - medium
      - Benches print signed linear gains beside the dB figures, and comparisons are made in signed linear units. Zero-centred figures are held to a predicted bound. The signed figure snc.product is held by the stretch row snc_match (0.7 to 1.3).
-     - ``benches/ihp/core_gain.sp`` and ``fia_gain.sp`` print the signed a_op beside a_op_db, and ``cls_gain.sp`` the signed a_eff. ``cirfloat/agreement.py`` compares in signed linear units, and ``tests/test_agreement.py`` holds the unit cases (24.6 against 18.5 dB fails, against 19.0 passes, −17 against +17 fails, a missing or garbled figure fails). ``tests/test_snc_polarity.py`` applies ``tests/faults/snc_polarity.patch`` to a copy, measures snc.product at tt on both netlists and holds that the product changes sign and that the swapped one fails the agreement comparison. snc_match is measured on the schematic and missed (0.14 to 0.64, ``open:ihp:stretch:snc_match``).
+     - ``benches/ihp/core_gain.sp`` and ``fia_gain.sp`` print the signed a_op beside a_op_db, and ``cls_gain.sp`` the signed a_eff. ``cirfloat/agreement.py`` compares in signed linear units, and ``tests/test_agreement.py`` holds the unit cases (24.6 against 18.5 dB fails, against 19.0 passes, −17 against +17 fails, a missing or garbled figure fails). ``tests/test_snc_polarity.py`` applies ``tests/faults/snc_polarity.patch`` to a copy, measures snc.product at tt on both netlists and holds that the product changes sign and that the swapped one fails the agreement comparison. snc_match is measured on the schematic and met (1.04 to 1.17, ``open:ihp:stretch:snc_match`` until the layout exists).
    * - 8
      - The fia_gain reading depends on where the step falls
      - The FIA collects 85% of its gain in the first 2 ns after PH_SNC rises. A step at 205 ns reads 15.1 dB and fails the 18 dB row on a good design, and dividing by ΔV_in instead of ΔV_X loses another 0.8 dB.
@@ -94,15 +94,46 @@ Findings
      - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.21 = 7.13 µm, not 7 µm, and the array with its dummy ring takes about 11400 µm². With the core's channels the integrator comes to about 23100 µm² against the 20000 µm² stretch row.
      - medium
      - The budget uses the 7.13 µm pitch, and the area row stays a stretch row with its figure until the devices and routing are compacted under the capacitors.
-     - fia_caps is drawn at 7.13 µm and signoff reports its area, 13816 µm², of which the dummy ring and the units inside it take 10530 µm² and the exits and the guard ring the rest (``doc/fia_caps.md``). The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
+     - fia_caps is drawn at 7.13 µm and signoff reports its area, 13969 µm² with two C_SNC units (``doc/fia_caps.md``). The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
    * - 13
      - fia_caps held to the whole ratio budget
      - The integrator adds up to 0.1 fF of routed coupling on C_SNC (0.2%), and wiring capacitance stays fixed while cap_cmim falls to 0.9 of nominal at bcs, so an array at +0.40% reads +0.60 to +0.67% in the integrator.
      - medium
      - fia_caps has its own rows caps_ratio_snc and caps_ratio_gain at ±0.25% on all three corners.
-     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps: −0.096 to −0.117% and +0.012 to +0.015% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
+     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps with two C_SNC units: −0.066 to −0.081% and +0.022 to +0.026% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
 
-The same findings apply to SKY130. There the signoff row core_gain is met on the extracted fia_core at every corner (26.24, 26.08 and 25.60 dB at tt, ss_cold and ff_hot), and ``make agreement`` holds it against the engine's integrated prediction (measured over predicted 0.83 to 0.90), which covers findings 2 and 5 for the core alone. The core has the split, capacitively biased gates of finding 5 on SKY130 too, where they give each input device its own bias at ss_cold (1.62 V, −40 °C), the headroom case of the plan. The output range at ff_hot and the CLS gain need the SKY130 integrator, so the other rows and every fault stand open under the ``fia_sky130`` and ``open:sky130`` keys.
+   * - 14
+     - An infeasible default spec would stop CI before signoff
+     - The SKY130 default's cheapest design that meets the gain drew 17.7 µA at ff_hot against 15 µA. A ``size`` that exits non-zero on it stops ``make`` in its build stage, SG13G2 included.
+     - high
+     - ``size`` writes its best design with the missed figures marked and exits 0.
+     - ``python -m cirfloat size`` lists the missed checks and exits 0; the SKY130 supply row stands in ``signoff/pending`` (``fia_sky130:spec:supply_current``). ``size --strict`` is not built yet.
+   * - 15
+     - The loop row is not A_eff
+     - For a finite-gain integrator g/(1 − p) = A·C_S/C_X, so A_eff = 193 gives 42.8 dB and the engine's 41 dB A_eff target predicts 38.1 to 38.8 dB for the loop.
+     - medium
+     - The transfer bench and the project's own row loop_dc_gain (≥ 40 dB at every corner). The engine predicts p, g and g/(1 − p) with C_X, including C_I in series with the output load and the charge the FIA output pushes back through C_gd.
+     - loop_dc_gain in ``signoff/fia_ihp.toml``, met on the schematic at 41.07, 40.55 and 42.47 dB (``fia_ihp:spec:loop_dc_gain`` until the layout exists). ``transfer_check`` reads the pole from a decay and g from one step (0.99564 and 0.4966 against 0.99561 and 0.49644 from the fit at tt). The engine's finite-gain prediction reads 36.0 to 36.6 dB and stands as a listed miss in ``make agreement`` (``doc/engine.md``).
+   * - 16
+     - SNC closure used C_S where the cancellation needs C_X
+     - C_SNC = C_S/A_OP gives a product of C_S/C_X, 0.63 at tt and ff_hot on the schematic.
+     - medium
+     - C_SNC = C_X/A_OP after the search, with A_OP at the geometric mean of the corners, and the PH_SNC window moved where whole units miss by more than 15%, never C_RES.
+     - ``cirfloat/sizing/integrator.py`` (``close_snc``) and its unit cases in ``tests/test_sizing.py``. Two units on SG13G2, 5% from C_X/A_OP; snc.product 1.13, 1.04 and 1.17 on the schematic. On SKY130 one unit misses by 27% and no window reaches two, which the sheet reports as a missed check.
+   * - 17
+     - The transfer fit can be fooled by its input
+     - An alternating ±80 mV input gives a condition number of about 1900, and with 10 µV of reading error the DC gain spreads from 32 to 57 dB, with p ≥ 1 in a tenth of the draws.
+     - medium
+     - The input walks the output across ±0.2 V in both directions, and the figure fails when its standard error exceeds 0.5 dB or p ≥ 1, never through an absolute value.
+     - ``cirfloat/transfer.py`` and ``tests/test_transfer.py``: known p and g recovered within 1e-4, a swapped sign of g, p ≥ 1 and p = 1, the standard error just over and just under 0.5 dB, too few cycles, the alternating input refused, garbled and missing files. The bench's condition number is 1.16.
+   * - 18
+     - The CI budget does not close with the second kit
+     - nmos_half_width runs its 120 offset transients on one core, about 20 minutes, and both kits one after the other came to about 60 minutes on 8 cores.
+     - medium
+     - The configurations run side by side in ``make test``, and the offset bench's per-sample cost is cut.
+     - The offset bench starts from a set operating point and limits its step to 50 ns: 7.0 s a sample at tt against 13.1 s, with the 40 samples' vos_mv and vos_snc_mv within 0.08 mV. The stage times of each CI run are printed. The extracted per-sample cost waits for the integrator layout.
+
+The same findings apply to SKY130. There the signoff row core_gain is met on the extracted fia_core at every corner (25.91, 25.51 and 25.49 dB at tt, ss_cold and ff_hot), and ``make agreement`` holds it against the engine's integrated prediction (measured over predicted 0.86 to 0.93), which covers findings 2 and 5 for the core alone. The core has the split, capacitively biased gates of finding 5 on SKY130 too, where they give each input device its own bias at ss_cold (1.62 V, −40 °C), the headroom case of the plan. The output range at ff_hot and the CLS gain need the SKY130 integrator, so the other rows and every fault stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 
 Not taken
 ---------

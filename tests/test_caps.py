@@ -401,7 +401,7 @@ def test_missing_unit_leaves_the_window(unit_ff):
 # Listed miss: every strap crosses the Metal5 margin of the units that it joins, about 0.1 fF a
 # unit, so the summing-node pairs of 20 and 40 units can't stay under 2 fF (doc/fia_caps.md).
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 4.01 and 2.17 fF on the summing-node pairs and 0.168 fF on "
+@pytest.mark.xfail(strict=True, reason="listed miss: 4.06 and 2.10 fF on the summing-node pairs and 0.168 fF on "
                                        "C_SNC against 2 and 0.1 fF (doc/fia_caps.md)")
 def test_drawn_array_within_coupling_limits(drawing):
     _, failed = caps.report(drawing)

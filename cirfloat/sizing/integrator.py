@@ -38,8 +38,8 @@ SETTLING_TAUS = 7
 RESET_TAUS = 14
 # In PH_A1 C_CLS takes the estimate from the FIA output through its top and bottom switches in
 # series, while that output still moves, so it lags by R*C*dV/dt rather than by a settled
-# exponential. With the pair at 7 time constants the loop gain measured 37.8 dB at ss_cold, and
-# 40.5 dB at 14 with the top switch wider still. The series switches of PH_A2 inject a share
+# exponential. With the top switch at 7 time constants the loop gain measured 37.8 dB at ss_cold,
+# and 40.1 dB with both at 14. The series switches of PH_A2 inject a share
 # of their channel charge that follows the output into the held output as PH_A2 ends. At 4 time
 # constants instead of 7 the loop gain rose by 0.7 dB at ss_cold.
 ESTIMATE_TAUS = 14
@@ -286,7 +286,7 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
                 worst_loop = min(20 * math.log10(row["loop_dc"]) for row in rows.values())
                 # Least reservoir current first, then the best loop gain, then the smaller
                 # capacitors for area. C_C costs area but hardly any current, and on the
-                # schematic it raised the loop gain by 1.5 dB at tt from 600 to 1000 fF.
+                # schematic it raised the loop gain by 1.5 dB at tt from 1 to 1.66 pF.
                 reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
                 cost = (round(reservoir_ua, 1), -round(worst_loop, 1), c_res, c_c, units_cls)
                 feasible = worst_eff >= CLS_TARGET_DB

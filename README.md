@@ -61,8 +61,12 @@ signoff sim signoff/fia_ihp.toml core_gain --corner tt
 signoff sim signoff/fia_ihp.toml cls_gain --corner ss_cold --schematic
 signoff run signoff/fia_sky130.toml --only drc,lvs
 python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
+signoff sim signoff/fia_ihp.toml transfer --corner ss_cold --schematic
+python -m cirfloat transfer-fit build/signoff/fia_ihp/spec/transfer/tt/transfer.txt
 make long
 ```
+
+`transfer-fit` fits the closed-loop run of the transfer bench to y[n+1] = p·y[n] + g·u[n+1] + c and prints the leak, the gain error, the condition number, the standard error and dc_gain_db, which is the loop_dc_gain row. It gives no dc_gain_db and exits 1 when p ≥ 1, when g/(1 − p) is not positive or when the standard error exceeds 0.5 dB, and exits 2 on a missing, garbled or too short file (`doc/fia_integrator.md`).
 
 `make long` runs the long-form benches of the integrator (per-phase gains, feedback factors, reservoir voltages and fia_gain at two step times) against the predicted sheet and writes `build/long/report.md`; it is not part of `make test`.
 

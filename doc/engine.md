@@ -43,7 +43,7 @@ Beside it the sheet reports the closed form of the CLS-assisted FIA paper (Secti
 
 ## Sizing
 
-The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and C_SNC follows the SNC condition at tt. The input pair is tried at each table length from 0.25 to 1 µm, at the area that the offset allows (at least 8 µm²), on replica diodes of 1 and 2 µm length, which set the start current of a phase. For each replica the input pair with the highest PH_SNC gain at the worst corner goes on to a search in which every C_C, C_RES and C_CLS on a grid is predicted phase by phase, each phase at its own load and feedback factor:
+The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and the search starts from C_SNC = C_S/A_OP at tt. The input pair is tried at each table length from 0.25 to 1 µm, at the area that the offset allows (at least 8 µm²), on replica diodes of 1 and 2 µm length, which set the start current of a phase. For each replica the input pair with the highest PH_SNC gain at the worst corner goes on to a search in which every C_C, C_RES and C_CLS on a grid is predicted phase by phase, each phase at its own load and feedback factor:
 
 | phase | load | feedback |
 |---|---|---|
@@ -51,7 +51,11 @@ The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and
 | PH_A1 | C_CLS + C_I in series with the summing node | β1 = C_I/(C_I + C_Σ) |
 | PH_A2 | C_CLS in series with the output node | β2 = β1·C_CLS/(C_CLS + C_O) |
 
-Each search keeps the design with the least reservoir current whose A_eff reaches 41 dB (the 40 dB row with 1 dB of margin) at every corner, and the engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares. The summing-node reset and the SNC switches get fourteen time constants. The reset carries C_S, both C_C and C_I in series with the output load, and it settles together with the floating gates through their own switches, so with seven the integrator measured 30 dB of cls_gain at ss_cold. The input switch gets fourteen as well, within PH_SE rather than PH_S, because what the bottom plate moves after PH_SE falls reaches the output through SNC.
+Each search keeps the design with the least reservoir current, to 0.1 µA, whose A_eff reaches 41 dB (the 40 dB row with 1 dB of margin) at every corner. Among those it takes the best predicted loop gain, then the smaller capacitors. C_C runs from 0.6 to 2 pF. It costs area but hardly any current, and on the schematic the loop gain rose by 1.5 dB at tt from 1 to 1.66 pF for 0.05 µA. The engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares. The summing-node reset and the SNC switches get fourteen time constants. The reset carries C_S, both C_C and C_I in series with the output load, and it settles together with the floating gates through their own switches, so with seven the integrator measured 30 dB of cls_gain at ss_cold. The input switch gets fourteen as well, within PH_SE rather than PH_S, because what the bottom plate moves after PH_SE falls reaches the output through SNC. C_CLS is reset through two switches in series, and takes its PH_A1 estimate through two, so each gets half the resistance. The estimate pair gets fourteen time constants of PH_A1, because C_CLS lags the FIA output while that output still moves. The level-shift switches get four, because they inject charge that follows the output onto the held output (`doc/fia_integrator.md`).
+
+After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even a 20 ns window can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
+
+The loop of the integrator is predicted with the finite-gain form of A_eff (`theory.loop_model`). At the end of a transfer the summing node sits at −y/A, PH_SE returns it to VCM while the output follows through C_I against its load C_O, and the next transfer conserves the summing-node charge. This gives g/(1 − p) = A·C_S/(C_X + C_I·C_O/(C_I + C_O)). At the end of PH_A2 C_SNC is off the summing node, and the FIA output still carries what the PH_A1 estimate left, A_eff·(β1/β2)/(1 + β1·A1) times the summing node, which the gates feed back through C_gd. The engine's own check asks for 40 dB of this prediction, which it misses by about 4 dB on both kits, because the finite-gain form of A_eff reads 2 to 3 times low.
 
 These estimates enter the sizing and are written once here:
 
@@ -92,11 +96,11 @@ The core at the other loads, from `signoff sim signoff/fia_ihp.toml core_gain --
 
 Every ratio is inside the factor of 1.3, and the core holds 18 dB at 1.8 pF with 1.65 dB to spare at ff_hot.
 
-The engine chose 20/0.4 µm inputs, C_C = 1 pF, 4 pF reservoirs and C_CLS = 16 units, with A_eff predicted at 41.1 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 29256 µm². `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
+Those runs were of the earlier sheet, with C_C = 1 pF and 4 pF reservoirs. The engine now chooses 20/0.4 µm inputs, C_C = 2 pF, 3.5 pF reservoirs, C_CLS = 16 units and C_SNC = 2 units, with A_eff predicted at 41.4 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 34788 µm². Its core_gain at the design load of 900 fF (C_SNC + C_CLS), from `signoff run signoff/fia_ihp.toml --only spec` on the working tree of commit cccccf7 with the extracted netlist, is −16.90, −18.31 and −15.88 at tt, ss_cold and ff_hot against −17.16, −17.64 and −17.07 predicted (ratios 0.985, 1.038 and 0.930). `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
-On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 0.8 pF, 3.5 pF reservoirs split into two squares and C_CLS = 10 units. It predicts 18.7 µA of supply at ff_hot against the 15 µA row (the sheet of commit 956f009), of which the reservoirs take 11.0 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
+On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 2 pF, 3 pF reservoirs and C_CLS = 12 units. It predicts 18.7 µA of supply at ff_hot against the 15 µA row. The sheet of commit 956f009 had C_C = 0.8 pF, 3.5 pF reservoirs and C_CLS = 10 units, with the reservoirs at 11.0 µA of the same 18.7 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
 
-core_gain on SKY130, from `signoff run signoff/fia_sky130.toml` (signoff 1.6c, extracted netlist, 550 fF load) on the working tree of commit 956f009, is held by `make agreement` within the same factor of 1.3. Measured over predicted a_op is 0.872 at tt (-20.52 against -23.54), 0.895 at ss_cold and 0.834 at ff_hot. The schematic reads 0.92 to 1.01 of the prediction, and the extracted wiring takes the rest (`doc/fia_core.md`).
+core_gain on SKY130, from `signoff run signoff/fia_sky130.toml` (signoff 1.6c, extracted netlist, 650 fF load, C_SNC + C_CLS of the sheet) on the working tree of commit cccccf7, is held by `make agreement` within the same factor of 1.3. Measured over predicted a_op is 0.899 at tt (−19.74 against −21.96), 0.926 at ss_cold and 0.861 at ff_hot. With the sheet of commit 956f009 and 550 fF it was 0.872, 0.895 and 0.834, where the schematic read 0.92 to 1.01 of the prediction and the extracted wiring took the rest (`doc/fia_core.md`).
 
 On both kits the noise with SNC is predicted at about 102 to 105 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
 
@@ -104,11 +108,13 @@ On both kits the noise with SNC is predicted at about 102 to 105 µV at ff_hot a
 
 `make agreement` holds every figure of the integrator's benches against the sheet, each printed value of each run at a corner (every vstate, both halves of the ratio bench). Five kinds of figure miss and are listed in the Makefile, so that they are printed as listed misses and do not fail the test:
 
-- cls_gain.a_eff and a_eff_db. The sheet gives the finite-gain form of the CLS formula with the dynamic phase gains (A_eff of 113 to 124), and the schematic reads 190 to 300. In its loop the FIA keeps integrating while the summing-node error falls, so we read its end state as set by gm/gds at the end of the phase rather than by the integrated gain. The long forms measure A1 at 17 to 29 and A2 at 29 to 51 against 12.4 and 24 (`doc/integrator_long.md`). The sheet also reports the settled form (`a_eff_settled`, 570 to 810 V/V), which puts the error of each phase at exp(−βA) + 1/(1 + β·gm/gds); it overshoots. The search still sizes for 41 dB of the finite-gain form.
-- cm_drift.dvcm_mv. The bound counts the injection of the output reset switches and the leakage of the rail switches (2.1 mV), and the schematic reads 11.7 to 16.5 mV. The larger part is not modelled yet.
-- ratio.snc_error_pct and gain_error_pct hold to 0.2%, the router's coupling limits. On the schematic the ratio bench has its own error of up to −0.39% (ss_cold, C_SNC) and −0.22% (ff_hot, C_S/C_I), so these two miss as well.
-- snc.product at ss_cold. The sheet predicts C_SNC·A_OP/C_S (0.85 to 0.88). At tt and ff_hot the schematic reads 0.63 to 0.64, inside the factor, because the measured product divides by the whole summing-node capacitance. At ss_cold it reads 0.14: the FIA has not settled the SNC charge at the end of PH_A1, which the engine does not model.
-- offset.vos_snc_mv. The sheet scales the 3σ offset by r = 1 − C_SNC·A_OP/C_X (0.3 of it), and the schematic leaves 0.4 to 0.7 of it with SNC running, 1.8 to 3.4 mV against 0.9 to 1.0 mV.
+- cls_gain.a_eff and a_eff_db. The sheet gives the finite-gain form of the CLS formula with the dynamic phase gains (A_eff of 117 to 128), and the schematic reads 270 to 660. In its loop the FIA keeps integrating while the summing-node error falls, so we read its end state as set by gm/gds at the end of the phase rather than by the integrated gain. The long forms measured A1 at 17 to 29 and A2 at 29 to 51 against 12.4 and 24 on the sheet before this one (`doc/integrator_long.md`). The sheet also reports the settled form (`a_eff_settled`, 570 to 810 V/V), which puts the error of each phase at exp(−βA) + 1/(1 + β·gm/gds); it overshoots. The search still sizes for 41 dB of the finite-gain form.
+- transfer.dc_gain_db, leak_pct and gain_error_pct. The loop is predicted with the same finite-gain A_eff, so it reads 36.0 to 36.6 dB against 40.6 to 42.5 dB, and the leak and gain error 1.6 to 2.1 times high.
+- cm_drift.dvcm_mv. The bound counts the injection of the output reset switches and the leakage of the rail switches (2.1 mV), and the schematic reads 7.5 to 22.5 mV. The larger part is not modelled yet.
+- ratio.snc_error_pct holds to 0.1% with two C_SNC units, the router's 0.1 fF coupling limit. On the schematic the ratio bench has its own error of −0.13% at ss_cold, so it misses there.
+- offset.vos_snc_mv. The sheet scales the 3σ offset by r = 1 − C_SNC·A_OP/C_X, which is near zero with the product near 1, and the schematic leaves 0.4 to 0.9 mV of it with SNC running.
+
+snc.product and ratio.gain_error_pct agree now and are off the list. The product is predicted with C_X of the PH_SNC network, 1.05 to 1.07 against 1.04 to 1.17 on the schematic.
 
 ## Run times
 

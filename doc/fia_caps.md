@@ -1,6 +1,6 @@
 # Capacitor array on IHP SG13G2
 
-The capacitor array `fia_caps` holds every unit capacitor of the first integrator: C_S, C_SNC, C_CLS and C_I of both halves, each a cap_cmim of 5.72 µm square (49.99 fF) from the SG13_dev PCell. The unit counts come from the engine's sheet (20, 1, 16 and 40 per half). The array is its own cell so that it is signed off alone before the integrator places it as a subcell, and its ports are the integrator's plate nets. The Design is `fia_caps` in `cirfloat/cells.py`, the generator is `cirfloat/layout/caps.py`, and the schematic `cells/ihp/fia_caps.spice` holds the 154 active units only, because LVS drops the shorted dummies.
+The capacitor array `fia_caps` holds every unit capacitor of the first integrator: C_S, C_SNC, C_CLS and C_I of both halves, each a cap_cmim of 5.72 µm square (49.99 fF) from the SG13_dev PCell. The unit counts come from the engine's sheet (20, 2, 16 and 40 per half). The array is its own cell so that it is signed off alone before the integrator places it as a subcell, and its ports are the integrator's plate nets. The Design is `fia_caps` in `cirfloat/cells.py`, the generator is `cirfloat/layout/caps.py`, and the schematic `cells/ihp/fia_caps.spice` holds the 156 active units only, because LVS drops the shorted dummies.
 
 ## Ports
 
@@ -19,55 +19,64 @@ Every port is labelled on Metal3 near a side of the array, the P half on the lef
 
 ## Placement
 
-The active units fill 14 columns by 11 rows at a pitch of 7.13 µm, which is the unit plus twice the 0.6 µm Metal5 enclosure of the MIM (MIM.c) and the 0.21 µm Metal5 space. The N half is the image of the P half through the centre of the array, so the two halves see every linear gradient alike.
+The active units fill 12 columns by 13 rows at a pitch of 7.13 µm, which is the unit plus twice the 0.6 µm Metal5 enclosure of the MIM (MIM.c) and the 0.21 µm Metal5 space. The N half is the image of the P half through the centre of the array, so the two halves see every linear gradient alike. `plan()` in the generator chooses the arrangement. The middle row (row 6, columns 0 to 11) reads as below, with the P half in upper case and the N half in lower case (L for C_CLS, N for C_SNC):
 
-- Each column holds an upper and a lower segment of five units. Column pairs mirrored about the centre alternate between XP above and XN below, and XN above and XP below, so both summing nodes centre in x and in y.
-- Within the XP segments, C_S takes one mirrored pair of units in each row of both bands, so C_S and C_I both centre exactly.
-- C_CLS of each half takes six units of the middle row and one whole column, and its centroid lies 0.06 of a pitch from the centre.
-- The two C_SNC units sit at the two centre cells of the middle row, each half a pitch from the centre.
-- A full ring of dummy units surrounds the array (54 units, 16 by 13 in all) with both plates on VSS, and a ptap guard ring surrounds the whole cell.
+```
+L L L L N N n n l l l l
+```
+
+- Each column holds an upper and a lower segment of six units on either side of the middle row. The P half owns two of the four segments of every column pair, either both upper, both lower or one whole column. With segments of six, 156 units fit only this grid.
+- The summing nodes fill five column pairs. Because that is an odd number, the pairs can't simply alternate between upper and lower, and `plan()` searches the few arrangements in which XP and XN centre exactly and C_CLS comes nearest the centre. Ties go first to the arrangement in which C_S takes its share of the units bridged on TopMetal1 in the C_SNC column, which carry no strap and so less wiring coupling, and then to the one whose C_S spread about the centre is nearest that of the whole summing node.
+- Within the XP segments, C_S takes one mirrored pair of units in every row of both bands except rows 2 and 10, so C_S and C_I both centre exactly.
+- C_CLS of each half takes four units of the middle row, one upper segment (column 9) and one lower segment (column 4). Its centroid lies a quarter of a pitch from the centre.
+- The two C_SNC units of each half sit side by side at the centre of the middle row, one pitch from the centre. This is exactly the layout check's limit of one step, and two units per half can't sit closer while the N half is the image of the P half.
+- A full ring of dummy units surrounds the array (54 units, 14 by 15 and 210 MIM units in all) with both plates on VSS, and a ptap guard ring surrounds the whole cell.
+
+With one C_SNC unit per half, `plan()` gives exactly the array of commit aa49f07, with the same GDS geometry on every layer. That array has 14 columns by 11 rows with segments of five, C_CLS in one whole column and six middle-row units (0.06 of a pitch off the centre), and C_SNC half a pitch off. `tests/test_caps.py` checks the plans for one and two units.
 
 ## Wiring
 
-Each unit reaches its top plate through a TopVia2 onto a 2 µm TopMetal2 strap that runs along its column segment and leaves the array over the dummy row. C_CLS of the middle row leaves sideways on TopMetal2. The upper segment of the C_SNC column joins the neighbouring XP column on TopMetal1, so the C_SNC strap has the column to itself. Beyond the dummy ring each strap drops through a TopMetal1 pad, TopVia1 and a Metal5 island to a Metal4 line and on to a Metal3 bus.
+Each unit reaches its top plate through a TopVia2 onto a 2 µm TopMetal2 strap that runs along its column segment and leaves the array over the dummy row. C_CLS of the middle row leaves sideways on TopMetal2. The two C_SNC units of a half are joined on TopMetal2 along the middle row, and their strap leaves through column 5 upwards for SNCP and through column 6 downwards for SNCN. The XP segment above C_SNC in column 5 joins the neighbouring XP segment of column 6 on TopMetal1, so the C_SNC strap has the column to itself. SNCP leaves above the array and SNCN below, so the two never share a bus. Beyond the dummy ring each strap drops through a TopMetal1 pad, TopVia1 and a Metal5 island to a Metal4 line and on to a Metal3 bus.
 
-Each bottom plate goes down through a Via4 in its Metal5 margin to a Metal4 stub and a Metal3 track of its net, one track per net and row. The buses of the straps run on Metal3 under the dummy rows, and tracks and buses meet on Metal2 spines under the dummy columns. The track slots are ordered so that no track runs beside the other plate of its own capacitor, and the spines so that no track crosses the spine of its other plate. Each dummy ties its plates through a TopVia1 on a Metal5 tongue beyond its plate and goes down to VSS, the side dummies to a Metal4 spine beside the column and the upper and lower dummies to a VSS bus.
+Each bottom plate goes down through a Via4 in its Metal5 margin to a Metal4 stub and a Metal3 track of its net, one track per net and row. In the middle row the VCM track lies between the tracks of the P and N halves. The buses of the straps run on Metal3 under the dummy rows, and tracks and buses meet on Metal2 spines under the dummy columns. The track slots are ordered so that no track runs beside the other plate of its own capacitor, and the spines so that no track crosses the spine of its other plate. Each dummy ties its plates through a TopVia1 on a Metal5 tongue beyond its plate and goes down to VSS, the side dummies to a Metal4 spine beside the column and the upper and lower dummies to a VSS bus.
 
 ## Coupling report
 
 The generator writes `build/gds/ihp/fia_caps.coupling.md` beside the GDS. It computes the coupling between the two plate nets of each capacitor from the drawn shapes and the nominal coefficients of Magic's extraction file for the kit: area overlap less what the layers between cover, sidewall between facing edges within 2 µm, and fringe over 1 µm beyond each edge. What one unit gives between its own plates when drawn alone is taken off once per unit, so the report holds the wiring.
 
-| plates | units | wiring coupling, model (fF) | Magic (fF) | limit (fF) |
-|---|---|---|---|---|
-| XP to OUTP | 40 | 4.06 | 5.67 | 2 |
-| XP to SBP | 20 | 2.10 | 2.97 | 2 |
-| SNCP to VCM | 1 | 0.168 | 0.095 | 0.1 |
-| CLTP to CLBP | 16 | 1.77 | 1.99 | none |
+| plates | units | model (fF) | model, 1 C_SNC unit (fF) | Magic, 1 C_SNC unit, aa49f07 (fF) | limit (fF) |
+|---|---|---|---|---|---|
+| XP to OUTP | 40 | 4.14 | 4.06 | 5.67 | 2 |
+| XP to SBP | 20 | 1.90 | 2.10 | 2.97 | 2 |
+| SNCP to VCM | 2 | 0.285 | 0.168 | 0.095 | 0.1 |
+| CLTP to CLBP | 16 | 1.78 | 1.77 | 1.99 | none |
 
-The Magic column is the plate-to-plate capacitance of signoff's extraction of commit aa49f07 less 0.333 fF per unit, which Magic gives for one unit drawn alone (`tests/cases/coupling/`). The model lies within 0.71 to 1.77 of it, and `tests/test_caps.py` holds that ratio between 0.5 and 2. The N half reads the same.
+The first model column is the report of the array as it is drawn now. The other two columns are of the array with one C_SNC unit, which `plan()` still draws as on commit aa49f07. The Magic column is the plate-to-plate capacitance of signoff's extraction of that commit less 0.333 fF per unit, which Magic gives for one unit drawn alone (`tests/cases/coupling/`). On that drawing the model lies within 0.71 to 1.77 of Magic, and `tests/test_caps.py` holds that ratio between 0.5 and 2. The two-unit array has not been set against Magic. The N half reads the same.
 
-Both measures put the summing-node pairs over their 2 fF limit, and the model puts C_SNC over its 0.1 fF. Every strap must cross the exposed Metal5 margin of the units that it connects. One crossing of a 2 µm TopMetal2 strap gives about 0.05 fF by the kit's coefficients, so 40 units of C_I cannot stay under 2 fF with any strap, and the array gives 0.10 fF per unit. The coupling is spread over every unit in proportion, so the ratios move little (see below). The attempts were:
+With two C_SNC units the model puts XP to OUTP over its 2 fF limit and C_SNC over its 0.1 fF, while XP to SBP comes under its limit at 1.90 fF. C_SNC gives 0.142 fF per unit, against 0.168 fF for the single unit, but the limit holds for the whole capacitor, so it was over before and is further over now. `tests/test_caps.py` keeps the misses of the two-unit drawing as a strict expected failure, which fails the test once the drawing meets every limit.
+
+On the one-unit array both measures put the summing-node pairs over their 2 fF limit. Every strap must cross the exposed Metal5 margin of the units that it connects. One crossing of a 2 µm TopMetal2 strap gives about 0.05 fF by the kit's coefficients, so 40 units of C_I cannot stay under 2 fF with any strap, and the array gives about 0.10 fF per unit. The coupling is spread over every unit in proportion, so the ratios move little (see Results). The attempts, all on the one-unit array, were:
 
 1. TopMetal1 straps through dummies tied to the strap's net: 23 fF between XP and OUTP by the area and sidewall model, mostly the Metal5 sidewall of the XP dummies beside C_I units.
 2. TopMetal2 straps with VSS dummies: 3.9 fF by the same model, mostly spines of the two plates side by side.
 3. Spines and tracks ordered so that no line runs beside its other plate: 0.83 fF by area and sidewall, and 4.01 fF once fringe is counted.
-4. The buses moved under the dummy rows and the spines under the dummy columns, which saves 1940 µm²: 4.06 fF, once the spine of XP lies outside the spines that the tracks of OUTP and SBP come from (4.44 fF before). This is the layout described above.
+4. The buses moved under the dummy rows and the spines under the dummy columns, which saves 1940 µm²: 4.06 fF, once the spine of XP lies outside the spines that the tracks of OUTP and SBP come from (4.44 fF before). This is the wiring of the array now.
 
 ## Results
 
-From `signoff run signoff/fia_ihp.toml` (signoff 1.6c) on commit aa49f07. fia_caps passes drc, lvs and pex, and measures 130.71 by 105.70 µm, 13816 µm². The dummy ring and the array inside it take 10530 µm² to the edges of their Metal5, and the exits, the VSS spines and the guard ring the rest.
+From `signoff run signoff/fia_ihp.toml --only drc,lvs` and `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c) on the working tree of commit cccccf7. Only drc, lvs and the spec rows were run. fia_caps passes drc and lvs (156 devices and 14 ports match) and measures 116.45 by 119.96 µm, 13969 µm², against 13816 µm² for the one-unit array of commit aa49f07. The dummy ring and the array inside it take 10632 µm² to the edges of their Metal5, and the exits, the VSS spines and the guard ring the rest.
 
-The rows caps_ratio_snc and caps_ratio_gain are the project's own, at ±0.25% on every corner, half of the specification's ±0.5%, because the routes between cells add their share later. The bench `benches/ihp/caps_ratio.sp` drives one plate port at a time at 3 kHz with every other port on an AC ground, takes the transcapacitances, and prints the same figure names as the integrator's ratio bench for each half.
+The rows caps_ratio_snc and caps_ratio_gain are the project's own, at ±0.25% on every corner, half of the specification's ±0.5%, because the routes between cells add their share later. The bench `benches/ihp/caps_ratio.sp` runs on the extracted array. It drives one plate port at a time at 3 kHz with every other port on an AC ground, takes the transcapacitances, and prints the same figure names as the integrator's ratio bench for each half.
 
-| corner | caps_ratio.snc_error_pct | caps_ratio.gain_error_pct |
-|---|---|---|
-| tt | -0.106 | +0.013 |
-| ss_cold | -0.096 | +0.012 |
-| ff_hot | -0.117 | +0.015 |
+| corner | snc_error_pct | gain_error_pct | snc_error_pct, aa49f07 | gain_error_pct, aa49f07 |
+|---|---|---|---|---|
+| tt | −0.073 | +0.024 | −0.106 | +0.013 |
+| ss_cold | −0.066 | +0.022 | −0.096 | +0.012 |
+| ff_hot | −0.081 | +0.026 | −0.117 | +0.015 |
 
-Both halves read the same. C_SNC reads low because Magic gives it 0.095 fF of wiring coupling against 0.149 fF for each C_S unit.
+The last two columns are from `signoff run signoff/fia_ihp.toml` on commit aa49f07, with one C_SNC unit, where drc, lvs and pex passed and both halves read the same. C_SNC read low there because Magic gave it 0.095 fF of wiring coupling against 0.149 fF for each C_S unit.
 
-The hand check at tt sets the extracted capacitances against the model of cap_cmim, 1.5 fF/µm² of area and 0.04 fF/µm of perimeter, which gives 49.99 fF per unit:
+The hand check at tt is from the same run of commit aa49f07 and has not been repeated on the two-unit array. It sets the extracted capacitances against the model of cap_cmim, 1.5 fF/µm² of area and 0.04 fF/µm of perimeter, which gives 49.99 fF per unit:
 
 | capacitor | units | hand (fF) | extracted (fF) | difference |
 |---|---|---|---|---|
@@ -79,16 +88,18 @@ The difference is the parasitic coupling between the plates, 0.33 fF per unit in
 
 ## Layout check
 
-`python -m cirfloat check-layout CELL --kit ihp-sg13g2` reads the GDS and the Design, and `make test` runs it on every layout. It finds the nets with KLayout's netlist extraction of the GDS, so unit membership comes from the drawn plates. On fia_caps it finds one closed ptap ring on VSS round all 208 MIM units, 54 dummies, each with both plates on VSS, and every group within one pitch of the centre: C_S, C_I and C_CLS of both halves together exactly, C_CLS of each half 0.06 of a pitch off, and C_SNC of each half half a pitch off. On fia_core it finds seven closed and tied rings, the capacitor row now among them, and both inverter pairs exactly on their centres.
+`python -m cirfloat check-layout CELL --kit ihp-sg13g2` reads the GDS and the Design, and `make test` runs it on every layout. It finds the nets with KLayout's netlist extraction of the GDS, so unit membership comes from the drawn plates. On fia_caps it finds one closed ptap ring on VSS round all 210 MIM units, and 54 dummies among them, each with both plates on VSS. C_S and C_I of each half, and every capacitor of both halves together, sit exactly on the centre. C_CLS of each half lies 0.25 of a pitch off, and C_SNC of each half 1.000 pitch off, which is the worst group (CSNCP) and exactly on the limit of one step. On fia_core it finds seven closed and tied rings, the capacitor row among them, and both inverter pairs exactly on their centres, on SG13G2 and on SKY130 (`--kit sky130A`).
 
 ## Faults
 
 | fault | patch | caught by |
 |---|---|---|
 | cs_unit_missing_lvs | `tests/faults/cs_unit_missing.patch`, CSP_0 not drawn | lvs |
-| cs_unit_missing_ratio | the same | caps_ratio_gain |
+| cs_unit_missing_ratio | the same | caps_ratio_gain (about −4.97% on every corner) |
 | ring_gap | `tests/faults/ring_gap.patch`, one corner of every ring open | the layout check ("FAIL open") |
-| swapped_units | `tests/faults/swapped_units.patch`, C_SNC and a C_CLS unit exchanged under unchanged straps | the layout check ("CSNCP has 0 units") |
-| floating_dummies | `tests/faults/floating_dummies.patch`, the VSS lines of the upper and lower dummies stop short of their vias | the layout check ("nets that are no supply") |
+| swapped_units | `tests/faults/swapped_units.patch`, both C_SNC units of the P half exchanged with the two outer C_CLS units of the middle row under unchanged straps | the layout check ("CSNCP has 0 units, 2 expected") |
+| floating_dummies | `tests/faults/floating_dummies.patch`, the VSS lines of the upper and lower dummies stop short of their vias | the layout check ("24 dummy units on 24 nets that are no supply") |
 
-The last fault is a mistake that the generator made while the array was compacted. LVS passed it, because it drops dummies whose plates are shorted, and the floating dummies moved caps_ratio_snc to -0.26% at tt in a `signoff sim` of that working tree. The layout check now requires every dummy to sit on a supply.
+Each patch was applied to its own scratch copy of the working tree of commit cccccf7, the cell built again and its check run outside signoff, and every fault was caught as listed. The signoff faults stage of the CI run repeats them.
+
+The last fault is a mistake that the generator made while the array was compacted. LVS passed it, because it drops dummies whose plates are shorted, and the floating dummies moved caps_ratio_snc of the one-unit array to −0.26% at tt in a `signoff sim` of the working tree before commit aa49f07. The layout check now requires every dummy to sit on a supply.

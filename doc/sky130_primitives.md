@@ -51,6 +51,8 @@ From `signoff run signoff/fia_sky130.toml` (signoff 1.6c) on the working tree of
 | prim_mim | no violation | 3 devices and 6 ports match | w = l = 2, 4.85 and 19.85 | 51.1 fF | 740 µm² |
 | fia_core | no violation | 37 devices and 17 ports match | | 1134 fF | 26549 µm² |
 
+The core has since been sized again, with C_C = 2 pF and 3 pF reservoirs, as two squares each (`doc/fia_core.md`). On the working tree of commit cccccf7 the same run gives fia_core no violation, 41 devices and 17 ports matching, 1411 fF of wiring and 37996 µm², and the three test cells as above.
+
 `tests/test_sky130_parts.py` draws each unit alone and measures it: the gate (diffusion and poly) at the requested W and L, the capm at the requested area, the implant round every diffusion, closed rings of tap, li1 and Metal1, the via enclosures, and the MIM landing 1.2 µm from the bottom plate. It also holds the refusals above and the kit name nokit.
 
-The project's layout check (`python -m cirfloat check-layout CELL --kit sky130A`) reads the sky130A layers too, and `make test` runs it on fia_core, prim_nfet and prim_pfet. On the core it finds all seven rings closed and tied (three ntap on VDD, four ptap on VSS, the last round the eight MIM units) and both input pairs exactly on their common centres. prim_mim holds bare MIM units with no ring and is left out. The check joins via3 on capm to the top plate only, because via3 is also an ordinary Metal3 to Metal4 via on this kit.
+The project's layout check (`python -m cirfloat check-layout CELL --kit sky130A`) reads the sky130A layers too, and `make test` runs it on fia_core, prim_nfet and prim_pfet. On the core it finds all seven rings closed and tied (three ntap on VDD, four ptap on VSS, the last round the twelve MIM units of the core as now sized) and both input pairs exactly on their common centres. prim_mim holds bare MIM units with no ring and is left out. The check joins via3 on capm to the top plate only, because via3 is also an ordinary Metal3 to Metal4 via on this kit.
