@@ -24,14 +24,14 @@ The cycle is the engine's baseline of 500 ns.
 |---|---|---|
 | PH_S | 0 to 245 | C_S bottom plate (SB) to the input |
 | PH_SE | 0 to 160 | summing node X to VCM; its falling edge is the sampling instant t1 |
-| PH_RST | 0 to 155 | FIA outputs to VCM, FIA gates to VBN and VBP (in the core) |
-| PH_SNC | 165 to 247 | C_SNC top plate to the FIA output F; reservoir A on the rails |
-| PH_A1 | 255 to 370 | F to the output, C_SNC top plate to X, SB to VCM; reservoir B on the rails |
+| PH_RST | 0 to 155 | FIA outputs to VCM, FIA gates to VBN and VBP (in the core), C_CLS top plate to VCM |
+| PH_SNC | 165 to 247 | C_SNC and C_CLS top plates to the FIA output F; reservoir A on the rails |
+| PH_A1 | 255 to 370 | F to the output and to the C_CLS top plate, C_SNC top plate to X, SB to VCM; reservoir B on the rails |
 | PH_A2 | 375 to 495 | C_CLS between F (bottom plate) and the output (top plate), SB to VCM; reservoir A on the rails |
 | PH_CHA | 0 to 160, 250 to 370 | reservoir A recharged |
 | PH_CHB | 375 to 500, 0 to 250 | reservoir B recharged |
 
-The bottom plate of C_CLS sits on VCM whenever PH_A2 is low. Its top plate follows F during PH_SNC and PH_A1, where C_CLS loads the FIA and then holds the PH_A1 estimate, and it is reset to VCM on its own switch during PH_RST. In PH_A2 C_CLS sits between F (bottom plate) and the output (top plate). From the end of PH_A2 to the end of PH_RST the top plate is on nothing but VCM, because C_CLS still holds the output state there and would pull F, and with it the floating gates and X, by most of that state. The bottom plate of C_SNC is tied to VCM. Its top plate follows F during PH_SNC and is handed to the summing node of its own half during PH_A1. The inverting FIA then adds C_SNC·V_SNC to the charge of C_S, which is the polarity that cancels the sampled noise. C_I sits between X and the output for the whole cycle, and X is reset to VCM with the FIA gates during PH_SE.
+The bottom plate of C_CLS sits on VCM whenever PH_A2 is low. Its top plate follows F during PH_SNC and PH_A1, where C_CLS loads the FIA and then holds the PH_A1 estimate, and it is reset to VCM on its own switch during PH_RST. In PH_A2 C_CLS sits between F (bottom plate) and the output (top plate). From the end of PH_A2 to the start of PH_SNC the top plate stays off F, floating until PH_RST puts it on VCM, because C_CLS still holds the output state after PH_A2 and would pull F, and with it the floating gates and X, by most of that state. The bottom plate of C_SNC is tied to VCM. Its top plate follows F during PH_SNC and is handed to the summing node of its own half during PH_A1. The inverting FIA then adds C_SNC·V_SNC to the charge of C_S, which is the polarity that cancels the sampled noise. C_I sits between X and the output for the whole cycle, and X is reset to VCM with the FIA gates during PH_SE.
 
 At the end of PH_A2 the output lets go first. The level-shift switch on the output opens on the buffered A2_T, while the reservoir, the C_S bottom plates and the bottom of C_CLS let go one gate later, so that the charge held on the output is the settled one of the loop.
 
@@ -77,7 +77,7 @@ All switch lengths are the kit's shortest. The counts come from the schematic at
 
 ## Benches
 
-The benches in `benches/ihp/` are short forms of two to ten cycles with a 100 fF load on each output. Each prints the figure names of its rows, and signoff runs them on the schematic at tt, ss_cold and ff_hot until the cell is laid out.
+The benches in `benches/ihp/` are short forms of two to 24 cycles with a 100 fF load on each output. Each prints the figure names of its rows, and signoff runs them on the schematic at tt, ss_cold and ff_hot until the cell is laid out.
 
 | bench | figures | measured as |
 |---|---|---|
@@ -99,7 +99,7 @@ The transfer bench writes the input and the output of every cycle to `transfer.t
 
 For a finite-gain integrator g/(1 − p) = A·C_S/(C_X + C_I·C_O/(C_I + C_O)), where C_X is every capacitance on the summing node but C_I and C_O the output load. The output follows the summing-node reset through C_I against C_O, so the row asks for A_eff of about 100·C_X/C_S before any leak from outside the amplifier.
 
-The ratio bench reaches C_S from INP with X on VCM, C_I from OUTP with X on VCM, and C_S + C_SNC from VCM with PH_A1, PH_SNC and PH_A2 all high, which ties X, C_SNC, both plates of C_CLS and F to OUTP. A lower frequency lets the leakage of open switches into the reading, and a higher one the resistance of the SNC switches. On the schematic, where the drawn ratios are exact, it reads up to −0.39% at ss_cold and −0.22% at ff_hot, which is the bench's own error.
+The ratio bench reaches C_S from INP with X on VCM, C_I from OUTP with X on VCM, and C_S + C_SNC from VCM with PH_A1, PH_SNC and PH_A2 all high, which ties X, C_SNC, both plates of C_CLS and F to OUTP. A lower frequency lets the leakage of open switches into the reading, and a higher one the resistance of the SNC switches. On the schematic, where the drawn ratios are exact, it reads up to −0.13% at ss_cold and −0.031% at ff_hot, which is the bench's own error (−0.39% and −0.22% on the schematic of commit 3731442).
 
 `make long` runs the long forms of `doc/integrator_long.md`.
 
@@ -128,10 +128,10 @@ The transfer_check bench gives the second reading at tt: the decay of a held sta
 
 A closed-loop run of the integrator of commit 3731442 gave loop gains of 37.6, 33.9 and 39.2 dB, with leaks of 0.66, 1.00 and 0.54% a cycle, where the CLS gain of its cls_gain bench predicts about a third of that leak. We fitted the state of every node at every instant of the cycle against the output state that it started from, which shows where each part of the leak enters. Four mechanisms were found and each was fixed.
 
-- The PH_A2 edge. The bottom plate of C_CLS went back to VCM and its top plate to F as PH_A2 fell, while C_CLS still held about the output state. F was pulled by 83% of the state, and through C_gd the floating gates and X followed, so the held output jumped by 4.7% of the state at tt. The top plate of C_CLS now stays off F until PH_RST, and the output lets go before the reservoir and the sampling plates, whose opening moved the loop while it was still closed.
+- The PH_A2 edge. The bottom plate of C_CLS went back to VCM and its top plate to F as PH_A2 fell, while C_CLS still held about the output state. F was pulled by 83% of the state, and through C_gd the floating gates and X followed, so the held output jumped by 4.7% of the state at tt. The top plate of C_CLS now stays off F until PH_SNC, and the output lets go before the reservoir and the sampling plates, whose opening moved the loop while it was still closed.
 - The C_CLS reset. C_CLS is discharged through its top and bottom switches in series, and at ss_cold the pair left 2.3% of the state on it after PH_RST. It returned through F into C_SNC and the next PH_A1. The top plate now has its own switch to VCM, and both are sized for the pair in series.
 - The C_CLS estimate. In PH_A1 C_CLS charges through the same pair, which lags F while F still moves. The lag is what PH_A2 must correct, so the pair is now sized at 14 time constants of PH_A1 instead of 7 (2.3 dB at ss_cold, with the reset fixed). The level-shift switches are narrower, at 4 time constants (0.7 dB at ss_cold).
-- The summing-node capacitance. At the end of PH_A2 F still carries what the PH_A1 estimate left, about 12% of the output state, and pushes charge back into X through C_gd and C_C. This is why the loop reads like a summing node of about 2.3 pF rather than the 1.2 pF of its capacitors, and it is why C_C went to 2 pF (1.5 dB at tt for 0.05 uA). A larger reservoir did not help: 4.5 pF instead of 3.5 pF gave no loop gain and cost 1.7 uA at ff_hot.
+- The summing-node capacitance. At the end of PH_A2 F still carries what the PH_A1 estimate left, about 12% of the output state, and pushes charge back into X through C_gd and C_C. This is why the loop reads like a summing node of about 2.3 pF rather than the 1.2 pF of its capacitors, and it is why C_C went to 2 pF (1 to 1.66 pF gave 1.5 dB at tt for 0.05 uA). A larger reservoir did not help: 4.5 pF instead of 3.5 pF gave no loop gain and cost 1.7 uA at ff_hot.
 
 The SNC shortfall at ss_cold (0.14) was the C_CLS residue, which reached C_SNC through F in PH_SNC. With the reset fixed, one C_SNC unit reads 0.55 to 0.61 at every corner, which is C_SNC·A_OP/C_X with C_X of about 1.44 pF, and the engine now takes two units.
 
