@@ -21,9 +21,9 @@ DERIVED_PHASES = {
     # PH_A2 widened at its end by the buffer delay. The bottom plate of C_CLS sits on VCM while
     # LS is low, so it never meets the series switches of PH_A2.
     "LS": ("PH_A2", "A2_T"),
-    # C_CLS top plate on the FIA output. It stays off from the end of PH_A2 to the end of
-    # PH_RST, because C_CLS still holds the output state there and would pull the FIA output,
-    # and with it the floating gates and the summing node, by most of that state.
+    # C_CLS top plate on the FIA output. It stays off from the end of PH_A2 to PH_SNC, because
+    # C_CLS still holds the output state after PH_A2 and would pull the FIA output, and with it
+    # the floating gates and the summing node, by most of that state. PH_RST resets it apart.
     "EST": ("PH_SNC", "PH_A1"),
     "INT": ("PH_A1", "A2_T"),              # C_S bottom plates on VCM
 }

@@ -20,6 +20,7 @@ C_SNC, C_X, C_RES = sp.symbols("C_SNC C_X C_RES", positive=True)
 A_OP, A_1, A_2, beta_1, beta_2 = sp.symbols("A_OP A_1 A_2 beta_1 beta_2", positive=True)
 n, m, dV_S, V_0, V_os = sp.symbols("n m Delta_V_S V_0 V_os", positive=True)
 I_0, tau, T_phase = sp.symbols("I_0 tau T_phase", positive=True)
+C_O, A = sp.symbols("C_O A", positive=True)       # integrator output load, loop gain magnitude
 U_T = k * T / q
 
 
@@ -193,10 +194,10 @@ def loop_model():
     C_I/(C_I + C_O). The next transfer conserves the summing-node charge, where C_X is every
     capacitance on that node but C_I.
     """
-    state, gain, C_O = sp.symbols("y A C_O", positive=True)
+    state = sp.Symbol("y", positive=True)
     share = C_I / (C_I + C_O)
-    held = state * (1 + share / gain)
-    closing = 1 + (C_I + C_X) / (C_I * gain)
+    held = state * (1 + share / A)
+    closing = 1 + (C_I + C_X) / (C_I * A)
     pole = sp.simplify(held / state / closing)
     input_gain = sp.simplify(C_S / C_I / closing)
     return pole, input_gain, sp.simplify(input_gain / (1 - pole))
@@ -216,7 +217,7 @@ def _loop_dc_gain():
 
 def loop_transfer(c_s, c_i, c_x, c_out, a):
     """Pole, input gain and DC gain g/(1 - p) of the integrator loop for the gain magnitude a."""
-    symbols = (C_S, C_I, C_X, sp.Symbol("C_O", positive=True), sp.Symbol("A", positive=True))
+    symbols = (C_S, C_I, C_X, C_O, A)
     arguments = (_positive("C_S", c_s), _positive("C_I", c_i), _positive("C_X", c_x),
                  _non_negative("C_O", c_out), _positive("A", a))
     return tuple(_numeric(part, symbols)(*arguments) for part in (_loop_pole, _loop_gain, _loop_dc_gain))

@@ -210,6 +210,12 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
             gates += c_c * (cgg + miller * cgd) / (c_c + cgg)
         return gates
 
+    def c_x_snc(table, c_c, gain):
+        """Summing-node capacitance in PH_SNC, where the output floats on C_I against the next
+        stage, C_SNC hangs on the FIA output and that output moves gain times the summing node."""
+        floating = c_i * NEXT_STAGE_FF / (c_i + NEXT_STAGE_FF) * 1e-15
+        return (c_s + PARASITIC_SUM_FF) * 1e-15 + gate_side(table, c_c, gain) + floating
+
     def network(table, c_c, units_cls, units_snc):
         c_snc = units_snc * unit * 1e-15
         c_cls = units_cls * unit * 1e-15
@@ -220,9 +226,7 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
         c_out = series + NEXT_STAGE_FF * 1e-15
         beta2 = beta1 * c_cls / (c_cls + c_out)
         parasitic = PARASITIC_OUT_FF * 1e-15
-        floating = c_int * NEXT_STAGE_FF * 1e-15 / (c_int + NEXT_STAGE_FF * 1e-15)
-        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "c_floating": floating, "beta1": beta1,
-                "beta2": beta2,
+        return {"c_snc": c_snc, "c_cls": c_cls, "c_sum": c_sum, "beta1": beta1, "beta2": beta2,
                 "load_snc": c_snc + c_cls + parasitic, "load_a1": c_cls + series + parasitic,
                 "load_a2": c_cls * c_out / (c_cls + c_out) + parasitic}
 
@@ -261,15 +265,12 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
             a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
             a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
 
-            # In PH_SNC the output floats on C_I against the next stage, C_SNC hangs on the FIA
-            # output, and the FIA output moves A_OP times the summing node. When the loop state
-            # is held at the end of PH_A2, C_SNC is off the summing node and the FIA output still
-            # carries what the PH_A1 estimate left, grown by beta1/beta2 because C_CLS gives up
-            # charge to the output load as the FIA output moves.
-            wiring = (c_s + PARASITIC_SUM_FF) * 1e-15
+            # When the loop state is held at the end of PH_A2, C_SNC is off the summing node and
+            # the FIA output still carries what the PH_A1 estimate left, grown by beta1/beta2
+            # because C_CLS gives up charge to the output load as the FIA output moves.
             left = a_eff * net["beta1"] / net["beta2"] / (1 + net["beta1"] * abs(a1))
-            net["c_x_snc"] = wiring + gate_side(table, c_c * 1e-15, abs(a_snc)) + net["c_floating"]
-            net["c_held"] = wiring + gate_side(table, c_c * 1e-15, left)
+            net["c_x_snc"] = c_x_snc(table, c_c * 1e-15, abs(a_snc))
+            net["c_held"] = (c_s + PARASITIC_SUM_FF) * 1e-15 + gate_side(table, c_c * 1e-15, left)
             loop = theory.loop_transfer(c_s * 1e-15, c_i * 1e-15, net["c_held"], NEXT_STAGE_FF * 1e-15, a_eff)
             charge = sum(gain_at(c_c, c_res, name, phase, net[load], which=1)
                          for phase, load in (("PH_SNC", "load_snc"), ("PH_A1", "load_a1"), ("PH_A2", "load_a2")))
@@ -303,8 +304,7 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
              f"reservoirs and replica {supply_ua:.1f} uA")
     return {"sizes": chosen, "units_snc": units_snc, "c_c": c_c, "c_res": c_res, "units_cls": units_cls,
             "evaluate": lambda units: evaluate(c_c, c_res, units_cls, units),
-            "c_x_snc": lambda table, gain: ((c_s + PARASITIC_SUM_FF) * 1e-15 + gate_side(table, c_c * 1e-15, gain)
-                                            + network(table, c_c * 1e-15, units_cls, 1)["c_floating"]),
+            "c_x_snc": lambda table, gain: c_x_snc(table, c_c * 1e-15, gain),
             "rows": rows, "worst_eff": worst_eff, "worst_loop": worst_loop, "feasible": worst_eff >= CLS_TARGET_DB,
             "supply_ua": supply_ua}
 
