@@ -153,6 +153,129 @@ def test_counts_without_arrangement_are_refused(units):
         caps.plan(design)
 
 
+# PLACEABLE COUNTS
+
+SKY130_DEFAULT = {"c_s": 20, "c_snc": 1, "c_cls": 12, "c_i": 40}     # units of the SKY130 default sheet
+OPTION = re.compile(r"^\s+(C_CLS|C_SNC|C_S and C_I): (.+)$", re.MULTILINE)
+
+
+def _refusal(**units):
+    with pytest.raises(caps.ArrayError) as refused:
+        caps.plan(_design(**units))
+    return str(refused.value)
+
+
+def _named_units(message, units):
+    """Every set of units that a refusal names, from the counts in its text."""
+    named = []
+    for change, options in OPTION.findall(message):
+        for option in options.split(" or "):
+            if option == "none":
+                continue
+            numbers = [int(number) for number in option.partition(" (")[0].split(" and ")]
+            keys = {"C_CLS": ["c_cls"], "C_SNC": ["c_snc"], "C_S and C_I": ["c_s", "c_i"]}[change]
+            named.append({**units, **dict(zip(keys, numbers))})
+    return named
+
+
+def _cls_options(cs, snc, cls, ci):
+    return [(entry.counts.cls, entry.steps) for entry in caps.nearest(cs, snc, cls, ci) if entry.change == "C_CLS"]
+
+
+def test_sky130_default_refusal_names_counts_that_place():
+    message = _refusal(**SKY130_DEFAULT)
+    assert "no common-centroid arrangement" in message
+    named = _named_units(message, SKY130_DEFAULT)
+    assert {"C_CLS", "C_SNC", "C_S and C_I"} == {change for change, _ in OPTION.findall(message)}
+    assert named
+    for units in named:
+        assert units != SKY130_DEFAULT
+        plan = caps.plan(_design(**units))
+        assert len(plan.units) == units["c_s"] + units["c_snc"] + units["c_cls"] + units["c_i"]
+
+
+@pytest.mark.parametrize("counts", [
+    (20, 1, 12, 40), (20, 1, 18, 40), (12, 1, 16, 24), (20, 1, 15, 40), (20, 3, 16, 40),
+    pytest.param((21, 1, 16, 39), marks=pytest.mark.xfail(strict=True, reason="odd C_S at 7:13 has no placeable "
+                                                          "count within 16 steps, so nearest names nothing")),
+])
+def test_suggestion_is_never_the_refused_set(counts):
+    assert not caps.placeable(*counts)
+    suggestions = caps.nearest(*counts)
+    assert suggestions
+    for suggestion in suggestions:
+        assert suggestion.counts != counts and suggestion.steps != 0
+        assert caps.placeable(*suggestion.counts)
+
+
+def test_counts_just_below_and_above_a_placeable_one():
+    assert caps.placeable(12, 1, 12, 24)
+    assert not caps.placeable(12, 1, 11, 24)
+    assert not caps.placeable(12, 1, 13, 24)
+    assert _cls_options(12, 1, 11, 24)[0] == (12, 1)
+    assert _cls_options(12, 1, 13, 24)[0] == (12, -1)
+
+
+def test_nearer_count_below_comes_first():
+    assert _cls_options(20, 1, 18, 40) == [(17, -1), (32, 14)]
+    assert not any(caps.placeable(20, 1, cls, 40) for cls in range(19, 32))
+
+
+def test_nearer_count_above_comes_first():
+    assert _cls_options(20, 1, 31, 40) == [(32, 1), (17, -14)]
+
+
+def test_equal_distances_give_the_lower_count_first():
+    assert _cls_options(12, 1, 16, 24) == [(12, -4), (20, 4)]
+
+
+def test_search_reaches_exactly_its_bound():
+    assert caps.SEARCH_STEPS == 16
+    assert _cls_options(20, 1, 48, 40) == [(32, -16)]
+    assert _cls_options(20, 1, 49, 40) == []
+
+
+def test_no_placeable_neighbour_is_said():
+    assert caps.nearest(16, 2, 11, 30) == []
+    message = _refusal(c_s=16, c_snc=2, c_cls=11, c_i=30)
+    assert "No counts place either" in message
+    assert not OPTION.search(message)
+
+
+def test_array_of_most_columns_places_and_one_pair_more_is_refused():
+    assert caps.placeable(20, 1, 20, 80)
+    assert not caps.placeable(20, 1, 21, 90)
+    assert "need 24 columns, more than the 22" in _refusal(c_s=20, c_snc=1, c_cls=21, c_i=90)
+
+
+@pytest.mark.parametrize("units", [{}, {"c_snc": 2}, {"c_cls": 15}, {"c_s": 21, "c_i": 39}, {"c_snc": 3}],
+                         ids=["default", "c_snc 2", "c_cls 15", "odd c_s", "c_snc 3"])
+def test_placeable_agrees_with_plan(units):
+    design = _design(**units)
+    counts = [len(caps._counts(design)[key]) for key in ("CSP", "CSNCP", "CCLSP", "CIP")]
+    try:
+        caps.plan(design)
+        placed = True
+    except caps.ArrayError:
+        placed = False
+    assert caps.placeable(*counts) == placed
+
+
+def test_group_without_units_is_not_placeable():
+    assert not caps.placeable(20, 0, 16, 40)
+
+
+@pytest.mark.parametrize("counts, error", [(("20", 1, 16, 40), TypeError), ((20, 1, 16.0, 40), TypeError),
+                                           ((20, True, 16, 40), TypeError), ((20, 1, 16, None), TypeError),
+                                           ((20, -1, 16, 40), ValueError)],
+                         ids=["text", "float", "bool", "missing", "negative"])
+def test_garbled_counts_are_refused(counts, error):
+    with pytest.raises(error):
+        caps.placeable(*counts)
+    with pytest.raises(error):
+        caps.nearest(*counts)
+
+
 def test_unit_of_another_size_is_refused():
     design = _design()
     index = next(i for i, device in enumerate(design.devices) if device.name == "CIN_7")

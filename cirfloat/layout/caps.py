@@ -1,7 +1,9 @@
 """Unit capacitor array in common centroid with a dummy ring, strap wiring and a ptap guard ring."""
 
 import itertools
+import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -33,6 +35,8 @@ BUS_PITCH = 0.6
 RING_CLEAR = 1.0
 PAD_INSET = 0.34        # the PCell's TopMetal1 inside the MIM edge
 SNC_SHIFT = 1.5
+MAX_COLUMNS = 22
+SEARCH_STEPS = 16       # per group and direction when refused counts look for placeable ones
 
 # Track slots of one row, mirrored between the halves (slot k of P is slot 8 - k of N)
 # and no track lies beside the other plate of its capacitor
@@ -108,44 +112,143 @@ def _counts(design):
         raise ArrayError(f"{design.cell}: no capacitor group {missing}") from None
 
 
-def plan(design):
-    """Unit positions of the P half; the N half is its image through the array centre.
+class Counts(NamedTuple):
+    cs: int
+    snc: int
+    cls: int
+    ci: int
 
-    Every column holds an upper and a lower segment of one top-plate net each, strapped on
-    TopMetal2 to the edge. The middle row holds C_CLS on both sides and the C_SNC units at the
-    centre, which leave on TopMetal2.
+    def __str__(self):
+        return f"{self.cs} C_S, {self.snc} C_SNC, {self.cls} C_CLS and {self.ci} C_I units per half"
+
+
+class Suggestion(NamedTuple):
+    change: str      # C_CLS, C_S and C_I, or C_SNC
+    counts: Counts
+    steps: int       # signed, in units of C_CLS or C_SNC, or in multiples of C_S:C_I in lowest terms
+
+
+@dataclass
+class _Arrangement:
+    segment: int
+    columns: int
+    upper: list      # rows
+    lower: list
+    segments: dict   # (column, band) -> "X" or "CLS"
+    chosen: set      # C_S cells
+    x_cells: list    # summing-node cells, C_S among them
+    middle_cls: list
+    snc_cells: list
+
+
+class _Refused(Exception):
+    pass
+
+
+def placeable(cs, snc, cls, ci):
+    """True when plan places these units per half."""
+    try:
+        _arrange(_valid(cs, snc, cls, ci))
+    except _Refused:
+        return False
+    return True
+
+
+def nearest(cs, snc, cls, ci):
+    """Placeable counts nearest these, one group changed at a time, nearer first within each group.
+
+    C_CLS and C_SNC move one unit a step with the rest held. C_S and C_I move together by their
+    ratio in lowest terms, so that the gain stays. Each group is searched at most SEARCH_STEPS
+    steps down and up, and each direction stops at its first count that places. At equal distance
+    the lower count comes first.
     """
-    groups = _counts(design)
-    cs, snc, cls, ci = (groups[key] for key in ("CSP", "CSNCP", "CCLSP", "CIP"))
-    side = cs[0].w
-    if any(cap.w != side or cap.l != side for cap in design.caps()):
-        raise ArrayError(f"{design.cell}: every unit must be the same {side} um square")
-    x_count = len(cs) + len(ci)
+    counts = _valid(cs, snc, cls, ci)
+    found = []
+    for change, step in _moves(counts):
+        nearer = []
+        for sign in (-1, 1):
+            for steps in range(1, SEARCH_STEPS + 1):
+                candidate = Counts(*(count + sign * steps * delta for count, delta in zip(counts, step)))
+                if min(candidate) < 1:
+                    break
+                if placeable(*candidate):
+                    nearer.append(Suggestion(change, candidate, sign * steps))
+                    break
+        found += sorted(nearer, key=lambda suggestion: (abs(suggestion.steps), suggestion.steps))
+    return found
+
+
+def _moves(counts):
+    ratio = math.gcd(counts.cs, counts.ci) or 1
+    return [("C_CLS", (0, 0, 1, 0)), ("C_S and C_I", (counts.cs // ratio, 0, 0, counts.ci // ratio)),
+            ("C_SNC", (0, 1, 0, 0))]
+
+
+def _valid(cs, snc, cls, ci):
+    counts = Counts(cs, snc, cls, ci)
+    for name, count in zip(("C_S", "C_SNC", "C_CLS", "C_I"), counts):
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise TypeError(f"fia_caps: the {name} count {count!r} is not a whole number")
+        if count < 0:
+            raise ValueError(f"fia_caps: the {name} count {count} is negative")
+    return counts
+
+
+def _refusal(counts, reason):
+    """The reason and the nearest counts that place, as the text of an ArrayError."""
+    suggestions = nearest(*counts)
+    ratio = math.gcd(counts.cs, counts.ci) or 1
+    rule = (f"one group changed at a time by at most {SEARCH_STEPS} steps each way, the rest held "
+            f"and C_S kept with C_I at {counts.cs // ratio}:{counts.ci // ratio}")
+    if not suggestions:
+        return f"{reason}.\nNo counts place either with {rule}."
+    lines = [f"{reason}.\nNearest counts that place, nearer first, with {rule}:"]
+    for change, _ in _moves(counts):
+        options = []
+        for suggestion in (entry for entry in suggestions if entry.change == change):
+            new = suggestion.counts
+            if change == "C_S and C_I":
+                options.append(f"{new.cs} and {new.ci} ({new.cs - counts.cs:+d} and {new.ci - counts.ci:+d})")
+            else:
+                options.append(f"{new.cls if change == 'C_CLS' else new.snc} ({suggestion.steps:+d})")
+        lines.append(f"  {change}: {' or '.join(options) or 'none'}")
+    return "\n".join(lines)
+
+
+def _arrange(counts):
+    """Cells of the P half for the counts, or _Refused with the reason."""
+    cs, snc, cls, ci = counts
+    x_count = cs + ci
+    if min(counts) < 1:
+        raise _Refused(f"{counts} leave a capacitor without units")
 
     # SEGMENT LENGTH AND COLUMN COUNT
-    # The middle row carries the C_SNC units and columns / 2 - len(snc) C_CLS units per half, two
+    # The middle row carries the C_SNC units and columns / 2 - snc C_CLS units per half, two
     # segments carry the rest of C_CLS, and every other segment belongs to one half's summing node.
     choice = None
     for segment in range(1, 20):
-        columns = 2 * (len(cls) - 2 * segment + len(snc))
-        if (columns >= 6 and columns // 2 > len(snc) and (columns - 2) * segment == x_count
-                and len(cs) % 2 == 0):
+        columns = 2 * (cls - 2 * segment + snc)
+        if columns >= 6 and columns // 2 > snc and (columns - 2) * segment == x_count and cs % 2 == 0:
             shape = abs(columns - (2 * segment + 1))
             if choice is None or shape < choice[2]:
                 choice = (segment, columns, shape)
     if choice is None:
-        raise ArrayError(f"{design.cell}: {len(cs)} C_S, {len(snc)} C_SNC, {len(cls)} C_CLS and {len(ci)} C_I "
-                         "units per half have no common-centroid arrangement in this array")
+        raise _Refused(f"{counts} have no common-centroid arrangement in this array")
     segment, columns, _ = choice
+
+    # Wider arrays are refused because ranking tries all 3 ** (columns / 2 - 1) arrangements of a
+    # half, which takes about 2 s at 22 columns and 3.3 times as long for each further column pair.
+    if columns > MAX_COLUMNS:
+        raise _Refused(f"{counts} need {columns} columns, more than the {MAX_COLUMNS} whose arrangements can be ranked")
     rows = 2 * segment + 1
     middle = segment
     centre_left = columns // 2 - 1
     upper = list(range(middle + 1, rows))
     lower = list(range(0, middle))
-    middle_cls = [(c, middle) for c in range(columns // 2 - len(snc))]
-    snc_cells = [(centre_left - k, middle) for k in range(len(snc))]
-    if len(cs) // 2 > 2 * segment:
-        raise ArrayError(f"{design.cell}: {len(cs)} C_S units are more than two per row of the array")
+    middle_cls = [(c, middle) for c in range(columns // 2 - snc)]
+    snc_cells = [(centre_left - k, middle) for k in range(snc)]
+    if cs // 2 > 2 * segment:
+        raise _Refused(f"{cs} C_S units are more than two per row of the array")
 
     # SEGMENTS AND C_S
     # Among the arrangements of the best rank, C_S takes first its share of the bridged units of
@@ -159,18 +262,47 @@ def plan(design):
     for rank, segments in _arrangements(pairs, segment, middle_offset):
         if best is not None and rank > best[0][0]:
             break
-        chosen = _cs_cells(segments, pairs, upper, lower, middle, len(cs))
+        chosen = _cs_cells(segments, pairs, upper, lower, middle, cs)
         if chosen is None:
             continue
         x_cells = [(c, r) for (c, band), group in segments.items() if group == "X" for r in band_rows[band]]
         bridged = sum(1 for r in upper if (centre_left, r) in chosen)
-        key = (rank, abs(bridged * x_count - len(upper) * len(cs)),
+        key = (rank, abs(bridged * x_count - len(upper) * cs),
                abs(_spread_of(chosen, columns, middle) - _spread_of(x_cells, columns, middle)))
         if best is None or key < best[0]:
             best = (key, segments, chosen, x_cells)
     if best is None:
-        raise ArrayError(f"{design.cell}: C_S has no centred arrangement with {len(cs)} units")
+        raise _Refused(f"C_S has no centred arrangement with {cs} units")
     _, segments, chosen, x_cells = best
+
+    cls_cells = len(middle_cls) + sum(len(band_rows[band]) for (_, band), group in segments.items() if group == "CLS")
+    if (len(x_cells), len(chosen), cls_cells) != (x_count, cs, cls):
+        raise _Refused("units left over after placement")
+    return _Arrangement(segment, columns, upper, lower, segments, chosen, x_cells, middle_cls, snc_cells)
+
+
+def plan(design):
+    """Unit positions of the P half; the N half is its image through the array centre.
+
+    Every column holds an upper and a lower segment of one top-plate net each, strapped on
+    TopMetal2 to the edge. The middle row holds C_CLS on both sides and the C_SNC units at the
+    centre, which leave on TopMetal2.
+    """
+    groups = _counts(design)
+    cs, snc, cls, ci = (groups[key] for key in ("CSP", "CSNCP", "CCLSP", "CIP"))
+    side = cs[0].w
+    if any(cap.w != side or cap.l != side for cap in design.caps()):
+        raise ArrayError(f"{design.cell}: every unit must be the same {side} um square")
+    counts = Counts(len(cs), len(snc), len(cls), len(ci))
+    try:
+        arrangement = _arrange(counts)
+    except _Refused as refused:
+        raise ArrayError(f"{design.cell}: {_refusal(counts, refused)}") from None
+    columns, rows = arrangement.columns, 2 * arrangement.segment + 1
+    centre_left = columns // 2 - 1
+    upper, lower = arrangement.upper, arrangement.lower
+    segments, chosen, x_cells = arrangement.segments, arrangement.chosen, arrangement.x_cells
+    middle_cls, snc_cells = arrangement.middle_cls, arrangement.snc_cells
 
     result = Plan(columns, rows, round(side + 2 * MIM_ENCLOSURE + METAL5_SPACE, 3), side)
     cs_names = iter(cap.name for cap in cs)
@@ -204,9 +336,6 @@ def plan(design):
         if band == "upper":
             result.straps.append(Strap(cls[0].top, list(reversed(middle_cls)), "left"))
     result.straps.append(Strap(snc[0].top, snc_cells, "up"))
-
-    if len(list(cs_names)) or len(list(ci_names)) or len(list(cls_names)):
-        raise ArrayError(f"{design.cell}: units left over after placement")
     return result
 
 
