@@ -11,12 +11,19 @@ IHP_LAYOUTS := fia_core fia_caps
 SKY130_CELLS := prim_nfet prim_pfet prim_mim fia_core
 SKY130_LAYOUTS := $(SKY130_CELLS)
 KITS := ihp-sg13g2 sky130A
-SHEETS := build/ihp/predicted.yaml build/sky130/predicted.yaml
+IHP_SHEET := build/integrator_ihp/predicted.yaml
+SKY130_SHEET := build/integrator_sky130/predicted.yaml
+SHEETS := $(IHP_SHEET) $(SKY130_SHEET)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(IHP_CELLS:%=build/cells/ihp/%.spice) $(SKY130_CELLS:%=build/cells/sky130/%.spice)
 LAYOUTS := $(IHP_LAYOUTS:%=build/gds/ihp/%.gds) $(SKY130_LAYOUTS:%=build/gds/sky130/%.gds)
 SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
+TEMPLATES := $(wildcard cirfloat/templates/*.sp)
+BENCH_STAMPS := build/integrator_ihp/benches/.written build/integrator_sky130/benches/.written
+SWEEP_SPECS := $(wildcard tests/cases/specs/*.yaml)
+# One spec of each kit that sizes; CI runs these through size, netlist, decks and core_gain
+CI_SWEEP_SPECS := tests/cases/specs/ihp_small_slow.yaml tests/cases/specs/sky130_mid.yaml
 ENGINE := $(wildcard cirfloat/*.py cirfloat/sizing/*.py)
 TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
 AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db core_gain_light.a_op core_gain_light.a_op_db \
@@ -33,9 +40,10 @@ SKY130_AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
 stage = @start=$$(date +%s); echo "== stage $(1)"; ( $(2) ); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup tables size netlists layouts views commit-netlists check-layouts unit signoff agreement long pending test clean
+.PHONY: all setup tables size benches netlists layouts views commit-netlists commit-benches check-layouts unit \
+	sweep sweep-ci signoff agreement long pending test clean
 
-all: setup size netlists layouts
+all: setup size benches netlists layouts
 
 setup: $(VENV)/.installed
 
@@ -51,13 +59,27 @@ size: $(SHEETS)
 build/tables/%/mismatch.yaml: cirfloat/devices.py cirfloat/kits.py $(wildcard signoff/*.limits.toml) $(VENV)/.installed
 	$(CIRFLOAT) tables --kit $*
 
-build/ihp/predicted.yaml: specs/integrator_ihp.yaml build/tables/ihp-sg13g2/mismatch.yaml benches/ihp/core_gain.sp \
+# Each spec is sized into build/NAME/, named after its file
+$(IHP_SHEET): specs/integrator_ihp.yaml build/tables/ihp-sg13g2/mismatch.yaml \
 		signoff/fia_ihp.toml signoff/fia_ihp.limits.toml $(ENGINE)
 	$(CIRFLOAT) size $<
 
-build/sky130/predicted.yaml: specs/integrator_sky130.yaml build/tables/sky130A/mismatch.yaml benches/sky130/core_gain.sp \
+$(SKY130_SHEET): specs/integrator_sky130.yaml build/tables/sky130A/mismatch.yaml \
 		signoff/fia_sky130.toml signoff/fia_sky130.limits.toml $(ENGINE)
 	$(CIRFLOAT) size $<
+
+# TESTBENCHES
+# Written from each default sheet into build/NAME/benches/; signoff's [[rebuilt]] holds the
+# committed decks equal to them.
+benches: $(BENCH_STAMPS)
+
+build/%/benches/.written: build/%/predicted.yaml $(TEMPLATES) cirfloat/testbenches.py $(VENV)/.installed
+	$(CIRFLOAT) benches specs/$*.yaml
+	touch $@
+
+commit-benches: benches
+	cp build/integrator_ihp/benches/*.sp benches/ihp/
+	cp build/integrator_sky130/benches/*.sp benches/sky130/
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
@@ -69,17 +91,17 @@ build/views/ihp/%.png: build/gds/ihp/%.gds
 build/views/sky130/%.png: build/gds/sky130/%.gds
 	$(CIRFLOAT) picture $< $@ --kit sky130A
 
-build/cells/ihp/%.spice: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
-	$(CIRFLOAT) netlist $* $@ --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
+build/cells/ihp/%.spice: $(SOURCES) $(IHP_SHEET) $(VENV)/.installed
+	$(CIRFLOAT) netlist $* $@ --kit ihp-sg13g2 --sizes $(IHP_SHEET)
 
-build/gds/ihp/%.gds: $(SOURCES) build/ihp/predicted.yaml $(VENV)/.installed
-	$(CIRFLOAT) layout $* $@ --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
+build/gds/ihp/%.gds: $(SOURCES) $(IHP_SHEET) $(VENV)/.installed
+	$(CIRFLOAT) layout $* $@ --kit ihp-sg13g2 --sizes $(IHP_SHEET)
 
-build/cells/sky130/%.spice: $(SOURCES) build/sky130/predicted.yaml $(VENV)/.installed
-	$(CIRFLOAT) netlist $* $@ --kit sky130A --sizes build/sky130/predicted.yaml
+build/cells/sky130/%.spice: $(SOURCES) $(SKY130_SHEET) $(VENV)/.installed
+	$(CIRFLOAT) netlist $* $@ --kit sky130A --sizes $(SKY130_SHEET)
 
-build/gds/sky130/%.gds: $(SOURCES) build/sky130/predicted.yaml $(VENV)/.installed
-	$(CIRFLOAT) layout $* $@ --kit sky130A --sizes build/sky130/predicted.yaml
+build/gds/sky130/%.gds: $(SOURCES) $(SKY130_SHEET) $(VENV)/.installed
+	$(CIRFLOAT) layout $* $@ --kit sky130A --sizes $(SKY130_SHEET)
 
 # The committed schematics are the built ones; signoff's [[rebuilt]] check holds them equal.
 commit-netlists: netlists
@@ -90,13 +112,22 @@ commit-netlists: netlists
 # MIM units with no ring, so it is left out.
 check-layouts: layouts
 	$(call stage,layout check,for cell in $(IHP_LAYOUTS); do \
-		$(CIRFLOAT) check-layout $$cell --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml || exit 1; \
+		$(CIRFLOAT) check-layout $$cell --kit ihp-sg13g2 --sizes $(IHP_SHEET) || exit 1; \
 	done; for cell in $(filter-out prim_mim,$(SKY130_LAYOUTS)); do \
-		$(CIRFLOAT) check-layout $$cell --kit sky130A --sizes build/sky130/predicted.yaml || exit 1; \
+		$(CIRFLOAT) check-layout $$cell --kit sky130A --sizes $(SKY130_SHEET) || exit 1; \
 	done; cat build/gds/ihp/fia_caps.coupling.md)
 
 unit: setup
 	$(call stage,unit tests,$(PYTHON) -m pytest -q)
+
+# Every spec of tests/cases/specs sized with --strict, its decks written and core_gain and snc
+# run at tt on the schematic; the report goes to build/sweep/report.md
+sweep: setup tables
+	$(call stage,sweep,$(PYTHON) -m cirfloat.sweep $(SWEEP_SPECS) --jobs 3 --out build/sweep)
+
+sweep-ci: setup tables
+	$(call stage,sweep of two specs,$(PYTHON) -m cirfloat.sweep $(CI_SWEEP_SPECS) --benches core_gain \
+		--check core_gain --jobs 2 --out build/sweep_ci)
 
 # The configurations run side by side. The first prints as it goes, and the log of each other
 # one is printed once it has ended.
@@ -117,8 +148,8 @@ signoff: all
 
 # Predicted figures against the latest signoff run of each configuration
 agreement: setup
-	$(call stage,agreement,$(CIRFLOAT) agreement build/ihp/predicted.yaml build/signoff/fia_ihp $(AGREEMENT) && \
-		$(CIRFLOAT) agreement build/sky130/predicted.yaml build/signoff/fia_sky130 $(SKY130_AGREEMENT))
+	$(call stage,agreement,$(CIRFLOAT) agreement $(IHP_SHEET) build/signoff/fia_ihp $(AGREEMENT) && \
+		$(CIRFLOAT) agreement $(SKY130_SHEET) build/signoff/fia_sky130 $(SKY130_AGREEMENT))
 
 # Long-form benches of fia_integrator against the predicted sheet, into build/long; not part of test
 long: setup
@@ -132,6 +163,7 @@ test:
 	$(call stage,build,$(MAKE) --no-print-directory -j2 all)
 	@$(MAKE) --no-print-directory check-layouts
 	@$(MAKE) --no-print-directory unit
+	@$(MAKE) --no-print-directory sweep-ci
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory agreement
 	@$(MAKE) --no-print-directory pending

@@ -19,27 +19,41 @@ CELLS = {
 }
 
 
+def default_sheet(kit):
+    """The sheet of the kit's default spec, specs/integrator_SHORT.yaml."""
+    return f"build/integrator_{kit.short}/predicted.yaml"
+
+
 def _design(args):
     if args.cell not in CELLS:
         raise DesignError(f"unknown cell {args.cell!r}; known cells: {', '.join(sorted(CELLS))}")
     kit = lookup_kit(args.kit)
-    return CELLS[args.cell](kit.name, args.sizes or f"build/{kit.short}/predicted.yaml")
+    return CELLS[args.cell](kit.name, args.sizes or default_sheet(kit))
+
+
+INFEASIBLE = 3      # size --strict on a spec that no design meets
+
+
+def sheet_folder(spec_path):
+    """build/NAME/ of a spec file specs/NAME.yaml."""
+    from pathlib import Path
+
+    return Path("build") / Path(spec_path).stem
 
 
 def _size(args):
     from .devices import TableError
     from .sizing.core import SizingError
-    from .sizing.integrator import size
+    from .sizing.integrator import headline, size
     from .sizing.plot import write_svg
-    from .sizing.sheet import bench_load, write
+    from .sizing.sheet import write
     from .spec import SpecError, load
 
     try:
         spec = load(args.spec)
         kit = lookup_kit(spec.kit)
-        result = size(spec, args.tables, progress=lambda text: print(text, flush=True),
-                      bench_load_ff=bench_load(kit.name))
-        path = write(result, args.out or f"build/{kit.short}")
+        result = size(spec, args.tables, progress=lambda text: print(text, flush=True))
+        path = write(result, args.out or sheet_folder(args.spec))
         write_svg(result, path.with_name("predicted.svg"))
     except (SpecError, TableError, SizingError, KitError, ValueError) as error:
         print(f"cirfloat: {error}", file=sys.stderr)
@@ -47,9 +61,41 @@ def _size(args):
     except OSError as error:
         print(f"cirfloat: can't write the predicted sheet: {error}", file=sys.stderr)
         return 2
-    missed = [check["name"] for check in result.checks if not check["ok"]]
-    print(f"size {kit.name}: wrote {path}" + (f"; missed: {', '.join(missed)}" if missed else ""))
+    print(f"size {kit.name}: wrote {path}; {headline(result.verdict)}")
+    if args.strict and not result.verdict["feasible"]:
+        print(f"cirfloat: {args.spec} is infeasible and --strict is set", file=sys.stderr)
+        return INFEASIBLE
     return 0
+
+
+def _benches(args):
+    from .testbenches import BenchError, write as write_benches
+
+    folder = sheet_folder(args.spec)
+    sheet = args.sheet or folder / "predicted.yaml"
+    try:
+        paths = write_benches(sheet, args.out or folder / "benches")
+    except BenchError as error:
+        print(f"cirfloat: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"cirfloat: can't write the testbenches: {error}", file=sys.stderr)
+        return 2
+    print(f"benches: wrote {len(paths)} decks into {paths[0].parent}")
+    return 0
+
+
+# Layout generators that are built, by kit
+LAYOUTS = {"ihp-sg13g2": ("fia_core", "fia_caps"), "sky130A": ("fia_core", *PRIMITIVES)}
+
+
+def _refuse_layout(cell, kit_name):
+    built = LAYOUTS.get(kit_name, ())
+    # A primitive on another kit, and an unknown cell, are refused with their own messages
+    if cell in built or cell in PRIMITIVES or cell not in CELLS:
+        return None
+    return (f"no layout generator for {cell} on {kit_name} is built; the layouts there are "
+            f"{', '.join(built) or 'none'}")
 
 
 def _draw_array(design, output):
@@ -102,14 +148,16 @@ def main(argv=None):
         command.add_argument("cell")
         command.add_argument("output")
         command.add_argument("--kit", default="ihp-sg13g2")
-        command.add_argument("--sizes", help="predicted sheet or sizes file (default build/KIT/predicted.yaml)")
+        command.add_argument("--sizes", help="predicted sheet or sizes file (default build/integrator_KIT/predicted.yaml)")
     picture = commands.add_parser("picture")
     picture.add_argument("gds")
     picture.add_argument("output")
     picture.add_argument("--kit", default="ihp-sg13g2")
     size = commands.add_parser("size")
     size.add_argument("spec")
-    size.add_argument("--out", default=None, help="folder of the predicted sheet (default build/KIT)")
+    size.add_argument("--out", default=None, help="folder of the predicted sheet (default build/NAME for specs/NAME.yaml)")
+    size.add_argument("--strict", action="store_true",
+                      help=f"exit {INFEASIBLE} when no design meets the spec (the best design is still written)")
     size.add_argument("--tables", default=None, help="folder of the device tables (default build/tables)")
     tables = commands.add_parser("tables")
     tables.add_argument("--kit", required=True)
@@ -117,8 +165,12 @@ def main(argv=None):
     check = commands.add_parser("check-layout")
     check.add_argument("cell")
     check.add_argument("--kit", default="ihp-sg13g2")
-    check.add_argument("--sizes", help="predicted sheet or sizes file (default build/KIT/predicted.yaml)")
+    check.add_argument("--sizes", help="predicted sheet or sizes file (default build/integrator_KIT/predicted.yaml)")
     check.add_argument("--gds", default=None, help="layout to check (default build/gds/KIT/CELL.gds)")
+    benches = commands.add_parser("benches")
+    benches.add_argument("spec", help="specs/NAME.yaml; the decks are written from build/NAME/predicted.yaml")
+    benches.add_argument("--sheet", default=None, help="predicted sheet (default build/NAME/predicted.yaml)")
+    benches.add_argument("--out", default=None, help="folder of the decks (default build/NAME/benches)")
     transfer = commands.add_parser("transfer-fit")
     transfer.add_argument("file", help="transfer.txt from the transfer bench")
     transfer.add_argument("--ideal", type=float, default=0.5, help="ideal gain C_S/C_I")
@@ -133,6 +185,8 @@ def main(argv=None):
         return _size(args)
     if args.command == "transfer-fit":
         return _transfer_fit(args)
+    if args.command == "benches":
+        return _benches(args)
     if args.command == "check-layout":
         from .layout.check import run
         return run(args.cell, args.kit, args.sizes, args.gds, CELLS)
@@ -153,6 +207,10 @@ def main(argv=None):
             return 2
         return 0
     try:
+        if args.command == "layout":
+            refusal = _refuse_layout(args.cell, lookup_kit(args.kit).name)
+            if refusal:
+                raise DesignError(refusal)
         design = _design(args)
         if args.command == "netlist":
             text = subckt(design, generator="python -m cirfloat netlist")

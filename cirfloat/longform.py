@@ -21,7 +21,7 @@ from .sizes import read_yaml
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 CELL = ROOT / "cells/ihp/fia_integrator.spice"
-SHEET = ROOT / "build/ihp/predicted.yaml"
+SHEET = ROOT / "build/integrator_ihp/predicted.yaml"
 OUT = ROOT / "build/long"
 COMMAND = "python -m cirfloat.longform"
 CORNERS = ("tt", "ss_cold", "ff_hot")

@@ -16,6 +16,19 @@ RANGES = {
     "noise_budget_uv": (1.0, 10000.0, "uV"),
 }
 
+# Optional targets: key -> (low, high, unit, row of the kit's signoff configuration, its bound). A
+# spec that leaves one out takes the row's limit.
+TARGETS = {
+    "supply_ua": (1.0, 1000.0, "uA", "supply_current", "max"),
+    "cls_gain_db": (20.0, 80.0, "dB", "cls_gain", "min"),
+    "loop_gain_db": (20.0, 80.0, "dB", "loop_dc_gain", "min"),
+    "fia_gain_db": (6.0, 40.0, "dB", "fia_gain", "min"),
+    "core_gain_db": (6.0, 40.0, "dB", "core_gain", "min"),
+    "offset_mv": (1.0, 100.0, "mV", "offset", "max"),
+}
+# The margin that the search keeps above the cls_gain target
+GAIN_MARGIN = ("gain_margin_db", 0.0, 10.0, "dB", 1.0)
+
 OUTPUT_RANGE_SHARE = 0.25    # of the supply, upper limit of output_range_v
 SUPPLY_TOLERANCE_V = 1e-9
 
@@ -29,6 +42,7 @@ KEYS = (
     "output_range_v",
     "noise_budget_uv",
 )
+OPTIONAL = (*TARGETS, GAIN_MARGIN[0])
 
 
 class SpecError(ValueError):
@@ -46,6 +60,11 @@ class Spec:
     cs_over_ci: float
     output_range_v: float
     noise_budget_uv: float
+    targets: tuple = ()         # (key, value) of the optional targets that the spec sets
+    gain_margin_db: float = GAIN_MARGIN[4]
+
+    def target(self, key):
+        return dict(self.targets).get(key)
 
     @property
     def c_i_ff(self):
@@ -98,11 +117,12 @@ def parse(mapping, source="<spec>"):
                         f"{_listing(KEYS)}, not {_kind(mapping)}")
 
     # KEYS
-    unknown = [key for key in mapping if key not in KEYS]
+    unknown = [key for key in mapping if key not in KEYS and key not in OPTIONAL]
     if unknown:
         names = ", ".join(repr(key) for key in unknown)
         plural = "s" if len(unknown) > 1 else ""
-        raise SpecError(f"{source}: unknown key{plural} {names}; known keys: {_listing(KEYS)}")
+        raise SpecError(f"{source}: unknown key{plural} {names}; known keys: {_listing(KEYS)}; "
+                        f"optional keys: {_listing(OPTIONAL)}")
     missing = [key for key in KEYS if key not in mapping]
     if missing:
         names = ", ".join(f"{key} ({_allowed(key)})" for key in missing)
@@ -138,12 +158,27 @@ def parse(mapping, source="<spec>"):
         raise SpecError(f"{source}: output_range_v {_shown(output_range)} is out of range "
                         f"{_allowed('output_range_v', vdd)}")
 
+    # OPTIONAL TARGETS
+    targets = []
+    for key, (low, high, *_) in TARGETS.items():
+        if key in mapping:
+            value = _number(mapping, key, source)
+            if not low <= value <= high:
+                raise SpecError(f"{source}: {key} {_shown(value)} is out of range {_allowed(key)}")
+            targets.append((key, float(value)))
+    margin_key, low, high, _, default = GAIN_MARGIN
+    margin = _number(mapping, margin_key, source) if margin_key in mapping else default
+    if not low <= margin <= high:
+        raise SpecError(f"{source}: {margin_key} {_shown(margin)} is out of range {_allowed(margin_key)}")
+
     return Spec(
         path=source,
         block=block,
         kit=kit_name,
         supply_v=float(supply),
         output_range_v=float(output_range),
+        targets=tuple(targets),
+        gain_margin_db=float(margin),
         **values,
     )
 
@@ -180,6 +215,12 @@ def _allowed(key, vdd=None):
         if vdd is None:
             return "greater than 0 V and at most a quarter of the supply"
         return f"greater than 0 V and at most {vdd * OUTPUT_RANGE_SHARE:g} V, a quarter of the {vdd:g} V supply"
+    if key in TARGETS:
+        low, high, unit, row, _ = TARGETS[key]
+        return f"{low:g} to {high:g} {unit}, or left out for the limit of row {row}"
+    if key == GAIN_MARGIN[0]:
+        _, low, high, unit, default = GAIN_MARGIN
+        return f"{low:g} to {high:g} {unit}, {default:g} when left out"
     low, high, unit = RANGES[key]
     return f"{low:g} to {high:g}" + (f" {unit}" if unit else "")
 

@@ -455,7 +455,7 @@ def test_sky130_core_gain_of_the_signed_off_run():
 
 
 def test_sky130_core_gain_agrees_with_the_engine():
-    sheet = ROOT / "build" / "sky130" / "predicted.yaml"
+    sheet = ROOT / "build" / "integrator_sky130" / "predicted.yaml"
     if not sheet.is_file():
         pytest.fail(f"{sheet} is missing; run make size")
     rows = check(sheet, SKY130_RUN, BOTH)
@@ -465,7 +465,7 @@ def test_sky130_core_gain_agrees_with_the_engine():
 
 
 def test_sky130_sheet_refuses_the_ihp_run():
-    sheet = ROOT / "build" / "sky130" / "predicted.yaml"
+    sheet = ROOT / "build" / "integrator_sky130" / "predicted.yaml"
     with pytest.raises(AgreementError, match="fia_ihp"):
         check(sheet, REAL, BOTH)
 

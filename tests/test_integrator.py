@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CORE_CASE = CASES / "sizes" / "ihp_core.yaml"
 INTEGRATOR_CASE = CASES / "sizes" / "ihp_integrator.yaml"
-SHEET = ROOT / "build" / "ihp" / "predicted.yaml"
+SHEET = ROOT / "build" / "integrator_ihp" / "predicted.yaml"
 
 PORTS = ["VDD", "VSS", "INP", "INN", "VCM", "OUTP", "OUTN",
          "PH_S", "PH_SE", "PH_RST", "PH_SNC", "PH_A1", "PH_A2", "PH_CHA", "PH_CHB"]
@@ -100,7 +100,7 @@ def integrator(core_sizes, integrator_sizes):
 
 def test_integrator_case_is_the_engine_copy():
     text = INTEGRATOR_CASE.read_text()
-    assert text.startswith("# Copy of the integrator sizes of build/ihp/predicted.yaml")
+    assert text.startswith("# Copy of the integrator sizes of build/integrator_ihp/predicted.yaml")
     case = yaml.safe_load(text)
     integrator_from_mapping(case, str(INTEGRATOR_CASE))
 
@@ -110,7 +110,7 @@ def test_integrator_case_is_the_engine_copy():
         sizes = sheet.get("sizes") if isinstance(sheet, dict) else None
         built = sizes.get("integrator") if isinstance(sizes, dict) else None
         assert built == case, (
-            f"the integrator sizes of build/ihp/predicted.yaml differ from {INTEGRATOR_CASE.relative_to(ROOT)}; "
+            f"the integrator sizes of build/integrator_ihp/predicted.yaml differ from {INTEGRATOR_CASE.relative_to(ROOT)}; "
             "refresh the case from the sheet")
 
 

@@ -540,7 +540,7 @@ def test_sky130_input_pair_centroid_limit(tmp_path, mirrored, outward, passed):
 
 def test_sky130_cli_defaults_follow_the_kit(tmp_path, sky130_layout):
     command = [sys.executable, "-m", "cirfloat", "check-layout", "fia_core", "--kit", SKY130]
-    sizes = tmp_path / "build" / "sky130" / "predicted.yaml"
+    sizes = tmp_path / "build" / "integrator_sky130" / "predicted.yaml"
     sizes.parent.mkdir(parents=True)
     sizes.write_text(SKY130_SIZES.read_text())
     result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)

@@ -49,7 +49,7 @@ def _row(measured_a1=-30.0):
 
 
 RUN = {"commit": "abc1234", "uncommitted": True, "command": "python -m cirfloat.longform", "kit": "ihp-sg13g2",
-       "cell": "cells/ihp/fia_integrator.spice", "cell_sha256": "0" * 12, "sheet": "build/ihp/predicted.yaml",
+       "cell": "cells/ihp/fia_integrator.spice", "cell_sha256": "0" * 12, "sheet": "build/integrator_ihp/predicted.yaml",
        "sheet_sha256": "1" * 12}
 
 SHEET_ROW = {"vdd": 1.2, "a1": -12.4, "a2": -24.3, "beta1": 0.62, "beta2": 0.30, "reservoir_a_end": 0.86,

@@ -246,7 +246,7 @@ def test_size_into_a_file(tmp_path, monkeypatch, capsys, core_sizes):
 # BUILT SHEETS
 
 def _built(short):
-    path = ROOT / "build" / short / "predicted.yaml"
+    path = ROOT / "build" / f"integrator_{short}" / "predicted.yaml"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make size")
     return path
@@ -267,7 +267,7 @@ def test_ihp_sheet():
 def test_ihp_sheet_predicts_the_core_at_each_row_load(ihp, core_sizes):
     """The light and heavy figures are the core integration of the design row at their own load."""
     figures = {figure["name"]: figure for figure in load_sheet(_built("ihp"))["figures"]}
-    loads = {"core_gain": sheet.bench_load(IHP.name)}
+    loads = {"core_gain": integrator.bench_load_ff(core_sizes)}
     for row, load in sheet.load_rows(IHP.name).items():
         for name in (f"{row}.a_op", f"{row}.a_op_db"):
             assert (figures[name]["row"], figures[name]["bench"], figures[name]["at"]) == (row, "core_gain", load["at"])
@@ -288,7 +288,7 @@ def test_ihp_sheet_predicts_the_core_at_each_row_load(ihp, core_sizes):
 
 def test_ihp_sheet_matches_the_sizes_case(core_sizes):
     assert sizes.load(_built("ihp")) == core_sizes, (
-        f"the core sizes of build/ihp/predicted.yaml differ from {CORE_CASE.relative_to(ROOT)}; "
+        f"the core sizes of build/integrator_ihp/predicted.yaml differ from {CORE_CASE.relative_to(ROOT)}; "
         "refresh the case from the sheet")
 
 
@@ -300,19 +300,11 @@ def test_sky130_sheet():
 
 # BENCH LOAD
 
-def test_bench_load_is_the_engine_load():
-    load = sheet.bench_load(IHP.name)
+def test_bench_load_is_the_design_load(core_sizes):
+    """C_SNC + C_CLS of the sheet, to whole fF, as the generated core_gain bench is written."""
+    load = integrator.bench_load_ff(core_sizes)
     assert load == 900.0
     assert load == round(load_sheet(_built("ihp"))["sizes"]["core"]["c_load"])
-
-
-@pytest.mark.parametrize("case", ["core_gain_no_cl.sp", "core_gain_cl_pf.sp"])
-def test_bench_without_a_load(tmp_path, case):
-    folder = tmp_path / "benches" / IHP.short
-    folder.mkdir(parents=True)
-    shutil.copy(CASES / "sizing" / case, folder / "core_gain.sp")
-    with pytest.raises(ValueError, match="cl="):
-        sheet.bench_load(IHP.name, root=tmp_path)
 
 
 # LOADS OF OTHER CORE GAIN ROWS
@@ -381,7 +373,8 @@ def test_load_rows_with_a_missing_include(tmp_path):
 
 def _result(core_sizes):
     return Result(
-        kit=IHP.name, spec=SimpleNamespace(path="specs/integrator_ihp.yaml"), sizes=core_sizes,
+        kit=IHP.name, spec=SimpleNamespace(path="specs/integrator_ihp.yaml", clock_mhz=2.0, period_ns=500.0,
+                                               output_range_v=0.2), sizes=core_sizes,
         integrator={"unit_ff": 50.02, "units": {"c_s": 20, "c_i": 40}}, phases={"PH_SNC": [[165.0, 247.0]]},
         corners={"tt": {"core_gain": -17.3, "supply_ua": {"reservoirs": 6.1, "total": 9.4}}},
         figures=[{"name": "core_gain.a_op", "row": "core_gain", "unit": "V/V", "factor": 1.3,
@@ -471,3 +464,11 @@ def test_ihp_sheet_holds_the_snc_closure():
     assert data["sizes"]["integrator"]["units"]["c_snc"] == closure["units"]
     assert abs(closure["miss"]) <= integrator.SNC_UNIT_MISS
     assert data["phases_ns"]["PH_SNC"][0] == closure["window_ns"]
+
+
+@pytest.mark.parametrize("shortest, moves", [(20.0, True), (81.5, False)])
+def test_snc_closure_keeps_the_shortest_window(shortest, moves):
+    """At 8 MHz the baseline PH_SNC is 20.5 ns and the shortest window 5 ns, so the start can move."""
+    closure = integrator.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0, shortest=shortest)
+    assert (closure["window_ns"][0] > 165.0) is moves
+    assert closure["window_ns"][1] - closure["window_ns"][0] >= shortest - 0.5

@@ -549,7 +549,7 @@ def run(cell, kit, sizes, gds, cells):
         if cell not in cells:
             raise CheckError(f"unknown cell {cell!r}; known cells: {', '.join(sorted(cells))}")
         short = lookup_kit(kit).short
-        design = cells[cell](kit, sizes or f"build/{short}/predicted.yaml").check()
+        design = cells[cell](kit, sizes or f"build/integrator_{short}/predicted.yaml").check()
         report = check_file(gds or f"build/gds/{short}/{cell}.gds", design)
     except Exception as error:  # noqa: BLE001  a check that stops is reported, never passed
         print(f"cirfloat: check-layout {cell}: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ from ..devices import Table, corners, load_mismatch, table_path
 from ..kits import kit as lookup_kit
 from ..sizes import CoreSizes, GRID
 from .core import SizingError, discharge_curve, phase_gain, replica
-from .sheet import load_rows
+from .sheet import load_rows, targets as read_targets
 
 # TIMELINE
 # Edges of the 500 ns baseline cycle; the engine scales them with the clock period.
@@ -53,16 +53,21 @@ INPUT_LENGTH_RANGE_UM = (0.25, 1.0)
 INPUT_MAX_W_UM = 40.0
 REPLICA_LENGTHS_UM = (1.0, 2.0)  # replica diodes; the longer one halves the start current
 OFFSET_SHARE = 0.5              # share of the offset limit given to the input pair
-OFFSET_LIMIT_MV = 12.0
-C_C_CANDIDATES_FF = (600.0, 800.0, 1000.0, 1200.0, 1600.0, 2000.0)
-C_RES_CANDIDATES_FF = (3000.0, 3500.0, 4000.0, 4500.0, 5000.0, 6000.0)
-C_CLS_UNITS = tuple(range(6, 41, 2))
-CLS_TARGET_DB = 41.0            # the 40 dB row with 1 dB of margin
-LOOP_TARGET_DB = 40.0           # loop_dc_gain row, on the finite-gain form of A_eff
 SNC_UNIT_MISS = 0.15            # whole C_SNC units against C_X/A_OP
-MIN_SNC_WINDOW_NS = 20.0
-PHASE_GAIN_TARGET = 16.0
-SUPPLY_LIMIT_UA = 15.0
+MIN_SNC_WINDOW_NS = 20.0       # at the 500 ns baseline; scaled with the period
+
+# SEARCH RANGES
+# Candidates for a 1 pF C_S at 2 MHz. The reservoir charge of a phase and the coupling
+# capacitors follow the load, so they scale with C_S. The input pair's current must move that
+# load within a phase, so its width scales with C_S times the clock, never below the offset area.
+REFERENCE_C_S_FF = 1000.0
+C_C_BASE_FF = (600.0, 800.0, 1000.0, 1200.0, 1600.0, 2000.0)
+C_RES_BASE_FF = (3000.0, 3500.0, 4000.0, 4500.0, 5000.0, 6000.0)
+C_CLS_BASE_UNITS = tuple(range(6, 41, 2))   # against 20 units of C_S
+C_CLS_BASE_C_S_UNITS = 20
+LOAD_GRID_BASE_PF = (0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 2.8)
+LOAD_GRID_STEP = 1.3            # ratio of the points added beyond the base grid
+CAPACITOR_STEP_FF = 10.0
 PARASITIC_SUM_FF = 30.0         # summing-node wiring, estimate
 PARASITIC_OUT_FF = 30.0         # FIA output wiring and junctions, estimate
 NEXT_STAGE_FF = 100.0           # quantizer input on the integrator output, estimate
@@ -92,11 +97,18 @@ class Result:
     seconds: dict = field(default_factory=dict)
     traces: dict = field(default_factory=dict)     # (corner, phase) -> Trace, for the plots
     snc_closure: dict = field(default_factory=dict)
+    verdict: dict = field(default_factory=dict)
+    aims: dict = field(default_factory=dict)
     snc_network: object = None      # (table, A_OP) -> C_X of PH_SNC
 
 
 def _key(sizes):
     return sizes.input_n, sizes.replica_n
+
+
+def bench_load_ff(sizes):
+    """Load of the core_gain bench, C_SNC + C_CLS to whole fF, as the bench is written."""
+    return float(round(sizes.c_load))
 
 
 def _geometric_mean(values):
@@ -106,6 +118,35 @@ def _geometric_mean(values):
 
 def _round_up(value, step):
     return round(math.ceil(value / step - 1e-9) * step, 6)
+
+
+def search_ranges(spec, units_s):
+    """Candidate C_C, C_RES and C_CLS counts, and the input pair's drive, for a spec."""
+    size = spec.c_s_ff / REFERENCE_C_S_FF
+    rate = BASE_PERIOD_NS / spec.period_ns
+    drive = max(1.0, size * rate)
+
+    def scaled(values, factor):
+        return tuple(sorted({round(max(CAPACITOR_STEP_FF, value * factor) / CAPACITOR_STEP_FF) * CAPACITOR_STEP_FF
+                             for value in values}))
+
+    cls = sorted({max(1, round(units * units_s / C_CLS_BASE_C_S_UNITS)) for units in C_CLS_BASE_UNITS})
+    return {"size": size, "rate": rate, "drive": drive,
+            "c_c": scaled(C_C_BASE_FF, size), "c_res": scaled(C_RES_BASE_FF, size), "c_cls": tuple(cls)}
+
+
+def load_grid(needed):
+    """Loads (F) of the gain grid: the base points, with points added by LOAD_GRID_STEP until
+    every needed load lies inside, so no load is read off the end of the grid."""
+    if not needed or not all(math.isfinite(load) and load > 0 for load in needed):
+        raise SizingError(f"the gain grid needs positive loads, not {needed!r}")
+    loads = [value * 1e-12 for value in LOAD_GRID_BASE_PF]
+    tolerance = 1e-9
+    while loads[0] > min(needed) * (1 + tolerance):
+        loads.insert(0, loads[0] / LOAD_GRID_STEP)
+    while loads[-1] < max(needed) * (1 - tolerance):
+        loads.append(loads[-1] * LOAD_GRID_STEP)
+    return np.array(loads)
 
 
 def _scaled_phases(spec):
@@ -189,11 +230,21 @@ def _width_for(conductance, resistance):
 # SEARCH
 
 def _gain_grid(table, sizes, bias, curve, c_res, c_c, loads, duration):
-    traces = [phase_gain(table, sizes, bias, c_res, load, duration, c_c=c_c, curve=curve) for load in loads]
+    """Gains and charges over the loads; a reservoir that the phase drains gives NaN, which no
+    candidate passes."""
+    try:
+        traces = [phase_gain(table, sizes, bias, c_res, load, duration, c_c=c_c, curve=curve) for load in loads]
+    except SizingError:
+        return [math.nan] * len(loads), [math.nan] * len(loads)
     return [trace.gain for trace in traces], [trace.charge for trace in traces]
 
 
-def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, progress):
+def _db(value):
+    """Gain in dB; a gain that is not a positive number reads as minus infinity."""
+    return 20 * math.log10(value) if math.isfinite(value) and value > 0 else -math.inf
+
+
+def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, progress, ranges, aims):
     """C_SNC, C_C, C_RES and C_CLS for one input pair and replica, by a search over a gain grid."""
     typical = tables["tt"]
 
@@ -230,22 +281,34 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
                 "load_snc": c_snc + c_cls + parasitic, "load_a1": c_cls + series + parasitic,
                 "load_a2": c_cls * c_out / (c_cls + c_out) + parasitic}
 
-    # C_SNC from the SNC condition at tt with a first gain estimate
+    # C_SNC from the SNC condition at tt with a first gain estimate, at the middle of the ranges
+    c_c_first = ranges["c_c"][len(ranges["c_c"]) // 2] * 1e-15
+    c_res_first = ranges["c_res"][1] * 1e-15
+    units_cls_first = ranges["c_cls"][len(ranges["c_cls"]) // 3]
     units_snc = 1
     for _ in range(3):
-        net = network(typical, 800e-15, 18, units_snc)
-        gain = abs(phase_gain(typical, chosen, biases[_key(chosen), "tt"], 3500e-15, net["load_snc"],
-                              _duration(phases, "PH_SNC"), c_c=800e-15,
+        net = network(typical, c_c_first, units_cls_first, units_snc)
+        gain = abs(phase_gain(typical, chosen, biases[_key(chosen), "tt"], c_res_first, net["load_snc"],
+                              _duration(phases, "PH_SNC"), c_c=c_c_first,
                               curve=curves[_key(chosen), "tt"]).gain)
         units_snc = max(1, round(theory.c_snc_for(c_s * 1e-15, gain) * 1e15 / unit))
 
-    # Gains on a grid of loads for each C_C, C_RES and corner, interpolated in 1/C_L
-    progress(f"size {kit.name}: gain grid over {len(C_C_CANDIDATES_FF)} C_C, {len(C_RES_CANDIDATES_FF)} C_RES "
-             f"and {len(tables)} corners")
-    loads = np.array([0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 2.8]) * 1e-12
+    # Gains on a grid of loads for each C_C, C_RES and corner, interpolated in 1/C_L. The grid
+    # spans every phase load of the candidates, from one C_SNC unit to twice the first estimate,
+    # which the SNC closure may reach.
+    needed = []
+    for c_c in ranges["c_c"]:
+        for units_cls in ranges["c_cls"]:
+            for units in (1, 2 * units_snc + 1):
+                for table in tables.values():
+                    net = network(table, c_c * 1e-15, units_cls, units)
+                    needed += [net["load_snc"], net["load_a1"], net["load_a2"]]
+    loads = load_grid(needed)
+    progress(f"size {kit.name}: gain grid over {len(ranges['c_c'])} C_C, {len(ranges['c_res'])} C_RES, "
+             f"{len(tables)} corners and {len(loads)} loads from {loads[0] * 1e15:.0f} to {loads[-1] * 1e15:.0f} fF")
     grid = {}
-    for c_c in C_C_CANDIDATES_FF:
-        for c_res in C_RES_CANDIDATES_FF:
+    for c_c in ranges["c_c"]:
+        for c_res in ranges["c_res"]:
             for name, table in tables.items():
                 bias, curve = biases[_key(chosen), name], curves[_key(chosen), name]
                 for phase in ("PH_SNC", "PH_A1", "PH_A2"):
@@ -253,6 +316,9 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
                                                                c_c * 1e-15, loads, _duration(phases, phase))
 
     def gain_at(c_c, c_res, name, phase, load, which=0):
+        if not loads[0] * (1 - 1e-9) <= load <= loads[-1] * (1 + 1e-9):
+            raise SizingError(f"load {load * 1e15:.0f} fF of {phase} lies outside the gain grid, "
+                              f"{loads[0] * 1e15:.0f} to {loads[-1] * 1e15:.0f} fF")
         values = grid[c_c, c_res, name, phase][which]
         return float(np.interp(1 / load, (1 / loads)[::-1], np.array(values)[::-1]))
 
@@ -263,6 +329,10 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
             a_snc = gain_at(c_c, c_res, name, "PH_SNC", net["load_snc"])
             a1 = gain_at(c_c, c_res, name, "PH_A1", net["load_a1"])
             a2 = gain_at(c_c, c_res, name, "PH_A2", net["load_a2"])
+            if not all(math.isfinite(gain) and gain != 0 for gain in (a_snc, a1, a2)):
+                rows[name] = dict(net, a_snc=a_snc, a1=a1, a2=a2, a_eff=math.nan, loop_dc=math.nan,
+                                  reservoir_ua=math.nan)
+                continue
             a_eff = theory.cls_gain(abs(a1), abs(a2), net["beta1"], net["beta2"])
 
             # When the loop state is held at the end of PH_A2, C_SNC is off the summing node and
@@ -278,24 +348,28 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
                               reservoir_ua=charge * 1e15 / spec.period_ns)
         return rows
 
+    target = aims["cls_gain_db"] + aims["gain_margin_db"]
     best = None
-    for c_c in C_C_CANDIDATES_FF:
-        for c_res in C_RES_CANDIDATES_FF:
-            for units_cls in C_CLS_UNITS:
+    for c_c in ranges["c_c"]:
+        for c_res in ranges["c_res"]:
+            for units_cls in ranges["c_cls"]:
                 rows = evaluate(c_c, c_res, units_cls)
-                worst_eff = min(20 * math.log10(row["a_eff"]) for row in rows.values())
-                worst_loop = min(20 * math.log10(row["loop_dc"]) for row in rows.values())
+                worst_eff = min(_db(row["a_eff"]) for row in rows.values())
+                worst_loop = min(_db(row["loop_dc"]) for row in rows.values())
                 # Least reservoir current first, then the best loop gain, then the smaller
                 # capacitors for area. C_C costs area but hardly any current, and on the
                 # schematic it raised the loop gain by 1.5 dB at tt from 1 to 1.66 pF.
                 reservoir_ua = max(row["reservoir_ua"] for row in rows.values())
-                cost = (round(reservoir_ua, 1), -round(worst_loop, 1), c_res, c_c, units_cls)
-                feasible = worst_eff >= CLS_TARGET_DB
+                feasible = worst_eff >= target and math.isfinite(reservoir_ua)
+                cost = (round(reservoir_ua, 1), -round(worst_loop, 1), c_res, c_c, units_cls) if feasible else None
                 key = (not feasible, cost if feasible else -worst_eff)
                 if best is None or key < best[0]:
                     best = (key, c_c, c_res, units_cls, rows, worst_eff)
     _, c_c, c_res, units_cls, rows, worst_eff = best
-    worst_loop = min(20 * math.log10(row["loop_dc"]) for row in rows.values())
+    if not math.isfinite(worst_eff):
+        raise SizingError(f"every candidate of the {chosen.input_n[0]}/{chosen.input_n[1]} um input pair drains a "
+                          f"reservoir within a phase; the largest C_RES tried is {ranges['c_res'][-1]:.0f} fF")
+    worst_loop = min(_db(row["loop_dc"]) for row in rows.values())
     replica_ua = max(2 * biases[_key(chosen), name].current * 1e6 for name in tables)
     supply_ua = max(row["reservoir_ua"] for row in rows.values()) + replica_ua
     progress(f"size {kit.name}: {chosen.replica_n[1]} um replica: C_C {c_c:.0f} fF, C_RES {c_res:.0f} fF, "
@@ -305,12 +379,12 @@ def _explore(spec, kit, tables, phases, chosen, biases, curves, unit, c_s, c_i, 
     return {"sizes": chosen, "units_snc": units_snc, "c_c": c_c, "c_res": c_res, "units_cls": units_cls,
             "evaluate": lambda units: evaluate(c_c, c_res, units_cls, units),
             "c_x_snc": lambda table, gain: c_x_snc(table, c_c * 1e-15, gain),
-            "rows": rows, "worst_eff": worst_eff, "worst_loop": worst_loop, "feasible": worst_eff >= CLS_TARGET_DB,
+            "rows": rows, "worst_eff": worst_eff, "worst_loop": worst_loop, "feasible": worst_eff >= target,
             "supply_ua": supply_ua}
 
 
 
-def close_snc(product, units, start, stop):
+def close_snc(product, units, start, stop, shortest=MIN_SNC_WINDOW_NS):
     """C_SNC count and PH_SNC start for C_SNC*A_OP = C_X.
 
     product(units, window_ns) gives the geometric mean over the corners of C_SNC*A_OP/C_X and
@@ -327,7 +401,7 @@ def close_snc(product, units, start, stop):
             break
         units = closest
     closure = {"units_at_full_window": target}
-    latest = stop - MIN_SNC_WINDOW_NS
+    latest = stop - shortest
     if abs(units / target - 1) > SNC_UNIT_MISS and product(math.ceil(target), stop - latest)[0] <= 1:
         units = math.ceil(target)
         early, late = start, latest
@@ -344,14 +418,15 @@ def close_snc(product, units, start, stop):
     return closure
 
 
-def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=None):
+def size(spec, tables_root=None, progress=print, row_loads=None, aims=None):
     """Sizes the integrator and its FIA core for a spec and predicts its figures per corner.
 
-    row_loads are the core_gain rows at other loads, read from the kit's signoff configuration
-    unless given (see sheet.load_rows).
+    row_loads are the core_gain rows at other loads, and aims the targets, both read from the
+    kit's signoff configuration unless given (see sheet.load_rows and sheet.targets).
     """
     kit = lookup_kit(spec.kit)
     row_loads = load_rows(kit.name) if row_loads is None else row_loads
+    aims = read_targets(spec) if aims is None else aims
     started = time.monotonic()
     names = [corner.name for corner in corners(kit.name)]
     tables = {}
@@ -369,11 +444,15 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
     units_i = max(1, round(spec.c_i_ff / unit))
     c_s, c_i = units_s * unit, units_i * unit
     progress(f"size {kit.name}: unit capacitor {unit:.1f} fF ({unit_side} um), C_S {units_s} and C_I {units_i} units")
+    ranges = search_ranges(spec, units_s)
+    progress(f"size {kit.name}: C_C {ranges['c_c'][0]:.0f} to {ranges['c_c'][-1]:.0f} fF, C_RES {ranges['c_res'][0]:.0f} "
+             f"to {ranges['c_res'][-1]:.0f} fF, C_CLS {ranges['c_cls'][0]} to {ranges['c_cls'][-1]} units, input "
+             f"drive x{ranges['drive']:.2f}")
 
     # INPUT PAIR
     # Offset share: 3 sigma of the pair, weighted by equal gm shares, inside half the limit
     a_eff = math.sqrt(0.25 * a_vt["nmos"] ** 2 + 0.25 * a_vt["pmos"] ** 2)
-    area = max(INPUT_AREA_FLOOR_UM2, (3 * a_eff / (OFFSET_SHARE * OFFSET_LIMIT_MV)) ** 2)
+    area = max(INPUT_AREA_FLOOR_UM2, (3 * a_eff / (OFFSET_SHARE * aims["offset_mv"])) ** 2)
     low, high = INPUT_LENGTH_RANGE_UM
     lengths = [length for length in typical.lengths if low <= length <= high]
     if not lengths:
@@ -382,17 +461,19 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
                 charge_n=(1.0, typical.lengths[0]), charge_p=(1.0, typical.lengths[0]),
                 gate_n=(UNIT_MIN_W_UM, typical.lengths[0]), gate_p=(UNIT_MIN_W_UM, typical.lengths[0]),
                 out_n=(1.0, typical.lengths[0]), out_p=(1.0, typical.lengths[0]),
-                c_c=C_C_CANDIDATES_FF[0], c_res=C_RES_CANDIDATES_FF[0], c_load=0.0,
+                c_c=ranges["c_c"][0], c_res=ranges["c_res"][0], c_load=0.0,
                 c_c_units=1, c_c_side=1.0, c_res_units=1, c_res_side=1.0)
     candidates = []
     for replica_length in REPLICA_LENGTHS_UM:
         diode = (UNIT_MIN_W_UM, replica_length)
         for length in lengths:
-            width = min(INPUT_MAX_W_UM, _round_up(area / length, 2 * UNIT_MIN_W_UM))
+            width = min(INPUT_MAX_W_UM * ranges["drive"], _round_up(area / length * ranges["drive"], 2 * UNIT_MIN_W_UM))
             candidates.append(CoreSizes(input_n=(width, length), input_p=(width, length),
                                         **dict(base, replica_n=diode, replica_mirror=diode, replica_p=diode)))
 
-    first_load = 2 * unit + 18 * unit
+    first_load = units_s * unit
+    first_c_res = ranges["c_res"][1] * 1e-15
+    first_c_c = ranges["c_c"][1] * 1e-15
     curves, biases, score = {}, {}, []
     for candidate in candidates:
         worst = math.inf
@@ -401,8 +482,11 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
             curve = discharge_curve(table, candidate, bias)
             biases[_key(candidate), name] = bias
             curves[_key(candidate), name] = curve
-            gain = phase_gain(table, candidate, bias, 3500e-15, first_load * 1e-15, _duration(phases, "PH_SNC"),
-                              c_c=800e-15, curve=curve).gain
+            try:
+                gain = phase_gain(table, candidate, bias, first_c_res, first_load * 1e-15,
+                                  _duration(phases, "PH_SNC"), c_c=first_c_c, curve=curve).gain
+            except SizingError:
+                gain = 0.0      # drains the reservoir, so it ranks last
             worst = min(worst, abs(gain))
         score.append(worst)
         progress(f"size {kit.name}: input pair {candidate.input_n[0]}/{candidate.input_n[1]} um on a "
@@ -414,7 +498,7 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
         finalists.append(candidates[max(group, key=lambda index: score[index])])
     seconds["input pair"] = round(time.monotonic() - started - sum(seconds.values()), 1)
 
-    explored = [_explore(spec, kit, tables, phases, finalist, biases, curves, unit, c_s, c_i, progress)
+    explored = [_explore(spec, kit, tables, phases, finalist, biases, curves, unit, c_s, c_i, progress, ranges, aims)
                 for finalist in finalists]
     # Feasible designs first, then the least reservoir and replica current at the worst corner
     choice = min(explored, key=lambda item: (not item["feasible"],
@@ -441,7 +525,8 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
 
     start, stop = phases["PH_SNC"][0]
     network_rows = choice["evaluate"](units_snc)
-    snc_closure = close_snc(lambda units, window: snc_product(units, window * 1e-9), units_snc, start, stop)
+    snc_closure = close_snc(lambda units, window: snc_product(units, window * 1e-9), units_snc, start, stop,
+                            shortest=MIN_SNC_WINDOW_NS * spec.period_ns / BASE_PERIOD_NS)
     units_snc = snc_closure["units"]
     phases["PH_SNC"] = [[snc_closure["window_ns"][0], stop]]
     network_rows = choice["evaluate"](units_snc)
@@ -519,8 +604,8 @@ def size(spec, tables_root=None, progress=print, bench_load_ff=None, row_loads=N
         },
     }
     result = Result(kit.name, spec, sizes, integrator, phases, seconds=seconds, snc_closure=snc_closure,
-                    snc_network=choice["c_x_snc"])
-    predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, row_loads)
+                    snc_network=choice["c_x_snc"], aims=aims)
+    predict(result, tables, biases, curves, network_rows, a_vt, aims, row_loads)
     result.seconds["predict"] = round(time.monotonic() - started - sum(result.seconds.values()), 1)
     result.seconds["total"] = round(time.monotonic() - started, 1)
     progress(f"size {kit.name}: done in {result.seconds['total']} s")
@@ -555,7 +640,7 @@ def _figure(result, name, row, unit, values, factor=None, bound=None, statistic=
     result.figures.append(entry)
 
 
-def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, row_loads=None):
+def predict(result, tables, biases, curves, network_rows, a_vt, aims, row_loads=None):
     sizes, spec = result.sizes, result.spec
     key = _key(sizes)
     unit = result.integrator["unit_ff"]
@@ -563,10 +648,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
     c_snc = result.integrator["units"]["c_snc"] * unit * 1e-15
     c_i = result.integrator["units"]["c_i"] * unit * 1e-15
     frequency = 1e9 / spec.period_ns
-    core_load = (bench_load_ff if bench_load_ff is not None else sizes.c_load) * 1e-15
+    # The core_gain bench is written with the load rounded to whole fF
+    core_load = bench_load_ff(sizes) * 1e-15
     row_loads = row_loads or {}
-    # The core bench keeps the baseline PH_SNC window, whatever the SNC closure made of it
-    core_window = _duration(_scaled_phases(spec), "PH_SNC")
+    # The core_gain bench is written with the PH_SNC window of the sheet, after the SNC closure
+    core_window = _duration(result.phases, "PH_SNC")
     per_corner = {}
     row_gains = {row: {} for row in row_loads}
     for name, table in tables.items():
@@ -656,7 +742,7 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
             "intrinsic_gain_end_a2": end.end_gm_over_gds,
             "supply_ua": {"reservoirs": reservoir * 1e6, "switch_gates_and_buffers": gates * 1e6,
                           "phase_wiring": wiring * 1e6, "replica": replica_current * 1e6, "total": total * 1e6},
-            "offset_3sigma_mv": 3 * sigma, "offset_factor_r": r, "offset_snc_3sigma_mv": abs(r) * 3 * sigma,
+            "offset_3sigma_mv": 3 * sigma, "offset_factor_r": r, "offset_snc_3sigma_mv": r * 3 * sigma,
             "headroom_v": headroom, "snc_product": product, "cm_drift_mv": cm_drift * 1e3,
             "noise_uv": {"without_snc": math.sqrt(2 * ktc + fia) * 1e6,
                          "with_snc": math.sqrt(residual + fia) * 1e6},
@@ -700,8 +786,10 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
     offset = max(each("offset_3sigma_mv").values())
     _figure(result, "offset.vos_mv", "offset", "mV", each("offset_3sigma_mv"), factor=UNBUILT_FACTOR,
             statistic="3sigma")
-    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", each("offset_snc_3sigma_mv"), factor=UNBUILT_FACTOR,
-            statistic="3sigma")
+    # The spread is a magnitude; the per-corner table keeps r*3 sigma with the sign of r, which
+    # is negative where SNC over-cancels
+    _figure(result, "offset.vos_snc_mv", "offset_snc", "mV", {k: abs(v) for k, v in each("offset_snc_3sigma_mv").items()},
+            factor=UNBUILT_FACTOR, statistic="3sigma")
     # Ratio errors come from wiring coupling, held by the router's coupling limits per plate pair
     _figure(result, "ratio.snc_error_pct", "ratio_snc", "%", {k: 0.0 for k in per_corner},
             bound=100 * 0.1e-15 / c_snc)
@@ -709,21 +797,70 @@ def predict(result, tables, biases, curves, network_rows, a_vt, bench_load_ff, r
             bound=100 * 2e-15 / c_s)
 
     # CHECKS
-    def check(name, value, limit, sense, unit_text):
-        result.checks.append({"name": name, "value": round(float(value), 4), "limit": limit, "sense": sense,
-                              "unit": unit_text, "ok": judge(value, limit, sense)})
+    # A missed limit check makes the spec infeasible. Stretch checks follow the stretch rows, and
+    # engine checks the engine's own design rules; both are reported and gate nothing.
+    def check(name, value, limit, sense, unit_text, kind="limit"):
+        result.checks.append({"name": name, "kind": kind, "value": round(float(value), 4), "limit": round(limit, 4),
+                              "sense": sense, "unit": unit_text, "ok": judge(value, limit, sense)})
 
-    check("worst cls_gain, finite-gain form (dB)", min(20 * math.log10(v) for v in each("a_eff").values()), CLS_TARGET_DB, "min", "dB")
-    check("worst loop DC gain, finite-gain form (dB)", min(each("loop_dc_gain_db").values()), LOOP_TARGET_DB, "min",
+    cls_target = aims["cls_gain_db"] + aims["gain_margin_db"]
+    check("worst cls_gain, finite-gain form (dB)", min(_db(v) for v in each("a_eff").values()), cls_target, "min", "dB")
+    check("worst PH_SNC gain (dB)", min(_db(abs(r["a_snc"])) for r in per_corner.values()), aims["fia_gain_db"], "min",
           "dB")
-    closure = result.snc_closure
-    check(f"C_SNC of {closure['units']} units against C_X/A_OP = {closure['units_target']:.3g} units, miss",
-          abs(closure["miss"]), SNC_UNIT_MISS, "max", "")
-    check("worst PH_SNC gain", min(abs(r["a_snc"]) for r in per_corner.values()), PHASE_GAIN_TARGET, "min", "V/V")
-    check("worst core gain (dB)", min(20 * math.log10(abs(v)) for v in core.values()), 18.0, "min", "dB")
-    check("supply current", max(v["supply_ua"]["total"] for v in per_corner.values()), SUPPLY_LIMIT_UA, "max", "uA")
-    check("offset 3 sigma, PH_SNC low", offset, OFFSET_LIMIT_MV, "max", "mV")
+    check("worst core gain (dB)", min(_db(abs(v)) for v in core.values()), aims["core_gain_db"], "min", "dB")
+    check("supply current", max(v["supply_ua"]["total"] for v in per_corner.values()), aims["supply_ua"], "max", "uA")
+    check("offset 3 sigma, PH_SNC low", offset, aims["offset_mv"], "max", "mV")
     check("output range headroom", min(each("headroom_v").values()), spec.output_range_v, "min", "V")
-    check("intrinsic gain at the end of PH_A2", min(each("intrinsic_gain_end_a2").values()), 17.0, "min", "V/V")
     check("noise with SNC", max(v["noise_uv"]["with_snc"] for v in per_corner.values()), spec.noise_budget_uv,
           "max", "uV")
+    low, high = aims["snc_product"]
+    check("least SNC product", min(each("snc_product").values()), low, "min", "", kind="stretch")
+    check("greatest SNC product", max(each("snc_product").values()), high, "max", "", kind="stretch")
+    # The loop model reads 2.5 to 5 dB under the transfer bench on SG13G2, so a miss here is shown
+    # and does not make a spec infeasible
+    check("worst loop DC gain, finite-gain form (dB)", min(each("loop_dc_gain_db").values()), aims["loop_gain_db"],
+          "min", "dB", kind="engine")
+    closure = result.snc_closure
+    check(f"C_SNC of {closure['units']} units against C_X/A_OP = {closure['units_target']:.3g} units, miss",
+          abs(closure["miss"]), SNC_UNIT_MISS, "max", "", kind="engine")
+    check("worst settled cls_gain at the end of PH_A2 (dB)", min(_db(v) for v in each("a_eff_settled").values()),
+          cls_target, "min", "dB", kind="engine")
+    result.verdict = verdict(result.checks)
+
+
+def shortfall(check):
+    """How far a missed check lies from its limit, as a ratio of linear values (1 when met)."""
+    value, limit = check["value"], check["limit"]
+    if check["unit"] == "dB":
+        value, limit = 10 ** (value / 20), 10 ** (limit / 20)
+    if not math.isfinite(value):
+        return math.inf
+    if value <= 0 or limit <= 0:
+        return 1 + abs(value - limit) / max(abs(limit), 1e-30)
+    ratio = value / limit if check["sense"] == "max" else limit / value
+    return max(1.0, ratio)
+
+
+def verdict(checks):
+    """Feasible when every limit check is met; otherwise the binding check is the missed limit
+    check that lies farthest from its limit."""
+    missed = [check for check in checks if check.get("kind", "limit") == "limit" and not check["ok"]]
+    if not missed:
+        return {"feasible": True, "binding": None, "missed": []}
+    binding = max(missed, key=shortfall)
+    return {"feasible": False,
+            "binding": {key: binding[key] for key in ("name", "value", "limit", "sense", "unit")},
+            "missed": [check["name"] for check in missed]}
+
+
+def headline(result_verdict):
+    """One line on the verdict of a sizing."""
+    if result_verdict["feasible"]:
+        return "feasible: every limit check is met"
+    binding = result_verdict["binding"]
+    unit = "" if binding["unit"] in ("", "dB") else f" {binding['unit']}"
+    words = "at least" if binding["sense"] == "min" else "at most"
+    others = [name for name in result_verdict["missed"] if name != binding["name"]]
+    text = (f"infeasible: {binding['name']} binds, best {binding['value']:g}{unit} against a target of {words} "
+            f"{binding['limit']:g}{unit}")
+    return text + (f"; also missed: {', '.join(others)}" if others else "")

@@ -1,4 +1,4 @@
-# Core sizes of build/ihp/predicted.yaml as written by python -m cirfloat size specs/integrator_ihp.yaml
+# Core sizes of build/integrator_ihp/predicted.yaml as written by python -m cirfloat size specs/integrator_ihp.yaml
 input_n:
 - 20.0
 - 0.4

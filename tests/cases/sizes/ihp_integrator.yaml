@@ -1,4 +1,4 @@
-# Copy of the integrator sizes of build/ihp/predicted.yaml as written by python -m cirfloat size specs/integrator_ihp.yaml
+# Copy of the integrator sizes of build/integrator_ihp/predicted.yaml as written by python -m cirfloat size specs/integrator_ihp.yaml
 unit_ff: 49.99
 unit_side_um: 5.72
 units:

@@ -1,4 +1,4 @@
-# Core sizes of build/sky130/predicted.yaml as written by python -m cirfloat size specs/integrator_sky130.yaml
+# Core sizes of build/integrator_sky130/predicted.yaml as written by python -m cirfloat size specs/integrator_sky130.yaml
 input_n: [32.0, 0.25]
 input_p: [32.0, 0.25]
 input_units: 2

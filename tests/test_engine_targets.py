@@ -1,0 +1,199 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from cirfloat.sizing import integrator, sheet
+from cirfloat.sizing.core import SizingError
+from cirfloat.spec import TARGETS, SpecError, load, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+IHP_SPEC = ROOT / "specs" / "integrator_ihp.yaml"
+
+
+def _spec(**changes):
+    mapping = {"block": "integrator", "kit": "ihp-sg13g2", "supply_v": 1.2, "clock_mhz": 2.0, "c_s_ff": 1000,
+               "cs_over_ci": 0.5, "output_range_v": 0.2, "noise_budget_uv": 100}
+    mapping.update(changes)
+    return parse(mapping, "case.yaml")
+
+
+# OPTIONAL TARGETS OF THE SPEC
+
+def test_default_spec_sets_no_target():
+    spec = load(IHP_SPEC)
+    assert spec.targets == ()
+    assert spec.gain_margin_db == 1.0
+
+
+@pytest.mark.parametrize("key", sorted(TARGETS))
+def test_target_at_each_end_of_its_range(key):
+    low, high, *_ = TARGETS[key]
+    assert _spec(**{key: low}).target(key) == low
+    assert _spec(**{key: high}).target(key) == high
+
+
+@pytest.mark.parametrize("key", sorted(TARGETS))
+def test_target_just_past_its_range(key):
+    low, high, _, row, _ = TARGETS[key]
+    for value in (math.nextafter(low, -math.inf), math.nextafter(high, math.inf)):
+        with pytest.raises(SpecError, match=f"{key} .* is out of range .*row {row}"):
+            _spec(**{key: value})
+
+
+@pytest.mark.parametrize("value", ["15", None, True, [15]])
+def test_garbled_target(value):
+    with pytest.raises(SpecError, match="supply_ua must be a number"):
+        _spec(supply_ua=value)
+
+
+def test_gain_margin_just_past_its_range():
+    assert _spec(gain_margin_db=0.0).gain_margin_db == 0.0
+    with pytest.raises(SpecError, match="gain_margin_db .* out of range"):
+        _spec(gain_margin_db=-1e-9)
+    with pytest.raises(SpecError, match="gain_margin_db .* out of range"):
+        _spec(gain_margin_db=10.000001)
+
+
+def test_unknown_key_names_the_optional_keys():
+    with pytest.raises(SpecError, match="optional keys: supply_ua"):
+        _spec(supply_limit=3)
+
+
+# TARGETS FROM THE CONFIGURATION
+
+def test_targets_of_the_default_are_the_rows():
+    aims = sheet.targets(load(IHP_SPEC))
+    assert aims == {"supply_ua": 15.0, "cls_gain_db": 40.0, "loop_gain_db": 40.0, "fia_gain_db": 18.0,
+                    "core_gain_db": 18.0, "offset_mv": 12.0, "snc_product": (0.7, 1.3), "gain_margin_db": 1.0}
+
+
+def test_spec_target_replaces_the_row():
+    aims = sheet.targets(_spec(supply_ua=60, cls_gain_db=45))
+    assert (aims["supply_ua"], aims["cls_gain_db"], aims["offset_mv"]) == (60.0, 45.0, 12.0)
+
+
+def _configuration(root, limits):
+    folder = root / "signoff"
+    folder.mkdir()
+    (folder / "fia_ihp.toml").write_text('include = "signoff/fia_ihp.limits.toml"\n')
+    (folder / "fia_ihp.limits.toml").write_text(limits)
+
+
+def test_targets_without_a_row_fail(tmp_path):
+    rows = (ROOT / "signoff" / "fia_ihp.limits.toml").read_text().replace('name = "supply_current"',
+                                                                           'name = "supply_total"')
+    _configuration(tmp_path, rows + (ROOT / "signoff" / "fia_ihp.toml").read_text().split("\n", 1)[1])
+    with pytest.raises(ValueError, match="row supply_current has no max limit"):
+        sheet.targets(load(IHP_SPEC), root=tmp_path)
+
+
+def test_targets_with_a_garbled_limit_fail(tmp_path):
+    rows = (ROOT / "signoff" / "fia_ihp.limits.toml").read_text().replace("max = 15\n", 'max = "15"\n')
+    _configuration(tmp_path, rows + (ROOT / "signoff" / "fia_ihp.toml").read_text().split("\n", 1)[1])
+    with pytest.raises(ValueError, match="row supply_current has no max limit"):
+        sheet.targets(load(IHP_SPEC), root=tmp_path)
+
+
+def test_targets_without_a_configuration_fail(tmp_path):
+    with pytest.raises(ValueError, match="configuration that holds the limits is missing"):
+        sheet.targets(load(IHP_SPEC), root=tmp_path)
+
+
+# SEARCH RANGES
+
+def test_ranges_of_the_default_are_the_base_lists():
+    ranges = integrator.search_ranges(load(IHP_SPEC), 20)
+    assert ranges["c_c"] == integrator.C_C_BASE_FF
+    assert ranges["c_res"] == integrator.C_RES_BASE_FF
+    assert ranges["c_cls"] == integrator.C_CLS_BASE_UNITS
+    assert ranges["drive"] == 1.0
+
+
+def test_ranges_scale_with_c_s_and_the_clock():
+    ranges = integrator.search_ranges(_spec(c_s_ff=4000, clock_mhz=8.0, cs_over_ci=1.0), 80)
+    assert ranges["c_res"] == tuple(4 * value for value in integrator.C_RES_BASE_FF)
+    assert ranges["c_c"][-1] == 8000.0
+    assert ranges["c_cls"][0] == 24 and ranges["c_cls"][-1] == 160
+    assert ranges["drive"] == 16.0
+
+
+def test_drive_never_falls_under_the_offset_width():
+    ranges = integrator.search_ranges(_spec(c_s_ff=250, clock_mhz=0.5), 5)
+    assert ranges["drive"] == 1.0
+    assert ranges["c_res"][0] == 750.0
+    assert ranges["c_cls"][0] >= 1
+
+
+# LOAD GRID
+
+def test_grid_is_the_base_inside_it():
+    loads = integrator.load_grid([0.3e-12, 2.8e-12])
+    assert list(loads * 1e12) == pytest.approx(integrator.LOAD_GRID_BASE_PF)
+
+
+def test_grid_grows_past_both_ends():
+    loads = integrator.load_grid([0.1e-12, 6e-12])
+    assert loads[0] <= 0.1e-12 and loads[-1] >= 6e-12
+    assert all(loads[1:] > loads[:-1])
+    # Just past the top adds one point
+    assert len(integrator.load_grid([0.3e-12, 2.8e-12 * 1.0001])) == len(integrator.LOAD_GRID_BASE_PF) + 1
+
+
+@pytest.mark.parametrize("needed", [[], [math.nan], [0.0, 1e-12], [-1e-12]])
+def test_grid_refuses_bad_loads(needed):
+    with pytest.raises(SizingError, match="positive loads"):
+        integrator.load_grid(needed)
+
+
+# VERDICT
+
+def _check(name, value, limit, sense, unit="", kind="limit"):
+    return {"name": name, "kind": kind, "value": value, "limit": limit, "sense": sense, "unit": unit,
+            "ok": integrator.judge(value, limit, sense)}
+
+
+def test_feasible_when_every_limit_check_is_met():
+    checks = [_check("supply current", 15.0, 15.0, "max", "uA"), _check("loop", 30.0, 40.0, "min", "dB", "engine"),
+              _check("least SNC product", 0.5, 0.7, "min", "", "stretch")]
+    assert integrator.verdict(checks) == {"feasible": True, "binding": None, "missed": []}
+    assert integrator.headline(integrator.verdict(checks)).startswith("feasible")
+
+
+def test_just_past_a_limit_is_infeasible():
+    verdict = integrator.verdict([_check("supply current", math.nextafter(15.0, 16.0), 15.0, "max", "uA")])
+    assert not verdict["feasible"]
+    assert verdict["binding"]["name"] == "supply current"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_binding_is_the_farthest_miss_in_either_order(order):
+    # 20 uA against 15 is a ratio of 1.33; 36 dB against 41 is 1.78
+    checks = [_check("supply current", 20.0, 15.0, "max", "uA"), _check("cls gain (dB)", 36.0, 41.0, "min", "dB")]
+    verdict = integrator.verdict(checks[::order])
+    assert verdict["binding"]["name"] == "cls gain (dB)"
+    assert set(verdict["missed"]) == {"supply current", "cls gain (dB)"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_binding_noise_over_a_small_gain_miss(order):
+    checks = [_check("noise with SNC", 150.0, 100.0, "max", "uV"), _check("cls gain (dB)", 40.0, 41.0, "min", "dB")]
+    assert integrator.verdict(checks[::order])["binding"]["name"] == "noise with SNC"
+
+
+def test_headline_names_the_figure_its_best_value_and_target():
+    checks = [_check("supply current", 18.7169, 15.0, "max", "uA"), _check("noise with SNC", 107.5, 100.0, "max", "uV")]
+    text = integrator.headline(integrator.verdict(checks))
+    assert text == ("infeasible: supply current binds, best 18.7169 uA against a target of at most 15 uA; "
+                    "also missed: noise with SNC")
+
+
+def test_a_missed_value_that_is_not_finite_binds():
+    checks = [_check("supply current", 18.0, 15.0, "max", "uA"), _check("cls gain (dB)", -math.inf, 41.0, "min", "dB")]
+    assert integrator.verdict(checks)["binding"]["name"] == "cls gain (dB)"
+
+
+def test_spec_with_a_target_keeps_the_rest():
+    spec = _spec(supply_ua=60)
+    assert replace(spec, targets=()).target("supply_ua") is None

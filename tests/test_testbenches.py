@@ -1,0 +1,697 @@
+import copy
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import pytest
+import yaml
+
+from cirfloat.testbenches import BENCHES, TEMPLATES, BenchError, fill, spice_number, render, write
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "testbenches"
+SHEETS = {"ihp": CASES / "ihp.yaml", "sky130": CASES / "sky130.yaml"}
+INTEGRATOR_BENCHES = ("cls_gain", "cm_drift", "fia_gain", "offset", "snc", "supply", "transfer", "transfer_check")
+
+
+def _sheet(kit="ihp"):
+    return yaml.safe_load(SHEETS[kit].read_text())
+
+
+def _clocked(sheet, clock_mhz):
+    """The sheet with its period and phases scaled to another clock, as the engine scales them."""
+    sheet = copy.deepcopy(sheet)
+    scale = 2.0 / clock_mhz
+    sheet["clock_mhz"] = clock_mhz
+    sheet["period_ns"] = sheet["period_ns"] * scale
+    sheet["phases_ns"] = {name: [[start * scale, stop * scale] for start, stop in windows]
+                          for name, windows in sheet["phases_ns"].items()}
+    return sheet
+
+
+def _ns(token):
+    assert token.endswith("n"), token
+    return float(token[:-1])
+
+
+def _source(deck, name):
+    """Words of a source line, its continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", deck)
+    line = next(line for line in joined.splitlines() if line.split()[:1] == [name])
+    return re.findall(r"\{[^}]*\}|[^\s(){}]+|\)", line)
+
+
+def _arguments(deck, name, kind):
+    words = _source(deck, name)
+    start = words.index(kind) + 1
+    return words[start:words.index(")", start)]
+
+
+def _pulse(deck, name):
+    return _arguments(deck, name, "pulse")
+
+
+def _pwl_times(deck, name):
+    points = _arguments(deck, name, "pwl")
+    return [0.0 if token == "0" else _ns(token) for token in points[0::2] if not token.startswith("{")]
+
+
+def _read_at(deck, measure):
+    match = re.search(rf"^meas tran {measure} find \S+ at=(\S+)$", deck, re.M)
+    assert match, f"no meas {measure}"
+    return _ns(match[1])
+
+
+def _params(deck):
+    return {name: value for line in deck.splitlines() if line.startswith(".param")
+            for name, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumk])?(?![\w.])", re.I)
+
+
+def _evaluate(text, params):
+    """A number or braced expression of a deck, in SI units."""
+    python = NUMBER.sub(lambda match: repr(float(match[1]) * SUFFIX[(match[2] or "").lower()]), text.strip("{}"))
+    return eval(python, {"__builtins__": {}}, dict(params))
+
+
+def _time(text, params):
+    """A time of a deck in ns, to the six decimals that the decks print."""
+    return round(_evaluate(text, params) * 1e9, 6)
+
+
+def _param_values(deck, vdd=1.2, **settings):
+    """The .param values of a deck in SI units, with vdd and any of settings given from outside as signoff does."""
+    params = {"vdd": vdd}
+    for line in deck.splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                if name != "vdd":
+                    params[name] = settings[name] if name in settings else _evaluate(value, params)
+    return params
+
+
+class Edges(NamedTuple):
+    delay: float
+    rise: float
+    width: float
+
+    @property
+    def fall(self):
+        return self.delay + self.rise + self.width
+
+
+def _edges(deck, name, params):
+    """Delay, first edge and width of a pulse source, in ns."""
+    delay, rise, _, width = (_time(token, params) for token in _pulse(deck, name)[2:6])
+    return Edges(delay, rise, width)
+
+
+def _pwl(deck, name, params):
+    """(time in ns, level as written) of each point of a pwl source."""
+    points = _arguments(deck, name, "pwl")
+    return [(_time(time, params), level) for time, level in zip(points[0::2], points[1::2])]
+
+
+def _flat(points, params, time):
+    """The segment of a pwl that holds one level across time."""
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if start <= time <= end:
+            assert _evaluate(before, params) == _evaluate(after, params), f"the level moves at {time} ns"
+            return start, end
+    assert time > points[-1][0]
+    return points[-1][0], math.inf
+
+
+# DEFAULT SHEETS
+
+COMMITTED = [(kit, name) for kit in ("ihp", "sky130") for name in BENCHES]
+
+
+@pytest.mark.parametrize("kit, name", COMMITTED)
+def test_default_sheet_gives_the_committed_deck(kit, name):
+    committed = (ROOT / "benches" / kit / f"{name}.sp").read_text()
+    deck = render(_sheet(kit), str(SHEETS[kit]))[name]
+    assert deck == committed
+
+
+@pytest.mark.parametrize("kit", SHEETS)
+def test_title_line_keeps_the_description_and_names_the_command(kit):
+    decks = render(_sheet(kit))
+    assert list(decks) == list(BENCHES)
+    description = (TEMPLATES / "core_gain.sp").read_text().splitlines()[0]
+    suffix = f"; generated by python -m cirfloat benches specs/integrator_{kit}.yaml, do not edit"
+    assert decks["core_gain"].splitlines()[0] == description + suffix
+    for name, deck in decks.items():
+        assert deck.startswith(f"* {name}: ") and deck.splitlines()[0].endswith(suffix)
+        assert deck.endswith(".end\n")
+
+
+def test_rows_can_still_set_their_parameters():
+    # signoff overrides a deck's .param through the at table of a row
+    for kit in SHEETS:
+        configuration = tomllib.loads((ROOT / "signoff" / f"fia_{kit}.toml").read_text())
+        limits = tomllib.loads((ROOT / configuration["include"]).read_text())
+        decks = render(_sheet(kit))
+        rows = [row for row in configuration.get("spec", []) + limits["spec"] if "at" in row]
+        assert rows
+        for row in rows:
+            bench = row["figure"].split(".")[0]
+            assert set(row["at"]) <= set(_params(decks[bench])), (kit, row["name"])
+
+
+# ANOTHER CLOCK
+
+def test_8_mhz_phases_put_every_edge_where_the_sheet_says():
+    sheet = _clocked(_sheet(), 8.0)
+    phases = sheet["phases_ns"]
+    (s,), (se,), (rst,), (snc,) = phases["PH_S"], phases["PH_SE"], phases["PH_RST"], phases["PH_SNC"]
+    (a1,), (a2,), (chb,) = phases["PH_A1"], phases["PH_A2"], phases["PH_CHB"]
+    cha = phases["PH_CHA"]
+    period = 125.0
+    step = 0.25
+    decks = render(sheet)
+
+    for name in INTEGRATOR_BENCHES:
+        deck = decks[name]
+        assert _params(deck)["tp"] == "125n"
+        assert _ns(_pulse(deck, "VS")[2]) == s[1]
+        assert _pulse(deck, "VS")[5] == f"{{tp-{spice_number(s[1])}n-2*tr}}"
+        assert _ns(_pulse(deck, "VSE")[2]) == se[1]
+        assert _ns(_pulse(deck, "VRST")[2]) == rst[1]
+        assert _ns(_pulse(deck, "VA1")[2]) == a1[0]
+        assert _ns(_pulse(deck, "VA2")[2]) == a2[0]
+        assert _pulse(deck, "VA2")[5] == f"{{{spice_number(a2[1])}n-{spice_number(a2[0])}n-tr}}"
+        assert _pwl_times(deck, "VCHA") == [0, cha[0][1], cha[0][1] + step, cha[1][0], cha[1][0] + step,
+                                            cha[1][1], cha[1][1] + step, period - step, period]
+        assert _ns(_pulse(deck, "VCHB")[2]) == chb[1] - period
+        assert _pulse(deck, "VCHB")[5] == f"{{{spice_number(chb[0])}n-{spice_number(chb[1] - period)}n-tr}}"
+    assert _pulse(decks["offset"], "VSNC")[2] == f"{{3*tp+{spice_number(snc[0])}n}}"
+    assert _ns(_pulse(decks["snc"], "VSNC")[2]) == snc[0]
+
+    core = decks["core_gain"]
+    assert _ns(_pulse(core, "VRA")[2]) == snc[0]
+    assert _ns(_pulse(core, "VRA")[5]) == snc[1] - snc[0] - step
+    assert _ns(_pulse(core, "VCHA")[2]) == cha[0][1]
+    assert _pwl_times(core, "VINP")[1:3] == [period + se[1] - 2 * step, period + se[1] - step]
+    assert _read_at(core, "up_start") == period + snc[0] - step
+    assert _read_at(core, "up_end") == period + snc[1]
+    assert _read_at(core, "down_end") == 2 * period + snc[1]
+
+    assert _read_at(decks["cls_gain"], "o_step") == 2 * period + a2[1] - step
+    assert _read_at(decks["cm_drift"], "cm_start") == 2 * period + a1[0] - step
+    assert _read_at(decks["fia_gain"], "f_up_start") == period + snc[0] - 0.5 * step
+    assert _read_at(decks["snc"], "in_up") == period + se[1] + 40 * step
+    assert [_read_at(decks["offset"], f"o{k + 1}") for k in range(5)] == [k * period + a2[1] - step for k in range(5)]
+    assert _read_at(decks["transfer_check"], "step_end") == 23 * period + a2[1] - step
+    assert _pwl_times(decks["transfer"], "VU")[1] == s[1] + 55 * step
+    assert "  let t_out = cycle * 125n + 123.5n\n" in decks["transfer"]
+    assert "tran 0.25n 2873.75n 0 12.5n\n" in decks["transfer"]
+    assert "meas tran idd avg i(VDD) from=250n to=1250n\n" in decks["supply"]
+
+
+# Times in the decks: 165n, and in comments 2 ns or 165 to 247 ns
+TIME = re.compile(r"(?<![\w.])\d+(?:\.\d+)?(?=n\b|(?: to \d+(?:\.\d+)?)? ns\b)")
+
+
+@pytest.mark.parametrize("clock_mhz", [8.0, 0.5, 16.0, 3.0])
+@pytest.mark.parametrize("kit", SHEETS)
+def test_another_clock_gives_the_2_mhz_deck_with_its_times_scaled(kit, clock_mhz):
+    scale = 2.0 / clock_mhz
+    base = render(_sheet(kit))
+    clocked = render(_clocked(_sheet(kit), clock_mhz))
+    for name in BENCHES:
+        assert TIME.sub("T", clocked[name]) == TIME.sub("T", base[name]), name
+        times = [float(match[0]) for match in TIME.finditer(clocked[name])]
+        expected = [float(match[0]) * scale for match in TIME.finditer(base[name])]
+        assert times == pytest.approx(expected, rel=1e-9, abs=2e-6), name
+
+
+@pytest.mark.parametrize("clock_mhz", [8.0, 0.5])
+def test_times_of_the_run_scale(clock_mhz):
+    scale = 2.0 / clock_mhz
+    decks = render(_clocked(_sheet(), clock_mhz))
+    for name in ("core_gain", *INTEGRATOR_BENCHES):
+        params = _param_values(decks[name])
+        assert _time("tr", params) == pytest.approx(scale)
+        if "ts" in params:
+            assert _time("ts", params) == pytest.approx(0.5 * scale)
+    steps = {name: re.search(r"^tran (\S+) \S+(?: 0 (\S+))?$", deck, re.M).groups() for name, deck in decks.items()
+             if name not in ("ratio", "caps_ratio")}
+    assert _ns(steps.pop("core_gain")[0]) == pytest.approx(0.1 * scale)
+    for name, (step, most) in steps.items():
+        assert _ns(step) == pytest.approx(scale), name
+        if name in ("offset", "transfer", "transfer_check"):
+            assert _ns(most) == pytest.approx(50 * scale), name
+        else:
+            assert most is None, name
+
+
+@pytest.mark.parametrize("clock_mhz", [8.0, 0.5])
+def test_every_pwl_rises_in_time(clock_mhz):
+    for name, deck in render(_clocked(_sheet(), clock_mhz)).items():
+        params = _param_values(deck)
+        for source in re.findall(r"^(\w+) .*pwl\(", deck, re.M):
+            times = [time for time, _ in _pwl(deck, source, params)]
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), (name, source, times)
+
+
+def _steps(points, params, rest):
+    """(start, end) in ns of each edge of a pwl that leaves the level rest, and of each that returns to it."""
+    leaving, returning = [], []
+    for (start, before), (end, after) in zip(points, points[1:]):
+        before, after = _evaluate(before, params), _evaluate(after, params)
+        if before != after:
+            (leaving if before == rest else returning).append((start, end))
+    return leaving, returning
+
+
+@pytest.mark.parametrize("clock_mhz", [8.0, 0.5])
+def test_core_gain_steps_between_reset_and_the_reservoir(clock_mhz):
+    deck = render(_clocked(_sheet(), clock_mhz))["core_gain"]
+    params = _param_values(deck)
+    tp, tr = _time("tp", params), _time("tr", params)
+    reset = _edges(deck, "VRST", params)
+    reservoir = _edges(deck, "VRA", params)
+    leaving, returning = _steps(_pwl(deck, "VINP", params), params, params["vcm"])
+    assert len(leaving) == len(returning) == 2
+
+    for cycle, (start, end), (removed, _), prefix in zip((1, 2), leaving, returning, ("up", "down")):
+        offset = cycle * tp
+        assert offset + reset.delay + tr <= start < end <= offset + reservoir.delay
+        # The reservoir reads the input across its whole window, and the next cycle steps again
+        assert offset + reservoir.delay + tr + reservoir.width + tr <= removed < offset + tp
+        for measure in (f"in_{prefix}", f"{prefix}_start"):
+            assert end <= _read_at(deck, measure) <= offset + reservoir.delay
+        assert offset + reservoir.delay + tr <= _read_at(deck, f"{prefix}_end") <= offset + reservoir.fall
+
+
+@pytest.mark.parametrize("clock_mhz", [8.0, 0.5])
+@pytest.mark.parametrize("name", ["fia_gain", "snc"])
+def test_integrator_steps_after_t1_and_before_snc(name, clock_mhz):
+    deck = render(_clocked(_sheet(), clock_mhz))[name]
+    params = _param_values(deck)
+    tp, tr = _time("tp", params), _time("tr", params)
+    reset, sample, hold = _edges(deck, "VRST", params), _edges(deck, "VSE", params), _edges(deck, "VS", params)
+    snc = _edges(deck, "VSNC", params)
+    leaving, returning = _steps(_pwl(deck, "VINP", params), params, params["vcm"])
+    assert len(leaving) == len(returning) == 2
+
+    for cycle, (start, end), (removed, _), prefix in zip((1, 2), leaving, returning, ("up", "down")):
+        offset = cycle * tp
+        assert offset + max(reset.delay, sample.delay) + tr <= start < end <= offset + snc.delay
+        assert offset + hold.delay + tr <= removed < offset + tp
+        if name == "fia_gain":
+            assert offset + sample.delay + tr <= _read_at(deck, f"x_{prefix}_start") <= start
+            assert end <= _read_at(deck, f"f_{prefix}_start") <= offset + snc.delay
+            for measure in (f"x_{prefix}_end", f"snc_{prefix}_end"):
+                assert offset + snc.delay + tr <= _read_at(deck, measure) <= offset + snc.fall
+        else:
+            assert end <= _read_at(deck, f"in_{prefix}") <= removed
+    if name == "snc":
+        _assert_in_a2(deck, params, {"o1": 0, "o2": 1, "o3": 2})
+
+
+def _assert_in_a2(deck, params, reads):
+    tp, tr = _time("tp", params), _time("tr", params)
+    amplify = _edges(deck, "VA2", params)
+    for measure, cycle in reads.items():
+        assert cycle * tp + amplify.delay + tr <= _read_at(deck, measure) <= cycle * tp + amplify.fall, measure
+
+
+@pytest.mark.parametrize("clock_mhz", [8.0, 0.5])
+def test_outputs_are_read_while_their_phase_is_high(clock_mhz):
+    decks = render(_clocked(_sheet(), clock_mhz))
+
+    deck = decks["cls_gain"]
+    _assert_in_a2(deck, _param_values(deck), {"o_hold": 1, "x_hold": 1, "o_step": 2, "x_step": 2})
+    deck = decks["offset"]
+    _assert_in_a2(deck, _param_values(deck), {f"o{cycle + 1}": cycle for cycle in range(5)})
+    deck = decks["transfer_check"]
+    _assert_in_a2(deck, _param_values(deck), {"top_start": 4, "top_end": 9, "bottom_start": 17, "bottom_end": 22,
+                                             "step_end": 23})
+
+    # cm_drift starts between the fall of PH_SNC and the rise of PH_A1
+    deck = decks["cm_drift"]
+    params = _param_values(deck)
+    tp, tr = _time("tp", params), _time("tr", params)
+    snc, estimate = _edges(deck, "VSNC", params), _edges(deck, "VA1", params)
+    assert 2 * tp + snc.fall + tr <= _read_at(deck, "cm_start") <= 2 * tp + estimate.delay
+    _assert_in_a2(deck, params, {"cm_end": 2})
+
+    # An input is read on the level that PH_SE samples
+    for name, source, measures in (("transfer_check", "VU", {"step": 23}), ("offset", "VINP", {"step": 2, "step_snc": 4})):
+        deck = decks[name]
+        params = _param_values(deck)
+        tp, sample = _time("tp", params), _edges(deck, "VSE", params)
+        points = _pwl(deck, source, params)
+        for measure, cycle in measures.items():
+            assert _flat(points, params, _read_at(deck, measure)) == _flat(points, params, cycle * tp + sample.delay)
+
+    deck = decks["transfer"]
+    params = _param_values(deck)
+    tp, tr = _time("tp", params), _time("tr", params)
+    sample, amplify = _edges(deck, "VSE", params), _edges(deck, "VA2", params)
+    points = _pwl(deck, "VU", params)
+    loop = {name: _ns(offset) for name, offset in re.findall(r"let (t_in|t_out) = cycle \* \S+ \+ (\S+)$", deck, re.M)}
+    for cycle in range(23):
+        assert _flat(points, params, cycle * tp + loop["t_in"]) == _flat(points, params, cycle * tp + sample.delay)
+    assert amplify.delay + tr <= loop["t_out"] <= amplify.fall
+    for cycle, measure in ((6, "top_after"), (16, "bottom_after")):
+        assert cycle * tp + amplify.fall + tr <= _read_at(deck, measure) < (cycle + 1) * tp
+
+
+# The second PH_CHA window must open after the first has fallen, over the scaled edge
+@pytest.mark.parametrize("second, message", [(40.251, None), (40.25, "pwl of VCHA goes back in time, 40.25n after 40.25n")])
+def test_8_mhz_cha_window_limit(second, message):
+    sheet = _clocked(_sheet(), 8.0)
+    sheet["phases_ns"]["PH_CHA"][1][0] = second
+    if message is None:
+        assert len(render(sheet)) == len(BENCHES)
+    else:
+        with pytest.raises(BenchError, match=message):
+            render(sheet)
+
+
+# INPUT AMPLITUDES
+
+# C_S and C_I units and output range: the default, C_S/C_I = 1 and 0.25, and a narrower range
+RATIOS = [(20, 40, 0.2), (40, 40, 0.2), (10, 40, 0.2), (40, 40, 0.15), (10, 40, 0.15)]
+
+
+def _ratio_sheet(c_s, c_i, output_range):
+    sheet = _sheet()
+    sheet["sizes"]["integrator"]["units"].update(c_s=c_s, c_i=c_i)
+    sheet["output_range_v"] = output_range
+    return sheet
+
+
+def _level(points, params, time):
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if start <= time <= end:
+            before, after = _evaluate(before, params), _evaluate(after, params)
+            return before + (after - before) * (time - start) / (end - start)
+    return _evaluate(points[-1][1], params)
+
+
+def _walk(deck, params, cycles, gain, plus, minus=None):
+    """Output after each cycle of an ideal integrator, y[n] = y[n - 1] + gain*u[n], where u[n] is the
+    differential input as PH_SE falls."""
+    tp, sample = _time("tp", params), _edges(deck, "VSE", params)
+    output, outputs = 0.0, []
+    for cycle in range(cycles):
+        time = cycle * tp + sample.delay
+        level = _level(_pwl(deck, plus, params), params, time)
+        if minus:
+            level -= _level(_pwl(deck, minus, params), params, time)
+        output += gain * level
+        outputs.append(output)
+    return outputs
+
+
+def _differential(deck):
+    """Gain from ud to the differential input, EINP less EINN."""
+    gains = {words[0]: float(words[5]) for words in (line.split() for line in deck.splitlines())
+             if words[:1] in (["EINP"], ["EINN"])}
+    return gains["EINP"] - gains["EINN"]
+
+
+@pytest.mark.parametrize("c_s, c_i, output_range", RATIOS)
+def test_transfer_walks_to_the_output_range_and_back(c_s, c_i, output_range):
+    deck = render(_ratio_sheet(c_s, c_i, output_range))["transfer"]
+    params = _param_values(deck)
+    walk = _walk(deck, params, 23, c_s / c_i * _differential(deck), "VU")
+    assert walk[6] == pytest.approx(output_range) and max(walk) == pytest.approx(output_range)
+    assert walk[16] == pytest.approx(-output_range) and min(walk) == pytest.approx(-output_range)
+    assert f"up to +{spice_number(output_range)} V, down to -{spice_number(output_range)} V" in deck
+
+    base = render(_sheet())["transfer"]
+    default = _walk(base, _param_values(base), 23, 0.5, "VU")
+    assert walk == pytest.approx([level * output_range / 0.2 for level in default])
+
+
+@pytest.mark.parametrize("c_s, c_i, output_range", RATIOS)
+def test_transfer_check_walks_where_the_default_does(c_s, c_i, output_range):
+    deck = render(_ratio_sheet(c_s, c_i, output_range))["transfer_check"]
+    walk = _walk(deck, _param_values(deck), 24, c_s / c_i * _differential(deck), "VU")
+    base = render(_sheet())["transfer_check"]
+    default = _walk(base, _param_values(base), 24, 0.5, "VU")
+    assert max(default) == pytest.approx(0.16) and min(default) == pytest.approx(-0.16)
+    assert walk == pytest.approx([level * output_range / 0.2 for level in default])
+
+
+@pytest.mark.parametrize("c_s, c_i, output_range", RATIOS)
+def test_cls_gain_walks_to_vstate(c_s, c_i, output_range):
+    deck = render(_ratio_sheet(c_s, c_i, output_range))["cls_gain"]
+    for vstate in (-output_range, 0.0, output_range):
+        params = _param_values(deck, vstate=vstate)
+        below = vstate - params["ds"] / 2
+        assert _walk(deck, params, 3, c_s / c_i, "VINP", "VINN") == pytest.approx([below, below, vstate])
+
+
+@pytest.mark.parametrize("c_s, c_i, output_range", RATIOS)
+def test_cm_drift_walks_to_the_output_range(c_s, c_i, output_range):
+    deck = render(_ratio_sheet(c_s, c_i, output_range))["cm_drift"]
+    walk = _walk(deck, _param_values(deck), 3, c_s / c_i, "VINP", "VINN")
+    assert walk == pytest.approx([output_range] * 3)
+
+
+@pytest.mark.parametrize("c_s, c_i, output_range", RATIOS)
+def test_supply_swings_the_output_as_at_the_default(c_s, c_i, output_range):
+    params = _param_values(render(_ratio_sheet(c_s, c_i, output_range))["supply"])
+    assert c_s / c_i * params["vin"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("factor, text", [(1.0, "{a}"), (1.0000004, "{a}"), (1.000001, "{a*1.000001}"),
+                                          (0.5, "{a*0.5}"), (2, "{a*2}")])
+def test_a_factor_that_prints_as_one_leaves_no_text(factor, text):
+    assert fill("{a<<times(x)>>}\n", {"x": factor}, "test") == text + "\n"
+
+
+# SIZES
+
+def test_load_and_unit_counts_come_from_the_sheet():
+    sheet = _sheet()
+    sheet["sizes"]["core"]["c_load"] = 1234.4
+    sheet["next_stage_ff"] = 150.0
+    sheet["sizes"]["integrator"]["units"].update(c_s=24, c_snc=3, c_i=60)
+    decks = render(sheet)
+    assert _params(decks["core_gain"])["cl"] == "1234f"
+    for name in INTEGRATOR_BENCHES:
+        assert "CQP outp 0 150f\nCQN outn 0 150f\n" in decks[name]
+    for name in ("ratio", "caps_ratio"):
+        assert "let cs_units = 24\nlet snc_units = 3\nlet ci_units = 60\n" in decks[name]
+    assert "let ci_over_cs = 2.5\n" in decks["snc"]
+
+
+@pytest.mark.parametrize("c_load, printed", [(1234.5, "1235f"), (1234.499, "1234f"), (899.9, "900f")])
+def test_load_rounds_to_whole_femtofarads(c_load, printed):
+    sheet = _sheet()
+    sheet["sizes"]["core"]["c_load"] = c_load
+    assert _params(render(sheet)["core_gain"])["cl"] == printed
+
+
+@pytest.mark.parametrize("value, text", [(155.0, "155"), (93.75, "93.75"), (2.0, "2"), (1 / 3, "0.333333"),
+                                         (-0.0, "0"), (1e-9, "0"), (11495, "11495")])
+def test_numbers_print_as_spice_text(value, text):
+    assert spice_number(value) == text
+
+
+# REFUSED SHEETS
+
+def _without(sheet, keys):
+    holder = sheet
+    for key in keys[:-1]:
+        holder = holder[key]
+    del holder[keys[-1]]
+    return sheet
+
+
+MISSING = [("phases_ns",), ("phases_ns", "PH_A2"), ("phases_ns", "PH_CHB"), ("period_ns",), ("next_stage_ff",),
+           ("output_range_v",),
+           ("sizes", "core", "c_load"), ("sizes", "integrator", "units", "c_i"), ("sizes",), ("kit",), ("spec",)]
+
+
+@pytest.mark.parametrize("keys", MISSING, ids=".".join)
+def test_missing_key_is_named(keys):
+    with pytest.raises(BenchError, match=rf"^sheet: {re.escape('.'.join(keys))} is missing$"):
+        render(_without(_sheet(), keys))
+
+
+GARBLED = [
+    (("period_ns",), "fast", "period_ns = 'fast' is not a positive number"),
+    (("period_ns",), 0.0, "period_ns = 0.0 is not a positive number"),
+    (("period_ns",), float("nan"), "period_ns = nan is not a positive number"),
+    (("period_ns",), True, "period_ns = True is not a positive number"),
+    (("next_stage_ff",), -100.0, "next_stage_ff = -100.0 is not a positive number"),
+    (("output_range_v",), "0.2 V", "output_range_v = '0.2 V' is not a positive number"),
+    (("output_range_v",), 0.0, "output_range_v = 0.0 is not a positive number"),
+    (("output_range_v",), None, "output_range_v = None is not a positive number"),
+    (("sizes", "core", "c_load"), "900f", "sizes.core.c_load = '900f' is not a positive number"),
+    (("sizes", "integrator", "units", "c_s"), 2.5, "units.c_s = 2.5 is not a positive count"),
+    (("sizes", "integrator", "units", "c_snc"), 0, "units.c_snc = 0 is not a positive count"),
+    (("phases_ns",), [], "phases_ns is not a mapping"),
+    (("phases_ns", "PH_A2"), [[375.0]], r"PH_A2 has the window \[375.0\]"),
+    (("phases_ns", "PH_A2"), [[495.0, 375.0]], r"PH_A2 has the window \[495.0, 375.0\]"),
+    (("phases_ns", "PH_A2"), [[375.0, 375.0]], r"PH_A2 has the window \[375.0, 375.0\]"),
+    (("phases_ns", "PH_A2"), [[-1.0, 495.0]], r"PH_A2 has the window \[-1.0, 495.0\]"),
+    (("phases_ns", "PH_CHA"), [[0.0, 160.0]], "PH_CHA = .* is not a list of 2"),
+    (("phases_ns", "PH_SNC"), [[165.0, 247.0], [300.0, 310.0]], "PH_SNC = .* is not a list of 1"),
+    (("kit",), "nokit", "kit: unknown kit 'nokit'"),
+    (("spec",), "", "spec = '' is not the path"),
+    (("spec",), "specs/a.yaml\n.end", "spec = .* is not the path"),
+]
+
+
+def _with(sheet, keys, value):
+    holder = sheet
+    for key in keys[:-1]:
+        holder = holder[key]
+    holder[keys[-1]] = value
+    return sheet
+
+
+@pytest.mark.parametrize("keys, value, message", GARBLED, ids=[str(case[2])[:40] for case in GARBLED])
+def test_garbled_value_is_refused(keys, value, message):
+    with pytest.raises(BenchError, match=message):
+        render(_with(_sheet(), keys, value))
+
+
+# Each limit of the phase shapes, just inside and just past
+LIMITS = [
+    ("PH_S", [[0.0, 245.0]], None),
+    ("PH_S", [[0.001, 245.0]], "PH_S opens at 0.001 ns"),
+    ("PH_CHA", [[0.001, 160.0], [250.0, 370.0]], "PH_CHA opens at 0.001 ns"),
+    ("PH_A2", [[375.0, 499.999]], None),
+    ("PH_A2", [[375.0, 500.0]], "PH_A2 = .* runs past the period of 500 ns"),
+    ("PH_CHB", [[375.0, 500.001]], None),
+    ("PH_CHB", [[375.0, 500.0]], "PH_CHB = .* must stop in the next cycle"),
+    ("PH_CHB", [[375.0, 874.999]], None),
+    ("PH_CHB", [[375.0, 875.0]], "PH_CHB = .* must stop in the next cycle"),
+    # The second PH_CHA window must open after the 1 ns fall of the first
+    ("PH_CHA", [[0.0, 160.0], [161.001, 370.0]], None),
+    ("PH_CHA", [[0.0, 160.0], [161.0, 370.0]], "pwl of VCHA goes back in time, 161n after 161n"),
+]
+
+
+@pytest.mark.parametrize("phase, windows, message", LIMITS)
+def test_phase_shape_limits(phase, windows, message):
+    sheet = _with(_sheet(), ("phases_ns", phase), windows)
+    if message is None:
+        assert len(render(sheet)) == len(BENCHES)
+    else:
+        with pytest.raises(BenchError, match=message):
+            render(sheet)
+
+
+def test_sheet_that_is_no_mapping_is_refused():
+    with pytest.raises(BenchError, match="the sheet is not a mapping"):
+        render(["kit", "ihp-sg13g2"])
+
+
+# REFUSED TEMPLATES
+
+@pytest.fixture
+def templates(tmp_path):
+    folder = tmp_path / "templates"
+    shutil.copytree(TEMPLATES, folder)
+    return folder
+
+
+def _edit(folder, name, old, new):
+    path = folder / f"{name}.sp"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+BROKEN = [
+    ("snc", "<<ci_units / cs_units>>", "<<ci_units / c_units>>", r"snc.sp, line \d+: unknown name 'c_units'"),
+    ("snc", "<<ci_units / cs_units>>", "<<ci_units / cs_units", r"snc.sp, line \d+: a placeholder is left open"),
+    ("offset", "<<tp>>", "<<>>", r"offset.sp, line 2: <<>> is not an expression"),
+    ("offset", "<<tp>>", "<<__import__('os')>>", "offset.sp, line 2: .* which a template can't use"),
+    ("offset", "<<tp>>", "<<tp / (snc_units - 2)>>", "offset.sp, line 2: .* divides by zero"),
+    ("offset", "<<tp>>", "<<round(tp * 1e308)>>", "offset.sp, line 2: .* is not finite"),
+    ("supply", "* supply: ", "* power: ", r"supply.sp: the first line must be '\* supply: description'"),
+    ("cm_drift", "<<times(0.5 / ideal_gain)>>", "<<2 * times(0.5 / ideal_gain)>>",
+     r"cm_drift.sp, line \d+: .* which a template can't use"),
+    ("cm_drift", "<<times(0.5 / ideal_gain)>>", "<<times(0.5, ideal_gain)>>",
+     r"cm_drift.sp, line \d+: .* which a template can't use"),
+    ("cm_drift", "<<times(0.5 / ideal_gain)>>", "<<times(0.5 / gain)>>", r"cm_drift.sp, line \d+: unknown name 'gain'"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, message", BROKEN)
+def test_broken_template_is_refused(templates, name, old, new, message):
+    _edit(templates, name, old, new)
+    with pytest.raises(BenchError, match=message):
+        render(_sheet(), templates=templates)
+
+
+def test_missing_template_is_refused(templates):
+    (templates / "transfer.sp").unlink()
+    with pytest.raises(BenchError, match="transfer.sp: No such file"):
+        render(_sheet(), templates=templates)
+
+
+# WRITE
+
+def test_write_puts_every_deck_in_the_folder(tmp_path):
+    folder = tmp_path / "benches"
+    paths = write(SHEETS["sky130"], folder)
+    assert paths == [folder / f"{name}.sp" for name in BENCHES]
+    decks = render(_sheet("sky130"), str(SHEETS["sky130"]))
+    assert {path.name: path.read_text() for path in paths} == {f"{name}.sp": decks[name] for name in BENCHES}
+    assert sorted(path.name for path in folder.iterdir()) == sorted(f"{name}.sp" for name in BENCHES)
+
+
+def _folder_with_an_old_deck(tmp_path):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (folder / "core_gain.sp").write_text("* core_gain: old\n.end\n")
+    return folder
+
+
+def _sheet_file(tmp_path, sheet):
+    path = tmp_path / "predicted.yaml"
+    path.write_text(yaml.safe_dump(sheet))
+    return path
+
+
+@pytest.mark.parametrize("problem", ["missing file", "garbled", "no PH_A2", "no c_load", "template"])
+def test_failed_write_leaves_the_folder_untouched(tmp_path, templates, problem):
+    folder = _folder_with_an_old_deck(tmp_path)
+    sheet_path = tmp_path / "predicted.yaml"
+    message = re.escape(str(sheet_path))
+    if problem == "missing file":
+        message += ": No such file"
+    elif problem == "garbled":
+        sheet_path.write_text("kit: ihp-sg13g2\nphases_ns: {PH_S: [[0, 245]\n")
+        message += ": garbled YAML"
+    elif problem == "no PH_A2":
+        _sheet_file(tmp_path, _without(_sheet(), ("phases_ns", "PH_A2")))
+        message += ": phases_ns.PH_A2 is missing"
+    elif problem == "no c_load":
+        _sheet_file(tmp_path, _without(_sheet(), ("sizes", "core", "c_load")))
+        message += ": sizes.core.c_load is missing"
+    else:
+        _sheet_file(tmp_path, _sheet())
+        _edit(templates, "transfer_check", "<<tp>>", "<<period>>")
+        message = r"transfer_check.sp, line 2: unknown name 'period'"
+
+    with pytest.raises(BenchError, match=message):
+        write(sheet_path, folder, templates)
+    assert [path.name for path in folder.iterdir()] == ["core_gain.sp"]
+    assert (folder / "core_gain.sp").read_text() == "* core_gain: old\n.end\n"
+
+
+def test_failed_write_creates_no_folder(tmp_path):
+    folder = tmp_path / "build" / "benches"
+    with pytest.raises(BenchError):
+        write(tmp_path / "absent.yaml", folder)
+    assert not (tmp_path / "build").exists()

@@ -2,7 +2,7 @@
 
 cirfloat sizes floating-inverter-amplifier (FIA) switched-capacitor blocks and draws them on open PDKs. A cell is described once in Python (a Design), and both its SPICE netlist and its layout are written from that description. On IHP SG13G2 the layouts use the kit's SG13_dev PCells. On SKY130 (sky130A) the project draws its own transistors, MIM capacitors, taps, guard rings and vias (`doc/sky130_primitives.md`). The same generator places and wires the cells on both kits.
 
-A YAML spec goes in (`specs/`). The sizing engine runs its own ngspice sweeps of each kit's devices, sizes the integrator and its FIA core, and writes a predicted figure sheet for each kit (`build/ihp/predicted.yaml`, `build/sky130/predicted.yaml`, each with a readable `predicted.md`). The engine is described in `doc/engine.md`.
+A YAML spec goes in (`specs/`). The sizing engine runs its own ngspice sweeps of each kit's devices, sizes the integrator and its FIA core, and writes a predicted figure sheet into a folder named after the spec (`build/integrator_ihp/predicted.yaml` for `specs/integrator_ihp.yaml`, with a readable `predicted.md` and a plot `predicted.svg`). The testbenches of the block are written from that sheet. Any spec within the accepted range can be sized this way without touching the defaults. The engine is described in `doc/engine.md`.
 
 The first cell is the FIA core (`fia_core`, on both kits): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches. Its sizes come from the engine. On SKY130 it is signed off with three test cells of the own primitives (`prim_nfet`, `prim_pfet`, `prim_mim`). The second is the first integrator around it (`fia_integrator`, `doc/fia_integrator.md`), with C_S, C_SNC, C_CLS and C_I as unit capacitors, its switches and its own phase logic. It exists as a schematic, and its testbenches run in signoff on that schematic until it is laid out. Its unit capacitors of both halves form the third cell, the capacitor array `fia_caps` (`doc/fia_caps.md`), drawn in common centroid with a ring of dummy units and a ptap guard ring, and signed off alone with its own ratio rows.
 
@@ -37,9 +37,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | cirfloat/ | the spec reader, device tables, theory, sizing engine, Design description, netlist writer and layout generator |
 | specs/ | the specs of the integrator on each kit |
 | cells/ihp/, cells/sky130/ | generated schematic netlists, committed (`make commit-netlists` refreshes them) |
-| benches/ihp/, benches/sky130/ | ngspice testbenches that signoff runs |
+| benches/ihp/, benches/sky130/ | ngspice testbenches of the default specs, written by `python -m cirfloat benches` from the templates in cirfloat/templates/ and committed (`make commit-benches` refreshes them) |
 | signoff/ | signoff configurations, the locked limits and the open-item list |
-| tests/ | unit tests, with their own inputs in tests/cases/ and copied files in tests/fixtures/; the planted-fault patches in tests/faults/ |
+| tests/ | unit tests, with their own inputs in tests/cases/ (the sweep's specs in tests/cases/specs/) and copied files in tests/fixtures/; the planted-fault patches in tests/faults/ |
 | doc/ | engineering notes |
 
 GDS is built by make under `build/gds/` and never committed.
@@ -49,22 +49,29 @@ GDS is built by make under `build/gds/` and never committed.
 ```
 python -m cirfloat tables --kit ihp-sg13g2
 python -m cirfloat size specs/integrator_ihp.yaml
-python -m cirfloat netlist fia_core build/cells/ihp/fia_core.spice --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
-python -m cirfloat layout fia_core build/gds/ihp/fia_core.gds --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
-python -m cirfloat netlist fia_integrator build/cells/ihp/fia_integrator.spice --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
-python -m cirfloat layout fia_caps build/gds/ihp/fia_caps.gds --kit ihp-sg13g2 --sizes build/ihp/predicted.yaml
+python -m cirfloat size tests/cases/specs/ihp_mid.yaml --strict
+python -m cirfloat benches specs/integrator_ihp.yaml
+python -m cirfloat netlist fia_core build/cells/ihp/fia_core.spice --kit ihp-sg13g2 --sizes build/integrator_ihp/predicted.yaml
+python -m cirfloat layout fia_core build/gds/ihp/fia_core.gds --kit ihp-sg13g2 --sizes build/integrator_ihp/predicted.yaml
+python -m cirfloat netlist fia_integrator build/cells/ihp/fia_integrator.spice --kit ihp-sg13g2
+python -m cirfloat layout fia_caps build/gds/ihp/fia_caps.gds --kit ihp-sg13g2
 python -m cirfloat check-layout fia_caps --kit ihp-sg13g2
-python -m cirfloat layout fia_core build/gds/sky130/fia_core.gds --kit sky130A --sizes build/sky130/predicted.yaml
+python -m cirfloat layout fia_core build/gds/sky130/fia_core.gds --kit sky130A
 python -m cirfloat layout prim_nfet build/gds/sky130/prim_nfet.gds --kit sky130A
 python -m cirfloat picture build/gds/sky130/fia_core.gds build/views/sky130/fia_core.png --kit sky130A
 signoff sim signoff/fia_ihp.toml core_gain --corner tt
 signoff sim signoff/fia_ihp.toml cls_gain --corner ss_cold --schematic
 signoff run signoff/fia_sky130.toml --only drc,lvs
-python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
+python -m cirfloat agreement build/integrator_ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
 signoff sim signoff/fia_ihp.toml transfer --corner ss_cold --schematic
 python -m cirfloat transfer-fit build/signoff/fia_ihp/spec/transfer/tt/transfer.txt
 make long
+make sweep
 ```
+
+`size` writes `build/NAME/` for `specs/NAME.yaml` (or the folder given by `--out`), and `benches` writes every testbench of the block into `build/NAME/benches/` from that sheet. `netlist`, `layout` and `check-layout` read the sheet of the kit's default spec unless `--sizes` names another. The first line of the sheet's table says whether the spec is feasible. When no design meets it, the line names the binding figure, the best value found and its target, and the other missed checks follow. `size` still writes that best design and exits 0, so that a default whose row is out of reach builds and stands in `signoff/pending`. `size --strict` exits 3 instead. A spec may set its own targets with the optional keys `supply_ua`, `cls_gain_db`, `loop_gain_db`, `fia_gain_db`, `core_gain_db`, `offset_mv` and `gain_margin_db`. Each target it leaves out is the limit of its row in the kit's signoff configuration, and the margin is 1 dB. A layout is refused, with nothing written, for a cell whose generator is not built on the kit (`fia_caps` on sky130A, `fia_integrator` on either kit).
+
+`make sweep` sizes every spec of `tests/cases/specs/` with `--strict`, writes its netlists and testbenches, runs the generated core_gain and snc benches at tt on the schematic through `signoff sim`, and writes `build/sweep/report.md` with the sizes, predicted against measured, and each refusal with its binding figure. The committed copy is `doc/sweep.md`. `make test` runs two of these specs, one on each kit, through core_gain and fails when a measurement differs from its prediction by more than a factor of 2 or has the other sign.
 
 `transfer-fit` fits the closed-loop run of the transfer bench to y[n+1] = p·y[n] + g·u[n+1] + c and prints the leak, the gain error, the condition number, the standard error and dc_gain_db, which is the loop_dc_gain row. It gives no dc_gain_db and exits 1 when p ≥ 1, when g/(1 − p) is not positive or when the standard error exceeds 0.5 dB, and exits 2 on a missing, garbled or too short file (`doc/fia_integrator.md`).
 

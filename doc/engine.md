@@ -1,21 +1,23 @@
 # Sizing engine
 
-The engine turns a spec (`specs/integrator_ihp.yaml`, `specs/integrator_sky130.yaml`) into the sizes of the integrator and its FIA core and a predicted figure sheet for each kit. It runs in four steps, each of which writes what the next one reads.
+The engine turns a spec (`specs/integrator_ihp.yaml`, `specs/integrator_sky130.yaml`, or any other within the accepted range) into the sizes of the integrator and its FIA core, a predicted figure sheet and the testbenches of the block. It runs in five steps, each of which writes what the next one reads.
 
 | step | module | writes |
 |---|---|---|
 | spec | `cirfloat/spec.py` | a checked Spec, or a refusal that names the key and its allowed values |
 | device tables | `cirfloat/devices.py` | `build/tables/KIT/CORNER.npz` and `build/tables/KIT/mismatch.yaml` |
 | theory | `cirfloat/theory.py` | sympy expressions for kT/C, 2kTγ/C_S, the gain model, the SNC condition, the CLS gain and r |
-| sizing | `cirfloat/sizing/` | `build/KIT/predicted.yaml` and `build/KIT/predicted.md` |
+| sizing | `cirfloat/sizing/` | `build/NAME/predicted.yaml`, `predicted.md` and `predicted.svg` for `specs/NAME.yaml` |
+| testbenches | `cirfloat/testbenches.py` | `build/NAME/benches/*.sp` from the sheet and `cirfloat/templates/` |
 
 ```
 python -m cirfloat tables --kit ihp-sg13g2
 python -m cirfloat size specs/integrator_ihp.yaml
-python -m cirfloat agreement build/ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
+python -m cirfloat benches specs/integrator_ihp.yaml
+python -m cirfloat agreement build/integrator_ihp/predicted.yaml build/signoff/fia_ihp --figure core_gain.a_op
 ```
 
-`make` runs the first two for both kits, and the netlist and layout of fia_core take their sizes from the IHP sheet. `make test` runs the agreement check after signoff.
+`make` runs the first three for both default specs, and the netlists and layouts take their sizes from the sheet of their kit's default. The committed decks in `benches/` are the ones written from the default sheets, and signoff's `[[rebuilt]]` holds them equal. `make test` runs the agreement check after signoff.
 
 ## Device tables
 
@@ -51,7 +53,7 @@ The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and
 | PH_A1 | C_CLS + C_I in series with the summing node | β1 = C_I/(C_I + C_Σ) |
 | PH_A2 | C_CLS in series with the output node | β2 = β1·C_CLS/(C_CLS + C_O) |
 
-Each search keeps the design with the least reservoir current, to 0.1 µA, whose A_eff reaches 41 dB (the 40 dB row with 1 dB of margin) at every corner. Among those it takes the best predicted loop gain, then the smaller capacitors. C_C runs from 0.6 to 2 pF. It costs area but hardly any current, and on the schematic the loop gain rose by 1.5 dB at tt from 1 to 1.66 pF for 0.05 µA. The engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares. The summing-node reset and the SNC switches get fourteen time constants. The reset carries C_S, both C_C and C_I in series with the output load, and it settles together with the floating gates through their own switches, so with seven the integrator measured 30 dB of cls_gain at ss_cold. The input switch gets fourteen as well, within PH_SE rather than PH_S, because what the bottom plate moves after PH_SE falls reaches the output through SNC. C_CLS is reset through two switches in series, and takes its PH_A1 estimate through two, so each gets half the resistance. The estimate pair gets fourteen time constants of PH_A1, because C_CLS lags the FIA output while that output still moves. The level-shift switches get four, because they inject charge that follows the output onto the held output (`doc/fia_integrator.md`).
+Each search keeps the design with the least reservoir current, to 0.1 µA, whose A_eff reaches the cls_gain target plus the gain margin (41 dB for the defaults, the 40 dB row with 1 dB of margin) at every corner. Among those it takes the best predicted loop gain, then the smaller capacitors. C_C runs from 0.6 to 2 pF. It costs area but hardly any current, and on the schematic the loop gain rose by 1.5 dB at tt from 1 to 1.66 pF for 0.05 µA. The engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares. The summing-node reset and the SNC switches get fourteen time constants. The reset carries C_S, both C_C and C_I in series with the output load, and it settles together with the floating gates through their own switches, so with seven the integrator measured 30 dB of cls_gain at ss_cold. The input switch gets fourteen as well, within PH_SE rather than PH_S, because what the bottom plate moves after PH_SE falls reaches the output through SNC. C_CLS is reset through two switches in series, and takes its PH_A1 estimate through two, so each gets half the resistance. The estimate pair gets fourteen time constants of PH_A1, because C_CLS lags the FIA output while that output still moves. The level-shift switches get four, because they inject charge that follows the output onto the held output (`doc/fia_integrator.md`).
 
 After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even a 20 ns window can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
 
@@ -67,11 +69,30 @@ These estimates enter the sizing and are written once here:
 | wiring of each phase net | 50 fF |
 | phase buffer self-load | half the switch gates it drives |
 
+## Any spec
+
+A spec is sized into `build/NAME/`, named after its file, so a new spec never replaces a default sheet. The search ranges are those of a 1 pF C_S at 2 MHz, scaled:
+
+| range | base | scaled by |
+|---|---|---|
+| C_RES | 3 to 6 pF | C_S/1 pF |
+| C_C | 0.6 to 2 pF | C_S/1 pF |
+| C_CLS | 6 to 40 units against 20 units of C_S | the C_S count/20 |
+| input pair width | the offset area over the length, at most 40 µm | the drive, C_S/1 pF times the clock/2 MHz, never below 1 |
+
+The input pair's current has to move a load that grows with C_S within a phase that shrinks with the clock, so its width follows both. The reservoir charge of a phase follows the load alone. The gain grid holds each phase gain at 0.3 to 2.8 pF of load, and points are added by factors of 1.3 past either end until every load of every candidate lies inside, from one C_SNC unit to twice the first estimate. A load outside the grid stops the sizing with a message. It is never read off the end. A candidate whose phase drains its reservoir has no gain and is never chosen.
+
+The targets come from the spec or from the kit's signoff configuration. A spec may set `supply_ua`, `cls_gain_db`, `loop_gain_db`, `fia_gain_db`, `core_gain_db` and `offset_mv`, each refused outside its range (`cirfloat/spec.py`). Each one it leaves out is the limit of its row (supply_current, cls_gain, loop_dc_gain, fia_gain, core_gain, offset). The gain margin is `gain_margin_db`, 1 dB unless set. The SNC product window is the snc_match row's, 0.7 to 1.3.
+
+The sheet's checks are of three kinds. A limit check holds a figure that the search sizes for, against its target: cls_gain with the margin, the PH_SNC gain, the core gain, the supply, the offset, the output range and the noise with SNC. Stretch checks hold the SNC product at the least and greatest corner to the snc_match window. Engine checks hold the loop prediction, the C_SNC closure and the settled A_eff. The loop prediction reads 2.5 to 5 dB under the transfer bench, so a miss there does not make a spec infeasible. A spec is infeasible when a limit check is missed. The verdict names the binding check, which is the missed limit check farthest from its target as a ratio of linear values, with the best value found and the target, and lists the other misses. It is the first line of `predicted.md`. `size` writes the best design and exits 0, and `size --strict` exits 3.
+
+The testbenches are written from the sheet. Every phase edge comes from the sheet's phases and period, the fixed offsets and edges scale with the period against 500 ns, the loads come from the design, and the input steps that walk the output follow C_S/C_I and the output range. For the two defaults the written decks equal the decks that signoff has run since the integrator was built, apart from the title line, which names the command.
+
 ## Predicted sheet
 
 Each figure in `predicted.yaml` names its bench figure and row, with a value per corner and either a stated agreement factor, in signed linear units, or a bound for figures that centre on zero. The offsets are held as their spread: the figure says `statistic: 3sigma`, and the agreement check sets three sample standard deviations of the 40 samples at a corner against the predicted 3σ. The core gain carries a factor of 1.3, because the integration leaves out the rail-switch drop, the junction loads and the drift of the gates with the rails. Figures of cells that are not yet built carry 1.5. The sheet also holds the sizes, every supply term, the offset with PH_SNC low and with SNC (r per corner), the output-range headroom and the input-referred noise, together with the engine's own checks.
 
-The core also drives other loads in the integrator, about 0.5 pF in PH_A2 and 1.8 pF in PH_A1, so the IHP configuration runs the core_gain bench at those loads as the stretch rows core_gain_light and core_gain_heavy (`at = {cl = [...]}`). The bench's cl is the whole load on each output, and the engine predicts at exactly that value with the reservoir, the PH_SNC window and the core of the design row. It reads the design load from the bench's `.param cl` and the other loads from the rows in `signoff/fia_ihp.toml`, so each load is written once. Such a figure is named after its row (`core_gain_light.a_op`) and carries its bench and at values. The agreement check reads it from exactly the run folder that signoff names after them (`tt_cl_500f`), and the figures of the same bench without at values leave those folders out.
+The core also drives other loads in the integrator, about 0.5 pF in PH_A2 and 1.8 pF in PH_A1, so the IHP configuration runs the core_gain bench at those loads as the stretch rows core_gain_light and core_gain_heavy (`at = {cl = [...]}`). The bench's cl is the whole load on each output, C_SNC + C_CLS of the sheet to whole fF, and the engine predicts at exactly that value with the reservoir, the PH_SNC window of the sheet and the core of the design row. It reads the other loads from the rows in `signoff/fia_ihp.toml`, so each load is written once. Such a figure is named after its row (`core_gain_light.a_op`) and carries its bench and at values. The agreement check reads it from exactly the run folder that signoff names after them (`tt_cl_500f`), and the figures of the same bench without at values leave those folders out.
 
 ## Results
 
@@ -96,7 +117,7 @@ The core at the other loads, from `signoff sim signoff/fia_ihp.toml core_gain --
 
 Every ratio is inside the factor of 1.3, and the core holds 18 dB at 1.8 pF with 1.65 dB to spare at ff_hot.
 
-Those runs were of the earlier sheet, with C_C = 1 pF and 4 pF reservoirs. The engine now chooses 20/0.4 µm inputs, C_C = 2 pF, 3.5 pF reservoirs, C_CLS = 16 units and C_SNC = 2 units, with A_eff predicted at 41.4 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 34788 µm². Its core_gain at the design load of 900 fF (C_SNC + C_CLS), from `signoff run signoff/fia_ihp.toml --only spec` on the working tree of commit cccccf7 with the extracted netlist, is −16.90, −18.31 and −15.88 at tt, ss_cold and ff_hot against −17.16, −17.64 and −17.07 predicted (ratios 0.985, 1.038 and 0.930). `build/ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
+Those runs were of the earlier sheet, with C_C = 1 pF and 4 pF reservoirs. The engine now chooses 20/0.4 µm inputs, C_C = 2 pF, 3.5 pF reservoirs, C_CLS = 16 units and C_SNC = 2 units, with A_eff predicted at 41.4 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measures 34788 µm². Its core_gain at the design load of 900 fF (C_SNC + C_CLS), from `signoff run signoff/fia_ihp.toml --only spec` on the working tree of commit cccccf7 with the extracted netlist, is −16.90, −18.31 and −15.88 at tt, ss_cold and ff_hot against −17.16, −17.64 and −17.07 predicted (ratios 0.985, 1.038 and 0.930). `build/integrator_ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
 On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 2 pF, 3 pF reservoirs and C_CLS = 12 units. It predicts 18.7 µA of supply at ff_hot against the 15 µA row. The sheet of commit 956f009 had C_C = 0.8 pF, 3.5 pF reservoirs and C_CLS = 10 units, with the reservoirs at 11.0 µA of the same 18.7 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
 

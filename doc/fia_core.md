@@ -22,7 +22,7 @@ Both polarities of each phase are ports until the integrator brings its local ph
 
 ## Devices
 
-The sizes come from the sizing engine (`python -m cirfloat size specs/integrator_ihp.yaml`, see the engine note), and the netlist and layout read them from `build/ihp/predicted.yaml`.
+The sizes come from the sizing engine (`python -m cirfloat size specs/integrator_ihp.yaml`, see the engine note), and the netlist and layout read them from `build/integrator_ihp/predicted.yaml`.
 
 | devices | W/L (um) | notes |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 The integrator is a fully differential switched-capacitor stage around the FIA core. Each half samples its input on C_S with the bottom plate, holds the FIA output of PH_SNC on C_SNC, estimates and level-shifts its output on C_CLS, and integrates on C_I. The FIA core (`doc/fia_core.md`) is part of the cell, with its summing nodes on XP and XN and its outputs on FP and FN. Every capacitor of the array is one cap_cmim unit of 5.72 um (49.99 fF at tt), and every switch is a transmission gate whose width the sizing engine chose.
 
-The cell is described in `cirfloat/cells.py` (`fia_integrator`) with the sizes of the engine's sheet (`sizes: core:` and `sizes: integrator:` of `build/ihp/predicted.yaml`). The schematic `cells/ihp/fia_integrator.spice` is generated (`make commit-netlists`) and signoff's [[rebuilt]] check holds it equal to the one that make builds. The cell has no layout yet.
+The cell is described in `cirfloat/cells.py` (`fia_integrator`) with the sizes of the engine's sheet (`sizes: core:` and `sizes: integrator:` of `build/integrator_ihp/predicted.yaml`). The schematic `cells/ihp/fia_integrator.spice` is generated (`make commit-netlists`) and signoff's [[rebuilt]] check holds it equal to the one that make builds. The cell has no layout yet.
 
 ## Ports
 
