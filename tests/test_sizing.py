@@ -468,7 +468,7 @@ def test_ihp_sheet_holds_the_snc_closure():
 
 @pytest.mark.parametrize("shortest, moves", [(20.0, True), (81.5, False)])
 def test_snc_closure_keeps_the_shortest_window(shortest, moves):
-    """At 8 MHz the baseline PH_SNC is 20.5 ns and the shortest window 5 ns, so the start can move."""
+    """At 8 MHz the full PH_SNC is 20.5 ns and the shortest window a quarter of it, so the start can move."""
     closure = integrator.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0, shortest=shortest)
     assert (closure["window_ns"][0] > 165.0) is moves
     assert closure["window_ns"][1] - closure["window_ns"][0] >= shortest - 0.5

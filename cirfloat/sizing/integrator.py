@@ -54,7 +54,10 @@ INPUT_MAX_W_UM = 40.0
 REPLICA_LENGTHS_UM = (1.0, 2.0)  # replica diodes; the longer one halves the start current
 OFFSET_SHARE = 0.5              # share of the offset limit given to the input pair
 SNC_UNIT_MISS = 0.15            # whole C_SNC units against C_X/A_OP
-MIN_SNC_WINDOW_NS = 20.0       # at the 500 ns baseline; scaled with the period
+# The shortest PH_SNC that the SNC closure may leave: 20 ns for the devices, and at fast clocks a
+# quarter of the full window, which is about 20 ns at 2 MHz
+MIN_SNC_WINDOW_NS = 20.0
+MIN_SNC_WINDOW_SHARE = 0.25
 
 # SEARCH RANGES
 # Candidates for a 1 pF C_S at 2 MHz. The reservoir charge of a phase and the coupling
@@ -526,7 +529,7 @@ def size(spec, tables_root=None, progress=print, row_loads=None, aims=None):
     start, stop = phases["PH_SNC"][0]
     network_rows = choice["evaluate"](units_snc)
     snc_closure = close_snc(lambda units, window: snc_product(units, window * 1e-9), units_snc, start, stop,
-                            shortest=MIN_SNC_WINDOW_NS * spec.period_ns / BASE_PERIOD_NS)
+                            shortest=min(MIN_SNC_WINDOW_NS, MIN_SNC_WINDOW_SHARE * (stop - start)))
     units_snc = snc_closure["units"]
     phases["PH_SNC"] = [[snc_closure["window_ns"][0], stop]]
     network_rows = choice["evaluate"](units_snc)

@@ -55,7 +55,7 @@ The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and
 
 Each search keeps the design with the least reservoir current, to 0.1 µA, whose A_eff reaches the cls_gain target plus the gain margin (41 dB for the defaults, the 40 dB row with 1 dB of margin) at every corner. Among those it takes the best predicted loop gain, then the smaller capacitors. C_C runs from 0.6 to 2 pF. It costs area but hardly any current, and on the schematic the loop gain rose by 1.5 dB at tt from 1 to 1.66 pF for 0.05 µA. The engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares. The summing-node reset and the SNC switches get fourteen time constants. The reset carries C_S, both C_C and C_I in series with the output load, and it settles together with the floating gates through their own switches, so with seven the integrator measured 30 dB of cls_gain at ss_cold. The input switch gets fourteen as well, within PH_SE rather than PH_S, because what the bottom plate moves after PH_SE falls reaches the output through SNC. C_CLS is reset through two switches in series, and takes its PH_A1 estimate through two, so each gets half the resistance. The estimate pair gets fourteen time constants of PH_A1, because C_CLS lags the FIA output while that output still moves. The level-shift switches get four, because they inject charge that follows the output onto the held output (`doc/fia_integrator.md`).
 
-After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even a 20 ns window can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
+After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even the shortest window (20 ns, or a quarter of the full PH_SNC where that is shorter) can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
 
 The loop of the integrator is predicted with the finite-gain form of A_eff (`theory.loop_model`). At the end of a transfer the summing node sits at −y/A, PH_SE returns it to VCM while the output follows through C_I against its load C_O, and the next transfer conserves the summing-node charge. This gives g/(1 − p) = A·C_S/(C_X + C_I·C_O/(C_I + C_O)). At the end of PH_A2 C_SNC is off the summing node, and the FIA output still carries what the PH_A1 estimate left, A_eff·(β1/β2)/(1 + β1·A1) times the summing node, which the gates feed back through C_gd. The engine's own check asks for 40 dB of this prediction, which it misses by about 4 dB on both kits, because the finite-gain form of A_eff reads 2 to 3 times low.
 
