@@ -123,7 +123,7 @@ unit: setup
 # Every spec of tests/cases/specs sized with --strict, its decks written and core_gain and snc
 # run at tt on the schematic; the report goes to build/sweep/report.md
 sweep: setup tables
-	$(call stage,sweep,$(PYTHON) -m cirfloat.sweep $(SWEEP_SPECS) --jobs 3 --out build/sweep)
+	$(call stage,sweep,$(PYTHON) -m cirfloat.sweep $(SWEEP_SPECS) --jobs 2 --out build/sweep)
 
 sweep-ci: setup tables
 	$(call stage,sweep of two specs,$(PYTHON) -m cirfloat.sweep $(CI_SWEEP_SPECS) --benches core_gain \
