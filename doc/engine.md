@@ -88,6 +88,8 @@ The sheet's checks are of three kinds. A limit check holds a figure that the sea
 
 The testbenches are written from the sheet. Every phase edge comes from the sheet's phases and period, the fixed offsets and edges scale with the period against 500 ns, the loads come from the design, and the input steps that walk the output follow C_S/C_I and the output range. For the two defaults the written decks equal the decks that signoff has run since the integrator was built, apart from the title line, which names the command.
 
+The sweep (`make sweep`, report in `doc/sweep.md`) sizes seven specs of our own over C_S of 0.25 to 4 pF, clocks of 0.5 to 8 MHz and C_S/C_I of 0.25 to 1 on both kits with `--strict`. Four size, and their generated core_gain and snc benches at tt on the schematic read 0.96 to 1.00 of the predicted core gain and 1.01 to 1.28 of the predicted SNC product. Three are refused. At 8 MHz with 4 pF on SG13G2 the best cls_gain is 38.2 dB against 41 dB, with every capacitor at the top of its range. At 4 MHz with 2 pF it is 40.94 dB, 0.06 dB short of the margin. At 8 MHz with 0.5 pF on SKY130 the noise with SNC is 160.9 µV against a budget of 160 µV. Each size takes 80 to 140 s with two specs at a time.
+
 ## Predicted sheet
 
 Each figure in `predicted.yaml` names its bench figure and row, with a value per corner and either a stated agreement factor, in signed linear units, or a bound for figures that centre on zero. The offsets are held as their spread: the figure says `statistic: 3sigma`, and the agreement check sets three sample standard deviations of the 40 samples at a corner against the predicted 3σ. The core gain carries a factor of 1.3, because the integration leaves out the rail-switch drop, the junction loads and the drift of the gates with the rails. Figures of cells that are not yet built carry 1.5. The sheet also holds the sizes, every supply term, the offset with PH_SNC low and with SNC (r per corner), the output-range headroom and the input-referred noise, together with the engine's own checks.
