@@ -472,3 +472,19 @@ def test_snc_closure_keeps_the_shortest_window(shortest, moves):
     closure = integrator.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0, shortest=shortest)
     assert (closure["window_ns"][0] > 165.0) is moves
     assert closure["window_ns"][1] - closure["window_ns"][0] >= shortest - 0.5
+
+
+def test_phase_gain_over_an_array_of_loads_is_each_load_alone(ihp, core_sizes):
+    """The gain grid integrates every load at once; each must equal its own integration exactly."""
+    import numpy as np
+
+    point = ihp["ss_cold"]
+    loads = [2.8e-12, 0.3e-12, 1.0e-12]     # out of order on purpose
+    together = core.phase_gain(point.table, core_sizes, point.bias, 3.5e-12, np.array(loads), 82e-9, c_c=2e-12,
+                               curve=point.curve)
+    for index, load in enumerate(loads):
+        alone = core.phase_gain(point.table, core_sizes, point.bias, 3.5e-12, load, 82e-9, c_c=2e-12,
+                                curve=point.curve)
+        assert together.gain[index] == alone.gain
+        assert together.charge == alone.charge
+    assert abs(together.gain[1]) > abs(together.gain[2]) > abs(together.gain[0])

@@ -142,7 +142,9 @@ def phase_gain(table, sizes, bias, c_res, c_load, duration, c_c=None, steps=STEP
         return [np.interp(reservoir, axis, table_rows[:, column]) for column in range(rows.shape[1])]
 
     dt = duration / steps
-    reservoir, output = (table.vdd if start is None else start), 0.0
+    # c_load may be an array of loads, each with its own output over the same reservoir
+    reservoir = table.vdd if start is None else start
+    output = np.zeros(np.shape(c_load)) if np.ndim(c_load) else 0.0
     times, kept, currents, outputs = [], [], [], []
     charge = weighted = 0.0
     for step in range(steps + 1):

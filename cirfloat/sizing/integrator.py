@@ -235,11 +235,12 @@ def _width_for(conductance, resistance):
 def _gain_grid(table, sizes, bias, curve, c_res, c_c, loads, duration):
     """Gains and charges over the loads; a reservoir that the phase drains gives NaN, which no
     candidate passes."""
+    # The reservoir does not see the load, so one integration carries the output of every load
     try:
-        traces = [phase_gain(table, sizes, bias, c_res, load, duration, c_c=c_c, curve=curve) for load in loads]
+        trace = phase_gain(table, sizes, bias, c_res, np.asarray(loads, dtype=float), duration, c_c=c_c, curve=curve)
     except SizingError:
         return [math.nan] * len(loads), [math.nan] * len(loads)
-    return [trace.gain for trace in traces], [trace.charge for trace in traces]
+    return [float(gain) for gain in trace.gain], [trace.charge] * len(loads)
 
 
 def _db(value):
