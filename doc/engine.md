@@ -88,7 +88,7 @@ The sheet's checks are of three kinds. A limit check holds a figure that the sea
 
 The testbenches are written from the sheet. Every phase edge comes from the sheet's phases and period, the fixed offsets and edges scale with the period against 500 ns, the loads come from the design, and the input steps that walk the output follow C_S/C_I and the output range. For the two defaults the written decks equal the decks that signoff has run since the integrator was built, apart from the title line, which names the command.
 
-The sweep (`make sweep`, report in `doc/sweep.md`) sizes seven specs of our own over C_S of 0.25 to 4 pF, clocks of 0.5 to 8 MHz and C_S/C_I of 0.25 to 1 on both kits with `--strict`. Four size, and their generated core_gain and snc benches at tt on the schematic read 0.96 to 1.00 of the predicted core gain and 1.01 to 1.28 of the predicted SNC product. Three are refused. At 8 MHz with 4 pF on SG13G2 the best cls_gain is 38.2 dB against 41 dB, with every capacitor at the top of its range. At 4 MHz with 2 pF it is 40.94 dB, 0.06 dB short of the margin. At 8 MHz with 0.5 pF on SKY130 the noise with SNC is 160.9 µV against a budget of 160 µV. Each size takes 80 to 140 s with two specs at a time.
+The sweep (`make sweep`, report in `doc/sweep.md`) sizes seven specs of our own over C_S of 0.25 to 4 pF, clocks of 0.5 to 8 MHz and C_S/C_I of 0.25 to 1 on both kits with `--strict`. Four size, and their generated core_gain and snc benches at tt on the schematic read 0.96 to 1.00 of the predicted core gain and 1.01 to 1.28 of the predicted SNC product. Three are refused. At 8 MHz with 4 pF on SG13G2 the best cls_gain is 38.2 dB against 41 dB, with every capacitor at the top of its range. At 4 MHz with 2 pF it is 40.94 dB, 0.06 dB short of the margin. At 8 MHz with 0.5 pF on SKY130 the noise with SNC is 160.9 µV against a budget of 160 µV. Each size takes 32 to 36 s with two specs at a time.
 
 ## Predicted sheet
 
@@ -148,4 +148,4 @@ Times of `python -m cirfloat tables` on this 2-core machine, each ngspice run on
 | ihp-sg13g2 | 57.8 s | 45.4 s | 67.6 s | 3.1 s |
 | sky130A | 126.5 s | 101.2 s | 160.3 s | 3.0 s |
 
-The two kits ran at the same time, one on each core. `python -m cirfloat size` takes 65 to 80 s per kit, most of it in the two gain grids.
+The two kits ran at the same time, one on each core. `python -m cirfloat size` takes about 30 s per spec. About 19 s of it goes to the discharge curves of the input-pair candidates, and the gain grid integrates every load of a phase in one pass.
