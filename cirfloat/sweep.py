@@ -103,14 +103,18 @@ def sweep_spec(spec, out, benches, progress=print):
     row["size_seconds"] = round(time.monotonic() - started, 1)
     if sized.returncode not in (0, INFEASIBLE):
         return dict(row, status="error", reason=f"size exited {sized.returncode}: {_tail(sized.stderr)}")
-    sheet = yaml.safe_load((folder / "predicted.yaml").read_text())
-    core, integrator = sheet["sizes"]["core"], sheet["sizes"]["integrator"]
-    row["sizes"] = {"input_n": core["input_n"], "c_c_ff": core["c_c"], "c_res_ff": core["c_res"],
-                    "units": integrator["units"], "unit_ff": integrator["unit_ff"]}
-    row["verdict"] = sheet["verdict"]
+    try:
+        sheet = yaml.safe_load((folder / "predicted.yaml").read_text())
+        core, integrator = sheet["sizes"]["core"], sheet["sizes"]["integrator"]
+        row["sizes"] = {"input_n": core["input_n"], "c_c_ff": core["c_c"], "c_res_ff": core["c_res"],
+                        "units": integrator["units"], "unit_ff": integrator["unit_ff"]}
+        row["verdict"] = sheet["verdict"]
+        headline = sheet["verdict"]["headline"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError) as error:
+        return dict(row, status="error", reason=f"size wrote no readable sheet: {error}")
     if sized.returncode == INFEASIBLE:
-        progress(f"sweep {name}: refused, {sheet['verdict']['headline']}")
-        return dict(row, status="refused", reason=sheet["verdict"]["headline"])
+        progress(f"sweep {name}: refused, {headline}")
+        return dict(row, status="refused", reason=headline)
 
     # NETLISTS AND DECKS
     try:

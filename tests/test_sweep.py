@@ -105,3 +105,23 @@ def test_spec_of_an_unknown_kit_is_an_error_row(tmp_path):
     spec.write_text("block: integrator\nkit: nokit\n")
     row = sweep.sweep_spec(spec, tmp_path, ["core_gain"], progress=lambda text: None)
     assert row["status"] == "error" and "nokit" in row["reason"]
+
+
+def test_size_that_writes_no_sheet_is_an_error_row(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    monkeypatch.setattr(sweep, "_run", lambda command, minutes, cwd=None: SimpleNamespace(returncode=0, stdout="",
+                                                                                           stderr=""))
+    row = sweep.sweep_spec(sweep.ROOT / "tests" / "cases" / "specs" / "sky130_mid.yaml", tmp_path, ["core_gain"],
+                           progress=lambda text: None)
+    assert row["status"] == "error" and "no readable sheet" in row["reason"]
+
+
+def test_size_that_fails_is_an_error_row(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    monkeypatch.setattr(sweep, "_run", lambda command, minutes, cwd=None: SimpleNamespace(
+        returncode=2, stdout="", stderr="cirfloat: load 9000 fF of PH_A1 lies outside the gain grid\n"))
+    row = sweep.sweep_spec(sweep.ROOT / "tests" / "cases" / "specs" / "sky130_mid.yaml", tmp_path, ["core_gain"],
+                           progress=lambda text: None)
+    assert row["status"] == "error" and "size exited 2" in row["reason"] and "gain grid" in row["reason"]
