@@ -107,7 +107,7 @@ Findings
      - The SKY130 default's cheapest design that meets the gain drew 17.7 µA at ff_hot against 15 µA. A ``size`` that exits non-zero on it stops ``make`` in its build stage, SG13G2 included.
      - high
      - ``size`` writes its best design with the missed figures marked and exits 0.
-     - ``python -m cirfloat size`` lists the missed checks and exits 0; the SKY130 supply row stands in ``signoff/pending`` (``fia_sky130:spec:supply_current``). ``size --strict`` is not built yet.
+     - ``python -m cirfloat size`` names the binding check with its best value and target, lists the other misses and exits 0, and ``size --strict`` exits 3 (``tests/test_size_command.py``, one infeasible spec each of gain, supply and noise). The SKY130 supply row stands in ``signoff/pending`` (``fia_sky130:spec:supply_current``).
    * - 15
      - The loop row is not A_eff
      - For a finite-gain integrator g/(1 − p) = A·C_S/C_X, so A_eff = 193 gives 42.8 dB and the engine's 41 dB A_eff target predicts 38.1 to 38.8 dB for the loop.
