@@ -197,3 +197,26 @@ def test_a_missed_value_that_is_not_finite_binds():
 def test_spec_with_a_target_keeps_the_rest():
     spec = _spec(supply_ua=60)
     assert replace(spec, targets=()).target("supply_ua") is None
+
+
+# INTRINSIC GAIN NEED
+
+def test_intrinsic_need_hand_value():
+    # (1 + 0.6 A)(1 + 0.3 A) = 1 + 0.6*100 gives 0.18 A^2 + 0.9 A - 60 = 0, so A = 15.93
+    assert integrator.intrinsic_need(40.0, 0.6, 0.3) == pytest.approx(15.928, abs=1e-3)
+
+
+@pytest.mark.parametrize("beta1, beta2", [(0.6, 0.3), (0.3, 0.6), (0.62, 0.48)])
+def test_intrinsic_need_gives_the_target(beta1, beta2):
+    from cirfloat import theory
+
+    need = integrator.intrinsic_need(41.0, beta1, beta2)
+    assert 20 * math.log10(theory.cls_gain(need, need, beta1, beta2)) == pytest.approx(41.0, abs=1e-9)
+    just_under = math.nextafter(need, 0.0) * (1 - 1e-9)
+    assert 20 * math.log10(theory.cls_gain(just_under, just_under, beta1, beta2)) < 41.0
+
+
+@pytest.mark.parametrize("beta1, beta2, target", [(0.0, 0.3, 40.0), (0.6, 1.2, 40.0), (0.6, 0.3, math.nan)])
+def test_intrinsic_need_refuses_bad_values(beta1, beta2, target):
+    with pytest.raises(SizingError):
+        integrator.intrinsic_need(target, beta1, beta2)

@@ -243,6 +243,16 @@ def _gain_grid(table, sizes, bias, curve, c_res, c_c, loads, duration):
     return [float(gain) for gain in trace.gain], [trace.charge] * len(loads)
 
 
+def intrinsic_need(target_db, beta1, beta2):
+    """Gain A that both CLS phases must hold for A_eff to reach the target,
+    from 1 + beta1*A_eff = (1 + beta1*A)*(1 + beta2*A)."""
+    if not (0 < beta1 <= 1 and 0 < beta2 <= 1) or not math.isfinite(target_db):
+        raise SizingError(f"beta1 {beta1!r} and beta2 {beta2!r} must lie in (0, 1], and the target must be finite")
+    target = 10 ** (target_db / 20)
+    a, b, c = beta1 * beta2, beta1 + beta2, -beta1 * target
+    return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+
 def _db(value):
     """Gain in dB; a gain that is not a positive number reads as minus infinity."""
     return 20 * math.log10(value) if math.isfinite(value) and value > 0 else -math.inf
@@ -827,8 +837,11 @@ def predict(result, tables, biases, curves, network_rows, a_vt, aims, row_loads=
     closure = result.snc_closure
     check(f"C_SNC of {closure['units']} units against C_X/A_OP = {closure['units_target']:.3g} units, miss",
           abs(closure["miss"]), SNC_UNIT_MISS, "max", "", kind="engine")
-    check("worst settled cls_gain at the end of PH_A2 (dB)", min(_db(v) for v in each("a_eff_settled").values()),
-          cls_target, "min", "dB", kind="engine")
+    # Each phase ends held by gm/gds, so the intrinsic gain at the end of PH_A2 must carry A_eff
+    # to the target on its own, with the design's feedback factors at each corner
+    need = max(intrinsic_need(cls_target, row["beta1"], row["beta2"]) for row in per_corner.values())
+    check("intrinsic gain at the end of PH_A2", min(each("intrinsic_gain_end_a2").values()), need, "min", "V/V",
+          kind="engine")
     result.verdict = verdict(result.checks)
 
 

@@ -84,7 +84,7 @@ The input pair's current has to move a load that grows with C_S within a phase t
 
 The targets come from the spec or from the kit's signoff configuration. A spec may set `supply_ua`, `cls_gain_db`, `loop_gain_db`, `fia_gain_db`, `core_gain_db` and `offset_mv`, each refused outside its range (`cirfloat/spec.py`). Each one it leaves out is the limit of its row (supply_current, cls_gain, loop_dc_gain, fia_gain, core_gain, offset). The gain margin is `gain_margin_db`, 1 dB unless set. The SNC product window is the snc_match row's, 0.7 to 1.3.
 
-The sheet's checks are of three kinds. A limit check holds a figure that the search sizes for, against its target: cls_gain with the margin, the PH_SNC gain, the core gain, the supply, the offset, the output range and the noise with SNC. Stretch checks hold the SNC product at the least and greatest corner to the snc_match window. Engine checks hold the loop prediction, the C_SNC closure and the settled A_eff. The loop prediction reads 2.5 to 5 dB under the transfer bench, so a miss there does not make a spec infeasible. A spec is infeasible when a limit check is missed. The verdict names the binding check, which is the missed limit check farthest from its target as a ratio of linear values, with the best value found and the target, and lists the other misses. It is the first line of `predicted.md`. `size` writes the best design and exits 0, and `size --strict` exits 3.
+The sheet's checks are of three kinds. A limit check holds a figure that the search sizes for, against its target: cls_gain with the margin, the PH_SNC gain, the core gain, the supply, the offset, the output range and the noise with SNC. Stretch checks hold the SNC product at the least and greatest corner to the snc_match window. Engine checks hold the loop prediction, the C_SNC closure and the intrinsic gain gm/gds at the end of PH_A2, which must reach the gain A that brings A_eff to the cls_gain target with both phases at A and the design's β1 and β2 (about 16 with β1 = 0.6, β2 = 0.3 and 40 dB). The loop prediction reads 2.5 to 5 dB under the transfer bench, so a miss there does not make a spec infeasible. A spec is infeasible when a limit check is missed. The verdict names the binding check, which is the missed limit check farthest from its target as a ratio of linear values, with the best value found and the target, and lists the other misses. It is the first line of `predicted.md`. `size` writes the best design and exits 0, and `size --strict` exits 3.
 
 The testbenches are written from the sheet. Every phase edge comes from the sheet's phases and period, the fixed offsets and edges scale with the period against 500 ns, the loads come from the design, and the input steps that walk the output follow C_S/C_I and the output range. For the two defaults the written decks equal the decks that signoff has run since the integrator was built, apart from the title line, which names the command.
 
