@@ -85,19 +85,6 @@ def _benches(args):
     return 0
 
 
-# Layout generators that are built, by kit
-LAYOUTS = {"ihp-sg13g2": ("fia_core", "fia_caps"), "sky130A": ("fia_core", *PRIMITIVES)}
-
-
-def _refuse_layout(cell, kit_name):
-    built = LAYOUTS.get(kit_name, ())
-    # A primitive on another kit, and an unknown cell, are refused with their own messages
-    if cell in built or cell in PRIMITIVES or cell not in CELLS:
-        return None
-    return (f"no layout generator for {cell} on {kit_name} is built; the layouts there are "
-            f"{', '.join(built) or 'none'}")
-
-
 def _draw_array(design, output):
     """The capacitor array, and its coupling report beside the GDS."""
     from pathlib import Path
@@ -207,10 +194,6 @@ def main(argv=None):
             return 2
         return 0
     try:
-        if args.command == "layout":
-            refusal = _refuse_layout(args.cell, lookup_kit(args.kit).name)
-            if refusal:
-                raise DesignError(refusal)
         design = _design(args)
         if args.command == "netlist":
             text = subckt(design, generator="python -m cirfloat netlist")

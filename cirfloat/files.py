@@ -12,3 +12,22 @@ def write_atomically(path, write):
     finally:
         temporary.unlink(missing_ok=True)
     return path
+
+
+def write_together(folder, texts):
+    """Writes {name: text} into folder. Every file goes to a temporary first, and the temporaries
+    replace their files in the mapping's order only once all are written, so a failure leaves the
+    old set. Returns the paths in that order."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = [folder / name for name in texts]
+    temporaries = [path.with_name(path.name + ".part") for path in paths]
+    try:
+        for temporary, text in zip(temporaries, texts.values()):
+            temporary.write_text(text)
+        for temporary, path in zip(temporaries, paths):
+            temporary.replace(path)
+    finally:
+        for temporary in temporaries:
+            temporary.unlink(missing_ok=True)
+    return paths

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import yaml
 
+from .files import write_together
 from .kits import KitError
 from .kits import kit as lookup_kit
 
@@ -261,16 +262,4 @@ def write(sheet_path, folder, templates=TEMPLATES):
     """Writes folder/NAME.sp for every bench and returns the paths. Every deck is rendered before
     any is written, and each goes through a temporary file, so a failure writes nothing."""
     decks = render(read(sheet_path), str(sheet_path), templates)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = [folder / f"{name}.sp" for name in decks]
-    temporaries = [path.with_name(path.name + ".part") for path in paths]
-    try:
-        for temporary, text in zip(temporaries, decks.values()):
-            temporary.write_text(text)
-        for temporary, path in zip(temporaries, paths):
-            temporary.replace(path)
-    finally:
-        for temporary in temporaries:
-            temporary.unlink(missing_ok=True)
-    return paths
+    return write_together(folder, {f"{name}.sp": text for name, text in decks.items()})

@@ -536,3 +536,11 @@ def test_drawn_array_within_coupling_limits(drawing):
 def test_drawn_array_with_two_snc_units_within_coupling_limits(two_snc_drawing):
     _, failed = caps.report(two_snc_drawing)
     assert failed == []
+
+
+def test_array_on_another_kit_is_refused():
+    """The array draws IHP PCells, so a SKY130 design with placeable counts is refused before any shape."""
+    sky130 = fia_caps("sky130A", integrator_from_mapping(_mapping(), str(INTEGRATOR_CASE)))
+    assert caps.placeable(20, 1, 16, 40)
+    with pytest.raises(caps.ArrayError, match="no layout generator for the array on sky130A"):
+        caps.draw(sky130)

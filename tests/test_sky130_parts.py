@@ -258,3 +258,14 @@ def test_refused_drawing_writes_nothing(tmp_path, args, words):
     assert result.returncode == 2
     assert words in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_floorplan_refuses_the_integrator(kit_name):
+    from cirfloat.cells import fia_integrator
+    from cirfloat.sizes import load_integrator
+
+    sheet = ROOT / "tests" / "cases" / "testbenches" / ("sky130.yaml" if kit_name == "sky130A" else "ihp.yaml")
+    design = fia_integrator(kit_name, load(sheet), load_integrator(sheet))
+    with pytest.raises(floorplan.LayoutError, match="no layout generator for fia_integrator"):
+        floorplan.draw(design)

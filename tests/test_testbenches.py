@@ -695,3 +695,16 @@ def test_failed_write_creates_no_folder(tmp_path):
     with pytest.raises(BenchError):
         write(tmp_path / "absent.yaml", folder)
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("c_load", [900.5, 899.5, 899.4, 649.8])
+def test_deck_load_is_the_engine_load(c_load):
+    """The engine predicts core_gain at the load that the deck is written with, halves included."""
+    from types import SimpleNamespace
+
+    from cirfloat.sizing.integrator import bench_load_ff
+
+    sheet = _sheet("ihp")
+    sheet["sizes"]["core"]["c_load"] = c_load
+    written = re.search(r"\bcl=([0-9.]+)f\b", render(sheet)["core_gain"])[1]
+    assert float(written) == bench_load_ff(SimpleNamespace(c_load=c_load))

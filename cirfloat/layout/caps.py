@@ -462,6 +462,9 @@ class _Mirrored:
 def draw(design):
     """The layout of fia_caps from its Design; the top cell is design.cell."""
     design.check()
+    if design.kit != "ihp-sg13g2":
+        raise ArrayError(f"{design.cell}: no layout generator for the array on {design.kit}; it is drawn on "
+                         "ihp-sg13g2 only")
     array = plan(design)
     pitch, side = array.pitch, array.side
     columns, rows = array.columns, array.rows

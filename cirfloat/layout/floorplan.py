@@ -129,6 +129,8 @@ def _channel_nets(design):
 def draw(design):
     """The layout of a Design; its klayout Layout has design.cell as the top cell."""
     design.check()
+    if design.cell != "fia_core":
+        raise LayoutError(f"no layout generator for {design.cell}; the floorplan draws the FIA core only")
     parts, frame, layers, technology = kit_parts(design.kit)
     layout = db.Layout()
     layout.dbu = 0.001

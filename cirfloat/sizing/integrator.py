@@ -110,8 +110,9 @@ def _key(sizes):
 
 
 def bench_load_ff(sizes):
-    """Load of the core_gain bench, C_SNC + C_CLS to whole fF, as the bench is written."""
-    return float(round(sizes.c_load))
+    """Load of the core_gain bench, C_SNC + C_CLS to whole fF with halves rounded up, as the
+    template's round() writes it."""
+    return float(math.floor(sizes.c_load + 0.5))
 
 
 def _geometric_mean(values):
