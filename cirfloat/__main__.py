@@ -85,28 +85,45 @@ def _benches(args):
     return 0
 
 
-def _draw_array(design, output):
-    """The capacitor array, and its coupling report beside the GDS."""
+COUPLING_METHOD = (
+    "Written by python -m cirfloat layout from the drawn shapes and the nominal coefficients of Magic's "
+    "extraction file for ihp-sg13g2: area overlap less what the layers between cover, sidewall within 2 um, "
+    "and fringe spread over 1 um beyond each edge. What one unit gives between its own plates when drawn "
+    "alone is taken off, once per unit.")
+
+
+def _write_with_coupling(design, output, layout, lines, failed, extra=()):
+    """The GDS, and the coupling report beside it."""
     from pathlib import Path
 
-    from .layout.caps import report
-    from .layout.caps import draw as draw_array
-
-    drawing = draw_array(design)
-    lines, failed = report(drawing)
-    path = Path(output)
     verdict = ("Over the limit: " + ", ".join(f"{a} to {b}" for a, b in failed) + ".") if failed else \
         "Every limited pair is within its limit."
-    text = "\n".join([
-        f"# Plate coupling of {design.cell}", "",
-        "Written by python -m cirfloat layout from the drawn shapes and the nominal coefficients of Magic's "
-        "extraction file for ihp-sg13g2: area overlap less what the layers between cover, sidewall within 2 um, "
-        "and fringe spread over 1 um beyond each edge. What one unit gives between its own plates when drawn "
-        "alone is taken off, once per unit.", "",
-        *lines, "", verdict, ""])
-    write_atomically(path.with_suffix(".coupling.md"), lambda temporary: temporary.write_text(text))
-    write_atomically(output, lambda temporary: drawing.layout.write(str(temporary)))
+    text = "\n".join([f"# Plate coupling of {design.cell}", "", COUPLING_METHOD, "", *extra,
+                      *lines, "", verdict, ""])
+    write_atomically(Path(output).with_suffix(".coupling.md"), lambda temporary: temporary.write_text(text))
+    write_atomically(output, lambda temporary: layout.write(str(temporary)))
     print(text)
+
+
+def _draw_array(design, output):
+    from .layout.caps import draw as draw_array
+    from .layout.caps import report
+
+    drawing = draw_array(design)
+    _write_with_coupling(design, output, drawing.layout, *report(drawing))
+
+
+def _draw_stacked(design, output):
+    """The SG13G2 core with its capacitors over the devices, wired by the router."""
+    from .layout.stacked import draw as draw_core
+    from .layout.stacked import report
+
+    drawing = draw_core(design)
+    routing = drawing.routing
+    extra = [f"Routed on a {routing.grid[0]} x {routing.grid[1]} grid of {routing.grid[2]} metals with "
+             f"{routing.ripups} rip-ups; the cell measures {drawing.area:.0f} um2.", "",
+             *[f"- {pair.line()}" for pair in routing.pairs], ""]
+    _write_with_coupling(design, output, drawing.layout, *report(drawing), extra=extra)
 
 
 def _transfer_fit(args):
@@ -204,6 +221,8 @@ def main(argv=None):
             from .layout.primitives import draw as draw_primitive
             layout = draw_primitive(design)
             write_atomically(args.output, lambda temporary: layout.write(str(temporary)))
+        elif design.cell == "fia_core" and design.kit == "ihp-sg13g2":
+            _draw_stacked(design, args.output)
         else:
             from .layout.floorplan import draw
             layout = draw(design).layout
