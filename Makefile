@@ -115,7 +115,7 @@ check-layouts: layouts
 		$(CIRFLOAT) check-layout $$cell --kit ihp-sg13g2 --sizes $(IHP_SHEET) || exit 1; \
 	done; for cell in $(filter-out prim_mim,$(SKY130_LAYOUTS)); do \
 		$(CIRFLOAT) check-layout $$cell --kit sky130A --sizes $(SKY130_SHEET) || exit 1; \
-	done; cat build/gds/ihp/fia_caps.coupling.md)
+	done; cat build/gds/ihp/fia_caps.coupling.md build/gds/ihp/fia_core.coupling.md)
 
 unit: setup
 	$(call stage,unit tests,$(PYTHON) -m pytest -q)

@@ -8,7 +8,7 @@ Status
 
 The sizing engine and the FIA core (cell ``fia_core``) on IHP SG13G2 are built. The engine (``cirfloat/sizing/``, described in ``doc/engine.md``) sizes the integrator and its core on both kits from their specs and its own device tables, and writes a predicted figure sheet per kit. The core has split, capacitively biased gates with a replica bias shared by both halves, and two reservoirs with separate rail and recharge switches (``cirfloat/cells.py``), all sized by the engine. Its testbench ``benches/ihp/core_gain.sp`` is run on the extracted netlist at tt, ss_cold and ff_hot for the signoff row core_gain, and ``make test`` holds the engine's prediction against that measurement.
 
-The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift, supply, transfer and transfer_check) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The integrator layout, the noise bench and the maze router are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``), and the layout check passes on it. The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
+The integrator (cell ``fia_integrator``, ``doc/fia_integrator.md``) is built as a schematic from the same description, with the ping-pong reservoir schedule, the local phase logic and every switch sized by the engine. Its benches (fia_gain, snc, cls_gain, offset, ratio, cm_drift, supply, transfer and transfer_check) run in signoff on the schematic at tt, ss_cold and ff_hot, and the long forms (``make long``, ``doc/integrator_long.md``) report the per-phase gains, β and the reservoir voltages. The capacitor array (cell ``fia_caps``, ``doc/fia_caps.md``) is drawn in common centroid with its dummy ring and guard ring and is signed off alone, and the project's layout check (``python -m cirfloat check-layout``) passes on fia_core and fia_caps. The project's maze router (``doc/router.md``) wires the SG13G2 FIA core, which is redrawn with its reservoirs and C_C over the device rows. The integrator layout and the noise bench are not built yet. On SKY130 the FIA core is drawn from the project's own primitives by the same floorplan and signed off in ``signoff/fia_sky130.toml`` with three test cells of those primitives (``doc/sky130_primitives.md``), and the layout check passes on it. The SKY130 integrator, its capacitor array and its benches are not built. Where a row below depends on one of these parts, the part is open and ``signoff/pending`` lists it under the key given.
 
 Findings
 --------
@@ -57,8 +57,8 @@ Findings
      - ratio_snc has 0.25 fF of absolute budget
      - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
      - medium
-     - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The maze router is not built (``open:layout:maze_router``).
-     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.081% and +0.026% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.14 fF, XP to SBP 1.90 fF) and C_SNC at 0.285 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.168 fF; ``doc/fia_caps.md`` gives the analysis. The router case that forces both C_SNC nets into one channel and must fail the coupling check will come with the router.
+     - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The router (``doc/router.md``) reports the coupling of every pair it is given against its limit, and wires the SG13G2 core. It does not yet keep two nets out of a shared channel, and it routes no C_SNC net until the integrator is laid out (``open:layout:maze_router``).
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.081% and +0.026% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.14 fF, XP to SBP 1.90 fF) and C_SNC at 0.285 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.168 fF; ``doc/fia_caps.md`` gives the analysis. ``tests/test_router.py`` routes two C_SNC plate nets through one channel and holds that the coupling model puts them over the 0.1 fF limit.
    * - 7
      - The agreement test cannot see a factor of 2 or a sign on dB figures
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
@@ -75,7 +75,7 @@ Findings
      - A layout fault voids a bench that probes inner nets
      - cs_unit_missing_ratio is a layout-only fault, so LVS fails and signoff can probe only nets labelled in the top cell. A ratio bench that drives inner plate nets would be voided, and a crash is no catch.
      - medium
-     - The plate nets, the summing nodes and RP/RN are labelled in the top cell, and benches use only ports and labelled nets. In fia_core RP and RN are labelled (``cirfloat/layout/floorplan.py``) and core_gain uses only ports.
+     - The plate nets, the summing nodes and RP/RN are labelled in the top cell, and benches use only ports and labelled nets. In fia_core RP and RN are labelled (``cirfloat/layout/stacked.py`` on SG13G2, ``cirfloat/layout/floorplan.py`` on SKY130) and core_gain uses only ports.
      - ``tests/test_layout.py`` checks the RP and RN labels of the core. The integrator names its summing nodes, plate nets and rails as labels of its Design (``tests/test_integrator.py``), and its benches probe only those and the ports. fia_caps labels every plate net as a port, and its bench uses only ports. The [[fault]] entries cs_unit_missing_lvs and cs_unit_missing_ratio leave one C_S unit out of the array and fail lvs and caps_ratio_gain. The ratio run under that fault prints its figure (−4.98% on the P half) and is not voided. The integrator layout that must carry the labels (``open:ihp:cell:fia_integrator``) is not built.
    * - 10
      - The CLS budget took A1 at the PH_SNC load
@@ -88,13 +88,13 @@ Findings
      - With the summing node on every top plate, drain and output lines under the floating gate plate of C_C couple about 3.5 fF per gate, which takes A_eff at ff_hot to about 39.3 dB.
      - medium
      - The more sensitive node of each capacitor is its top plate, and only quiet wiring runs under C_C. Wiring under any plate is counted in the coupling report and in the engine's gate-side capacitance.
-     - core_gain after the core is redrawn with its capacitors over the devices, and the router's coupling report for every C_C plate. Neither is built: fia_core still draws its capacitors in a row of their own, now inside a ptap ring, and the router is open (``open:layout:maze_router``).
+     - The SG13G2 fia_core is redrawn with its reservoirs and C_C over the devices. Only the bias and supply nets and the C_C's own half run under a C_C, and no Metal4. core_gain after extraction is −17.18, −18.59 and −16.17 at tt, ss_cold and ff_hot (24.7, 25.4 and 24.2 dB, within 1.055 of the prediction), and core_gain_light and core_gain_heavy are met at every corner (``doc/fia_core.md``). The router's coupling report (``build/gds/ihp/fia_core.coupling.md``) puts two C_C top plates over their 0.35 fF limit against an output, GPP to OUTN at 0.78 fF and GNP to OUTP at 0.42 fF, where Magic's extraction gives 0.72 and 0.60 fF. The engine's gate-side capacitance does not yet take the routed wiring from the report.
    * - 12
      - The area estimate used a pitch that breaks DRC, and left out the channels
      - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.21 = 7.13 µm, not 7 µm, and the array with its dummy ring takes about 11400 µm². With the core's channels the integrator comes to about 23100 µm² against the 20000 µm² stretch row.
      - medium
      - The budget uses the 7.13 µm pitch, and the area row stays a stretch row with its figure until the devices and routing are compacted under the capacitors.
-     - fia_caps is drawn at 7.13 µm and signoff reports its area, 13969 µm² with two C_SNC units (``doc/fia_caps.md``). The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
+     - fia_caps is drawn at 7.13 µm and signoff reports its area, 13969 µm² with two C_SNC units (``doc/fia_caps.md``). The SG13G2 fia_core with its capacitors over the devices measures 17492 µm², against 34788 µm² with the same sizes in the row-and-channel floorplan. The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
    * - 13
      - fia_caps held to the whole ratio budget
      - The integrator adds up to 0.1 fF of routed coupling on C_SNC (0.2%), and wiring capacitance stays fixed while cap_cmim falls to 0.9 of nominal at bcs, so an array at +0.40% reads +0.60 to +0.67% in the integrator.

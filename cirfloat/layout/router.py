@@ -180,7 +180,7 @@ VIA_COST = 3.0
 WRONG_WAY = 3.0
 LAYER_COST = {0: 4.0}    # the lowest metal is the devices' own
 RIPUP_PENALTY = 40.0
-APART_COST = 20.0         # a step beside a net the routed net should keep away from
+APART_COST = 10.0        # a step beside a net the routed net should keep away from
 
 
 class Router:

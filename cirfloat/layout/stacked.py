@@ -372,7 +372,7 @@ def draw(design, rules=None):
     # LABELS
     _labels(board.canvas, design, routing, router)
 
-    coupling = _coupling(design, board, routing)
+    coupling = _coupling(design, board, routing, _terminal_metal1(layout, top, board.pins))
     area = (outer[2] - outer[0]) * (outer[3] - outer[1])
     return Drawing(layout, board.placed, board.rings, routing, coupling, area)
 
@@ -408,9 +408,24 @@ def _labels(canvas, design, routing, router):
             canvas.text(f"{layer}.text", net, x, y)
 
 
-def _coupling(design, board, routing):
+def _terminal_metal1(layout, top, pins):
+    """The devices' own Metal1 under each pin's via, with the pin's net, for the coupling model."""
+    index = layout.find_layer(*LAYERS["metal1"])
+    shapes = []
+    for polygon in db.Region(top.begin_shapes_rec(index)).merged().each():
+        nets = {net for net, _, x, y, _ in pins if polygon.inside(db.Point(dbu(x), dbu(y)))}
+        if len(nets) != 1:
+            continue
+        net = nets.pop()
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            shapes.append(("metal1", (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000), net))
+    return shapes
+
+
+def _coupling(design, board, routing, terminals):
     """Wiring coupling of the pairs the core is sensitive to, with each pair's limit."""
-    shapes = list(routing.shapes) + board.shapes
+    shapes = list(routing.shapes) + board.shapes + terminals
     pairs = []
     for cap in design.caps():
         limit = PLATE_SHARE * _capacitance_ff(cap)

@@ -4,7 +4,7 @@ cirfloat sizes floating-inverter-amplifier (FIA) switched-capacitor blocks and d
 
 A YAML spec goes in (`specs/`). The sizing engine runs its own ngspice sweeps of each kit's devices, sizes the integrator and its FIA core, and writes a predicted figure sheet into a folder named after the spec (`build/integrator_ihp/predicted.yaml` for `specs/integrator_ihp.yaml`, with a readable `predicted.md` and a plot `predicted.svg`). The testbenches of the block are written from that sheet. Any spec within the accepted range can be sized this way without touching the defaults. The engine is described in `doc/engine.md`.
 
-The first cell is the FIA core (`fia_core`, on both kits): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches. Its sizes come from the engine. On SKY130 it is signed off with three test cells of the own primitives (`prim_nfet`, `prim_pfet`, `prim_mim`). The second is the first integrator around it (`fia_integrator`, `doc/fia_integrator.md`), with C_S, C_SNC, C_CLS and C_I as unit capacitors, its switches and its own phase logic. It exists as a schematic, and its testbenches run in signoff on that schematic until it is laid out. Its unit capacitors of both halves form the third cell, the capacitor array `fia_caps` (`doc/fia_caps.md`), drawn in common centroid with a ring of dummy units and a ptap guard ring, and signed off alone with its own ratio rows.
+The first cell is the FIA core (`fia_core`, on both kits): two inverters with split, capacitively biased gates on the floating rails RP and RN, a replica bias shared by both halves, and two reservoirs with their recharge and rail switches. Its sizes come from the engine. On SG13G2 its reservoirs and C_C are placed over the device rows, and the project's own maze router wires it (`doc/router.md`), with the P and N nets routed as mirrored pairs and a coupling report of the sensitive net pairs beside the GDS. On SKY130 it is signed off with three test cells of the own primitives (`prim_nfet`, `prim_pfet`, `prim_mim`). The second is the first integrator around it (`fia_integrator`, `doc/fia_integrator.md`), with C_S, C_SNC, C_CLS and C_I as unit capacitors, its switches and its own phase logic. It exists as a schematic, and its testbenches run in signoff on that schematic until it is laid out. Its unit capacitors of both halves form the third cell, the capacitor array `fia_caps` (`doc/fia_caps.md`), drawn in common centroid with a ring of dummy units and a ptap guard ring, and signed off alone with its own ratio rows.
 
 ## Setup and test
 
@@ -77,6 +77,6 @@ make sweep
 
 `make long` runs the long-form benches of the integrator (per-phase gains, feedback factors, reservoir voltages and fia_gain at two step times) against the predicted sheet and writes `build/long/report.md`; it is not part of `make test`.
 
-`make views` draws a picture of every layout in the kit's colours under `build/views/`. `layout fia_caps` also writes the coupling of every plate pair beside the GDS (`build/gds/ihp/fia_caps.coupling.md`). `check-layout` prints each guard ring and each group with its centroid offset, and exits 1 when a rule fails and 2 when the GDS, its top cell or the Design can't be read.
+`make views` draws a picture of every layout in the kit's colours under `build/views/`. `layout fia_caps` also writes the coupling of every plate pair beside the GDS (`build/gds/ihp/fia_caps.coupling.md`), and `layout fia_core` on SG13G2 writes the router's pair results and the coupling of the core's sensitive pairs (`build/gds/ihp/fia_core.coupling.md`). A net that the router can't reach stops the layout with a message naming the net and the region of its pins, and nothing is written. `python -m cirfloat.layout.bench` times the router on the core and on growing grids. `check-layout` prints each guard ring and each group with its centroid offset, and exits 1 when a rule fails and 2 when the GDS, its top cell or the Design can't be read.
 
 `tables` and `size` print a line for each long step. A bad spec, cell, kit or sizes file is refused with a message that names the key, and nothing is written. `agreement` exits 1 when a figure is outside its stated factor or bound and 2 when a figure or report is missing or garbled.

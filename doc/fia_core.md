@@ -38,21 +38,48 @@ The sizes come from the sizing engine (`python -m cirfloat size specs/integrator
 
 ## Layout
 
-Devices are placed in two rows, NMOS below and PMOS above, each device group inside its own guard ring (ptap1 or ntap1 bars). Every device terminal drops on a vertical line to a horizontal Metal3 track of its net. NMOS lines are Metal2. PMOS source and drain lines are Metal4, so they never meet the NMOS lines in the shared channel. Nets that appear in more than one channel are joined by Metal4 spines on the right. The capacitors form a row on top, inside a ptap ring of their own tied to VSS, and reach their own channel on Metal2. The spines stay beside the device rows, because spines placed beyond the wide capacitor row stretched every gate track across it and cost 0.8 dB of core_gain in a trial extraction. `python -m cirfloat check-layout fia_core` finds all seven rings closed and tied and both input pairs exactly on their common centres, on SG13G2 and on SKY130 (`--kit sky130A`).
+The capacitors sit over the devices. Both reservoirs are placed on the vertical axis over the device rows, C_RES_A on the left and C_RES_B on the right, and the four C_C stand in a column on each side, the P half's on the left. The NMOS row is at the bottom and the PMOS row above it, each with the input pair in the middle and the switches of one half in a ring of their own on each side. The replica bias forms a third row on top. The input units of each pair form a cross-coupled quad on the axis (MNP and MNN on the left, their mirror images on the right), so both centroids fall on the centre of the quad. The whole cell sits in a ptap ring tied to VSS, which also encloses every MIM.
+
+The sensitive node of each capacitor is its top plate, the floating FIA gate for C_C, whose Metal5 bottom plate is the input (the summing node in the integrator). Nothing but the bias and supply nets and the C_C's own half (INx, GNx, GPx) may be routed under a C_C plate, and Metal4 not at all, because Metal4 under the bottom plate adds to the summing-node capacitance. No device lies under a C_C. The reservoirs cover the device rows.
+
+The router (`doc/router.md`) wires every net on Metal1 to Metal4 from the Design's net list. Each MOS terminal is a pin at its Via1, reached from the 0.5 µm grid through a short Metal2 bar, and each capacitor terminal is a pin at the bottom of its via stack. The P and N nets and the A and B reservoir nets are routed as mirrored pairs. The gate and input nets keep a track away from the outputs and phase lines where they can. `python -m cirfloat layout fia_core` writes the coupling report of the sensitive pairs beside the GDS (`build/gds/ihp/fia_core.coupling.md`), with the pair results of the router and the grid. The drawing and routing take about 13 s.
+
+`python -m cirfloat check-layout fia_core` finds all nine rings closed and tied, every MIM inside the outer ring and both input pairs exactly on their common centres. The SKY130 core is still drawn by the row-and-channel floorplan (see On SKY130 below).
 
 ## Results
 
-core_gain from `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c) on the working tree of commit cccccf7, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 900 fF load on each output (C_SNC + C_CLS of the engine). The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF. The prediction is the engine's at the design load, and the schematic was not simulated with these sizes. The requirement is a_op_db of at least 18 dB at every corner.
+core_gain from `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c) on commit a39b445, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 900 fF load on each output (C_SNC + C_CLS of the engine). The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF. The same run passes drc, lvs and pex on fia_core. The requirement is a_op_db of at least 18 dB at every corner.
 
 | corner | a_op, predicted | a_op, extracted | ratio | a_op_db, extracted | a_op_db at 0.5 pF | a_op_db at 1.8 pF |
 |---|---|---|---|---|---|---|
-| tt | −17.16 | −16.90 | 0.985 | 24.56 | 27.35 | 20.21 |
-| ss_cold | −17.64 | −18.31 | 1.038 | 25.25 | 28.10 | 20.90 |
-| ff_hot | −17.07 | −15.88 | 0.930 | 24.02 | 26.85 | 19.65 |
+| tt | −17.16 | −17.18 | 1.001 | 24.70 | 27.50 | 20.35 |
+| ss_cold | −17.64 | −18.59 | 1.054 | 25.39 | 28.24 | 21.02 |
+| ff_hot | −17.07 | −16.17 | 0.947 | 24.18 | 27.00 | 19.79 |
 
-The gain is negative because each half is an inverter. The core reaches the plan's |A_OP| >= 16 into its own load at tt and ss_cold and falls just short at ff_hot (15.88), and it holds 18 dB at 1.8 pF with 1.65 dB to spare at ff_hot. `doc/engine.md` sets the design-load figures against the engine's predictions.
+The gain is negative because each half is an inverter. Every corner meets the row with more than 6 dB to spare, and 1.8 pF keeps 1.79 dB at ff_hot. The cell measures 17492 µm².
 
-`signoff run signoff/fia_ihp.toml --only drc,lvs` on the same tree passes drc and lvs on fia_core (35 devices and 17 ports match), and the cell measures 34788 µm².
+### Before the redraw
+
+The same sizes drawn by the row-and-channel floorplan, with the capacitors in a row of their own, measured 34788 µm². Its core_gain, from `signoff sim signoff/fia_ihp.toml core_gain` at each corner on commit bed80eb with the extracted netlist, is below. Redrawing raised the gain at every corner and load by 0.12 to 0.16 dB. The old floorplan ran each gate net through the capacitor channel to its C_C.
+
+| corner | a_op at 0.9 pF | a_op_db at 0.9 pF | a_op_db at 0.5 pF | a_op_db at 1.8 pF |
+|---|---|---|---|---|
+| tt | −16.90 | 24.56 | 27.35 | 20.21 |
+| ss_cold | −18.31 | 25.25 | 28.10 | 20.90 |
+| ff_hot | −15.88 | 24.02 | 26.85 | 19.65 |
+
+### Coupling
+
+The coupling report of commit a39b445 has two pairs over their limits, both a C_C top plate against an output. GPP to OUTN is 0.78 fF, where the P half's PMOS gate net leaves the quad beside the N output's crossing of the axis, and GNP to OUTP is 0.42 fF, against 0.35 fF each. Magic's extraction of the same layout puts 0.72 and 0.60 fF between these nets. At the 6% of gain that 3.5 fF costs, 0.78 fF would cost about 1.3%. The core_gain figures above are measured with both in place. Every plate pair, both summing nodes against both outputs and every phase line against a C_C plate is under its limit.
+
+| worst pair of each C_C top plate | model (fF) | Magic (fF) | limit (fF) |
+|---|---|---|---|
+| GNP to OUTP | 0.42 | 0.60 | 0.35 |
+| GPP to OUTN | 0.78 | 0.72 | 0.35 |
+| GNN to OUTN | 0.27 | 0.47 | 0.35 |
+| GPN to OUTP | 0.34 | 0.23 | 0.35 |
+
+The model reads 0.4 to 0.7 of Magic's figure on a gate and an output that meet at one device, because it has no poly and Magic counts the gate poly beside the drain contacts. On a gate and the other half's output it reads 1.08 to 1.46 of Magic. `tests/test_stacked.py` holds both against `tests/cases/coupling/magic_core_coupling.yaml` within a factor of 2, and the one pair that misses it (GPN to OUTN, 0.40) is a listed miss.
 
 ### Sheet of commit aa49f07
 
