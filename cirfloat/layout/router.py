@@ -3,12 +3,13 @@
 import heapq
 import json
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from ..kits import KitError
+from ..kits import kit as lookup_kit
 from .canvas import GRID, dbu
 
 
@@ -106,10 +107,10 @@ def table_rules(kit_name, values, table, source):
 
 def ihp_rules(path=None):
     if path is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise RuleError("PDK_ROOT is not set; the router reads the rule values of ihp-sg13g2 from the kit")
-        path = Path(root) / "ihp-sg13g2" / IHP_DECK
+        try:
+            path = lookup_kit("ihp-sg13g2").root() / IHP_DECK
+        except KitError as error:
+            raise RuleError(str(error)) from None
     path = Path(path)
     try:
         values = json.loads(path.read_text())["drc_rules"]
@@ -211,7 +212,7 @@ class Router:
         self.north = bytearray(size)
         self.keep = [0] * size           # index into self.allowed; 0 is no keepout
         self.allowed = [None]
-        self.obstacles = []              # (layer, box, net or None)
+        self.obstacles = []              # (layer, box, net or None, wide)
         self.pins = {}
         self.bars = []                   # (layer, box, net) from each pin to its node
         self.net_index = {}
@@ -247,10 +248,15 @@ class Router:
         return self.net_index[net]
 
     # INPUTS
-    def add_obstacle(self, layer, box, net=None):
+    def add_obstacle(self, layer, box, net=None, wide=None):
+        """A shape on a routing metal; wide says whether it keeps the wide-metal space, and by
+        default a box is wide when its narrow side is over the metal's wide width."""
         if layer in self.layer_index:
             left, bottom, right, top = box
-            self.obstacles.append((layer, (min(left, right), min(bottom, top), max(left, right), max(bottom, top)), net))
+            box = (min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+            if wide is None:
+                wide = min(box[2] - box[0], box[3] - box[1]) > self.rules.metal(layer).wide_width
+            self.obstacles.append((layer, box, net, wide))
 
     def harvest(self, layout, cell, layers):
         """Every shape of the router's metals in cell as an obstacle; a shape under a pin is its net's."""
@@ -261,7 +267,12 @@ class Router:
             if index is None:
                 continue
             region = db.Region(cell.begin_shapes_rec(index)).merged()
+            # A piece of a polygon that is wide somewhere keeps the wide space, as a slab of a
+            # plate would otherwise pass for a narrow line
+            reach = dbu(self.rules.metal(name).wide_width) // 2 + 1
+            wide_parts = region.sized(-reach).sized(reach)
             for polygon in region.each():
+                wide = not (db.Region(polygon) & wide_parts).is_empty()
                 for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                     box = piece.bbox()
                     um = (box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
@@ -270,7 +281,7 @@ class Router:
                         if pin.layer == name and um[0] <= pin.x <= um[2] and um[1] <= pin.y <= um[3]:
                             owner = pin.net
                             break
-                    self.obstacles.append((name, um, owner))
+                    self.add_obstacle(name, um, owner, wide)
 
     def add_keepout(self, box, layers=None, allowed=()):
         """No net but the allowed ones on the layers (every routing metal when None) over box."""
@@ -330,11 +341,10 @@ class Router:
         """Nodes and segments too near an obstacle. A net's own shape may be overlapped, never
         nearly touched, so a node over it is held for that net alone."""
         h, p = self.half, self.pitch
-        for layer, box, net in self.obstacles:
+        for layer, box, net, wide in self.obstacles:
             metal = self.rules.metal(layer)
             k = self.layer_index[layer]
-            narrow = min(box[2] - box[0], box[3] - box[1])
-            clear = metal.wide_space if narrow > metal.wide_width else metal.space
+            clear = metal.wide_space if wide else metal.space
             own = None if net is None else self._index(net)
             i1, j1, i2, j2 = self._span(box, clear + h + p)
             for j in range(j1, j2 + 1):
@@ -553,6 +563,11 @@ class Router:
                 if self.owner[pin.node] not in (FREE, -3 - self._index(net)):
                     raise RouteError(f"pin of {net} at ({pin.x:.3f}, {pin.y:.3f}) on {pin.layer} is too near "
                                      f"another shape to be reached")
+        for number, (layer, box, net) in enumerate(self.bars):
+            for other_layer, other, other_net in self.bars[number + 1:]:
+                if layer == other_layer and net != other_net and _gap(box, other) < self.rules.metal(layer).space - 1e-9:
+                    raise RouteError(f"the pins of {net} and {other_net} near ({box[0]:.3f}, {box[1]:.3f}) on {layer} "
+                                     f"are reached through bars closer than the space")
         self.routed = {}
         self.taken = {}
         self.small = {pin.node for pins in self.pins.values() for pin in pins if self._bar_area(pin) < self.rules.metal(pin.layer).area}
@@ -599,6 +614,16 @@ class Router:
                        [results[k] for k in sorted(results)], ripups, self.expanded, (self.nx, self.ny, self.nl))
 
     # PAIRS
+    def _open(self, first, second):
+        """Whether the step between two neighbouring nodes is open: a via, or a segment whose wire
+        keeps clear of every obstacle."""
+        low, high = min(first, second), max(first, second)
+        if high - low == 1:
+            return not self.east[low]
+        if high - low == self.nx:
+            return not self.north[low]
+        return True
+
     def _bar_area(self, pin):
         gx, gy, _ = self.point(pin.node)
         w = self.rules.pad
@@ -655,6 +680,8 @@ class Router:
             for net, other in ((a, b), (b, a)):
                 mirrored = [[self.mirror(n) for n in path] for path in trees[net]]
                 if any(n is None or not self._passable(n, self._index(other)) for path in mirrored for n in path):
+                    return None
+                if any(not self._open(first, second) for path in mirrored for first, second in zip(path, path[1:])):
                     return None
                 twins[other] = mirrored
             for net in (a, b):
