@@ -3,7 +3,7 @@ import sys
 
 from .cells import PRIMITIVES, fia_caps, fia_core, fia_integrator, primitive
 from .design import DesignError
-from .files import write_atomically
+from .files import replace_together, write_atomically
 from .kits import KitError
 from .kits import kit as lookup_kit
 from .sizes import SizesError
@@ -100,8 +100,8 @@ def _write_with_coupling(design, output, layout, lines, failed, extra=()):
         "Every limited pair is within its limit."
     text = "\n".join([f"# Plate coupling of {design.cell}", "", COUPLING_METHOD, "", *extra,
                       *lines, "", verdict, ""])
-    write_atomically(Path(output).with_suffix(".coupling.md"), lambda temporary: temporary.write_text(text))
-    write_atomically(output, lambda temporary: layout.write(str(temporary)))
+    replace_together([(output, lambda temporary: layout.write(str(temporary))),
+                      (Path(output).with_suffix(".coupling.md"), lambda temporary: temporary.write_text(text))])
     print(text)
 
 

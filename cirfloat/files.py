@@ -15,16 +15,21 @@ def write_atomically(path, write):
 
 
 def write_together(folder, texts):
-    """Writes {name: text} into folder. Every file goes to a temporary first, and the temporaries
-    replace their files in the mapping's order only once all are written, so a failure leaves the
-    old set. Returns the paths in that order."""
+    """Writes {name: text} into folder, as replace_together does. Returns the paths in order."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = [folder / name for name in texts]
-    temporaries = [path.with_name(path.name + ".part") for path in paths]
+    return replace_together([(folder / name, lambda temporary, text=text: temporary.write_text(text))
+                             for name, text in texts.items()])
+
+
+def replace_together(writes):
+    """Calls each write on a temporary beside its path. The temporaries replace their files in
+    order only once all are written, so a failure leaves the old set. Returns the paths."""
+    paths = [Path(path) for path, _ in writes]
+    temporaries = [path.with_name(path.stem + ".part" + path.suffix) for path in paths]
     try:
-        for temporary, text in zip(temporaries, texts.values()):
-            temporary.write_text(text)
+        for path, temporary, (_, write) in zip(paths, temporaries, writes):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write(temporary)
         for temporary, path in zip(temporaries, paths):
             temporary.replace(path)
     finally:

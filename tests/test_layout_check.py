@@ -335,9 +335,9 @@ def test_cli_refuses_other_kit(tmp_path):
 # FIA CORE
 
 @pytest.fixture(scope="session")
-def core_gds(core_layout, tmp_path_factory):
+def core_gds(floorplan_core_layout, tmp_path_factory):
     path = tmp_path_factory.mktemp("core") / "fia_core.gds"
-    core_layout.layout.write(str(path))
+    floorplan_core_layout.layout.write(str(path))
     return path
 
 

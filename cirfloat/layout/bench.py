@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import resource
 import subprocess
 import sys
@@ -115,10 +114,8 @@ def table(rows):
 
 def _child(case, sizes):
     """One measurement in a fresh interpreter, so that its peak memory is its own."""
-    environment = dict(os.environ)
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
     command = [sys.executable, "-m", "cirfloat.layout.bench", "--case", case, "--sizes", sizes]
-    run = subprocess.run(command, capture_output=True, text=True, env=environment)
+    run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise SystemExit(f"bench: {case} failed\n{run.stderr.strip()}")
     # The PCell library prints warnings on stdout, so the result is its last line.
