@@ -274,3 +274,15 @@ def test_gate_to_output_coupling_against_magic(core_layout, pair, request):
         pytest.fail(f"{MAGIC_CORE.name} has no {pair}")
     model = next(value for a, b, value, _, _ in core_layout.coupling if (a, b) == pair)
     assert 0.5 <= model / magic[pair] <= 2.0, f"{pair}: model {model:.3f} fF, Magic {magic[pair]:.3f} fF"
+
+
+# SPLIT CAPACITORS
+
+def test_split_capacitors_are_placed_in_mirrored_columns():
+    design = fia_core("ihp-sg13g2", load(ROOT / "tests" / "cases" / "sizes" / "ihp_core_split.yaml"))
+    drawing = stacked.draw(design)
+    assert check(drawing.layout, design).passed
+    extraction = Extraction(drawing.layout.dup(), STACKS["ihp-sg13g2"])
+    centres = sorted((p.bbox().left + p.bbox().right, p.bbox().bottom + p.bbox().top) for p in extraction.mim.each())
+    assert len(centres) == len(design.caps()) == 12
+    assert sorted((-x, y) for x, y in centres) == centres

@@ -181,6 +181,7 @@ VIA_COST = 3.0
 WRONG_WAY = 3.0
 LAYER_COST = {0: 4.0}    # the lowest metal is the devices' own
 RIPUP_PENALTY = 40.0
+HISTORY_COST = 5.0       # a node another net was taken up from, each time
 APART_COST = 10.0        # a step beside a net the routed net should keep away from
 
 
@@ -218,6 +219,7 @@ class Router:
         self.net_index = {}
         self.names = []
         self.expanded = 0
+        self.history = {}                # node -> times a net was taken up from it
         self.apart = {}                  # net index -> indices of nets it keeps a track away from
 
     # NODES
@@ -454,6 +456,8 @@ class Router:
                     weight += penalise[0]
                 if apart and self._beside(step, apart):
                     weight += APART_COST
+                if step in self.history:
+                    weight += HISTORY_COST * self.history[step]
                 state = (step, via)
                 total = cost + weight
                 if total < best.get(state, math.inf):
@@ -505,6 +509,7 @@ class Router:
 
     def _rip(self, net):
         index = self._index(net)
+        self.small |= self.small_pins.get(net, set())
         for path in self.routed.pop(net, []):
             for node in path:
                 users = self.taken.get(node)
@@ -536,12 +541,17 @@ class Router:
             raise RouteError(f"net {net} can't be routed: its pin at ({x:.2f}, {y:.2f}) um on "
                              f"{self.rules.metals[k].name} has no path to its other pins even across other nets; "
                              f"blocked region {self._region(nodes)}")
+        return self._crossed(net, paths)
+
+    def _crossed(self, net, paths):
+        """Other nets on the paths; each node they held there grows dearer for later searches."""
         crossed = set()
         for path in paths:
             for node in path:
                 owner = self.owner[node]
                 if owner >= 0 and owner != self._index(net):
                     crossed.add(self.names[owner])
+                    self.history[node] = self.history.get(node, 0) + 1
         return sorted(crossed)
 
     def keep_apart(self, nets, others):
@@ -570,7 +580,9 @@ class Router:
                                      f"are reached through bars closer than the space")
         self.routed = {}
         self.taken = {}
-        self.small = {pin.node for pins in self.pins.values() for pin in pins if self._bar_area(pin) < self.rules.metal(pin.layer).area}
+        self.small_pins = {net: {pin.node for pin in pins if self._bar_area(pin) < self.rules.metal(pin.layer).area}
+                           for net, pins in self.pins.items()}
+        self.small = set().union(*self.small_pins.values())
         for net in self.pins:
             if len(self._pin_nodes(net)) == 1 and self._pin_nodes(net)[0] in self.small:
                 self._grow(net, self._index(net), self._pin_nodes(net))
@@ -591,23 +603,31 @@ class Router:
                 continue
             if net in partner:
                 first, second = sorted((net, partner[net]), key=nets.index)
-                results[first] = self._route_pair(first, second)
+
+                def attempt(first=first, second=second):
+                    result, crossed = self._route_pair(first, second)
+                    if result is not None:
+                        results[first] = result
+                    return crossed
             else:
-                crossed = self._route_net(net)
-                if crossed:
-                    ripups += 1
-                    if ripups > self.max_ripups:
-                        raise RouteError(f"net {net} can't be routed within {self.max_ripups} rip-ups; it needs "
-                                         f"the space of {', '.join(crossed)}; blocked region "
-                                         f"{self._region(self._pin_nodes(net))}")
-                    for other in crossed:
-                        for name in (other, partner.get(other)):
-                            if name:
-                                self._rip(name)
-                                queue.append(name)
-                    if self._route_net(net):
-                        raise RouteError(f"net {net} can't be routed after taking up {', '.join(crossed)}; "
-                                         f"blocked region {self._region(self._pin_nodes(net))}")
+                def attempt(net=net):
+                    return self._route_net(net)
+
+            crossed = attempt()
+            if crossed:
+                ripups += 1
+                if ripups > self.max_ripups:
+                    raise RouteError(f"net {net} can't be routed within {self.max_ripups} rip-ups; it needs "
+                                     f"the space of {', '.join(crossed)}; blocked region "
+                                     f"{self._region(self._pin_nodes(net))}")
+                for other in crossed:
+                    for name in (other, partner.get(other)):
+                        if name:
+                            self._rip(name)
+                            queue.append(name)
+                if attempt():
+                    raise RouteError(f"net {net} can't be routed after taking up {', '.join(crossed)}; "
+                                     f"blocked region {self._region(self._pin_nodes(net))}")
         self._fill_area()
         shapes = self._shapes()
         return Routing(shapes, {net: {n for p in paths for n in p} for net, paths in self.routed.items()},
@@ -639,13 +659,21 @@ class Router:
         mirrored = sorted(self.mirror(n) if self.mirror(n) is not None else -1 for n in pins_a)
         return mirrored == pins_b
 
+    def _alone(self, a, b):
+        """Both nets of a pair routed on their own; the nets in the way, if any, with nothing kept."""
+        for net in (a, b):
+            crossed = self._route_net(net)
+            if crossed:
+                self._rip(a)
+                self._rip(b)
+                return crossed
+        return []
+
     def _route_pair(self, a, b):
-        ia, ib = self._index(a), self._index(b)
+        """The pair's result and the nets in its way; with nets in the way nothing is kept."""
         if not self._mirror_pins(a, b):
-            for net in (a, b):
-                if self._route_net(net):
-                    raise RouteError(f"net {net} of the pair {a}/{b} can't be routed without taking up other nets")
-            return PairResult(a, b, "not mirrored", note="the pins are not mirror images")
+            crossed = self._alone(a, b)
+            return (None, crossed) if crossed else (PairResult(a, b, "not mirrored", note="the pins are not mirror images"), [])
         if any(self._side(n) == 0 for n in self._pin_nodes(a)):
             raise RouteError(f"a pin of {a} lies on the axis, so {a}/{b} can't be mirrored")
 
@@ -696,10 +724,10 @@ class Router:
             if attempt(True) is None:
                 self._rip(a)
                 self._rip(b)
-                for net in (a, b):
-                    if self._route_net(net):
-                        raise RouteError(f"net {net} of the pair {a}/{b} can't be routed without taking up other nets")
-                return PairResult(a, b, "not mirrored", note="no mirrored tree fits on either side")
+                crossed = self._alone(a, b)
+                if crossed:
+                    return None, crossed
+                return PairResult(a, b, "not mirrored", note="no mirrored tree fits on either side"), []
 
         # CROSSINGS of the axis, one for each net whose pins lie on both sides
         crossings = 0
@@ -713,11 +741,17 @@ class Router:
             right = [n for n in nodes if self._side(n) > 0]
             path = self._search(index, left, right)
             if path is None:
-                raise RouteError(f"net {net} of the pair {a}/{b} can't cross the axis; blocked region "
-                                 f"{self._region(left + right)}")
+                path = self._search(index, left, right, penalise=(RIPUP_PENALTY, frozenset()))
+                if path is None:
+                    raise RouteError(f"net {net} of the pair {a}/{b} can't cross the axis; blocked region "
+                                     f"{self._region(left + right)}")
+                crossed = self._crossed(net, [path])
+                self._rip(a)
+                self._rip(b)
+                return None, crossed
             self._commit(net, [path])
             crossings += len(path)
-        return PairResult(a, b, status, crossings)
+        return PairResult(a, b, status, crossings), []
 
     def _fill_area(self):
         """A piece of metal under its layer's minimum area, such as a pin reached by a via alone,

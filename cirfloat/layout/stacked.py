@@ -1,6 +1,7 @@
 """The SG13G2 FIA core with its reservoirs and C_C over the device rows, wired by the router."""
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -59,9 +60,14 @@ def twin_map(design):
 
 
 def _twin_device(design, device, twins):
+    """The device whose nets are the mirror images of device's; among the units of a split
+    capacitor, the unit of the same number."""
     pins = {pin: twins.get(net, net) for pin, net in device.pins.items()}
-    for other in design.devices:
-        if type(other) is type(device) and other.pins == pins and getattr(other, "kind", None) == getattr(device, "kind", None):
+    found = [other for other in design.devices if type(other) is type(device) and other.pins == pins
+             and getattr(other, "kind", None) == getattr(device, "kind", None)]
+    number = re.search(r"_\d+$", device.name)
+    for other in found:
+        if number is None or other.name.endswith(number.group()):
             return other
     raise LayoutError(f"{design.cell}: {device.name} has no mirror image among the devices")
 
@@ -157,10 +163,6 @@ def _way(x, pitch):
     return 1 if frac > 0.5 else -1
 
 
-def _nearest(value, pitch):
-    return round(value / pitch) * pitch
-
-
 def _on_grid(value, pitch, offset=0.0):
     """The nearest value at or below that sits offset past a multiple of pitch."""
     return math.floor(round((value - offset) / pitch, 6)) * pitch + offset
@@ -240,10 +242,11 @@ def _row_step(w, pitch):
 
 
 def _tie(ring, pitch, right=False):
-    """A grid point on the ring's upper bar, at its left end (right end for a twin)."""
+    """The centre of the ring's upper bar at its left end (right end for a twin); the router
+    reaches it through a bar, so the via keeps its Metal1 end cap whatever the ring's size."""
     left, _, right_edge, top = ring
     x = right_edge - parts.TAP / 2 if right else left + parts.TAP / 2
-    return _nearest(x, pitch), _nearest(top - parts.TAP / 2, pitch)
+    return x, top - parts.TAP / 2
 
 
 def _bias(board, groups, base, pitch):
@@ -316,12 +319,13 @@ def draw(design, rules=None):
     device_bottom = min(r[1] for _, _, r in board.rings)
     device_half = max(max(abs(r[0]), abs(r[2])) for _, _, r in board.rings)
 
-    # CAPACITORS over the rows: the reservoirs on the axis, C_C in a column on each side
-    caps = {cap.name: cap for cap in design.caps()}
-    reservoir = [c for c in design.caps() if c.group == "reservoir" and _side(c, twins) < 0]
-    coupling_left = [c for c in design.caps() if c.group == "coupling" and _side(c, twins) < 0]
-    if len(reservoir) != 1 or len(coupling_left) != 2 or len(caps) != 6:
-        raise LayoutError(f"{design.cell}: the stacked core places two reservoirs and four C_C of one unit each")
+    # CAPACITORS over the rows: the reservoir units in a column each side of the axis, C_C in a
+    # column farther out, each column mirrored about the axis
+    reservoir = sorted((c for c in design.caps() if c.group == "reservoir" and _side(c, twins) < 0), key=lambda c: c.name)
+    coupling_left = sorted((c for c in design.caps() if c.group == "coupling" and _side(c, twins) < 0),
+                           key=lambda c: (c.top[:2] != "GP", c.name))
+    if not reservoir or not coupling_left or 2 * (len(reservoir) + len(coupling_left)) != len(design.caps()):
+        raise LayoutError(f"{design.cell}: the stacked core places the reservoirs and C_C of both halves only")
     res = reservoir[0]
     m = FRAME.cap_margin
     axis_gap = -_on_grid(-(FRAME.cap_gap / 2 + m), pitch)
@@ -329,19 +333,25 @@ def draw(design, rules=None):
     if device_half > res_right_edge + m:
         raise LayoutError(f"{design.cell}: the device rows ({2 * device_half:.1f} um) are wider than the reservoirs")
     column_x = -_on_grid(-(res_right_edge + m + FRAME.cap_gap + m), pitch)
-    c_low, c_high = coupling_left[1], coupling_left[0]
     plate_offset = 0.3 % pitch       # bottom-plate terminal 0.3 um under the plate, on the grid
-    column_low = _on_grid(device_bottom + FRAME.tab, pitch, plate_offset)
-    column_high = -_on_grid(-(column_low + c_low.l + m + FRAME.cap_gap + FRAME.tab - plate_offset), pitch) + plate_offset
-    column_top = column_high + c_high.l
-    res_y = _on_grid(column_top - res.l, pitch, plate_offset)
-    if device_top > res_y + res.l + m:
-        res_y = _on_grid(device_top - res.l, pitch, plate_offset)
-    for cap, y in ((c_low, column_low), (c_high, column_high)):
-        board.cap(cap, -column_x, y, mirror=True)
-        board.cap(_twin_device(design, cap, twins), column_x, y, mirror=False)
-    board.cap(res, -axis_gap, res_y, mirror=True)
-    board.cap(_twin_device(design, res, twins), axis_gap, res_y, mirror=False)
+
+    def step(cap):
+        return -_on_grid(-(cap.l + m + FRAME.cap_gap + FRAME.tab), pitch)
+
+    y = _on_grid(device_bottom + FRAME.tab, pitch, plate_offset)
+    column = []
+    for cap in coupling_left:
+        column.append((cap, y))
+        y += step(cap)
+    top_edge = max(column[-1][1] + column[-1][0].l, device_top - m)
+    y = _on_grid(top_edge - res.l, pitch, plate_offset)
+    for cap in reservoir:
+        column.append((cap, y))
+        y -= step(cap)
+    for cap, y in column:
+        x = column_x if cap.group == "coupling" else axis_gap
+        board.cap(cap, -x, y, mirror=True)
+        board.cap(_twin_device(design, cap, twins), x, y, mirror=False)
 
     # OUTER RING round everything, tied to VSS
     c = FRAME.outer_clear
@@ -426,10 +436,12 @@ def _terminal_metal1(layout, top, pins):
 def _coupling(design, board, routing, terminals):
     """Wiring coupling of the pairs the core is sensitive to, with each pair's limit."""
     shapes = list(routing.shapes) + board.shapes + terminals
-    pairs = []
+    plates = {}
     for cap in design.caps():
-        limit = PLATE_SHARE * _capacitance_ff(cap)
-        pairs.append((cap.top, cap.bottom, limit, "plates of " + cap.name))
+        root, units, area = plates.get((cap.top, cap.bottom), (re.sub(r"_\d+$", "", cap.name), 0, 0.0))
+        plates[(cap.top, cap.bottom)] = (root, units + 1, area + cap.w * cap.l)
+    pairs = [(top, bottom, PLATE_SHARE * CMIM_FF_PER_UM2 * area, "plates of " + root)
+             for (top, bottom), (root, _, area) in plates.items()]
     summing = sorted({cap.bottom for cap in design.caps() if cap.group == "coupling"})
     gates = sorted({cap.top for cap in design.caps() if cap.group == "coupling"})
     outputs = ("OUTP", "OUTN")
@@ -451,15 +463,13 @@ def _coupling(design, board, routing, terminals):
                     ("topmetal1", (0, 0, cap.w, cap.l), "T")]
             alone[key] = couplings(unit, [("T", "B")])[("T", "B")]
     result = []
-    plates = {(cap.top, cap.bottom): alone[(cap.w, cap.l)] for cap in design.caps()}
+    own = {}
+    for cap in design.caps():
+        own[(cap.top, cap.bottom)] = own.get((cap.top, cap.bottom), 0.0) + alone[(cap.w, cap.l)]
     for a, b, limit, what in pairs:
-        value = found[(a, b)] - plates.get((a, b), 0.0)
+        value = found[(a, b)] - own.get((a, b), 0.0)
         result.append((a, b, value, limit, what))
     return result
-
-
-def _capacitance_ff(cap):
-    return CMIM_FF_PER_UM2 * cap.w * cap.l
 
 
 def report(drawing):

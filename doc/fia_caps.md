@@ -88,7 +88,7 @@ The difference is the parasitic coupling between the plates, 0.33 fF per unit in
 
 ## Layout check
 
-`python -m cirfloat check-layout CELL --kit ihp-sg13g2` reads the GDS and the Design, and `make test` runs it on every layout. It finds the nets with KLayout's netlist extraction of the GDS, so unit membership comes from the drawn plates. On fia_caps it finds one closed ptap ring on VSS round all 210 MIM units, and 54 dummies among them, each with both plates on VSS. C_S and C_I of each half, and every capacitor of both halves together, sit exactly on the centre. C_CLS of each half lies 0.25 of a pitch off, and C_SNC of each half 1.000 pitch off, which is the worst group (CSNCP) and exactly on the limit of one step. On fia_core it finds seven closed and tied rings, the capacitor row among them, and both inverter pairs exactly on their centres, on SG13G2 and on SKY130 (`--kit sky130A`).
+`python -m cirfloat check-layout CELL --kit ihp-sg13g2` reads the GDS and the Design, and `make test` runs it on every layout. It finds the nets with KLayout's netlist extraction of the GDS, so unit membership comes from the drawn plates. On fia_caps it finds one closed ptap ring on VSS round all 210 MIM units, and 54 dummies among them, each with both plates on VSS. C_S and C_I of each half, and every capacitor of both halves together, sit exactly on the centre. C_CLS of each half lies 0.25 of a pitch off, and C_SNC of each half 1.000 pitch off, which is the worst group (CSNCP) and exactly on the limit of one step. On fia_core it finds nine closed and tied rings on SG13G2, the outer ring round every MIM among them, and seven on SKY130 (`--kit sky130A`), the capacitor row's among them, and both inverter pairs exactly on their centres on both kits.
 
 ## Faults
 
