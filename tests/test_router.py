@@ -241,6 +241,22 @@ def test_two_nets_route_in_either_order(kit, order, ripups):
     assert _connected(router, routing, "A") and _connected(router, routing, "B")
 
 
+def test_pair_in_the_way_is_taken_up_and_mirrored_again(kit):
+    router = Router(kit, (0, 0, 20, 4), axis=10)
+    for net, x, y in (("P", 1, 2), ("P", 9, 2), ("N", 19, 2), ("N", 11, 2), ("B", 5, 0.5), ("B", 5, 3.5)):
+        router.add_pin(net, "metal2", x, y)
+    for layer in ("metal1", "metal3", "metal4"):
+        router.add_obstacle(layer, (-1, -1, 21, 5))
+    for wall in ((4, 0, 4.2, 1.5), (5.8, 0, 6, 1.5)):
+        router.add_obstacle("metal2", wall)
+    routing = router.route(order=("P", "N", "B"), pairs=[("P", "N")])
+
+    assert routing.ripups == 1
+    assert [pair.status for pair in routing.pairs] == ["mirrored"]
+    assert not _too_near(routing, kit)
+    assert all(_connected(router, routing, net) for net in ("P", "N", "B"))
+
+
 # RULE TABLE
 
 def _write(folder, text):

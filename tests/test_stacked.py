@@ -268,7 +268,7 @@ def test_gate_to_output_coupling_against_magic(core_layout, pair, request):
     if pair in POLY_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
             "a gate and an output of one input device: Magic adds the gate poly beside the drain "
-            "contacts, which the model has no layer for, and the model reads 0.40 of Magic")))
+            "contacts, which the model has no layer for, and the model reads 0.41 of Magic")))
     magic = _magic_core(MAGIC_CORE)
     if pair not in magic:
         pytest.fail(f"{MAGIC_CORE.name} has no {pair}")

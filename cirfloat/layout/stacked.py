@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..design import Cap, Mos, common_centroid
+from ..design import common_centroid
 from . import ihp_parts as parts
 from .canvas import Canvas, dbu
 from .coupling import couplings
@@ -252,7 +252,6 @@ def _tie(ring, pitch, right=False):
 def _bias(board, groups, base, pitch):
     """Bias groups side by side on the axis, NMOS on the left; returns the row's top."""
     top = base
-    x = 0.0
     placed = []
     for (kind, name), devices in sorted(groups.items()):
         clear = FRAME.clear[kind]
@@ -260,7 +259,7 @@ def _bias(board, groups, base, pitch):
         placed.append((kind, name, devices, width + 2 * clear + 2 * parts.TAP))
     total = sum(item[3] for item in placed) + FRAME.group_gap * (len(placed) - 1)
     x = -total / 2
-    for kind, name, devices, outer in placed:
+    for kind, name, devices, _ in placed:
         clear = FRAME.clear[kind]
         inner_left = x + parts.TAP
         ux = inner_left + clear
@@ -288,7 +287,7 @@ def _base(y, pitch):
 
 
 def draw(design, rules=None):
-    """The layout of fia_core on SG13G2; nothing is returned when a net can't be routed."""
+    """The layout of fia_core on SG13G2; RouteError when a net can't be routed."""
     design.check()
     if design.cell != "fia_core" or design.kit != "ihp-sg13g2":
         raise LayoutError(f"the stacked core draws fia_core on ihp-sg13g2 only, not {design.cell} on {design.kit}")

@@ -48,19 +48,19 @@ The router (`doc/router.md`) wires every net on Metal1 to Metal4 from the Design
 
 ## Results
 
-core_gain from `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c) on commit a39b445, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 900 fF load on each output (C_SNC + C_CLS of the engine). The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF. The same run passes drc, lvs and pex on fia_core. The requirement is a_op_db of at least 18 dB at every corner.
+core_gain from `signoff run signoff/fia_ihp.toml --only drc,lvs,pex,spec` (signoff 1.6c) on commit 1f65bb0, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 900 fF load on each output (C_SNC + C_CLS of the engine). The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF. The same run passes drc, lvs and pex on fia_core. The requirement is a_op_db of at least 18 dB at every corner.
 
 | corner | a_op, predicted | a_op, extracted | ratio | a_op_db, extracted | a_op_db at 0.5 pF | a_op_db at 1.8 pF |
 |---|---|---|---|---|---|---|
-| tt | −17.16 | −17.18 | 1.001 | 24.70 | 27.50 | 20.35 |
-| ss_cold | −17.64 | −18.59 | 1.054 | 25.39 | 28.24 | 21.02 |
-| ff_hot | −17.07 | −16.17 | 0.947 | 24.18 | 27.00 | 19.79 |
+| tt | −17.16 | −17.19 | 1.002 | 24.71 | 27.50 | 20.35 |
+| ss_cold | −17.64 | −18.60 | 1.055 | 25.39 | 28.25 | 21.03 |
+| ff_hot | −17.07 | −16.18 | 0.948 | 24.18 | 27.01 | 19.80 |
 
-The gain is negative because each half is an inverter. Every corner meets the row with more than 6 dB to spare, and 1.8 pF keeps 1.79 dB at ff_hot. The cell measures 17492 µm².
+The gain is negative because each half is an inverter. Every corner meets the row with more than 6 dB to spare, and 1.8 pF keeps 1.80 dB at ff_hot. The cell measures 17492 µm².
 
 ### Before the redraw
 
-The same sizes drawn by the row-and-channel floorplan, with the capacitors in a row of their own, measured 34788 µm². Its core_gain, from `signoff sim signoff/fia_ihp.toml core_gain` at each corner on commit bed80eb with the extracted netlist, is below. Redrawing raised the gain at every corner and load by 0.12 to 0.16 dB. The old floorplan ran each gate net through the capacitor channel to its C_C.
+The same sizes drawn by the row-and-channel floorplan, with the capacitors in a row of their own, measured 34788 µm². Its core_gain, from `signoff sim signoff/fia_ihp.toml core_gain` at each corner on commit bed80eb with the extracted netlist, is below. Redrawing raised the gain at every corner and load by 0.13 to 0.16 dB. The old floorplan ran each gate net through the capacitor channel to its C_C.
 
 | corner | a_op at 0.9 pF | a_op_db at 0.9 pF | a_op_db at 0.5 pF | a_op_db at 1.8 pF |
 |---|---|---|---|---|
@@ -70,16 +70,16 @@ The same sizes drawn by the row-and-channel floorplan, with the capacitors in a 
 
 ### Coupling
 
-The coupling report of commit a39b445 has two pairs over their limits, both a C_C top plate against an output. GPP to OUTN is 0.78 fF, where the P half's PMOS gate net leaves the quad beside the N output's crossing of the axis, and GNP to OUTP is 0.42 fF, against 0.35 fF each. Magic's extraction of the same layout puts 0.72 and 0.60 fF between these nets. At the 6% of gain that 3.5 fF costs, 0.78 fF would cost about 1.3%. The core_gain figures above are measured with both in place. Every plate pair, both summing nodes against both outputs and every phase line against a C_C plate is under its limit.
+The coupling report of commit 1f65bb0 has two pairs over their limits, both a C_C top plate against an output. GPP to OUTN is 0.78 fF, where the P half's PMOS gate net leaves the quad beside the N output's crossing of the axis, and GNP to OUTP is 0.42 fF, against 0.35 fF each. Magic's extraction of the same layout puts 0.73 and 0.60 fF between these nets. At the 6% of gain that 3.5 fF costs, 0.78 fF would cost about 1.3%. The core_gain figures above are measured with both in place. Every plate pair, both summing nodes against both outputs and every phase line against a C_C plate is under its limit.
 
 | worst pair of each C_C top plate | model (fF) | Magic (fF) | limit (fF) |
 |---|---|---|---|
 | GNP to OUTP | 0.42 | 0.60 | 0.35 |
-| GPP to OUTN | 0.78 | 0.72 | 0.35 |
-| GNN to OUTN | 0.27 | 0.47 | 0.35 |
-| GPN to OUTP | 0.34 | 0.23 | 0.35 |
+| GPP to OUTN | 0.78 | 0.73 | 0.35 |
+| GNN to OUTN | 0.27 | 0.46 | 0.35 |
+| GPN to OUTP | 0.33 | 0.22 | 0.35 |
 
-The model reads 0.4 to 0.7 of Magic's figure on a gate and an output that meet at one device, because it has no poly and Magic counts the gate poly beside the drain contacts. On a gate and the other half's output it reads 1.08 to 1.46 of Magic. `tests/test_stacked.py` holds both against `tests/cases/coupling/magic_core_coupling.yaml` within a factor of 2, and the one pair that misses it (GPN to OUTN, 0.40) is a listed miss.
+The model reads 0.41 to 0.70 of Magic's figure on a gate and an output that meet at one device, because it has no poly and Magic counts the gate poly beside the drain contacts. On a gate and the other half's output it reads 1.07 to 1.51 of Magic. `tests/test_stacked.py` holds both against `tests/cases/coupling/magic_core_coupling.yaml` within a factor of 2, and the one pair that misses it (GPN to OUTN, 0.41) is a listed miss.
 
 ### Sheet of commit aa49f07
 
