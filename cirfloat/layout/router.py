@@ -402,11 +402,18 @@ class Router:
             yield node - layer_size, VIA_COST, True
 
     def _beside(self, node, nets):
-        """Whether a neighbour of node on its own metal belongs to one of nets."""
+        """Cost of a step onto node from the nets it should keep away from on its own metal: in
+        full for one on the next track, half for one two tracks away, since sidewall coupling
+        still reaches there."""
         i, j, _ = self.where(node)
-        owner = self.owner
-        return ((i + 1 < self.nx and owner[node + 1] in nets) or (i > 0 and owner[node - 1] in nets)
-                or (j + 1 < self.ny and owner[node + self.nx] in nets) or (j > 0 and owner[node - self.nx] in nets))
+        owner, nx, ny = self.owner, self.nx, self.ny
+        cost = 0.0
+        for reach, share in ((1, 1.0), (2, 0.5)):
+            if ((i + reach < nx and owner[node + reach] in nets) or (i >= reach and owner[node - reach] in nets)
+                    or (j + reach < ny and owner[node + reach * nx] in nets)
+                    or (j >= reach and owner[node - reach * nx] in nets)):
+                cost += share * APART_COST
+        return cost
 
     def _search(self, net, sources, targets, allow=None, penalise=None):
         """Cheapest path from any source to any target; None when there is none. allow(node) may
@@ -454,8 +461,8 @@ class Router:
                     continue
                 if penalise is not None and self.owner[step] >= 0 and self.owner[step] != net:
                     weight += penalise[0]
-                if apart and self._beside(step, apart):
-                    weight += APART_COST
+                if apart:
+                    weight += self._beside(step, apart)
                 if step in self.history:
                     weight += HISTORY_COST * self.history[step]
                 state = (step, via)

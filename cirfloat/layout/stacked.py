@@ -30,7 +30,7 @@ class Frame:
     unit_gap: float = 0.8       # active to active in a row
     row_gap: float = 2.0        # between the unit rows of a quad, for the upper row's gates
     group_gap: float = 2.5      # ring to ring; ntap1 nBuLay needs 1.5 um (NBL.b)
-    band_gap: float = 3.0       # between device rows
+    band_gap: float = 3.0        # between device rows
     clear: dict = field(default_factory=lambda: {"nmos": 1.0, "pmos": 1.2})
     nwell_margin: float = 0.5
     cap_gap: float = 3.0        # Metal5 to Metal5 of neighbouring capacitors
@@ -134,22 +134,27 @@ class _Board:
         self.pins.append(("VSS" if kind == "nmos" else "VDD", "metal2", x, y, (0, 0)))
         return ring
 
-    def cap(self, cap, x, y, mirror):
-        """A cmim unit whose plate's lower corner nearest the axis is at (x, y)."""
+    def cap(self, cap, x, y, mirror, flip=False):
+        """A cmim unit whose plate's corner nearest the axis is at (x, y): its lower corner, or its
+        upper one when flipped, with the terminals then above the plate."""
         part = parts.cap_unit(self.layout, cap.w, cap.l)
-        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, dbu(x), dbu(y))
-        self.canvas.cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+        rotation = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                    (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirror, flip)]
+        self.canvas.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(rotation, dbu(x), dbu(y))))
         sign = -1 if mirror else 1
+        rise = -1 if flip else 1
         for pin in ("bottom", "top"):
             px, py = part.terminals[pin]
-            self.pins.append((cap.pins[pin], "metal2", x + sign * px, y + py, (0, -1)))
+            self.pins.append((cap.pins[pin], "metal2", x + sign * px, y + rise * py, (0, -rise)))
         m = FRAME.cap_margin
         far = x + sign * cap.w
-        plate = (min(x, far) - m, y - m, max(x, far) + m, y + cap.l + m)
+        low, high = (y - cap.l, y) if flip else (y, y + cap.l)
+        plate = (min(x, far) - m, low - m, max(x, far) + m, high + m)
         self.shapes.append(("metal5", plate, cap.bottom))
-        self.shapes.append(("mim", (min(x, far), y, max(x, far), y + cap.l), cap.top))
-        self.shapes.append(("topmetal1", (min(x, far), y, max(x, far), y + cap.l), cap.top))
-        self.boxes.append((plate[0], y - FRAME.tab, plate[2], plate[3]))
+        self.shapes.append(("mim", (min(x, far), low, max(x, far), high), cap.top))
+        self.shapes.append(("topmetal1", (min(x, far), low, max(x, far), high), cap.top))
+        self.boxes.append((plate[0], plate[1], plate[2], high + FRAME.tab) if flip else
+                          (plate[0], low - FRAME.tab, plate[2], plate[3]))
         self.plates[cap.name] = plate
         return plate
 
@@ -337,20 +342,18 @@ def draw(design, rules=None):
     def step(cap):
         return -_on_grid(-(cap.l + m + FRAME.cap_gap + FRAME.tab), pitch)
 
+    # The reservoirs are flipped, so that they cover the rows from the bottom up and their
+    # terminals land above them, clear of the switch pins
     y = _on_grid(device_bottom + FRAME.tab, pitch, plate_offset)
-    column = []
     for cap in coupling_left:
-        column.append((cap, y))
+        board.cap(cap, -column_x, y, mirror=True)
+        board.cap(_twin_device(design, cap, twins), column_x, y, mirror=False)
         y += step(cap)
-    top_edge = max(column[-1][1] + column[-1][0].l, device_top - m)
-    y = _on_grid(top_edge - res.l, pitch, plate_offset)
+    y = -_on_grid(-(device_bottom + m + res.l), pitch, plate_offset)
     for cap in reservoir:
-        column.append((cap, y))
-        y -= step(cap)
-    for cap, y in column:
-        x = column_x if cap.group == "coupling" else axis_gap
-        board.cap(cap, -x, y, mirror=True)
-        board.cap(_twin_device(design, cap, twins), x, y, mirror=False)
+        board.cap(cap, -axis_gap, y, mirror=True, flip=True)
+        board.cap(_twin_device(design, cap, twins), axis_gap, y, mirror=False, flip=True)
+        y += step(cap)
 
     # OUTER RING round everything, tied to VSS
     c = FRAME.outer_clear
