@@ -88,7 +88,7 @@ Findings
      - With the summing node on every top plate, drain and output lines under the floating gate plate of C_C couple about 3.5 fF per gate, which takes A_eff at ff_hot to about 39.3 dB.
      - medium
      - The more sensitive node of each capacitor is its top plate, and only quiet wiring runs under C_C. Wiring under any plate is counted in the coupling report and in the engine's gate-side capacitance.
-     - The SG13G2 fia_core is redrawn with its reservoirs and C_C over the devices. Only the bias and supply nets and the C_C's own half run under a C_C, and no Metal4. core_gain after extraction is −17.19, −18.60 and −16.18 at tt, ss_cold and ff_hot (24.7, 25.4 and 24.2 dB, within 1.055 of the prediction), and core_gain_light and core_gain_heavy are met at every corner (``doc/fia_core.md``). The router's coupling report (``build/gds/ihp/fia_core.coupling.md``) puts two C_C top plates over their 0.35 fF limit against an output, GPP to OUTN at 0.78 fF and GNP to OUTP at 0.42 fF, where Magic's extraction gives 0.73 and 0.60 fF. The engine's gate-side capacitance does not yet take the routed wiring from the report.
+     - The SG13G2 fia_core is redrawn with its reservoirs and C_C over the devices. Only the bias and supply nets and the C_C's own half run under a C_C, and no Metal4. core_gain after extraction is −17.20, −18.61 and −16.19 at tt, ss_cold and ff_hot (24.7, 25.4 and 24.2 dB, within 1.055 of the prediction), and core_gain_light and core_gain_heavy are met at every corner (``doc/fia_core.md``). The router's coupling report (``build/gds/ihp/fia_core.coupling.md``) puts two C_C top plates over their 0.35 fF limit against an output, GPP to OUTN at 0.67 fF and GNP to OUTP at 0.43 fF, where Magic's extraction gives 0.61 and 0.62 fF. The engine's gate-side capacitance does not yet take the routed wiring from the report.
    * - 12
      - The area estimate used a pitch that breaks DRC, and left out the channels
      - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.21 = 7.13 µm, not 7 µm, and the array with its dummy ring takes about 11400 µm². With the core's channels the integrator comes to about 23100 µm² against the 20000 µm² stretch row.

@@ -226,7 +226,7 @@ def test_other_designs_are_refused(core, case):
 # couple through the gate poly, which the model leaves out.
 MAGIC_CORE = ROOT / "tests" / "cases" / "coupling" / "magic_core_coupling.yaml"
 SAME_DEVICE = {("GNP", "OUTP"), ("GPP", "OUTP"), ("GNN", "OUTN"), ("GPN", "OUTN")}
-POLY_MISSES = {("GPN", "OUTN")}
+POLY_MISSES = {("GPP", "OUTP"), ("GPN", "OUTN")}
 
 
 def _magic_core(path):
@@ -267,8 +267,8 @@ def test_magic_core_reader_refuses_a_missing_file(tmp_path):
 def test_gate_to_output_coupling_against_magic(core_layout, pair, request):
     if pair in POLY_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "a gate and an output of one input device: Magic adds the gate poly beside the drain "
-            "contacts, which the model has no layer for, and the model reads 0.41 of Magic")))
+            "a PMOS gate and its own drain: the model has no poly layer and reads 0.43 to 0.46 of "
+            "Magic, whose figure takes in the device's own gate poly beside the drain contacts")))
     magic = _magic_core(MAGIC_CORE)
     if pair not in magic:
         pytest.fail(f"{MAGIC_CORE.name} has no {pair}")

@@ -38,23 +38,25 @@ The sizes come from the sizing engine (`python -m cirfloat size specs/integrator
 
 ## Layout
 
-The capacitors sit over the devices. Both reservoirs are placed on the vertical axis over the device rows, C_RES_A on the left and C_RES_B on the right, and the four C_C stand in a column on each side, the P half's on the left. The NMOS row is at the bottom and the PMOS row above it, each with the input pair in the middle and the switches of one half in a ring of their own on each side. The replica bias forms a third row on top. The input units of each pair form a cross-coupled quad on the axis (MNP and MNN on the left, their mirror images on the right), so both centroids fall on the centre of the quad. The whole cell sits in a ptap ring tied to VSS, which also encloses every MIM.
+The capacitors sit over the devices. The NMOS row is at the bottom and the PMOS row above it, each with the input pair in the middle and the switches of one half in a ring of their own on each side. Both reservoirs are placed on the vertical axis over these two rows, C_RES_A on the left and C_RES_B on the right, turned over so that their terminals come out above them. The replica bias forms a third row above the reservoirs. The four C_C stand in a column on each side, the P half's on the left, and the two C_C of a column set the height of the cell. The input units of each pair form a cross-coupled quad on the axis (MNP and MNN on the left, their mirror images on the right), so both centroids fall on the centre of the quad. The whole cell sits in a ptap ring tied to VSS, which also encloses every MIM.
 
-The sensitive node of each capacitor is its top plate, the floating FIA gate for C_C, whose Metal5 bottom plate is the input (the summing node in the integrator). Nothing but the bias and supply nets and the C_C's own half (INx, GNx, GPx) may be routed under a C_C plate, and Metal4 not at all, because Metal4 under the bottom plate adds to the summing-node capacitance. No device lies under a C_C. The reservoirs cover the device rows.
+The sensitive node of each capacitor is its top plate, the floating FIA gate for C_C, whose Metal5 bottom plate is the input (the summing node in the integrator). Nothing but the bias and supply nets and the C_C's own half (INx, GNx, GPx) may be routed under a C_C plate, and Metal4 not at all, because Metal4 under the bottom plate adds to the summing-node capacitance. No device lies under a C_C.
 
-The router (`doc/router.md`) wires every net on Metal1 to Metal4 from the Design's net list. Each MOS terminal is a pin at its Via1, reached from the 0.5 µm grid through a short Metal2 bar, and each capacitor terminal is a pin at the bottom of its via stack. The P and N nets and the A and B reservoir nets are routed as mirrored pairs. The gate and input nets keep a track away from the outputs and phase lines where they can. `python -m cirfloat layout fia_core` writes the coupling report of the sensitive pairs beside the GDS (`build/gds/ihp/fia_core.coupling.md`), with the pair results of the router and the grid. The drawing and routing take about 13 s.
+The router (`doc/router.md`) wires every net on Metal1 to Metal4 from the Design's net list. Each MOS terminal is a pin at its Via1, reached from the 0.5 µm grid through a short Metal2 bar, and each capacitor terminal is a pin at the bottom of its via stack. The P and N nets and the A and B reservoir nets are routed as mirrored pairs. The gate and input nets keep two tracks away from the outputs and phase lines where they can. `python -m cirfloat layout fia_core` writes the coupling report of the sensitive pairs beside the GDS (`build/gds/ihp/fia_core.coupling.md`), with the pair results of the router and the grid. The drawing and routing take about 15 s.
+
+The same generator draws the core of any spec the engine sizes on SG13G2. A reservoir or C_C that the engine splits into several squares stacks its units in its column. The cores of the four SG13G2 specs of `tests/cases/specs/`, sized with `python -m cirfloat size` and drawn on commit 240afdd, pass drc and lvs in `signoff run --only drc,lvs` on a configuration of their own, and measure 6225 µm² (ihp_small_slow), 23873 µm² (ihp_wide_ratio), 45864 µm² (ihp_mid, two reservoir squares each) and 212710 µm² (ihp_large_fast, three reservoir squares each). Their core_gain after extraction was not run.
 
 `python -m cirfloat check-layout fia_core` finds all nine rings closed and tied, every MIM inside the outer ring and both input pairs exactly on their common centres. The SKY130 core is still drawn by the row-and-channel floorplan (see On SKY130 below).
 
 ## Results
 
-core_gain from `signoff run signoff/fia_ihp.toml --only drc,lvs,pex,spec` (signoff 1.6c) on commit 1f65bb0, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 900 fF load on each output (C_SNC + C_CLS of the engine). The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF. The same run passes drc, lvs and pex on fia_core. The requirement is a_op_db of at least 18 dB at every corner.
+core_gain from `signoff run signoff/fia_ihp.toml --only drc,lvs,pex,spec` (signoff 1.6c) on commit 240afdd, with the extracted netlist, the bench `benches/ihp/core_gain.sp` and a 900 fF load on each output (C_SNC + C_CLS of the engine). The stretch rows core_gain_light and core_gain_heavy run the same bench into 0.5 and 1.8 pF. The same run passes drc, lvs and pex on fia_core. The requirement is a_op_db of at least 18 dB at every corner.
 
 | corner | a_op, predicted | a_op, extracted | ratio | a_op_db, extracted | a_op_db at 0.5 pF | a_op_db at 1.8 pF |
 |---|---|---|---|---|---|---|
-| tt | −17.16 | −17.19 | 1.002 | 24.71 | 27.50 | 20.35 |
-| ss_cold | −17.64 | −18.60 | 1.055 | 25.39 | 28.25 | 21.03 |
-| ff_hot | −17.07 | −16.18 | 0.948 | 24.18 | 27.01 | 19.80 |
+| tt | −17.16 | −17.20 | 1.002 | 24.71 | 27.50 | 20.36 |
+| ss_cold | −17.64 | −18.61 | 1.055 | 25.40 | 28.25 | 21.03 |
+| ff_hot | −17.07 | −16.19 | 0.948 | 24.18 | 27.01 | 19.80 |
 
 The gain is negative because each half is an inverter. Every corner meets the row with more than 6 dB to spare, and 1.8 pF keeps 1.80 dB at ff_hot. The cell measures 17492 µm².
 
@@ -70,16 +72,16 @@ The same sizes drawn by the row-and-channel floorplan, with the capacitors in a 
 
 ### Coupling
 
-The coupling report of commit 1f65bb0 has two pairs over their limits, both a C_C top plate against an output. GPP to OUTN is 0.78 fF, where the P half's PMOS gate net leaves the quad beside the N output's crossing of the axis, and GNP to OUTP is 0.42 fF, against 0.35 fF each. Magic's extraction of the same layout puts 0.73 and 0.60 fF between these nets. At the 6% of gain that 3.5 fF costs, 0.78 fF would cost about 1.3%. The core_gain figures above are measured with both in place. Every plate pair, both summing nodes against both outputs and every phase line against a C_C plate is under its limit.
+The coupling report of commit 240afdd has two pairs over their limits, both a C_C top plate against an output. GPP to OUTN is 0.67 fF, where the P half's PMOS gate net and the N output cross the axis beside each other in the PMOS quad, and GNP to OUTP is 0.43 fF, against 0.35 fF each. Magic's extraction of the same layout puts 0.61 and 0.62 fF between these nets. At the 6% of gain that 3.5 fF costs, 0.67 fF would cost about 1.1%. The core_gain figures above are measured with both in place. Every plate pair, both summing nodes against both outputs and every phase line against a C_C plate is under its limit.
 
 | worst pair of each C_C top plate | model (fF) | Magic (fF) | limit (fF) |
 |---|---|---|---|
-| GNP to OUTP | 0.42 | 0.60 | 0.35 |
-| GPP to OUTN | 0.78 | 0.73 | 0.35 |
-| GNN to OUTN | 0.27 | 0.46 | 0.35 |
-| GPN to OUTP | 0.33 | 0.22 | 0.35 |
+| GNP to OUTP | 0.43 | 0.62 | 0.35 |
+| GPP to OUTN | 0.67 | 0.61 | 0.35 |
+| GNN to OUTN | 0.26 | 0.47 | 0.35 |
+| GPN to OUTN | 0.30 | 0.66 | 0.35 |
 
-The model reads 0.41 to 0.70 of Magic's figure on a gate and an output that meet at one device, because it has no poly and Magic counts the gate poly beside the drain contacts. On a gate and the other half's output it reads 1.07 to 1.51 of Magic. `tests/test_stacked.py` holds both against `tests/cases/coupling/magic_core_coupling.yaml` within a factor of 2, and the one pair that misses it (GPN to OUTN, 0.41) is a listed miss.
+The model reads 0.43 to 0.69 of Magic's figure on a gate and an output that meet at one device. The model has no poly layer, and Magic's figure takes in each device's own gate poly beside its drain contacts. On a gate and the other half's output it reads 1.09 to 1.68 of Magic. `tests/test_stacked.py` holds both against `tests/cases/coupling/magic_core_coupling.yaml` within a factor of 2, and the two pairs that miss it, each PMOS gate against its own drain (GPP to OUTP at 0.43, GPN to OUTN at 0.46), are listed misses.
 
 ### Sheet of commit aa49f07
 

@@ -24,11 +24,11 @@ Keepouts close a box on some metals to every net but a listed few. The core uses
 
 ## Search
 
-Nets are routed one after another, in the order given and then by name. A net with several pins grows a tree: the pin nearest the tree is joined to it by a search that ends on any node of the tree. Each metal has a preferred direction (Metal1 and Metal3 horizontal, Metal2 and Metal4 vertical), and a step against it costs three times as much. A via costs three steps, and a step on Metal1, which the devices use for their own wiring, costs four. A net may be told to keep away from others, and then a step beside one of them costs ten more, which is how the core keeps its gate and summing nets off the tracks beside the outputs and phase lines.
+Nets are routed one after another, in the order given and then by name. A net with several pins grows a tree: the pin nearest the tree is joined to it by a search that ends on any node of the tree. Each metal has a preferred direction (Metal1 and Metal3 horizontal, Metal2 and Metal4 vertical), and a step against it costs three times as much. A via costs three steps, and a step on Metal1, which the devices use for their own wiring, costs four. A net may be told to keep away from others. A step onto the track next to one of them then costs ten more, and a step two tracks away five more, because sidewall coupling still reaches there. This is how the core keeps its gate and summing nets off the tracks beside the outputs and phase lines.
 
 A search never stacks two vias through a node with no wire on its metal, because the bare pad would be under the minimum area. A pin whose bar is under the minimum area is entered and left on its own metal until a wire has reached it. What is still under the minimum area at the end, such as the pin of a net with a single connection, grows onto a free neighbouring node.
 
-When a net finds no path, its search runs again with the nodes of routed nets open at a cost of 40 steps. The nets on that path are taken up, the blocked net is routed, and the taken nets go to the back of the queue. The number of rip-ups is bounded (40), and past it, or when even the second search finds nothing, the router stops with a message that names the net, the pin and the region of its pins. The layout command then writes nothing.
+When a net finds no path, its search runs again with the nodes of routed nets open at a cost of 40 steps. The nets on that path are taken up, the blocked net is routed, and the taken nets go to the back of the queue. Each node a net was taken up from costs five steps more for every later search, so that two nets that want the same place do not take each other up in turn. A mirrored pair in the way is taken up whole and mirrored again. The number of rip-ups is bounded (40), and past it, or when even the second search finds nothing, the router stops with a message that names the net, the pin and the region of its pins. The layout command then writes nothing.
 
 ## Mirrored pairs
 
