@@ -49,14 +49,14 @@ The layout command writes the coupling of the sensitive net pairs beside the GDS
 
 ## Run time
 
-`python -m cirfloat.layout.bench` times the router on the SG13G2 core and on square areas of growing side with 0.4 two-pin nets per µm of side, placed by a seeded draw with no two pins within three pitches. Each case runs in a process of its own, so its peak memory is its own (about 78 MiB of it is the interpreter and KLayout). The table is of commit ba649fd on the 8-core machine with nothing else running. It is a benchmark, and no test times it.
+`python -m cirfloat.layout.bench` times the router on the SG13G2 core and on square areas of growing side with 0.4 two-pin nets per µm of side, placed by a seeded draw with no two pins within three pitches. Each case runs in a process of its own, so its peak memory is its own (about 78 MiB of it is the interpreter and KLayout). The table is of commit d57cbcd on the 8-core machine with nothing else running. It is a benchmark, and no test times it.
 
 | case | area (µm) | grid nodes | nets | wall (s) | router (s) | states expanded | peak memory (MiB) |
 |---|---|---|---|---|---|---|---|
-| fia_core | 192 x 91 | 284832 | 22 | 15.23 | 12.38 | 518190 | 122 |
-| synthetic | 25 x 25 | 10404 | 10 | 0.50 | 0.50 | 22968 | 79 |
-| synthetic | 50 x 50 | 40804 | 20 | 3.44 | 3.43 | 147296 | 88 |
-| synthetic | 100 x 100 | 161604 | 40 | 22.67 | 22.66 | 947150 | 129 |
-| synthetic | 200 x 200 | 643204 | 80 | 139.15 | 139.12 | 5468090 | 284 |
+| fia_core | 192 x 91 | 284832 | 22 | 13.48 | 10.73 | 431776 | 122 |
+| synthetic | 25 x 25 | 10404 | 10 | 0.57 | 0.57 | 22968 | 79 |
+| synthetic | 50 x 50 | 40804 | 20 | 3.76 | 3.76 | 147296 | 88 |
+| synthetic | 100 x 100 | 161604 | 40 | 22.64 | 22.63 | 947150 | 129 |
+| synthetic | 200 x 200 | 643204 | 80 | 119.21 | 119.19 | 5468090 | 284 |
 
-The work grows faster than the grid. Doubling the side gives four times the nodes and twice the nets, and each net's search spans twice the distance, so the states expanded grow about six times and the time seven to eight times. Memory grows with the nodes, about 0.3 KiB of lists per node. The core's wall time includes placing its devices and capacitors and the coupling report.
+The work grows faster than the grid. Doubling the side gives four times the nodes and twice the nets, and each net's search spans twice the distance, so the states expanded grow about six times and the time five to seven times. Memory grows with the nodes, about 0.3 KiB of lists per node. The core's wall time includes placing its devices and capacitors and the coupling report.
