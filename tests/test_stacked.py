@@ -204,7 +204,7 @@ def test_unroutable_core_writes_nothing(tmp_path, monkeypatch, capsys, core):
 
 def _sky130_core():
     if not SKY130_SHEET.is_file():
-        pytest.skip(f"{SKY130_SHEET.relative_to(ROOT)} is not built")
+        pytest.fail(f"{SKY130_SHEET.relative_to(ROOT)} is not built; run make first")
     return fia_core("sky130A", load(SKY130_SHEET))
 
 
@@ -225,7 +225,6 @@ def test_other_designs_are_refused(core, case):
 # (tests/cases/coupling/README.md). A gate and an output that meet at one input device also
 # couple through the gate poly, which the model leaves out.
 MAGIC_CORE = ROOT / "tests" / "cases" / "coupling" / "magic_core_coupling.yaml"
-SAME_DEVICE = {("GNP", "OUTP"), ("GPP", "OUTP"), ("GNN", "OUTN"), ("GPN", "OUTN")}
 POLY_MISSES = {("GPP", "OUTP"), ("GPN", "OUTN")}
 
 
