@@ -22,17 +22,18 @@ SOURCES := $(wildcard cirfloat/*.py cirfloat/layout/*.py)
 TEMPLATES := $(wildcard cirfloat/templates/*.sp)
 BENCH_STAMPS := build/integrator_ihp/benches/.written build/integrator_sky130/benches/.written
 SWEEP_SPECS := $(wildcard tests/cases/specs/*.yaml)
-# One spec of each kit that sizes; CI runs these through size, netlist, decks and core_gain
+# One spec of each kit that sizes; CI runs these through size, netlist, decks, core_gain and transfer
 CI_SWEEP_SPECS := tests/cases/specs/ihp_small_slow.yaml tests/cases/specs/sky130_mid.yaml
 ENGINE := $(wildcard cirfloat/*.py cirfloat/sizing/*.py)
 TABLES := $(KITS:%=build/tables/%/mismatch.yaml)
 AGREEMENT_FIGURES := core_gain.a_op core_gain.a_op_db core_gain_light.a_op core_gain_light.a_op_db \
-	core_gain_heavy.a_op core_gain_heavy.a_op_db fia_gain.a_op fia_gain.a_op_db cls_gain.a_eff \
-	cls_gain.a_eff_db snc.product offset.vos_mv offset.vos_snc_mv ratio.snc_error_pct ratio.gain_error_pct \
+	core_gain_heavy.a_op core_gain_heavy.a_op_db fia_gain.a_op fia_gain.a_op_db cls_gain_low.a_eff \
+	cls_gain_low.a_eff_db cls_gain_mid.a_eff cls_gain_mid.a_eff_db cls_gain_high.a_eff cls_gain_high.a_eff_db \
+	snc.product offset.vos_mv offset.vos_snc_mv ratio.snc_error_pct ratio.gain_error_pct \
 	cm_drift.dvcm_mv supply.idd_ua transfer.dc_gain_db transfer.leak_pct transfer.gain_error_pct
 # Figures whose misses are known; doc/engine.md gives the reasons
-AGREEMENT_LISTED := cls_gain.a_eff cls_gain.a_eff_db cm_drift.dvcm_mv ratio.snc_error_pct offset.vos_snc_mv \
-	transfer.dc_gain_db transfer.leak_pct transfer.gain_error_pct
+AGREEMENT_LISTED := cls_gain_mid.a_eff cls_gain_mid.a_eff_db cls_gain_high.a_eff cls_gain_high.a_eff_db \
+	cm_drift.dvcm_mv ratio.snc_error_pct offset.vos_snc_mv
 AGREEMENT := $(AGREEMENT_FIGURES:%=--figure %) $(AGREEMENT_LISTED:%=--listed %)
 SKY130_AGREEMENT := --figure core_gain.a_op --figure core_gain.a_op_db
 
@@ -120,13 +121,13 @@ check-layouts: layouts
 unit: setup
 	$(call stage,unit tests,$(PYTHON) -m pytest -q)
 
-# Every spec of tests/cases/specs sized with --strict, its decks written and core_gain and snc
-# run at tt on the schematic; the report goes to build/sweep/report.md
+# Every spec of tests/cases/specs sized with --strict, its decks written and core_gain, snc, cls_gain
+# and transfer run at tt on the schematic; the report goes to build/sweep/report.md
 sweep: setup tables
 	$(call stage,sweep,$(PYTHON) -m cirfloat.sweep $(SWEEP_SPECS) --jobs 2 --out build/sweep)
 
 sweep-ci: setup tables
-	$(call stage,sweep of two specs,$(PYTHON) -m cirfloat.sweep $(CI_SWEEP_SPECS) --benches core_gain \
+	$(call stage,sweep of two specs,$(PYTHON) -m cirfloat.sweep $(CI_SWEEP_SPECS) --benches core_gain,transfer \
 		--check core_gain --jobs 2 --out build/sweep_ci)
 
 # The configurations run side by side. The first prints as it goes, and the log of each other

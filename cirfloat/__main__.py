@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import sys
 
 from .cells import PRIMITIVES, fia_caps, fia_core, fia_integrator, primitive
@@ -41,10 +42,11 @@ def sheet_folder(spec_path):
     return Path("build") / Path(spec_path).stem
 
 
-def _size(args):
+def _size(args, argv):
     from .devices import TableError
+    from .sizing.checks import headline
     from .sizing.core import SizingError
-    from .sizing.integrator import headline, size
+    from .sizing.integrator import size
     from .sizing.plot import write_svg
     from .sizing.sheet import write
     from .spec import SpecError, load
@@ -53,7 +55,7 @@ def _size(args):
         spec = load(args.spec)
         kit = lookup_kit(spec.kit)
         result = size(spec, args.tables, progress=lambda text: print(text, flush=True))
-        path = write(result, args.out or sheet_folder(args.spec))
+        path = write(result, args.out or sheet_folder(args.spec), command=f"python -m cirfloat {shlex.join(argv)}")
         write_svg(result, path.with_name("predicted.svg"))
     except (SpecError, TableError, SizingError, KitError, ValueError) as error:
         print(f"cirfloat: {error}", file=sys.stderr)
@@ -63,17 +65,18 @@ def _size(args):
         return 2
     print(f"size {kit.name}: wrote {path}; {headline(result.verdict)}")
     if args.strict and not result.verdict["feasible"]:
-        print(f"cirfloat: {args.spec} is infeasible and --strict is set", file=sys.stderr)
+        print(f"cirfloat: --strict refuses {args.spec}, which is {headline(result.verdict)}", file=sys.stderr)
         return INFEASIBLE
     return 0
 
 
 def _benches(args):
-    from .testbenches import BenchError, write as write_benches
+    from .testbenches import BenchError, read, write as write_benches
 
     folder = sheet_folder(args.spec)
     sheet = args.sheet or folder / "predicted.yaml"
     try:
+        data = read(sheet)
         paths = write_benches(sheet, args.out or folder / "benches")
     except BenchError as error:
         print(f"cirfloat: {error}", file=sys.stderr)
@@ -82,6 +85,11 @@ def _benches(args):
         print(f"cirfloat: can't write the testbenches: {error}", file=sys.stderr)
         return 2
     print(f"benches: wrote {len(paths)} decks into {paths[0].parent}")
+    # The best design of an infeasible spec is still worth simulating, so its decks are written
+    verdict = data.get("verdict") if isinstance(data, dict) else None
+    if isinstance(verdict, dict) and verdict.get("feasible") is False:
+        print(f"cirfloat: warning: the decks hold the best design of {sheet}, which is "
+              f"{verdict.get('headline', 'infeasible')}", file=sys.stderr)
     return 0
 
 
@@ -127,10 +135,11 @@ def _draw_stacked(design, output):
 
 
 def _transfer_fit(args):
-    from .transfer import TransferError, fit, load
+    from .transfer import TransferError, fit, ideal_gain, load
 
     try:
-        result = fit(*load(args.file), ideal=args.ideal)
+        run = load(args.file)
+        result = fit(run.u, run.y, ideal_gain(run, args.ideal))
     except TransferError as error:
         print(f"cirfloat: {error}", file=sys.stderr)
         return 2
@@ -138,9 +147,11 @@ def _transfer_fit(args):
         value = getattr(result, name)
         if value is not None:
             print(f"{name} = {value:.12g}")
+
+    # A refused dc_gain_db still exits 0. signoff drops every figure of a run whose post exits
+    # non-zero, and the loop row fails anyway on the missing dc_gain_db.
     if result.reason:
         print(f"transfer: {result.reason}", file=sys.stderr)
-        return 1
     return 0
 
 
@@ -177,16 +188,18 @@ def main(argv=None):
     benches.add_argument("--out", default=None, help="folder of the decks (default build/NAME/benches)")
     transfer = commands.add_parser("transfer-fit")
     transfer.add_argument("file", help="transfer.txt from the transfer bench")
-    transfer.add_argument("--ideal", type=float, default=0.5, help="ideal gain C_S/C_I")
+    transfer.add_argument("--ideal", type=float, default=None,
+                          help="ideal gain C_S/C_I; the file's own ideal line must agree with it")
     agreement = commands.add_parser("agreement", add_help=False)
     agreement.add_argument("rest", nargs=argparse.REMAINDER)
     args, rest = parser.parse_known_args(argv)
     if args.command == "agreement":
         from .agreement import main as agree
         return agree(args.rest + rest)
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     if args.command == "size":
-        return _size(args)
+        return _size(args, argv)
     if args.command == "transfer-fit":
         return _transfer_fit(args)
     if args.command == "benches":

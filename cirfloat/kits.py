@@ -20,6 +20,7 @@ class Kit:
     min_w_um: float
     min_l_um: float
     size_unit: str       # suffix of W and L in a netlist
+    plate_field_af_um2: float   # capacitor bottom plate to the substrate, Magic's typical coefficient
     mos_extra: str = ""  # instance parameters every MOS line carries
 
     def root(self):
@@ -43,6 +44,7 @@ IHP = Kit(
     min_w_um=0.15,
     min_l_um=0.13,
     size_unit="u",
+    plate_field_af_um2=7.136,   # Metal5
     mos_extra="ng=1 ",
 )
 
@@ -59,6 +61,7 @@ SKY130 = Kit(
     min_w_um=0.42,
     min_l_um=0.15,
     size_unit="",       # the subcircuits take microns under the kit's scale option
+    plate_field_af_um2=12.37,   # met3
 )
 
 KITS = {IHP.name: IHP, SKY130.name: SKY130}

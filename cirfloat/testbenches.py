@@ -3,11 +3,13 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import yaml
 
 from .files import write_together
 from .kits import KitError
 from .kits import kit as lookup_kit
+from .transfer import MAX_SE_DB, covariance, gain_se_db
 
 TEMPLATES = Path(__file__).parent / "templates"
 BENCHES = ("caps_ratio", "cls_gain", "cm_drift", "core_gain", "fia_gain", "offset", "ratio", "snc",
@@ -27,6 +29,22 @@ WINDOWS = {"PH_S": 1, "PH_SE": 1, "PH_RST": 1, "PH_SNC": 1, "PH_A1": 1, "PH_A2":
 FROM_CYCLE_START = (("PH_S", 0), ("PH_SE", 0), ("PH_RST", 0), ("PH_CHA", 0))
 # Unit counts by template name
 UNITS = {"cs_units": "c_s", "snc_units": "c_snc", "ci_units": "c_i"}
+
+# TRANSFER WALK
+# The fit's standard error of dc_gain_db comes almost all from p, since g/(1 - p) moves by dp/(1 - p). With a
+# fit residual of rms rho times the output range, the covariance of the fit over this walk gives
+#     se_db = 8.69 * rho / ((1 - p) * 0.59 * sqrt(rows))
+# where 0.59 is the rms of y over the range once u and the constant are taken out. At a fixed rho the rows
+# must grow with the square of 1/(1 - p), so the walk is repeated for as many passes as the leak needs.
+# Noise on the readings enters the residual twice, through y[n] and y[n+1], so rho is about 1.4 times it.
+WALK = (0.2,) * 4 + (0.1,) + (-0.2,) * 10 + (0.1,) + (0.2,) * 5  # output steps over the range, +0.1 to +0.1
+WALK_RESIDUAL = 1e-4  # rho; the refused SKY130 run gave 0.512 dB at p = 0.99939 over 22 cycles
+# The sizing model reads the loop 1.6 to 4.6 times low, so the walk is sized for a leak five times under the
+# smallest predicted one, but never for a loop over 60 dB, 20 dB above the loop_dc_gain row.
+LEAK_ALLOWANCE = 5.0
+LOOP_CEILING_DB = 60.0
+WALK_SE_DB = MAX_SE_DB / 2  # half the fit's gate, for corners and designs that leave more residual
+MAX_PASSES = 20  # about 420 cycles, within signoff's 30-minute run
 
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
              ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
@@ -127,7 +145,55 @@ def values(sheet, source="sheet"):
 
     # Inputs that walk the output are divided by C_S/C_I, so the output lands where it does at 0.5
     names["ideal_gain"] = names["cs_units"] / names["ci_units"]
+
+    passes, ceiling_db = walk_passes(sheet, source, names["ideal_gain"])
+    names["walk_passes"] = passes
+    names["walk_ceiling_db"] = ceiling_db
+    names["last_cycle"] = 1 + len(WALK) * passes
     return names
+
+
+# TRANSFER WALK
+
+def walk_steps(passes):
+    """Output step of every cycle of the transfer bench over the output range, from cycle 0."""
+    return [0.0, 0.1] + list(WALK) * passes
+
+
+def walk_se_db(leak, passes, residual=WALK_RESIDUAL):
+    """Standard error of the fit's dc_gain_db over the walk for a loop whose 1 - p is leak."""
+    steps = np.array(walk_steps(passes))
+    output = np.zeros(len(steps))
+    for cycle in range(1, len(steps)):
+        output[cycle] = (1 - leak) * output[cycle - 1] + steps[cycle]
+    return gain_se_db(1 - leak, 1.0, covariance(steps, output, residual ** 2))
+
+
+def _predicted_leak(sheet, source):
+    figures = _lookup(sheet, source, "figures")
+    if not isinstance(figures, list):
+        figures = []
+    found = [figure for figure in figures if isinstance(figure, dict) and figure.get("name") == "transfer.leak_pct"]
+    if not found:
+        raise BenchError(f"{source}: figures holds no transfer.leak_pct, which sizes the transfer walk")
+    predicted = found[0].get("predicted")
+    if not isinstance(predicted, dict) or not predicted:
+        raise BenchError(f"{source}: transfer.leak_pct has no predicted values")
+    for corner, value in predicted.items():
+        if not _real(value) or not 0 < value < 100:
+            raise BenchError(f"{source}: transfer.leak_pct at {corner} = {value!r} is not a percentage above 0")
+    return min(predicted.values()) / 100
+
+
+def walk_passes(sheet, source, ideal_gain):
+    """Passes of the transfer walk, and the loop gain in dB that they resolve within WALK_SE_DB."""
+    leak = max(_predicted_leak(sheet, source) / LEAK_ALLOWANCE, ideal_gain / 10 ** (LOOP_CEILING_DB / 20))
+    passes = next((count for count in range(1, MAX_PASSES + 1) if walk_se_db(leak, count) <= WALK_SE_DB),
+                  MAX_PASSES)
+
+    # The error goes as 1/leak to well within a percent, which gives the leak resolved at WALK_SE_DB
+    resolved = leak * walk_se_db(leak, passes) / WALK_SE_DB
+    return passes, 20 * math.log10(ideal_gain / resolved)
 
 
 # TEMPLATES

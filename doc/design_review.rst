@@ -132,6 +132,30 @@ Findings
      - medium
      - The configurations run side by side in ``make test``, and the offset bench's per-sample cost is cut.
      - The offset bench starts from a set operating point and limits its step to 50 ns: 7.0 s a sample at tt against 13.1 s, with the 40 samples' vos_mv and vos_snc_mv within 0.08 mV. The stage times of each CI run are printed. The extracted per-sample cost waits for the integrator layout.
+   * - 19
+     - The closed-loop model as first written reads more than 2 times high at ss_cold
+     - With β1 = 0.62, A_OP1 = 12.7 and gm/gds = 49.8, exp(−β·A_OP) + 1/(β·A_i) gives an equivalent A1 of 47.7 where the long form measured 17.0.
+     - high
+     - Each phase is modelled with the amplifier's settling, its floor and the switch network together, at each corner's own bias at each output state.
+     - ``cirfloat/sizing/loop.py`` integrates one half of the network (summing node, gates, FIA output, integrator output, C_CLS, C_SNC, C_S bottom plate) through PH_A1, the gap and PH_A2 with the FIA's gm, gds, C_gg and C_gd along the drained reservoir at each output level. ``tests/test_loop.py`` holds A1 within 1.2 of the schematic at three corners and three states (``tests/cases/loop/phase_errors.yaml``), and A_eff within 1.5 except ss_cold at state 0, a listed miss. ``make agreement`` holds cls_gain per state and the three transfer figures. The reservoirs were not cut.
+   * - 20
+     - An own-size C_SNC unit on SKY130 breaks both ratio rows at the cap corners
+     - cap_mim_m3_1's perimeter term moves a 69 fF square against 4.85 µm C_S units by −0.4% and +0.6% between cap corners.
+     - high
+     - C_SNC is built from whole units of a common unit on SKY130.
+     - Open. The SKY130 array is not built yet (``open:layout:common_centroid``); the SKY130 capacitor array issue will run caps_ratio at three corners.
+   * - 21
+     - Quiet wiring under C_C still loads the summing node
+     - The Metal5 bottom plate of C_C is X; Metal4 straps under a third of it add about 85 fF per half.
+     - medium
+     - No Metal4 under C_C, the bottom plate counted in C_X, and a budget for the extracted C_X.
+     - The router keeps Metal4 and every net but quiet ones out from under C_C (``tests/test_stacked.py``). The loop model puts the bottom plates on X with Magic's field coefficient (7.136 aF/µm² for Metal5, 12.37 for met3), 19 fF per half on SG13G2. The extracted C_X budget and loop_dc_gain after extraction wait for the integrator layout.
+   * - 22
+     - On 2 cores CI is over budget before any extraction
+     - The offset cut leaves about 65 minutes against 60 on 2 cores.
+     - medium
+     - The 2-core budget is recounted with a measured 2-core run when a chain is added.
+     - Open. A 2-core run of the issue 15 landing took 3910 s. The offset_snc split is not made yet.
 
 The same findings apply to SKY130. There the signoff row core_gain is met on the extracted fia_core at every corner (25.91, 25.51 and 25.49 dB at tt, ss_cold and ff_hot), and ``make agreement`` holds it against the engine's integrated prediction (measured over predicted 0.86 to 0.93), which covers findings 2 and 5 for the core alone. The core has the split, capacitively biased gates of finding 5 on SKY130 too, where they give each input device its own bias at ss_cold (1.62 V, −40 °C), the headroom case of the plan. The output range at ff_hot and the CLS gain need the SKY130 integrator, so the other rows and every fault stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 

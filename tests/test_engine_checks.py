@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from cirfloat.sizing.integrator import judge
+from cirfloat.sizing.checks import judge
 
 
 def test_lower_limit_just_past_and_at():

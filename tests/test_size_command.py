@@ -7,7 +7,7 @@ import pytest
 import yaml
 
 from cirfloat.__main__ import INFEASIBLE, main
-from cirfloat.sizing import integrator
+from cirfloat.sizing import checks, integrator
 
 ROOT = Path(__file__).resolve().parent.parent
 INFEASIBLE_CASES = ROOT / "tests" / "cases" / "infeasible"
@@ -106,17 +106,37 @@ def _fake(verdict):
 def test_strict_status(monkeypatch, tmp_path, capsys, strict, feasible, status):
     from cirfloat import __main__ as command
 
-    verdict = integrator.verdict([{"name": "supply current", "kind": "limit", "value": 14.0 if feasible else 16.0,
-                                   "limit": 15.0, "sense": "max", "unit": "uA", "ok": feasible}])
+    verdict = checks.verdict([{"name": "supply current", "kind": "limit", "value": 14.0 if feasible else 16.0,
+                                   "limit": 15.0, "sense": "max", "unit": "uA", "ok": feasible, "keys": ["supply_ua"],
+                                   "target_from": "15 uA from the supply_current row at 2 MHz"}])
     written = tmp_path / "out" / "predicted.yaml"
     monkeypatch.setattr(integrator, "size", lambda *arguments, **options: _fake(verdict))
-    monkeypatch.setattr("cirfloat.sizing.sheet.write", lambda result, folder: written)
+    monkeypatch.setattr("cirfloat.sizing.sheet.write", lambda result, folder, command=None: written)
     monkeypatch.setattr("cirfloat.sizing.plot.write_svg", lambda result, path: path)
     arguments = ["size", str(ROOT / "specs" / "integrator_ihp.yaml"), "--out", str(tmp_path / "out")]
     assert command.main(arguments + (["--strict"] if strict else [])) == status
     printed = capsys.readouterr()
     assert ("feasible: every limit check is met" if feasible else "infeasible: supply current binds") in printed.out
     assert ("--strict" in printed.err) == (status == INFEASIBLE)
+    # A refusal under --strict says on stderr what binds and which spec key moves it
+    assert (checks.headline(verdict) in printed.err) == (status == INFEASIBLE)
+    assert ("spec key supply_ua" in printed.err) == (status == INFEASIBLE)
+
+
+@pytest.mark.parametrize("flags", [["--strict"], ["--strict", "--tables", "build/tables"]])
+def test_sheet_records_the_command_as_run(monkeypatch, tmp_path, capsys, flags):
+    recorded = []
+
+    def write(result, folder, command=None):
+        recorded.append(command)
+        return tmp_path / "predicted.yaml"
+
+    monkeypatch.setattr(integrator, "size", lambda *arguments, **options: _fake(checks.verdict([])))
+    monkeypatch.setattr("cirfloat.sizing.sheet.write", write)
+    monkeypatch.setattr("cirfloat.sizing.plot.write_svg", lambda result, path: path)
+    out = tmp_path / "my sheet"
+    assert main(["size", "specs/integrator_ihp.yaml", *flags, "--out", str(out)]) == 0
+    assert recorded == [" ".join(["python -m cirfloat size specs/integrator_ihp.yaml", *flags, "--out", f"'{out}'"])]
 
 
 def test_sheet_folder_is_named_after_the_spec():
@@ -148,6 +168,24 @@ def test_benches_from_the_default_sheet(tmp_path):
         committed = ROOT / "benches" / "ihp" / path.name
         if committed.is_file():
             assert path.read_text().split("\n", 1)[1] == committed.read_text().split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("feasible", [False, True, None])
+def test_benches_from_an_infeasible_sheet_warn(tmp_path, feasible):
+    sheet = tmp_path / "predicted.yaml"
+    data = yaml.safe_load((ROOT / "tests" / "cases" / "testbenches" / "ihp.yaml").read_text())
+    headline = ("infeasible: supply current binds, best 18.7 uA against a target of at most 15 uA" if feasible is False
+                else "feasible: every limit check is met")
+    if feasible is not None:
+        data["verdict"] = {"feasible": feasible, "headline": headline}
+    sheet.write_text(yaml.safe_dump(data, sort_keys=False))
+    result = subprocess.run([sys.executable, "-m", "cirfloat", "benches", "specs/integrator_ihp.yaml", "--sheet",
+                             str(sheet), "--out", str(tmp_path / "benches")], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "benches" / "core_gain.sp").is_file()
+    assert ("warning" in result.stderr) == (feasible is False)
+    assert (headline in result.stderr) == (feasible is False)
 
 
 @pytest.mark.parametrize("text", [None, "kit: [\n"])

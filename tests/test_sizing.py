@@ -12,9 +12,11 @@ from cirfloat import sizes, theory
 from cirfloat.agreement import load_sheet
 from cirfloat.devices import Table, table_path
 from cirfloat.kits import IHP, SKY130
-from cirfloat.sizing import core, integrator, sheet
+from cirfloat.sizing import constants, core, integrator, predictions, sheet, snc, switches
 from cirfloat.sizing.core import SizingError
-from cirfloat.sizing.integrator import PHASES, Result, SWITCH_STEP_UM, UNIT_MIN_W_UM
+from cirfloat.sizing.constants import PHASES, UNIT_MIN_W_UM
+from cirfloat.sizing.integrator import Result
+from cirfloat.sizing.switches import SWITCH_STEP_UM
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -136,33 +138,33 @@ FAKE_SWITCHES = {"tt": 100e-6, "ss_cold": 30e-6, "ff_hot": 200e-6}
 
 
 def _settles(table, kinds, level, capacitance, window, width, share=1.0):
-    conductance = sum(integrator.switch_conductance(table, kind, width, level) for kind in kinds)
-    return integrator.SETTLING_TAUS * capacitance / conductance <= share * window
+    conductance = sum(switches.switch_conductance(table, kind, width, level) for kind in kinds)
+    return switches.SETTLING_TAUS * capacitance / conductance <= share * window
 
 
 @pytest.mark.parametrize("order", [("ss_cold", "tt", "ff_hot"), ("tt", "ff_hot", "ss_cold")])
 def test_switch_width_on_a_known_conductance(order):
     tables = {name: SwitchTable(name, FAKE_SWITCHES[name]) for name in order}
     kinds, capacitance, window = ("nmos", "pmos"), 1e-12, 100e-9
-    width = integrator.size_switch(tables, kinds, 0.6, capacitance, window)
+    width = switches.size_switch(tables, kinds, 0.6, capacitance, window)
     assert width == pytest.approx(1.2)
     assert all(_settles(table, kinds, 0.6, capacitance, window, width) for table in tables.values())
     assert not _settles(tables["ss_cold"], kinds, 0.6, capacitance, window, width - SWITCH_STEP_UM)
-    assert integrator.size_switch(tables, kinds, 0.6, capacitance, window, share=0.5) == pytest.approx(2.4)
-    assert integrator.size_switch(tables, kinds, 0.6, 1e-15, window) == UNIT_MIN_W_UM
+    assert switches.size_switch(tables, kinds, 0.6, capacitance, window, share=0.5) == pytest.approx(2.4)
+    assert switches.size_switch(tables, kinds, 0.6, 1e-15, window) == UNIT_MIN_W_UM
 
 
 def test_switch_that_does_not_conduct():
     tables = {"tt": SwitchTable("tt", 100e-6), "ss_cold": SwitchTable("ss_cold", 0.0)}
     with pytest.raises(SizingError, match="ss_cold"):
-        integrator.size_switch(tables, ("nmos",), 0.0, 1e-12, 100e-9)
+        switches.size_switch(tables, ("nmos",), 0.0, 1e-12, 100e-9)
 
 
 def _real_switch(ihp, kinds, level, capacitance, window, share):
     tables = {name: point.table for name, point in ihp.items()}
-    width = integrator.size_switch(tables, kinds, level, capacitance, window, share)
+    width = switches.size_switch(tables, kinds, level, capacitance, window, share)
     backwards = dict(reversed(list(tables.items())))
-    assert integrator.size_switch(backwards, kinds, level, capacitance, window, share) == width
+    assert switches.size_switch(backwards, kinds, level, capacitance, window, share) == width
     for name, table in tables.items():
         assert _settles(table, kinds, level, capacitance, window, width, share), name
     smaller = round(width - SWITCH_STEP_UM, 6)
@@ -267,7 +269,7 @@ def test_ihp_sheet():
 def test_ihp_sheet_predicts_the_core_at_each_row_load(ihp, core_sizes):
     """The light and heavy figures are the core integration of the design row at their own load."""
     figures = {figure["name"]: figure for figure in load_sheet(_built("ihp"))["figures"]}
-    loads = {"core_gain": integrator.bench_load_ff(core_sizes)}
+    loads = {"core_gain": predictions.bench_load_ff(core_sizes)}
     for row, load in sheet.load_rows(IHP.name).items():
         for name in (f"{row}.a_op", f"{row}.a_op_db"):
             assert (figures[name]["row"], figures[name]["bench"], figures[name]["at"]) == (row, "core_gain", load["at"])
@@ -302,7 +304,7 @@ def test_sky130_sheet():
 
 def test_bench_load_is_the_design_load(core_sizes):
     """C_SNC + C_CLS of the sheet, to whole fF, as the generated core_gain bench is written."""
-    load = integrator.bench_load_ff(core_sizes)
+    load = predictions.bench_load_ff(core_sizes)
     assert load == 900.0
     assert load == round(load_sheet(_built("ihp"))["sizes"]["core"]["c_load"])
 
@@ -395,6 +397,23 @@ def test_sheet_write(tmp_path, core_sizes):
     assert "| core_gain.a_op | core_gain | V/V | -17.3 | x1.3 |" in (folder / "predicted.md").read_text()
 
 
+def test_sheet_table_begins_with_the_verdict(tmp_path, core_sizes):
+    result = _result(core_sizes)
+    sheet.write(result, tmp_path)
+    assert (tmp_path / "predicted.md").read_text().split("\n", 1)[0] == "**Feasible: every limit check is met.**"
+    result.checks[0].update(value=17.0, ok=False)
+    sheet.write(result, tmp_path)
+    first = (tmp_path / "predicted.md").read_text().split("\n", 1)[0]
+    assert first.startswith("**Infeasible: worst core gain (dB) binds, best 17 against a target of at least 18")
+
+
+def test_sheet_write_records_the_command(tmp_path, core_sizes):
+    command = "python -m cirfloat size specs/integrator_ihp.yaml --strict --out build/x"
+    path = sheet.write(_result(core_sizes), tmp_path, command=command)
+    assert path.read_text().split("\n", 1)[0] == f"# generated by {command}; do not edit"
+    assert f"Generated by `{command}`; do not edit." in (tmp_path / "predicted.md").read_text()
+
+
 def test_sheet_write_into_a_file(tmp_path, core_sizes):
     blocker = tmp_path / "ihp"
     blocker.write_text("a file, not a folder\n")
@@ -423,7 +442,7 @@ def _product(per_unit, slope=0.0):
 
 
 def test_snc_closure_takes_the_nearest_count():
-    closure = integrator.close_snc(_product(0.54, 0.01), 1, 165.0, 247.0)
+    closure = snc.close_snc(_product(0.54, 0.01), 1, 165.0, 247.0)
     assert closure["units"] == 2 and closure["window_ns"] == [165.0, 247.0]
     assert closure["miss"] == pytest.approx(2 * 0.54 - 1, rel=1e-9)
 
@@ -431,45 +450,45 @@ def test_snc_closure_takes_the_nearest_count():
 @pytest.mark.parametrize("per_unit, moved", [(0.5745, False), (0.5755, True)])
 def test_snc_closure_edge_of_the_miss(per_unit, moved):
     # Two units against 1/0.5745 = 1.7406 miss by 14.9%, against 1/0.5755 by 15.1%
-    assert (2 * per_unit - 1 > integrator.SNC_UNIT_MISS) == moved
-    closure = integrator.close_snc(_product(per_unit, 0.01), 1, 165.0, 247.0)
+    assert (2 * per_unit - 1 > constants.SNC_UNIT_MISS) == moved
+    closure = snc.close_snc(_product(per_unit, 0.01), 1, 165.0, 247.0)
     assert (closure["window_ns"][0] > 165.0) == moved
 
 
 def test_snc_closure_moves_the_window_onto_a_whole_count():
     # 1.4 units on the full window: two units, and a later start lowers the product onto 1
-    closure = integrator.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0)
+    closure = snc.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0)
     assert closure["units"] == 2
-    assert 165.0 < closure["window_ns"][0] < 247.0 - integrator.MIN_SNC_WINDOW_NS
+    assert 165.0 < closure["window_ns"][0] < 247.0 - constants.MIN_SNC_WINDOW_NS
     assert abs(closure["miss"]) < 0.02
     assert closure["units_at_full_window"] == pytest.approx(1.4, rel=1e-9)
 
 
 def test_snc_closure_under_one_unit_shortens_the_window():
-    closure = integrator.close_snc(_product(1 / 0.6, 0.01), 1, 165.0, 247.0)
+    closure = snc.close_snc(_product(1 / 0.6, 0.01), 1, 165.0, 247.0)
     assert closure["units"] == 1 and closure["window_ns"][0] > 165.0
     assert abs(closure["miss"]) < 0.02
 
 
 def test_snc_closure_out_of_the_window_reach_keeps_the_miss():
     # The product hardly falls with the window, so no start brings two units down to 1
-    closure = integrator.close_snc(_product(1 / 1.4, 0.0001), 1, 165.0, 247.0)
+    closure = snc.close_snc(_product(1 / 1.4, 0.0001), 1, 165.0, 247.0)
     assert closure["units"] == 1 and closure["window_ns"] == [165.0, 247.0]
-    assert closure["miss"] < -integrator.SNC_UNIT_MISS
+    assert closure["miss"] < -constants.SNC_UNIT_MISS
 
 
 def test_ihp_sheet_holds_the_snc_closure():
     data = load_sheet(_built("ihp"))
     closure = data["snc_closure"]
     assert data["sizes"]["integrator"]["units"]["c_snc"] == closure["units"]
-    assert abs(closure["miss"]) <= integrator.SNC_UNIT_MISS
+    assert abs(closure["miss"]) <= constants.SNC_UNIT_MISS
     assert data["phases_ns"]["PH_SNC"][0] == closure["window_ns"]
 
 
 @pytest.mark.parametrize("shortest, moves", [(20.0, True), (81.5, False)])
 def test_snc_closure_keeps_the_shortest_window(shortest, moves):
     """At 8 MHz the full PH_SNC is 20.5 ns and the shortest window a quarter of it, so the start can move."""
-    closure = integrator.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0, shortest=shortest)
+    closure = snc.close_snc(_product(1 / 1.4, 0.01), 1, 165.0, 247.0, shortest=shortest)
     assert (closure["window_ns"][0] > 165.0) is moves
     assert closure["window_ns"][1] - closure["window_ns"][0] >= shortest - 0.5
 

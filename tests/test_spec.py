@@ -25,7 +25,7 @@ def good(kit="ihp-sg13g2", **changes):
         "c_s_ff": 1000,
         "cs_over_ci": 0.5,
         "output_range_v": 0.2,
-        "noise_budget_uv": 100,
+        "noise_budget_uv": 110,
     }
     mapping.update(changes)
     return mapping
@@ -55,7 +55,7 @@ def test_default_spec_loads(kit_name):
         c_s_ff=1000.0,
         cs_over_ci=0.5,
         output_range_v=0.2,
-        noise_budget_uv=100.0,
+        noise_budget_uv=110.0,
     )
     assert spec.c_i_ff == pytest.approx(2000.0)
     assert spec.period_ns == pytest.approx(500.0)

@@ -9,6 +9,7 @@ from typing import NamedTuple
 import pytest
 import yaml
 
+from cirfloat import testbenches
 from cirfloat.testbenches import BENCHES, TEMPLATES, BenchError, fill, spice_number, render, write
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -502,6 +503,138 @@ def test_numbers_print_as_spice_text(value, text):
     assert spice_number(value) == text
 
 
+# TRANSFER WALK
+
+def _leak_sheet(leak_pct, c_s=20, c_i=40):
+    """The default sheet with transfer.leak_pct predicted at leak_pct at every corner."""
+    sheet = _ratio_sheet(c_s, c_i, 0.2)
+    for figure in sheet["figures"]:
+        if figure["name"] == "transfer.leak_pct":
+            figure["predicted"] = {corner: leak_pct for corner in figure["predicted"]}
+    return sheet
+
+
+def _passes(sheet):
+    return testbenches.values(sheet)["walk_passes"]
+
+
+def _repeated_level(deck, params, time):
+    """Level of VU at a time, its pwl repeated from r= on."""
+    points = _pwl(deck, "VU", params)
+    start = _time(re.search(r"^\+ .*\) r=(\S+)$", deck, re.M)[1], params)
+    end = points[-1][0]
+    if time > end:
+        time = start + (time - start) % (end - start)
+    return _level(points, params, time)
+
+
+def test_default_decks_keep_their_passes():
+    assert _passes(_sheet("ihp")) == 1
+    assert _passes(_sheet("sky130")) == 2
+
+
+@pytest.mark.parametrize("leak_pct, c_s, c_i", [(0.7302, 20, 40), (0.3, 20, 40), (0.3, 10, 40), (0.01, 30, 40)])
+def test_transfer_repeats_its_walk_for_every_pass(leak_pct, c_s, c_i):
+    sheet = _leak_sheet(leak_pct, c_s, c_i)
+    passes = _passes(sheet)
+    last = 1 + 21 * passes
+    deck = render(sheet)["transfer"]
+    params = _param_values(deck)
+    tp, sample, amplify = _time("tp", params), _edges(deck, "VSE", params), _edges(deck, "VA2", params)
+
+    steps = [c_s / c_i * _repeated_level(deck, params, cycle * tp + sample.delay) for cycle in range(last + 1)]
+    assert steps == pytest.approx([0.2 * step for step in testbenches.walk_steps(passes)], rel=1e-6, abs=1e-12)
+    assert deck.startswith(f"* transfer: closed-loop integrator over {last} cycles,")
+    assert f"\nwhile cycle <= {last}\n" in deck
+    assert _time(re.search(r"^tran \S+ (\S+)", deck, re.M)[1], params) == last * tp + amplify.fall
+    assert f"The number of passes ({passes}) is sized" in deck
+
+
+@pytest.mark.parametrize("c_s, c_i", [(20, 40), (10, 40), (40, 40), (10, 30)])
+def test_transfer_prints_the_ideal_gain_ahead_of_the_cycles(c_s, c_i):
+    deck = render(_ratio_sheet(c_s, c_i, 0.2))["transfer"]
+    header = 'echo "* transfer: cycle, input and output" > transfer.txt\n'
+    assert f'{header}echo "ideal = {spice_number(c_s / c_i)}" >> transfer.txt\nlet cycle = 0\n' in deck
+
+
+def _boundary(passes, ideal=0.5):
+    """Predicted leak_pct below which the walk needs more than this many passes."""
+    low, high = 1e-3, 10.0
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        leak = middle / 100 / testbenches.LEAK_ALLOWANCE
+        if testbenches.walk_se_db(leak, passes) <= testbenches.WALK_SE_DB:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@pytest.mark.parametrize("passes", [1, 3])
+def test_passes_step_up_just_past_the_error_target(passes):
+    boundary = _boundary(passes)
+    assert boundary > 0.25  # above the 60 dB ceiling of a C_S/C_I of 0.5
+    assert _passes(_leak_sheet(boundary * (1 + 1e-6))) == passes
+    assert _passes(_leak_sheet(boundary * (1 - 1e-6))) == passes + 1
+
+
+# A C_S/C_I of 0.5 reaches 60 dB at a leak of 0.05 %, which the allowance reads as 0.25 % predicted
+def test_walk_is_never_sized_past_60_db():
+    at_ceiling = _passes(_leak_sheet(0.25))
+    assert _passes(_leak_sheet(0.25 * (1 - 1e-6))) == _passes(_leak_sheet(1e-3)) == at_ceiling
+    assert _passes(_leak_sheet(0.25 * 1.001)) <= at_ceiling
+    assert 60 <= testbenches.values(_leak_sheet(1e-3))["walk_ceiling_db"] < 61
+
+
+def test_loop_ceiling_is_20_db_over_the_loop_row():
+    for kit in SHEETS:
+        configuration = tomllib.loads((ROOT / "signoff" / f"fia_{kit}.toml").read_text())
+        row = next(row for row in configuration["spec"] if row["name"] == "loop_dc_gain")
+        assert testbenches.LOOP_CEILING_DB == row["min"] + 20
+
+
+# A C_S/C_I of 0.25 reaches 60 dB at a leak of 0.025 %, which needs more than MAX_PASSES
+def test_passes_stop_at_the_limit_and_the_deck_says_how_far_they_reach():
+    names = testbenches.values(_leak_sheet(1e-3, 10, 40))
+    assert names["walk_passes"] == testbenches.MAX_PASSES
+    assert testbenches.walk_se_db(0.25 / 1000, testbenches.MAX_PASSES) > testbenches.WALK_SE_DB
+    assert 55 < names["walk_ceiling_db"] < 60
+    deck = render(_leak_sheet(1e-3, 10, 40))["transfer"]
+    assert f"up to {round(names['walk_ceiling_db'])} dB is resolved" in deck
+
+
+LEAKS = [
+    ({"tt": float("nan")}, "transfer.leak_pct at tt = nan is not a percentage above 0"),
+    ({"tt": 0.0}, "transfer.leak_pct at tt = 0.0 is not a percentage above 0"),
+    ({"tt": -0.5}, "transfer.leak_pct at tt = -0.5 is not a percentage above 0"),
+    ({"tt": 100.0}, "transfer.leak_pct at tt = 100.0 is not a percentage above 0"),
+    ({"tt": 0.5, "ss_cold": "0.7 %"}, "transfer.leak_pct at ss_cold = '0.7 %' is not a percentage above 0"),
+    ({"tt": True}, "transfer.leak_pct at tt = True is not a percentage above 0"),
+    ({}, "transfer.leak_pct has no predicted values"),
+    ([0.5], "transfer.leak_pct has no predicted values"),
+]
+
+
+@pytest.mark.parametrize("predicted, message", LEAKS)
+def test_garbled_leak_prediction_is_refused(predicted, message):
+    sheet = _sheet()
+    next(figure for figure in sheet["figures"] if figure["name"] == "transfer.leak_pct")["predicted"] = predicted
+    with pytest.raises(BenchError, match=re.escape(message)):
+        render(sheet)
+
+
+@pytest.mark.parametrize("figures", [[], {"transfer.leak_pct": 0.5}, [{"name": "transfer.dc_gain_db"}]])
+def test_sheet_without_a_leak_prediction_is_refused(figures):
+    sheet = _with(_sheet(), ("figures",), figures)
+    with pytest.raises(BenchError, match="figures holds no transfer.leak_pct, which sizes the transfer walk"):
+        render(sheet)
+
+
+def test_sheet_without_figures_is_refused():
+    with pytest.raises(BenchError, match="^sheet: figures is missing$"):
+        render(_without(_sheet(), ("figures",)))
+
+
 # REFUSED SHEETS
 
 def _without(sheet, keys):
@@ -702,7 +835,7 @@ def test_deck_load_is_the_engine_load(c_load):
     """The engine predicts core_gain at the load that the deck is written with, halves included."""
     from types import SimpleNamespace
 
-    from cirfloat.sizing.integrator import bench_load_ff
+    from cirfloat.sizing.predictions import bench_load_ff
 
     sheet = _sheet("ihp")
     sheet["sizes"]["core"]["c_load"] = c_load

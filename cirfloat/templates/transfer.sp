@@ -1,4 +1,4 @@
-* transfer: closed-loop integrator over 22 cycles, output at the end of each PH_A2 against the input
+* transfer: closed-loop integrator over <<last_cycle>> cycles, output at the end of each PH_A2 against the input
 .param vdd={vdd} vcm={vdd/2} tp=<<tp>>n tr=<<scale>>n
 
 XDUT vdd vss inp inn vcm outp outn s se rst snc a1 a2 cha chb fia_integrator
@@ -22,9 +22,12 @@ VCHB chb 0 pulse({vdd} 0 <<chb_stop - tp>>n {tr} {tr} {<<chb_start>>n-<<chb_stop
 
 * INPUT
 * A differential ramp of <<100 * output_range_v / ideal_gain>> and <<200 * output_range_v / ideal_gain>> mV a cycle walks the output up to +<<output_range_v>> V, down to -<<output_range_v>> V
-* and back. Each value is set at <<s_stop + 55 * scale>> ns of the cycle before it is sampled.
+* and back. Each value is set at <<s_stop + 55 * scale>> ns of the cycle before it is sampled. The pwl repeats every
+* 21 cycles from the end of its second step. The number of passes (<<walk_passes>>) is sized from the predicted leak so
+* that a loop of up to <<round(walk_ceiling_db)>> dB is resolved within half the fit's 0.5 dB gate.
 VU ud 0 pwl(0 0 <<s_stop + 55 * scale>>n 0 <<s_stop + 56 * scale>>n <<100 * output_range_v / ideal_gain>>m <<tp + s_stop + 55 * scale>>n <<100 * output_range_v / ideal_gain>>m <<tp + s_stop + 56 * scale>>n <<200 * output_range_v / ideal_gain>>m <<5 * tp + s_stop + 55 * scale>>n <<200 * output_range_v / ideal_gain>>m <<5 * tp + s_stop + 56 * scale>>n <<100 * output_range_v / ideal_gain>>m <<6 * tp + s_stop + 55 * scale>>n <<100 * output_range_v / ideal_gain>>m <<6 * tp + s_stop + 56 * scale>>n -<<200 * output_range_v / ideal_gain>>m
-+ <<16 * tp + s_stop + 55 * scale>>n -<<200 * output_range_v / ideal_gain>>m <<16 * tp + s_stop + 56 * scale>>n <<100 * output_range_v / ideal_gain>>m <<17 * tp + s_stop + 55 * scale>>n <<100 * output_range_v / ideal_gain>>m <<17 * tp + s_stop + 56 * scale>>n <<200 * output_range_v / ideal_gain>>m)
++ <<16 * tp + s_stop + 55 * scale>>n -<<200 * output_range_v / ideal_gain>>m <<16 * tp + s_stop + 56 * scale>>n <<100 * output_range_v / ideal_gain>>m <<17 * tp + s_stop + 55 * scale>>n <<100 * output_range_v / ideal_gain>>m <<17 * tp + s_stop + 56 * scale>>n <<200 * output_range_v / ideal_gain>>m
++ <<22 * tp + s_stop + 56 * scale>>n <<200 * output_range_v / ideal_gain>>m) r=<<tp + s_stop + 56 * scale>>n
 EINP inp vcm ud 0 0.5
 EINN inn vcm ud 0 -0.5
 * The SNC capacitors float at the start, and a set level keeps ngspice off its transient
@@ -34,14 +37,15 @@ EINN inn vcm ud 0 -0.5
 .options reltol=1e-4
 .control
 set numdgt=12
-tran <<scale>>n <<22 * tp + a2_stop>>n 0 <<50 * scale>>n
+tran <<scale>>n <<last_cycle * tp + a2_stop>>n 0 <<50 * scale>>n
 let vo = v(outp) - v(outn)
 
 * The output is read at <<a2_stop - scale>> ns of each cycle, before PH_A2 falls, and the input at <<se_stop - 10 * scale>> ns,
 * before the sampling instant
 echo "* transfer: cycle, input and output" > transfer.txt
+echo "ideal = <<ideal_gain>>" >> transfer.txt
 let cycle = 0
-while cycle <= 22
+while cycle <= <<last_cycle>>
   let t_in = cycle * <<tp>>n + <<se_stop - 10 * scale>>n
   let t_out = cycle * <<tp>>n + <<a2_stop - scale>>n
   meas tran u find v(ud) at=$&t_in

@@ -1,0 +1,139 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+import yaml
+
+from cirfloat.devices import Table, table_path
+from cirfloat.kits import kit as lookup_kit
+from cirfloat.sizes import load as load_sizes
+from cirfloat.sizing.core import SizingError, discharge_curve, phase_gain, replica
+from cirfloat.sizing.loop import PhaseErrors, cls_phases, state_curve
+from cirfloat.sizing.predictions import closed_loop, closed_loop_network, worst_state
+
+ROOT = Path(__file__).resolve().parent.parent
+SHEET = ROOT / "build/integrator_ihp/predicted.yaml"
+MEASURED = yaml.safe_load((Path(__file__).parent / "cases/loop/phase_errors.yaml").read_text())
+KIT = "ihp-sg13g2"
+
+
+@pytest.fixture(scope="module")
+def design():
+    if not SHEET.is_file():
+        pytest.fail(f"{SHEET} is missing; run make size first")
+    sheet = yaml.safe_load(SHEET.read_text())
+    sizes = load_sizes(SHEET)
+    result = SimpleNamespace(sizes=sizes, integrator=sheet["sizes"]["integrator"])
+    return sheet, sizes, closed_loop_network(result, lookup_kit(KIT))
+
+
+def _corner(design, corner):
+    sheet, sizes, network = design
+    table = Table.load(table_path(KIT, corner))
+    bias = replica(table, sizes)
+    curve = discharge_curve(table, sizes, bias)
+    integrator = sheet["sizes"]["integrator"]
+    unit, units = integrator["unit_ff"] * 1e-15, integrator["units"]
+    phases = sheet["phases_ns"]
+    traces = {}
+    for phase, load in (("PH_A1", (units["c_cls"] + units["c_i"] // 2) * unit), ("PH_A2", units["c_cls"] * unit / 2)):
+        start, stop = phases[phase][0]
+        traces[phase] = phase_gain(table, sizes, bias, sizes.c_res * 1e-15, load, (stop - start) * 1e-9, curve=curve)
+    return table, sizes, bias, network, phases, traces
+
+
+@pytest.fixture(scope="module")
+def model(design):
+    found = {}
+    for corner in MEASURED:
+        table, sizes, bias, network, phases, traces = _corner(design, corner)
+        found[corner] = closed_loop(table, sizes, bias, network, (-0.2, 0.0, 0.2), phases, traces)
+    return found
+
+
+# AGAINST THE SCHEMATIC
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("state", [-0.2, 0.0, 0.2])
+def test_end_of_ph_a1_against_the_schematic(model, corner, state):
+    measured = MEASURED[corner][f"{state:g}"]["a1"]
+    predicted = model[corner][state].a1
+    assert 1 / 1.2 <= measured / predicted <= 1.2
+
+
+LISTED = {("ss_cold", 0.0): "measured 662 against 282: PH_A2 ends under its gm/gds floor there"}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("state", [-0.2, 0.0, 0.2])
+def test_cls_gain_against_the_schematic(model, corner, state, request):
+    if (corner, state) in LISTED:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"listed miss: {LISTED[corner, state]}"))
+    measured = MEASURED[corner][f"{state:g}"]["a_eff"]
+    predicted = model[corner][state].a_eff
+    assert 1 / 1.5 <= measured / predicted <= 1.5
+
+
+def test_a_state_and_its_mirror_give_the_same_errors(model):
+    for corner in model:
+        assert model[corner][-0.2] == model[corner][0.2]
+
+
+# HAND CHECK
+
+def test_end_of_ph_a1_at_tt_sits_on_the_static_floor(design, model):
+    """At tt PH_A1 has settled, so A1 is the floor a*gm/(gds + b*gm) of the bias that the reservoir
+    has left, with the gate's share a of X through C_C and b of F through C_gd."""
+    table, sizes, bias, network, phases, traces = _corner(design, "tt")
+    levels, rows = state_curve(table, sizes, bias, 0.0)
+    end = traces["PH_A1"].reservoir[-1]
+    gm_n, gm_p, gds, cgg_n, cgg_p, cgd_n, cgd_p = (float(value) for value in [
+        __import__("numpy").interp(end, levels[::-1], rows[::-1, 0, k]) for k in range(7)])
+    c_c = network.c_c
+    floor = ((gm_n * c_c / (c_c + cgg_n) + gm_p * c_c / (c_c + cgg_p))
+             / (gds + gm_n * cgd_n / (c_c + cgg_n) + gm_p * cgd_p / (c_c + cgg_p)))
+    assert 0.9 <= model["tt"][0.0].a1 / floor <= 1.02
+
+
+# LIMITS AND INPUTS
+
+def _errors(a_eff, state=0.0):
+    return PhaseErrors(state, 30.0, 30.0, a_eff, 1e-3, 1e-4)
+
+
+def test_worst_state_takes_the_least_a_eff_in_either_order():
+    assert worst_state({-0.2: _errors(190.0), 0.0: _errors(280.0)}) == (-0.2, 190.0)
+    assert worst_state({0.0: _errors(280.0), -0.2: _errors(190.0)}) == (-0.2, 190.0)
+    assert worst_state({0.0: _errors(280.0), 0.2: _errors(279.9)}) == (0.2, 279.9)
+
+
+def test_worst_state_goes_by_magnitude_and_keeps_the_sign():
+    assert worst_state({-0.2: _errors(-74.0), 0.0: _errors(217.0)}) == (-0.2, -74.0)
+    assert worst_state({0.0: _errors(217.0), -0.2: _errors(-74.0)}) == (-0.2, -74.0)
+    assert worst_state({0.0: _errors(-300.0), 0.2: _errors(299.0)}) == (0.2, 299.0)
+
+
+def test_worst_state_of_nothing_fails():
+    with pytest.raises(SizingError, match="no output state"):
+        worst_state({})
+
+
+def test_overlapping_phases_are_refused(design):
+    table, sizes, bias, network, phases, traces = _corner(design, "tt")
+    trajectories = {phase: (traces[name].time, traces[name].reservoir) for phase, name in (("a1", "PH_A1"),
+                                                                                            ("a2", "PH_A2"))}
+    overlapping = dict(phases, PH_A2=[[phases["PH_A1"][0][1] - 1, phases["PH_A2"][0][1]]])
+    with pytest.raises(SizingError, match="overlap"):
+        cls_phases(table, sizes, bias, network, 0.0, overlapping, trajectories)
+    missing = {key: value for key, value in phases.items() if key != "PH_A2"}
+    with pytest.raises(SizingError, match="PH_A2"):
+        cls_phases(table, sizes, bias, network, 0.0, missing, trajectories)
+
+
+def test_a_missing_switch_width_is_refused(design):
+    sheet, sizes, _ = design
+    integrator = {key: value for key, value in sheet["sizes"]["integrator"].items()}
+    integrator["switches_um"] = {key: value for key, value in integrator["switches_um"].items() if key != "estimate"}
+    with pytest.raises(KeyError):
+        closed_loop_network(SimpleNamespace(sizes=sizes, integrator=integrator), lookup_kit(KIT))

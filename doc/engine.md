@@ -57,7 +57,34 @@ Each search keeps the design with the least reservoir current, to 0.1 µA, whose
 
 After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even the shortest window (20 ns, or a quarter of the full PH_SNC where that is shorter) can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
 
-The loop of the integrator is predicted with the finite-gain form of A_eff (`theory.loop_model`). At the end of a transfer the summing node sits at −y/A, PH_SE returns it to VCM while the output follows through C_I against its load C_O, and the next transfer conserves the summing-node charge. This gives g/(1 − p) = A·C_S/(C_X + C_I·C_O/(C_I + C_O)). At the end of PH_A2 C_SNC is off the summing node, and the FIA output still carries what the PH_A1 estimate left, A_eff·(β1/β2)/(1 + β1·A1) times the summing node, which the gates feed back through C_gd. The engine's own check asks for 40 dB of this prediction, which it misses by about 4 dB on both kits, because the finite-gain form of A_eff reads 2 to 3 times low.
+The search ranks candidates by the finite-gain form of the CLS gain, with the open-loop gain of each phase as a static A. It reads 2 to 3 times under the schematic, but it is the search's floor, so that no reservoir falls below the charge the schematic has passed with. The sheet's figures come from the loop model below.
+
+## Closed-loop model
+
+A charge-limited FIA in its loop is not a static amplifier, and the error it leaves at the end of a phase is set by the network as much as by the FIA. The engine therefore integrates one half of the integrator in time through PH_A1, the gap and PH_A2 (`cirfloat/sizing/loop.py`). The nodes are the summing node, both floating gates, the FIA output, the integrator output, both plates of C_CLS, the C_S bottom plate and the C_SNC plate. The switches that are on in a phase are conductances at their channel level, the FIA output and C_CLS top switches at the output state. The FIA injects gm times each gate into its output, less gds times the output, with gm, gds, C_gg and C_gd taken along the reservoir trace of the phase. Each half sits at its own output level (VCM ± state/2 in PH_A1, VCM in PH_A2, where C_CLS holds the state), and the rails split where both halves' currents balance. Device capacitances follow the bias, so each step conserves charge. A sampled step at each output state of the cls_gain row gives A1 = −F/X at the end of PH_A1 and A_eff = −O/X at the end of PH_A2, as the cls_gain bench reads them. Run on both halves, three corners and two states (a state and its mirror give the same errors), it takes about 7 s of a sizing.
+
+The loop figures come from the worst state's A_eff with `theory.loop_model`, g/(1 − p) = A·C_S/(C_X + C_I·C_O/(C_I + C_O)), because the transfer bench walks the output across every state. C_X holds the bottom plates of C_C at Magic's field coefficient (7.136 aF/µm² for Metal5 and 12.37 aF/µm² for met3, 19 fF per half on SG13G2), which the schematic does not have.
+
+We set the model against the end errors of the schematic, measured by `tests/cases/loop/phase_errors.py` (output walked to the state as in the cls_gain bench, a 40 mV step sampled in the third cycle, each figure that cycle less the one before). The first columns are the plan's first models: the open-loop gain of the phase as A (old), and exp(−β·A_OP) + 1/(β·gm/gds) (two-term), both with the sheet's state-free A_OP and gm/gds.
+
+| corner | state (V) | A1 old | A1 two-term | A1 loop model | A1 schematic | A_eff old | A_eff loop model | A_eff schematic |
+|---|---|---|---|---|---|---|---|---|
+| tt | ±0.2 | 12.1 | 43 | 33.8 | 34.4, 34.6 | 119 | 313 | 360, 356 |
+| tt | 0 | 12.1 | 43 | 34.0 | 35.0 | 119 | 314 | 359 |
+| ss_cold | ±0.2 | 12.4 | 49 | 18.3 | 18.5, 17.8 | 128 | 190 | 276, 272 |
+| ss_cold | 0 | 12.4 | 49 | 28.7 | 32.3 | 128 | 282 | 662 |
+| ff_hot | ±0.2 | 12.1 | 41 | 32.7 | 32.0, 32.5 | 117 | 295 | 308, 314 |
+| ff_hot | 0 | 12.1 | 41 | 32.9 | 32.7 | 117 | 296 | 322 |
+
+What sets the rest of the error:
+
+- The static floor. At the end of PH_A1 the FIA holds F = −X·a·gm/(gds + b·gm), where a = C_C/(C_C + C_gg) is the gate's share of X and b = C_gd/(C_C + C_gg) its share of F. The C_gd term alone takes the floor from 43 to 35 at tt, which the schematic reads (34.4 to 35.0).
+- The switch network. At ss_cold the FIA output switch is 18 kΩ at VCM and 2 to 7 kΩ at VCM ± 0.1 V, and the FIA has drained reservoir B to 0.82 V. The loop through that switch has not settled when PH_A1 ends, so A1 falls to 18 at the ±0.2 V states. A wider output switch does not help (A1 at state 0 falls from 28.7 to 18.5 at twice the width in the model), and 1.3 times the reservoir raises A_eff at ±0.2 V from 192 to 233.
+- PH_A2. C_CLS gives up charge to the output load as the output moves, so the FIA output ends at (1 + C_O/C_CLS) times what PH_A1 left (2.3 mV for a 20 mV step at tt on the schematic, 2.2 mV in the model), and X at that over the floor.
+
+Two effects are not in the model. The FIA output jumps when PH_A1 ends (4 mV of the 20 mV step at tt), from the injection of the switches that open onto the floating FIA output, and it takes the summing-node error from −544 to −312 µV at tt and to about zero at ff_hot, but from −592 to −680 µV at ss_cold. At ss_cold at state 0 the schematic ends PH_A2 with X under the floor of the tables (F/X = 86 against a gm/gds of 39), so A_eff reads 662 against 282. Both stand as listed misses of cls_gain at ss_cold.
+
+The loop model checks the design that the search chose, and a spec whose design misses is infeasible. The worst cls_gain and the worst loop DC gain of the loop model are limit checks at their targets plus the gain margin (1 dB unless the spec sets `gain_margin_db`). The margin is for extraction: the wiring of X and of the FIA outputs, which the schematic does not have, takes about 0.3 to 0.6 dB of the loop at 50 to 100 fF per half against 1.45 pF. It does not cover the model's own error, which reads the loop up to 3.4 dB high at tt and ff_hot, where the leak at the falling edge of PH_A2 is not modelled, but within 0.6 dB at ss_cold, the corner that binds.
 
 These estimates enter the sizing and are written once here:
 
@@ -84,7 +111,7 @@ The input pair's current has to move a load that grows with C_S within a phase t
 
 The targets come from the spec or from the kit's signoff configuration. A spec may set `supply_ua`, `cls_gain_db`, `loop_gain_db`, `fia_gain_db`, `core_gain_db` and `offset_mv`, each refused outside its range (`cirfloat/spec.py`). Each one it leaves out is the limit of its row (supply_current, cls_gain, loop_dc_gain, fia_gain, core_gain, offset). The gain margin is `gain_margin_db`, 1 dB unless set. The SNC product window is the snc_match row's, 0.7 to 1.3.
 
-The sheet's checks are of three kinds. A limit check holds a figure that the search sizes for, against its target: cls_gain with the margin, the PH_SNC gain, the core gain, the supply, the offset, the output range and the noise with SNC. Stretch checks hold the SNC product at the least and greatest corner to the snc_match window. Engine checks hold the loop prediction, the C_SNC closure and the intrinsic gain gm/gds at the end of PH_A2, which must reach the gain A that brings A_eff to the cls_gain target with both phases at A and the design's β1 and β2 (about 16 with β1 = 0.6, β2 = 0.3 and 40 dB). The loop prediction reads 2.5 to 5 dB under the transfer bench, so a miss there does not make a spec infeasible. A spec is infeasible when a limit check is missed. The verdict names the binding check, which is the missed limit check farthest from its target as a ratio of linear values, with the best value found and the target, and lists the other misses. It is the first line of `predicted.md`. `size` writes the best design and exits 0, and `size --strict` exits 3.
+The sheet's checks are of three kinds. A limit check holds a figure that the search sizes for, against its target: cls_gain in the finite-gain form and in the loop model, the loop DC gain of the loop model, each with the margin, the PH_SNC gain, the core gain, the supply, the offset, the output range and the noise with SNC. Stretch checks hold the SNC product at the least and greatest corner to the snc_match window. Engine checks hold the C_SNC closure and the intrinsic gain gm/gds at the end of PH_A2, which must reach the gain A that brings A_eff to the cls_gain target with both phases at A and the design's β1 and β2 (about 16 with β1 = 0.6, β2 = 0.3 and 40 dB). A spec is infeasible when a limit check is missed. The verdict names the binding check, which is the missed limit check farthest from its target as a ratio of linear values, with the best value found, the target and the spec key that sets it, and lists the other misses with their values. It is the first line of `predicted.md`. `size` writes the best design and exits 0, and `size --strict` prints the verdict and exits 3.
 
 The testbenches are written from the sheet. Every phase edge comes from the sheet's phases and period, the fixed offsets and edges scale with the period against 500 ns, the loads come from the design, and the input steps that walk the output follow C_S/C_I and the output range. For the two defaults the written decks equal the decks that signoff has run since the integrator was built, apart from the title line, which names the command.
 
@@ -125,19 +152,18 @@ On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 2 pF, 3 p
 
 core_gain on SKY130, from `signoff run signoff/fia_sky130.toml` (signoff 1.6c, extracted netlist, 650 fF load, C_SNC + C_CLS of the sheet) on the working tree of commit cccccf7, is held by `make agreement` within the same factor of 1.3. Measured over predicted a_op is 0.899 at tt (−19.74 against −21.96), 0.926 at ss_cold and 0.861 at ff_hot. With the sheet of commit 956f009 and 550 fF it was 0.872, 0.895 and 0.834, where the schematic read 0.92 to 1.01 of the prediction and the extracted wiring took the rest (`doc/fia_core.md`).
 
-On both kits the noise with SNC is predicted at about 102 to 105 µV at ff_hot against the spec's 100 µV. SNC cancels the sampled kT/C, but 2kTγ/C_S of the FIA alone is about 100 µV with C_S = 1 pF.
+The noise with SNC has a floor that sizing can't move. SNC cancels the sampled kT/C, but the FIA's own 2kTγ/C_S is 100.2 µV on SG13G2 and 104.2 µV on SKY130 at ff_hot with C_S at 1 pF (n_eff 2.03 and 2.19). The default specs therefore set a budget of 110 µV, that floor with room for the kT/C that SNC leaves within the snc_match window, and say so in the spec file. Their sheets predict 100.3 and 107.5 µV.
 
 ## Integrator figures
 
-`make agreement` holds every figure of the integrator's benches against the sheet, each printed value of each run at a corner (every vstate, both halves of the ratio bench). Five kinds of figure miss and are listed in the Makefile, so that they are printed as listed misses and do not fail the test:
+`make agreement` holds every figure of the integrator's benches against the sheet, each printed value of each run at a corner (both halves of the ratio bench). cls_gain has one figure per output state of its row (`cls_gain_low`, `cls_gain_mid` and `cls_gain_high` at −0.2, 0 and 0.2 V). The loop figures (transfer.dc_gain_db, leak_pct and gain_error_pct) agree within 1.5 at every corner, as do cls_gain at tt and ff_hot and at ss_cold at −0.2 V. These misses are listed in the Makefile and printed, and do not fail the test:
 
-- cls_gain.a_eff and a_eff_db. The sheet gives the finite-gain form of the CLS formula with the dynamic phase gains (A_eff of 117 to 128), and the schematic reads 270 to 660. In its loop the FIA keeps integrating while the summing-node error falls, so we read its end state as set by gm/gds at the end of the phase rather than by the integrated gain. The long forms measured A1 at 17 to 29 and A2 at 29 to 51 against 12.4 and 24 on the sheet before this one (`doc/integrator_long.md`). The sheet also reports the settled form (`a_eff_settled`, 570 to 810 V/V), which puts the error of each phase at exp(−βA) + 1/(1 + β·gm/gds); it overshoots. The search still sizes for 41 dB of the finite-gain form.
-- transfer.dc_gain_db, leak_pct and gain_error_pct. The loop is predicted with the same finite-gain A_eff, so it reads 36.0 to 36.6 dB against 40.6 to 42.5 dB, and the leak and gain error 1.6 to 2.1 times high.
+- cls_gain_mid.a_eff and a_eff_db at ss_cold (662 against 282) and cls_gain_high at ss_cold (288 against 190, a ratio of 1.52), for the reasons given under the closed-loop model.
 - cm_drift.dvcm_mv. The bound counts the injection of the output reset switches and the leakage of the rail switches (2.1 mV), and the schematic reads 7.5 to 22.5 mV. The larger part is not modelled yet.
 - ratio.snc_error_pct holds to 0.1% with two C_SNC units, the router's 0.1 fF coupling limit. On the schematic the ratio bench has its own error of −0.13% at ss_cold, so it misses there.
 - offset.vos_snc_mv. The sheet scales the 3σ offset by r = 1 − C_SNC·A_OP/C_X, which is near zero with the product near 1, and the schematic leaves 0.4 to 0.9 mV of it with SNC running.
 
-snc.product and ratio.gain_error_pct agree now and are off the list. The product is predicted with C_X of the PH_SNC network, 1.05 to 1.07 against 1.04 to 1.17 on the schematic.
+snc.product and ratio.gain_error_pct agree. The product is predicted with C_X of the PH_SNC network, 1.05 to 1.07 against 1.04 to 1.17 on the schematic. The junctions of the SNC switches, about 10 fF on SNCP and SNCN, are not counted in C_SNC yet. With them the bench's product implies a C_X of about 1625 fF, which is what the engine has, but the closure would then land 17.6% from two units and move the start of PH_SNC, a change of the design that needs its own schematic run.
 
 ## Run times
 
