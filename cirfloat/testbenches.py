@@ -39,9 +39,10 @@ UNITS = {"cs_units": "c_s", "snc_units": "c_snc", "ci_units": "c_i"}
 # Noise on the readings enters the residual twice, through y[n] and y[n+1], so rho is about 1.4 times it.
 WALK = (0.2,) * 4 + (0.1,) + (-0.2,) * 10 + (0.1,) + (0.2,) * 5  # output steps over the range, +0.1 to +0.1
 WALK_RESIDUAL = 1e-4  # rho; the refused SKY130 run gave 0.512 dB at p = 0.99939 over 22 cycles
-# The sizing model reads the loop 1.6 to 4.6 times low, so the walk is sized for a leak five times under the
-# smallest predicted one, but never for a loop over 60 dB, 20 dB above the loop_dc_gain row.
-LEAK_ALLOWANCE = 5.0
+# The loop model holds the leak within its stated factor of 1.5 on the schematic, so the walk is sized for a
+# leak two times under the smallest predicted one, the factor at which the agreement fails, but never for a
+# loop over 60 dB, 20 dB above the loop_dc_gain row.
+LEAK_ALLOWANCE = 2.0
 LOOP_CEILING_DB = 60.0
 WALK_SE_DB = MAX_SE_DB / 2  # half the fit's gate, for corners and designs that leave more residual
 MAX_PASSES = 20  # about 420 cycles, within signoff's 30-minute run

@@ -573,16 +573,17 @@ def _boundary(passes, ideal=0.5):
 @pytest.mark.parametrize("passes", [1, 3])
 def test_passes_step_up_just_past_the_error_target(passes):
     boundary = _boundary(passes)
-    assert boundary > 0.25  # above the 60 dB ceiling of a C_S/C_I of 0.5
+    assert boundary > 0.05 * testbenches.LEAK_ALLOWANCE  # above the 60 dB ceiling of a C_S/C_I of 0.5
     assert _passes(_leak_sheet(boundary * (1 + 1e-6))) == passes
     assert _passes(_leak_sheet(boundary * (1 - 1e-6))) == passes + 1
 
 
-# A C_S/C_I of 0.5 reaches 60 dB at a leak of 0.05 %, which the allowance reads as 0.25 % predicted
+# A C_S/C_I of 0.5 reaches 60 dB at a leak of 0.05 %, which the allowance reads as 0.1 % predicted
 def test_walk_is_never_sized_past_60_db():
-    at_ceiling = _passes(_leak_sheet(0.25))
-    assert _passes(_leak_sheet(0.25 * (1 - 1e-6))) == _passes(_leak_sheet(1e-3)) == at_ceiling
-    assert _passes(_leak_sheet(0.25 * 1.001)) <= at_ceiling
+    ceiling = 0.05 * testbenches.LEAK_ALLOWANCE
+    at_ceiling = _passes(_leak_sheet(ceiling))
+    assert _passes(_leak_sheet(ceiling * (1 - 1e-6))) == _passes(_leak_sheet(1e-3)) == at_ceiling
+    assert _passes(_leak_sheet(ceiling * 1.001)) <= at_ceiling
     assert 60 <= testbenches.values(_leak_sheet(1e-3))["walk_ceiling_db"] < 61
 
 
