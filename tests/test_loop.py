@@ -137,3 +137,19 @@ def test_a_missing_switch_width_is_refused(design):
     integrator["switches_um"] = {key: value for key, value in integrator["switches_um"].items() if key != "estimate"}
     with pytest.raises(KeyError):
         closed_loop_network(SimpleNamespace(sizes=sizes, integrator=integrator), lookup_kit(KIT))
+
+
+# HAND CHECK ON THE TRANSFER BENCH
+
+def test_one_cycle_of_the_transfer_bench(model):
+    """Cycles 2 and 3 of the walk have the same input, so the changes of X at the ends of PH_A1 and
+    PH_A2 over the change of the state are -1/A1 and -1/A_eff of that state."""
+    cycle = yaml.safe_load((Path(__file__).parent / "cases/loop/transfer_cycle.yaml").read_text())
+
+    def change(name):
+        return cycle[f"cycle3_{name}_v"] - cycle[f"cycle2_{name}_v"]
+    a1 = -change("f_a1") / change("x_a1")
+    a_eff = -change("out_a2") / change("x_a2")
+    assert a1 == pytest.approx(34.5, rel=0.01) and a_eff == pytest.approx(299.1, rel=0.01)
+    assert 0.9 <= model["tt"][0.0].a1 / a1 <= 1.1
+    assert 0.9 <= model["tt"][0.0].a_eff / a_eff <= 1.1
