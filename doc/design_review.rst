@@ -119,7 +119,7 @@ Findings
      - C_SNC = C_S/A_OP gives a product of C_S/C_X, 0.63 at tt and ff_hot on the schematic.
      - medium
      - C_SNC = C_X/A_OP after the search, with A_OP at the geometric mean of the corners, and the PH_SNC window moved where whole units miss by more than 15%, never C_RES.
-     - ``cirfloat/sizing/integrator.py`` (``close_snc``) and its unit cases in ``tests/test_sizing.py``. Two units on SG13G2, 5% from C_X/A_OP; snc.product 1.13, 1.04 and 1.17 on the schematic. On SKY130 one unit misses by 27% and no window reaches two, which the sheet reports as a missed check.
+     - ``cirfloat/sizing/snc.py`` (``close_snc``) and its unit cases in ``tests/test_sizing.py``. Two units on SG13G2, 5% from C_X/A_OP; snc.product 1.13, 1.04 and 1.17 on the schematic. On SKY130 one unit misses by 27% and no window reaches two, which the sheet reports as a missed check.
    * - 17
      - The transfer fit can be fooled by its input
      - An alternating ±80 mV input gives a condition number of about 1900, and with 10 µV of reading error the DC gain spreads from 32 to 57 dB, with p ≥ 1 in a tenth of the draws.

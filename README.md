@@ -69,11 +69,11 @@ make long
 make sweep
 ```
 
-`size` writes `build/NAME/` for `specs/NAME.yaml` (or the folder given by `--out`), and `benches` writes every testbench of the block into `build/NAME/benches/` from that sheet. `netlist`, `layout` and `check-layout` read the sheet of the kit's default spec unless `--sizes` names another. The first line of the sheet's table says whether the spec is feasible. When no design meets it, the line names the binding figure, the best value found and its target, and the other missed checks follow. `size` still writes that best design and exits 0, so that a default whose row is out of reach builds and stands in `signoff/pending`. `size --strict` exits 3 instead. A spec may set its own targets with the optional keys `supply_ua`, `cls_gain_db`, `loop_gain_db`, `fia_gain_db`, `core_gain_db`, `offset_mv` and `gain_margin_db`. Each target it leaves out is the limit of its row in the kit's signoff configuration, and the margin is 1 dB. A layout is refused, with nothing written, for a cell whose generator is not built on the kit (`fia_caps` on sky130A, `fia_integrator` on either kit).
+`size` writes `build/NAME/` for `specs/NAME.yaml` (or the folder given by `--out`), and `benches` writes every testbench of the block into `build/NAME/benches/` from that sheet. `netlist`, `layout` and `check-layout` read the sheet of the kit's default spec unless `--sizes` names another. The first line of `predicted.md` says whether the spec is feasible. When no design meets it, the line names the binding figure, the best value found, its target and the spec key that sets that target, and the other missed checks follow with their values. `size` still writes that best design and exits 0, so that a default whose row is out of reach builds and stands in `signoff/pending`. `size --strict` prints the same line and exits 3 instead, and `benches` warns when it writes the decks of an infeasible sheet. A spec may set its own targets with the optional keys `supply_ua`, `cls_gain_db`, `loop_gain_db`, `fia_gain_db`, `core_gain_db`, `offset_mv` and `gain_margin_db`. Each target it leaves out is the limit of its row in the kit's signoff configuration, and the margin is 1 dB. A layout is refused, with nothing written, for a cell whose generator is not built on the kit (`fia_caps` on sky130A, `fia_integrator` on either kit).
 
-`make sweep` sizes every spec of `tests/cases/specs/` with `--strict`, writes its netlists and testbenches, runs the generated core_gain and snc benches at tt on the schematic through `signoff sim`, and writes `build/sweep/report.md` with the sizes, predicted against measured, and each refusal with its binding figure. The committed copy is `doc/sweep.md`. `make test` runs two of these specs, one on each kit, through core_gain and fails when a measurement differs from its prediction by more than a factor of 2 or has the other sign.
+`make sweep` sizes every spec of `tests/cases/specs/` with `--strict`, writes its netlists and testbenches, runs the generated core_gain, snc, cls_gain and transfer benches at tt on the schematic through `signoff sim` for every design, the best one of a refused spec too, and writes `build/sweep/report.md` with the sizes, predicted against measured, and each refusal with its binding figure. The committed copy is `doc/sweep.md`. `make test` runs two of these specs, one on each kit, through core_gain and transfer, and fails when a core_gain measurement differs from its prediction by more than a factor of 2 or has the other sign.
 
-`transfer-fit` fits the closed-loop run of the transfer bench to y[n+1] = p·y[n] + g·u[n+1] + c and prints the leak, the gain error, the condition number, the standard error and dc_gain_db, which is the loop_dc_gain row. It gives no dc_gain_db and exits 1 when p ≥ 1, when g/(1 − p) is not positive or when the standard error exceeds 0.5 dB, and exits 2 on a missing, garbled or too short file (`doc/fia_integrator.md`).
+`transfer-fit` fits the closed-loop run of the transfer bench to y[n+1] = p·y[n] + g·u[n+1] + c and prints the leak, the gain error, the condition number, the standard error and dc_gain_db, which is the loop_dc_gain row. The ideal gain C_S/C_I comes from the file, which the bench writes from the sheet, and `--ideal` must agree with it. It gives no dc_gain_db when p ≥ 1, when g/(1 − p) is not positive or when the standard error exceeds 0.5 dB, but still prints the other figures and exits 0, because signoff reads no figure of a run whose script exits non-zero, and the loop row then fails on the missing dc_gain_db. It exits 2 on a missing, garbled or too short file, or one with no ideal gain (`doc/fia_integrator.md`).
 
 `make long` runs the long-form benches of the integrator (per-phase gains, feedback factors, reservoir voltages and fia_gain at two step times) against the predicted sheet and writes `build/long/report.md`; it is not part of `make test`.
 

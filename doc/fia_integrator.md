@@ -88,14 +88,14 @@ The benches in `benches/ihp/` are short forms of two to 24 cycles with a 100 fF 
 | ratio | snc_error_pct, gain_error_pct | AC transcapacitances at 3 kHz with the switches held by the phase ports, each half printed |
 | cm_drift | dvcm_mv | output common mode at the end of PH_A2 less at the start of PH_A1, with the output at 0.2 V |
 | supply | idd_ua | average VDD current over cycles 3 to 10 with ±0.1 V inputs in turn |
-| transfer | dc_gain_db, gain_error_pct, leak_pct, edge_top_mv, edge_bottom_mv | 22 closed-loop cycles whose input walks the output to +0.2 V, down to −0.2 V and back; the fit of `python -m cirfloat transfer-fit` (below) |
+| transfer | dc_gain_db, gain_error_pct, leak_pct, edge_top_mv, edge_bottom_mv | closed-loop cycles whose input walks the output to +0.2 V, down to −0.2 V and back, 22 on the default and more where the predicted leak needs them; the fit of `python -m cirfloat transfer-fit` (below) |
 | transfer_check | pole, leak_pct, g | the decay of a held state of each sign over five cycles at zero input, and one 80 mV step |
 
 The offset bench runs once for each of 40 mismatch samples at three corners, and a planted fault runs those 120 transients again on one core, so its cost per sample was cut. It starts from a set operating point instead of ngspice's transient fallback, limits the time step to 50 ns so that the error control puts the points on the clock edges, and ends after its last reading. On the schematic of commit 3731442 a sample took 7.0 s at tt instead of 13.1 s (mean of 40, three runs at a time on this machine), and 5.9 s at ss_cold and ff_hot instead of 10.2 and 9.3 s. The 40 samples' vos_mv and vos_snc_mv at tt moved by 0.078 and 0.051 mV at most, and against a run at reltol = 1e-6 the new deck is the closer of the two (0.025 against 0.071 mV). The KLU solver gave no gain here, because the solver takes about 6% of the run and device evaluation 90%.
 
 Every output state is read at 494 ns of a cycle, before PH_A2 falls at 495 ns. Only the two edge figures of the transfer bench read across that edge on purpose, 5 ns later. Each transient bench sets the SNC capacitors to VCM at the start with the outputs, because they float there and the operating point otherwise takes ngspice's transient fallback.
 
-The transfer bench writes the input and the output of every cycle to `transfer.txt` in its run folder, and its post script fits y[n+1] = p·y[n] + g·u[n+1] + c by least squares (`cirfloat/transfer.py`). It prints the leak 100·(1 − p), the gain error 100·(1 − 2g), the condition number of the fit with its columns scaled to unit length, the standard error of the DC gain, and then dc_gain_db = 20·log10(g/(1 − p)). It gives no dc_gain_db, and exits with 1 so that signoff fails the run, when p ≥ 1, when g/(1 − p) is not positive or when the standard error exceeds 0.5 dB. The input steps are 40 and 80 mV in both signs, which keeps the condition number near 1.2. An input that alternates ±80 mV around one level reaches about 11000 and would let 10 uV of reading error move the DC gain by several dB.
+The transfer bench writes the input and the output of every cycle to `transfer.txt` in its run folder, and its post script fits y[n+1] = p·y[n] + g·u[n+1] + c by least squares (`cirfloat/transfer.py`). It prints the leak 100·(1 − p), the gain error 100·(1 − g/(C_S/C_I)) with the ideal gain that the bench writes into `transfer.txt`, the condition number of the fit with its columns scaled to unit length, the standard error of the DC gain, and then dc_gain_db = 20·log10(g/(1 − p)). It gives no dc_gain_db when p ≥ 1, when g/(1 − p) is not positive or when the standard error exceeds 0.5 dB. It still prints the other figures and exits 0, because signoff reads no figure of a run whose script exits non-zero, and the loop row then fails on its missing figure. The input steps are 40 and 80 mV in both signs, which keeps the condition number near 1.2. An input that alternates ±80 mV around one level reaches about 11000 and would let 10 uV of reading error move the DC gain by several dB.
 
 For a finite-gain integrator g/(1 − p) = A·C_S/(C_X + C_I·C_O/(C_I + C_O)), where C_X is every capacitance on the summing node but C_I and C_O the output load. The output follows the summing-node reset through C_I against C_O, so the row asks for A_eff of about 100·C_X/C_S before any leak from outside the amplifier.
 
