@@ -27,6 +27,7 @@ OVERLAPS = {"ihp-sg13g2": ("cgsol", "cgdol"), "sky130A": ("cgso", "cgdo")}
 VT_CURRENT = 100e-9         # per square, for the constant-current threshold
 CAP_SIDES = ((10.0, 10.0), (20.0, 20.0), (10.0, 40.0))
 CAP_FREQUENCY = 1e6
+JUNCTION_WIDTH_UM = 2.0          # each device of the off switch pair whose terminal capacitance is measured
 
 # MISMATCH RUN
 MISMATCH_PAIRS = 100
@@ -189,14 +190,22 @@ def sweep_deck(kit, corner):
         else:
             lines.append(f"XC{index} c{index} k{index} {kit.cap} w={width} l={length}")
 
+    # An off switch pair at the shortest length, NMOS and PMOS, with one terminal driven at VCM. Its
+    # capacitance is what a switch puts on a floating plate node: junctions and both overlaps.
+    shortest = LENGTHS[kit.name][0]
+    width, length = _um(kit, JUNCTION_WIDTH_UM), _um(kit, shortest)
+    lines += [f"VJ j 0 {vdd / 2} ac 1", f"VJS js 0 {vdd / 2}", f"VJP jp 0 {vdd}",
+              f"XJN j 0 js 0 {kit.nmos} w={width} l={length}", f"XJP j jp js jp {kit.pmos} w={width} l={length}"]
+
     top = round(vdd + 1e-9, 6)
     # Long save lines lose vectors without a message, so they go in short pieces
+    ammeters = [f"vcm{index}" for index in range(len(CAP_SIDES))] + ["vj"]
     lines += [".control", *("save " + " ".join(saves[start:start + 24]) for start in range(0, len(saves), 24)),
               f"dc VG {VGS_START} {top} {VGS_STEP} VD 0 {top} {VDS_STEP}",
               "wrdata sweep.txt " + " ".join(saves),
-              "reset", f"save {' '.join(f'i(vcm{index})' for index in range(len(CAP_SIDES)))}",
+              "reset", f"save {' '.join(f'i({name})' for name in ammeters)}",
               f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
-              "wrdata caps.txt " + " ".join(f"imag(i(vcm{index}))" for index in range(len(CAP_SIDES))),
+              "wrdata caps.txt " + " ".join(f"imag(i({name}))" for name in ammeters),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -253,7 +262,9 @@ def build(kit_name, corner, folder):
         table[f"{kind}_cgg"] += table.pop(f"{kind}_{source_overlap}") + table[f"{kind}_{drain_overlap}"]
         table[f"{kind}_cgd"] += table.pop(f"{kind}_{drain_overlap}")
 
-    capacitance = np.abs(_columns(folder / "caps.txt", len(CAP_SIDES))[0]) / (2 * math.pi * CAP_FREQUENCY)
+    capacitance = np.abs(_columns(folder / "caps.txt", len(CAP_SIDES) + 1)[0]) / (2 * math.pi * CAP_FREQUENCY)
+    table["switch_node_ff_um"] = np.array(capacitance[-1] * 1e15 / JUNCTION_WIDTH_UM)
+    capacitance = capacitance[:-1]
     area, edge = _cap_fit(capacitance[:2])
     table["cap_area_ff_um2"] = np.array(area)
     table["cap_edge_ff_um"] = np.array(edge)
@@ -415,6 +426,13 @@ class Table:
     @property
     def cap_area(self):
         return float(self.arrays["cap_area_ff_um2"])
+
+    @property
+    def switch_node(self):
+        """Capacitance that an off NMOS and PMOS switch pair puts on one terminal, fF per um of width."""
+        if "switch_node_ff_um" not in self.arrays:
+            raise TableError("the table holds no switch terminal capacitance; rebuild it with python -m cirfloat tables")
+        return float(self.arrays["switch_node_ff_um"])
 
     @property
     def cap_edge(self):

@@ -373,3 +373,35 @@ def test_slope_factor_from_two_subthreshold_points(tmp_path):
     slope = 0.05 / (table.thermal * math.log(currents[1] / currents[0]))
     # The table keeps the steepest slope of its window, so the two-point figure lies at or above it
     assert slope == pytest.approx(table.slope("nmos", length), rel=0.08)
+
+
+# SWITCH TERMINALS
+
+def _switch_terminal(folder, kit_name, width):
+    """Capacitance on one terminal of an off NMOS and PMOS pair of the given width, in a deck of its own."""
+    kit = lookup_kit(kit_name)
+    corner = _corner(kit_name, "tt")
+    length = devices._um(kit, devices.LENGTHS[kit_name][0])
+    deck = ["* switch terminal", *devices.model_lines(kit, corner), f".temp {corner.temp}",
+            f"VJ j 0 {corner.vdd / 2} ac 1", f"VJS js 0 {corner.vdd / 2}", f"VJP jp 0 {corner.vdd}",
+            f"XJN j 0 js 0 {kit.nmos} w={devices._um(kit, width)} l={length}",
+            f"XJP j jp js jp {kit.pmos} w={devices._um(kit, width)} l={length}",
+            ".control", "ac lin 1 1meg 1meg", "let terminal = -imag(i(VJ))/(2*3.14159265e6)", "print terminal",
+            ".endc", ".end"]
+    log = devices.run_ngspice("\n".join(deck) + "\n", folder, kit, name="terminal")
+    return float(re.search(r"^terminal\s*=\s*(\S+)", log, re.M)[1]) * 1e15
+
+
+@pytest.mark.parametrize("kit_name", [IHP, SKY130])
+def test_switch_terminal_against_a_wider_pair(tmp_path, kit_name):
+    per_um = _switch_terminal(tmp_path, kit_name, 4.0) / 4.0
+    assert _table(kit_name, "tt").switch_node == pytest.approx(per_um, rel=0.1)
+
+
+def test_switch_terminal_of_a_table_without_it(tmp_path):
+    arrays = dict(np.load(devices.table_path(IHP, "tt")))
+    arrays.pop("switch_node_ff_um")
+    path = tmp_path / "tt.npz"
+    np.savez(path, **arrays)
+    with pytest.raises(TableError, match="switch terminal"):
+        Table.load(path).switch_node

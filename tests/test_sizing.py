@@ -26,7 +26,8 @@ PHASE_TIME = 82e-9
 
 
 def _window(name):
-    start, stop = PHASES[name][0]
+    """A phase of the default sheet, after its SNC closure."""
+    start, stop = load_sheet(_built("ihp"))["phases_ns"][name][0]
     return (stop - start) * 1e-9
 
 

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 from .. import theory
 from ..kits import kit as lookup_kit
@@ -7,6 +8,7 @@ from .constants import (BUFFER_SHARE, GAIN_FACTOR, NEXT_STAGE_FF, PARASITIC_OUT_
 from .core import SizingError, phase_gain
 from .loop import Network, cls_phases, state_curve
 from .search import bias_key
+from .switches import snc_plate
 
 # The cls_gain figures are named after the output state of their run
 STATE_NAMES = ("low", "mid", "high")
@@ -136,7 +138,8 @@ def predict(result, tables, biases, curves, network_rows, a_vt, row_loads=None):
         share_n = start[1] / (start[1] + start[2])
         sigma = math.sqrt((share_n * a_vt["nmos"]) ** 2 + ((1 - share_n) * a_vt["pmos"]) ** 2) / math.sqrt(w * l)
         c_x_snc = result.snc_network(table, abs(traces["PH_SNC"].gain))
-        r = theory.offset_factor(c_snc, abs(traces["PH_SNC"].gain), c_x_snc)
+        plate = snc_plate(table, c_snc, result.integrator["switches_um"]["snc"])
+        r = theory.offset_factor(plate, abs(traces["PH_SNC"].gain), c_x_snc)
 
         # Common-mode drift bound: half of each output reset switch's channel charge on the
         # load with no cancellation between NMOS and PMOS, and the rail switch leakage of a
@@ -158,13 +161,13 @@ def predict(result, tables, biases, curves, network_rows, a_vt, row_loads=None):
         gamma = core.n_eff / 2
         ktc = theory.ktc_v2(c_s, table.temp + 273.15)
         fia = theory.integrator_noise_v2(c_s, table.temp + 273.15, gamma)
-        product = c_snc * abs(traces["PH_SNC"].gain) / c_x_snc
+        product = plate * abs(traces["PH_SNC"].gain) / c_x_snc
         residual = 2 * ktc * (1 - product) ** 2
         # CLS gain and loop. The finite-gain form of the open-loop phase gains is the search's
         # floor. The loop model gives A_eff at each output state, and the loop is taken at the
         # worst of them, because the transfer bench walks the output across every state.
         finite = theory.cls_gain(abs(traces["PH_A1"].gain), abs(traces["PH_A2"].gain), net["beta1"], net["beta2"])
-        loop_states = closed_loop(table, sizes, bias, network, states, result.phases, traces)
+        loop_states = closed_loop(table, sizes, bias, replace(network, c_snc=plate), states, result.phases, traces)
         _, signed = worst_state(loop_states)
         a_eff = abs(signed)
         pole, loop_gain, loop_dc = theory.loop_transfer(c_s, c_i, net["c_held"], NEXT_STAGE_FF * 1e-15, a_eff)
@@ -180,7 +183,7 @@ def predict(result, tables, biases, curves, network_rows, a_vt, row_loads=None):
             **{f"closed_loop_{label}": {"state_v": state, "a1": loop_states[state].a1,
                                         "a1_output": loop_states[state].a1_output, "a_eff": loop_states[state].a_eff}
                for label, state in zip(STATE_NAMES, states)},
-            "c_x_snc_ff": c_x_snc * 1e15, "c_held_ff": net["c_held"] * 1e15,
+            "c_x_snc_ff": c_x_snc * 1e15, "c_snc_plate_ff": plate * 1e15, "c_held_ff": net["c_held"] * 1e15,
             "loop_pole": pole, "loop_gain": loop_gain, "loop_dc_gain_db": 20 * math.log10(loop_dc),
             "intrinsic_gain_end_a1": traces["PH_A1"].end_gm_over_gds,
             "a_eff_settled": theory.cls_gain(

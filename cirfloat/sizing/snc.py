@@ -3,6 +3,7 @@ import math
 from .constants import MIN_SNC_WINDOW_NS, MIN_SNC_WINDOW_SHARE, SNC_UNIT_MISS
 from .core import phase_gain
 from .search import bias_key
+from .switches import snc_plate, snc_switch
 
 
 def _geometric_mean(values):
@@ -54,13 +55,16 @@ def close(choice, tables, biases, curves, unit, phases):
     network_rows = choice["evaluate"](choice["units_snc"])
 
     def snc_product(units, window):
-        """Geometric mean over the corners of units*unit*A_OP/C_X, with C_X taken at that A_OP."""
+        """Geometric mean over the corners of C_SNC*A_OP/C_X, with C_X taken at that A_OP and C_SNC
+        holding the terminals of its switches."""
         products, gains = [], []
+        width = snc_switch(tables, units * unit * 1e-15, window)
         for name, table in tables.items():
             load = network_rows[name]["load_snc"] - network_rows[name]["c_snc"] + units * unit * 1e-15
             gain = abs(phase_gain(table, chosen, biases[bias_key(chosen), name], c_res * 1e-15, load, window,
                                   c_c=c_c * 1e-15, curve=curves[bias_key(chosen), name]).gain)
-            products.append(units * unit * 1e-15 * gain / choice["c_x_snc"](table, gain))
+            plate = snc_plate(table, units * unit * 1e-15, width)
+            products.append(plate * gain / choice["c_x_snc"](table, gain))
             gains.append(gain)
         return _geometric_mean(products), _geometric_mean(gains)
 
