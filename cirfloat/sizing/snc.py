@@ -3,7 +3,6 @@ import math
 from .constants import MIN_SNC_WINDOW_NS, MIN_SNC_WINDOW_SHARE, SNC_UNIT_MISS
 from .core import phase_gain
 from .search import bias_key
-from .switches import snc_plate, snc_switch
 
 
 def _geometric_mean(values):
@@ -50,21 +49,23 @@ def close(choice, tables, biases, curves, unit, phases):
 
     C_SNC = C_X/A_OP, with C_X of the PH_SNC network and A_OP at the geometric mean of the
     corners. C_SNC loads PH_SNC, so A_OP is taken again for each count.
+
+    The closure counts the units alone. With the terminals of the SNC switches counted as well,
+    two units on SG13G2 miss C_X/A_OP by 18%, and the closure starts PH_SNC at 217 ns. On the
+    schematic that met every row but cost 2 dB of fia_gain and core_gain and took core_gain_heavy
+    to 17.6 dB, so the terminals are counted in the predictions only.
     """
     chosen, c_c, c_res = choice["sizes"], choice["c_c"], choice["c_res"]
     network_rows = choice["evaluate"](choice["units_snc"])
 
     def snc_product(units, window):
-        """Geometric mean over the corners of C_SNC*A_OP/C_X, with C_X taken at that A_OP and C_SNC
-        holding the terminals of its switches."""
+        """Geometric mean over the corners of units*unit*A_OP/C_X, with C_X taken at that A_OP."""
         products, gains = [], []
-        width = snc_switch(tables, units * unit * 1e-15, window)
         for name, table in tables.items():
             load = network_rows[name]["load_snc"] - network_rows[name]["c_snc"] + units * unit * 1e-15
             gain = abs(phase_gain(table, chosen, biases[bias_key(chosen), name], c_res * 1e-15, load, window,
                                   c_c=c_c * 1e-15, curve=curves[bias_key(chosen), name]).gain)
-            plate = snc_plate(table, units * unit * 1e-15, width)
-            products.append(plate * gain / choice["c_x_snc"](table, gain))
+            products.append(units * unit * 1e-15 * gain / choice["c_x_snc"](table, gain))
             gains.append(gain)
         return _geometric_mean(products), _geometric_mean(gains)
 

@@ -29,7 +29,7 @@ charge_n:
 - 0.5
 - 0.13
 charge_p:
-- 1.2
+- 1.0
 - 0.13
 gate_n:
 - 3.4
@@ -44,9 +44,9 @@ out_p:
 - 3.6
 - 0.13
 c_c: 2000.0
-c_res: 4000.0
+c_res: 3500.0
 c_load: 899.9
 c_c_units: 1
 c_c_side: 36.46
 c_res_units: 1
-c_res_side: 51.585
+c_res_side: 48.25

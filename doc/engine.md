@@ -27,6 +27,7 @@ One ngspice deck per kit and corner holds every sweep, because loading the SKY13
 - One DC sweep of VGS from −0.2 V (10 mV steps) and VDS from 0 (50 mV steps) to the corner's supply. Each point keeps the drain current and the model's gm, gds, Vt, C_gg and C_gd. The sweep starts below zero because the leakiest devices at ff_hot are already above threshold at VGS = 0, and it runs with gmin = 1e-15 S so that the SKY130 off-currents stay above the solver's floor.
 - ngspice drops vectors from a long `save` line without a message, and a dropped vector reads back as one constant. The deck saves in short lines, and the table builder refuses a table whose gm does not vary with VGS.
 - The models report the intrinsic gate charge without the overlaps, so the gate-source and gate-drain overlap capacitances are added back. Without them the Miller charge of the 20 µm input devices was a factor of 20 low.
+- An off NMOS and PMOS switch pair of 2 µm at the shortest length, one terminal driven at VCM in the same AC run, gives the capacitance that a switch puts on a floating plate, junctions and overlaps together: 1.63 fF per µm of width on SG13G2 and 0.61 fF/µm on SKY130 at tt.
 - Vt at 100 nA·W/L, the slope factor n from the steepest subthreshold decade and the off-current at VDS = VDD are derived from the wide devices.
 - The capacitance per area and per edge of cap_cmim and cap_mim_m3_1 comes from an AC run of two square capacitors. A third, rectangular one checks the fit.
 - A_VT comes from a separate run at tt with the kits' mismatch models: 100 diode-connected pairs of each kind at W/L = 2/1 µm and 200 nA per square, seed 11. We report it in the pair convention, σ(ΔV_GS)·√(WL).
@@ -55,7 +56,7 @@ The unit capacitor is the square nearest 50 fF. C_S and C_I are whole units, and
 
 Each search keeps the design with the least reservoir current, to 0.1 µA, whose A_eff reaches the cls_gain target plus the gain margin (41 dB for the defaults, the 40 dB row with 1 dB of margin) at every corner. Among those it takes the best predicted loop gain, then the smaller capacitors. C_C runs from 0.6 to 2 pF. It costs area but hardly any current, and on the schematic the loop gain rose by 1.5 dB at tt from 1 to 1.66 pF for 0.05 µA. The engine takes the replica whose design draws the least reservoir and replica current. Both reservoirs are the same size in this release, because the floorplan draws them as one group. Switches are sized for seven time constants at every corner within their phase, the rail switches for a 10% drop at the peak phase current, and a capacitor larger than the kit's largest square is split into equal squares. The summing-node reset and the SNC switches get fourteen time constants. The reset carries C_S, both C_C and C_I in series with the output load, and it settles together with the floating gates through their own switches, so with seven the integrator measured 30 dB of cls_gain at ss_cold. The input switch gets fourteen as well, within PH_SE rather than PH_S, because what the bottom plate moves after PH_SE falls reaches the output through SNC. C_CLS is reset through two switches in series, and takes its PH_A1 estimate through two, so each gets half the resistance. The estimate pair gets fourteen time constants of PH_A1, because C_CLS lags the FIA output while that output still moves. The level-shift switches get four, because they inject charge that follows the output onto the held output (`doc/fia_integrator.md`).
 
-After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even the shortest window (20 ns, or a quarter of the full PH_SNC where that is shorter) can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
+After the search C_SNC is fixed at C_X/A_OP. This is the SNC condition (C_SNC/C_S)·A_OP = 1 of the CLS-assisted FIA paper (Section II) with A_OP taken from the sampled input. The paper has C_S alone on the summing node, but a step at the C_S bottom plate reaches the summing node scaled by C_S/C_X, so the gain from the sampled input to the FIA output is A_OP·C_S/C_X, and the condition becomes C_SNC·A_OP = C_X. The snc bench measures exactly C_SNC·A_OP/C_X. C_X is the summing-node capacitance in PH_SNC: C_S, the wiring, C_I in series with the output load, and each C_C in series with its gate, where the gate sees C_gd multiplied by A_OP because the FIA output moves against it. The closure counts the units alone, and the predictions add the terminals of the two SNC switches, which take charge from the FIA output and give it to the summing node with the units (2 × 1.63 fF/µm of switch width on SG13G2, 6.5 fF at 2 µm). A_OP is the geometric mean of the PH_SNC gains of the corners, taken again for each count because C_SNC loads the phase. Where the nearest whole count misses C_X/A_OP by more than 15%, the next count up is taken and PH_SNC starts later, which lowers A_OP onto it, with C_RES as the search chose it. Where even the shortest window (20 ns, or a quarter of the full PH_SNC where that is shorter) can't get there the nearest count stays, with its miss in the sheet's checks, because a unit of its own size is not drawn. On SG13G2 C_X/A_OP is 1.90 units, so C_SNC is two units on the full window. Counted in the closure, the switch terminals would take that to 1.70 units, two units would miss by 18%, and PH_SNC would start at 217 ns with A_OP at 13.7 and 3.8 µm SNC switches. We ran that design on the schematic (`signoff run signoff/fia_ihp.toml --only drc,lvs,pex,spec` on commit 8df46cc, with C_RES at 4 pF from the reservoir walk): every row was met, snc_match read 0.86 to 1.06, but fia_gain fell from 23.6 to 21.4 dB, core_gain from 24.2 to 22.2 dB, the supply rose from 13.7 to 14.0 µA, the loop gained only 0.07 dB at ss_cold, and core_gain_heavy fell to 17.6 dB against its 18 dB stretch row, because the core_gain bench runs over the shortened PH_SNC. The closure therefore leaves the terminals out until the heavy and light rows measure over a window of their own. On SKY130 it is 1.38 units, one unit misses by 27%, and no window brings A_OP onto two, so that check is missed there.
 
 The search ranks candidates by the finite-gain form of the CLS gain, with the open-loop gain of each phase as a static A. It reads 2 to 3 times under the schematic, but it is the search's floor, so that no reservoir falls below the charge the schematic has passed with. The sheet's figures come from the loop model below.
 
@@ -163,7 +164,7 @@ The noise with SNC has a floor that sizing can't move. SNC cancels the sampled k
 - ratio.snc_error_pct holds to 0.1% with two C_SNC units, the router's 0.1 fF coupling limit. On the schematic the ratio bench has its own error of −0.13% at ss_cold, so it misses there.
 - offset.vos_snc_mv. The sheet scales the 3σ offset by r = 1 − C_SNC·A_OP/C_X, which is near zero with the product near 1, and the schematic leaves 0.4 to 0.9 mV of it with SNC running.
 
-snc.product and ratio.gain_error_pct agree. The product is predicted with C_X of the PH_SNC network, 1.05 to 1.07 against 1.04 to 1.17 on the schematic. The junctions of the SNC switches, about 10 fF on SNCP and SNCN, are not counted in C_SNC yet. With them the bench's product implies a C_X of about 1625 fF, which is what the engine has, but the closure would then land 17.6% from two units and move the start of PH_SNC, a change of the design that needs its own schematic run.
+snc.product and ratio.gain_error_pct agree. The product is predicted with C_X of the PH_SNC network and with the switch terminals in C_SNC. Before the terminals were counted the sheet predicted 1.048, 1.072 and 1.042 at tt, ss_cold and ff_hot against 1.127, 1.045 and 1.172 on the schematic, which with 100 fF of C_SNC alone implies a C_X of 1442 to 1477 fF against the engine's 1602 to 1610 fF. With the 6.5 fF of the switch terminals of that design the same measurements imply 1536 to 1573 fF, 2 to 5% under the engine's C_X, so most of the difference was the terminals and the engine's C_X stands.
 
 ## Run times
 
