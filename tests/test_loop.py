@@ -8,6 +8,7 @@ import yaml
 from cirfloat.devices import Table, table_path
 from cirfloat.kits import kit as lookup_kit
 from cirfloat.sizes import load as load_sizes
+from cirfloat.sizing import integrator
 from cirfloat.sizing.core import SizingError, discharge_curve, phase_gain, replica
 from cirfloat.sizing.loop import PhaseErrors, cls_phases, state_curve
 from cirfloat.sizing.predictions import closed_loop, closed_loop_network, worst_state
@@ -153,3 +154,46 @@ def test_one_cycle_of_the_transfer_bench(model):
     assert a1 == pytest.approx(34.5, rel=0.01) and a_eff == pytest.approx(299.1, rel=0.01)
     assert 0.9 <= model["tt"][0.0].a1 / a1 <= 1.1
     assert 0.9 <= model["tt"][0.0].a_eff / a_eff <= 1.1
+
+
+# RESERVOIR WALK
+
+def _sized(c_res, loop_ok, supply_ok):
+    checks = [{"name": "worst loop DC gain, loop model (dB)", "ok": loop_ok},
+              {"name": "worst cls_gain, loop model (dB)", "ok": True}, {"name": "supply current", "ok": supply_ok}]
+    return SimpleNamespace(kit="ihp-sg13g2", checks=checks, sizes=SimpleNamespace(c_res=c_res))
+
+
+def _choice(steps):
+    ranked = [((10.0,), 2000.0, c_res, 16) for c_res in steps] + [((9.0,), 1600.0, 5000.0, 16)]
+    return {"c_c": 2000.0, "c_res": steps[0], "units_cls": 16, "ranked": ranked,
+            "candidate": lambda c_c, c_res, units_cls: c_res}
+
+
+def test_walk_takes_the_first_step_that_meets_the_loop():
+    outcomes = {4000.0: _sized(4000.0, False, True), 4500.0: _sized(4500.0, True, True)}
+    result = integrator.walk_reservoir(_sized(3500.0, False, True), _choice([3500.0, 4000.0, 4500.0, 6000.0]),
+                                       outcomes.__getitem__, progress=lambda text: None)
+    assert result.sizes.c_res == 4500.0
+
+
+def test_walk_stops_where_the_supply_is_missed():
+    outcomes = {4000.0: _sized(4000.0, True, False)}
+    result = integrator.walk_reservoir(_sized(3500.0, False, True), _choice([3500.0, 4000.0]),
+                                       outcomes.__getitem__, progress=lambda text: None)
+    assert result.sizes.c_res == 3500.0
+
+
+def test_walk_leaves_a_met_loop_and_a_missed_supply_alone():
+    def build(record):
+        raise AssertionError("no step should be built")
+    for start in (_sized(3500.0, True, True), _sized(3500.0, False, False)):
+        assert integrator.walk_reservoir(start, _choice([3500.0, 4000.0]), build, progress=lambda text: None) is start
+
+
+def test_walk_only_takes_the_same_coupling_and_cls():
+    built = []
+    integrator.walk_reservoir(_sized(3500.0, False, True), _choice([3500.0]),
+                              lambda record: built.append(record) or _sized(record, False, True),
+                              progress=lambda text: None)
+    assert built == []
