@@ -176,6 +176,7 @@ def test_benches_from_an_infeasible_sheet_warn(tmp_path, feasible):
     data = yaml.safe_load((ROOT / "tests" / "cases" / "testbenches" / "ihp.yaml").read_text())
     headline = ("infeasible: supply current binds, best 18.7 uA against a target of at most 15 uA" if feasible is False
                 else "feasible: every limit check is met")
+    data.pop("verdict", None)
     if feasible is not None:
         data["verdict"] = {"feasible": feasible, "headline": headline}
     sheet.write_text(yaml.safe_dump(data, sort_keys=False))

@@ -147,7 +147,7 @@ The core at the other loads, from `signoff sim signoff/fia_ihp.toml core_gain --
 
 Every ratio is inside the factor of 1.3, and the core holds 18 dB at 1.8 pF with 1.65 dB to spare at ff_hot.
 
-Those runs were of the earlier sheet, with C_C = 1 pF and 4 pF reservoirs. The engine now chooses 20/0.4 µm inputs, C_C = 2 pF, 3.5 pF reservoirs, C_CLS = 16 units and C_SNC = 2 units, with A_eff predicted at 41.4 dB and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measured 34788 µm² in the row-and-channel floorplan. Its core_gain at the design load of 900 fF (C_SNC + C_CLS), from `signoff run signoff/fia_ihp.toml --only spec` on the working tree of commit cccccf7 with the extracted netlist, was −16.90, −18.31 and −15.88 at tt, ss_cold and ff_hot against −17.16, −17.64 and −17.07 predicted (ratios 0.985, 1.038 and 0.930). Redrawn with its reservoirs and C_C over the devices and wired by the router, it measures 17492 µm², and the same run on commit 240afdd gives −17.20, −18.61 and −16.19 (ratios 1.002, 1.055 and 0.948, `doc/fia_core.md`). `build/integrator_ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
+Those runs were of the earlier sheet, with C_C = 1 pF and 4 pF reservoirs. The engine now chooses 20/0.4 µm inputs, C_C = 2 pF, 3.5 pF reservoirs, C_CLS = 16 units and C_SNC = 2 units, with A_eff at 41.4 dB in the finite-gain form that sizes it (45.6 dB at worst in the loop model) and a supply of 14.6 µA at ff_hot. The fia_core drawn from these sizes measured 34788 µm² in the row-and-channel floorplan. Its core_gain at the design load of 900 fF (C_SNC + C_CLS), from `signoff run signoff/fia_ihp.toml --only spec` on the working tree of commit cccccf7 with the extracted netlist, was −16.90, −18.31 and −15.88 at tt, ss_cold and ff_hot against −17.16, −17.64 and −17.07 predicted (ratios 0.985, 1.038 and 0.930). Redrawn with its reservoirs and C_C over the devices and wired by the router, it measures 17492 µm², and the same run on commit 240afdd gives −17.20, −18.61 and −16.19 (ratios 1.002, 1.055 and 0.948, `doc/fia_core.md`). `build/integrator_ihp/predicted.svg` plots the reservoir voltage and the gain along each phase at every corner.
 
 On SKY130 the sheet meets the gain rows with 32/0.25 µm inputs, C_C = 2 pF, 3 pF reservoirs and C_CLS = 12 units. It predicts 18.7 µA of supply at ff_hot against the 15 µA row. The sheet of commit 956f009 had C_C = 0.8 pF, 3.5 pF reservoirs and C_CLS = 10 units, with the reservoirs at 11.0 µA of the same 18.7 µA. The input devices start the phase at 185 µA there. The 2 µm replica lowers the start current but needs more reservoir charge for the same A_eff (14.1 against 13.0 µA of reservoir and replica current), so the engine keeps the 1 µm one. The phase wiring estimate alone is 3.2 µA at 1.98 V.
 
