@@ -116,7 +116,7 @@ The sheet's checks are of three kinds. A limit check holds a figure that the sea
 
 The testbenches are written from the sheet. Every phase edge comes from the sheet's phases and period, the fixed offsets and edges scale with the period against 500 ns, the loads come from the design, and the input steps that walk the output follow C_S/C_I and the output range. For the two defaults the written decks equal the decks that signoff has run since the integrator was built, apart from the title line, which names the command.
 
-The sweep (`make sweep`, report in `doc/sweep.md`) sizes seven specs of our own over C_S of 0.25 to 4 pF, clocks of 0.5 to 8 MHz and C_S/C_I of 0.25 to 1 on both kits with `--strict`. Four size, and their generated core_gain and snc benches at tt on the schematic read 0.96 to 1.00 of the predicted core gain and 1.01 to 1.28 of the predicted SNC product. Three are refused. At 8 MHz with 4 pF on SG13G2 the best cls_gain is 38.2 dB against 41 dB, with every capacitor at the top of its range. At 4 MHz with 2 pF it is 40.94 dB, 0.06 dB short of the margin. At 8 MHz with 0.5 pF on SKY130 the noise with SNC is 160.9 µV against a budget of 160 µV. Each size takes 32 to 36 s with two specs at a time.
+The sweep (`make sweep`, report in `doc/sweep.md`) sizes seven specs of our own over C_S of 0.25 to 4 pF, clocks of 0.5 to 8 MHz and C_S/C_I of 0.25 to 1 on both kits with `--strict`, and runs the generated core_gain, snc, cls_gain and transfer benches at tt on the schematic for every design, the best one of a refused spec too. Six of the seven are refused on the loop model's loop DC gain at ss_cold (29 to 38 dB against 41 dB), which the sweep does not measure. At tt the loop model holds on SG13G2: cls_gain reads 0.95 to 1.13 of the prediction and the transfer figures 0.57 to 1.63, with ihp_small_slow measured at 37.9 dB against 42.1 dB predicted. On SKY130 cls_gain reads 1.17 to 1.58, and two specs miss the factor of 2 on the loop (sky130_small_fast at 50.2 dB against 35.2 dB, and the gain error of sky130_mid), where the model puts an error that PH_A2 drives through zero down as a leak. The core gain reads 0.91 to 1.00 of the prediction, except at 4 and 8 MHz on SG13G2 (0.65 and 0.67), where the core had not been measured before.
 
 ## Predicted sheet
 
