@@ -126,8 +126,11 @@ unit: setup
 sweep: setup tables
 	$(call stage,sweep,$(PYTHON) -m cirfloat.sweep $(SWEEP_SPECS) --jobs 2 --out build/sweep)
 
+# A comma inside $(call ...) would split its argument, so the bench list is a variable
+CI_SWEEP_BENCHES := core_gain,transfer
+
 sweep-ci: setup tables
-	$(call stage,sweep of two specs,$(PYTHON) -m cirfloat.sweep $(CI_SWEEP_SPECS) --benches core_gain,transfer \
+	$(call stage,sweep of two specs,$(PYTHON) -m cirfloat.sweep $(CI_SWEEP_SPECS) --benches $(CI_SWEEP_BENCHES) \
 		--check core_gain --jobs 2 --out build/sweep_ci)
 
 # The configurations run side by side. The first prints as it goes, and the log of each other
