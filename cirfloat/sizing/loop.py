@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .core import CURVE_POINTS, SizingError, _bisect
+from .switches import switch_conductance
 
 # One half of the integrator in PH_A1, the gap and PH_A2, as a small-signal network whose FIA
 # follows the drained reservoir. Each half sits at its own output level, so the FIA and the
@@ -44,11 +45,8 @@ class PhaseErrors:
     x_a2: float
 
 
-def switch_conductance(table, width, level):
-    """Conductance of an NMOS and PMOS pair of equal width, channel at level, VDS = 0."""
-    length, vdd = table.lengths[0], table.vdd
-    return (table.value("nmos", "gds", width, length, vdd - level, 0.0, level)
-            + table.value("pmos", "gds", width, length, level, 0.0, vdd - level))
+def _pair(table, width, level):
+    return sum(switch_conductance(table, kind, width, level) for kind in ("nmos", "pmos"))
 
 
 def state_curve(table, sizes, bias, state, floor=None):
@@ -114,15 +112,15 @@ def _switches(network, table, phase, output_level):
     """Conductances of the switches that are on in a phase; they hold their level through it."""
     vcm = table.vdd / 2
     matrix = np.zeros((len(NODES), len(NODES)))
-    _stamp(matrix, "B", None, switch_conductance(table, network.transfer_um, vcm))
+    _stamp(matrix, "B", None, _pair(table, network.transfer_um, vcm))
     if phase == "a1":
-        _stamp(matrix, "N", "X", switch_conductance(table, network.snc_um, vcm))
-        _stamp(matrix, "F", "O", switch_conductance(table, network.estimate_um, output_level))
-        _stamp(matrix, "F", "T", switch_conductance(table, network.cls_estimate_um, output_level))
-        _stamp(matrix, "BC", None, switch_conductance(table, network.cls_estimate_um, vcm))
+        _stamp(matrix, "N", "X", _pair(table, network.snc_um, vcm))
+        _stamp(matrix, "F", "O", _pair(table, network.estimate_um, output_level))
+        _stamp(matrix, "F", "T", _pair(table, network.cls_estimate_um, output_level))
+        _stamp(matrix, "BC", None, _pair(table, network.cls_estimate_um, vcm))
     elif phase == "a2":
-        _stamp(matrix, "T", "O", switch_conductance(table, network.cls_series_um, output_level))
-        _stamp(matrix, "BC", "F", switch_conductance(table, network.cls_series_um, vcm))
+        _stamp(matrix, "T", "O", _pair(table, network.cls_series_um, output_level))
+        _stamp(matrix, "BC", "F", _pair(table, network.cls_series_um, vcm))
     else:
         _stamp(matrix, "T", None, OPEN_S)
         _stamp(matrix, "BC", None, OPEN_S)

@@ -127,17 +127,13 @@ def integrator_switches(tables, phases, network_rows, unit, c_s, c_c, c_i, units
         "cls_estimate": size_switch(tables, both, _middle, units_cls * unit * 1e-15, transfer, share=0.5,
                                     taus=ESTIMATE_TAUS),
         "cls_series": size_switch(tables, both, _middle, units_cls * unit * 1e-15, level, taus=SERIES_TAUS),
-        "snc": snc_switch(tables, units_snc * unit * 1e-15, duration(phases, "PH_SNC")),
+        "snc": size_switch(tables, both, _middle, units_snc * unit * 1e-15, duration(phases, "PH_SNC"),
+                           taus=RESET_TAUS),
         "estimate": size_switch(tables, both, _middle,
                                 network_rows["tt"]["load_a1"] - units_cls * unit * 1e-15 + NEXT_STAGE_FF * 1e-15,
                                 transfer),
         "switch_length": tables["tt"].lengths[0],
     }
-
-
-def snc_switch(tables, c_snc, window):
-    """Width of each C_SNC switch, which settles C_SNC within PH_SNC."""
-    return size_switch(tables, ("nmos", "pmos"), _middle, c_snc, window, taus=RESET_TAUS)
 
 
 def snc_plate(table, c_snc, width):
