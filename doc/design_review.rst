@@ -58,7 +58,7 @@ Findings
      - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
      - medium
      - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The router (``doc/router.md``) reports the coupling of every pair it is given against its limit, and wires the SG13G2 core. It does not yet keep two nets out of a shared channel, and it routes no C_SNC net until the integrator is laid out (``open:layout:maze_router``).
-     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps (−0.081% and +0.026% at worst). The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.14 fF, XP to SBP 1.90 fF) and C_SNC at 0.285 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.168 fF; ``doc/fia_caps.md`` gives the analysis. ``tests/test_router.py`` routes two C_SNC plate nets through one channel and holds that the coupling model puts them over the 0.1 fF limit.
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps as transcapacitances (−0.081% and +0.026% at worst), but in the integrator's phases the array misses the specification's ratio rows. The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.14 fF, XP to SBP 1.90 fF) and C_SNC at 0.285 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.168 fF; ``doc/fia_caps.md`` gives the analysis. ``tests/test_router.py`` routes two C_SNC plate nets through one channel and holds that the coupling model puts them over the 0.1 fF limit.
    * - 7
      - The agreement test cannot see a factor of 2 or a sign on dB figures
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
@@ -100,7 +100,7 @@ Findings
      - The integrator adds up to 0.1 fF of routed coupling on C_SNC (0.2%), and wiring capacitance stays fixed while cap_cmim falls to 0.9 of nominal at bcs, so an array at +0.40% reads +0.60 to +0.67% in the integrator.
      - medium
      - fia_caps has its own rows caps_ratio_snc and caps_ratio_gain at ±0.25% on all three corners.
-     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` on the extracted fia_caps with two C_SNC units: −0.066 to −0.081% and +0.022 to +0.026% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
+     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` pass on the extracted fia_caps with two C_SNC units as transcapacitances: −0.066 to −0.081% and +0.022 to +0.026% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). In the integrator's phases the array misses the specification's ratio rows. ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
 
    * - 14
      - An infeasible default spec would stop CI before signoff
@@ -156,6 +156,12 @@ Findings
      - medium
      - The 2-core budget is recounted with a measured 2-core run when a chain is added.
      - Open. A 2-core run of the issue 15 landing took 3910 s. The offset_snc split is not made yet.
+   * - 23
+     - The array's ratio bench hides the switched plates
+     - caps_ratio grounds every other plate, so the coupling of the C_CLS top plates to X reads as ground capacitance, while every integrator row runs on the schematic.
+     - high
+     - Open.
+     - ``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``
 
 The same findings apply to SKY130. There the signoff row core_gain is met on the extracted fia_core at every corner (25.91, 25.51 and 25.49 dB at tt, ss_cold and ff_hot), and ``make agreement`` holds it against the engine's integrated prediction (measured over predicted 0.86 to 0.93), which covers findings 2 and 5 for the core alone. The core has the split, capacitively biased gates of finding 5 on SKY130 too, where they give each input device its own bias at ss_cold (1.62 V, −40 °C), the headroom case of the plan. The output range at ff_hot and the CLS gain need the SKY130 integrator, so the other rows and every fault stand open under the ``fia_sky130`` and ``open:sky130`` keys.
 

@@ -66,13 +66,15 @@ On the one-unit array both measures put the summing-node pairs over their 2 fF l
 
 From `signoff run signoff/fia_ihp.toml --only drc,lvs` and `signoff run signoff/fia_ihp.toml --only spec` (signoff 1.6c) on the working tree of commit cccccf7. Only drc, lvs and the spec rows were run. fia_caps passes drc and lvs (156 devices and 14 ports match) and measures 116.45 by 119.96 µm, 13969 µm², against 13816 µm² for the one-unit array of commit aa49f07. The dummy ring and the array inside it take 10632 µm² to the edges of their Metal5, and the exits, the VSS spines and the guard ring the rest.
 
-The rows caps_ratio_snc and caps_ratio_gain are the project's own, at ±0.25% on every corner, half of the specification's ±0.5%, because the routes between cells add their share later. The bench `benches/ihp/caps_ratio.sp` runs on the extracted array. It drives one plate port at a time at 3 kHz with every other port on an AC ground, takes the transcapacitances, and prints the same figure names as the integrator's ratio bench for each half.
+The rows caps_ratio_snc and caps_ratio_gain are the project's own, at ±0.25% on every corner, half of the specification's ±0.5%. The bench `benches/ihp/caps_ratio.sp` runs on the extracted array. It drives one plate port at a time at 3 kHz with every other port on an AC ground, takes the transcapacitances, and prints the same figure names as the integrator's ratio bench for each half.
 
 | corner | snc_error_pct | gain_error_pct | snc_error_pct, aa49f07 | gain_error_pct, aa49f07 |
 |---|---|---|---|---|
 | tt | −0.073 | +0.024 | −0.106 | +0.013 |
 | ss_cold | −0.066 | +0.022 | −0.096 | +0.012 |
 | ff_hot | −0.081 | +0.026 | −0.117 | +0.015 |
+
+These figures hold every other plate on an AC ground, and in the integrator's phases the array misses both ratio rows of the specification, because the C_CLS top plates then sit on F or on the output while X is the summing node.
 
 The last two columns are from `signoff run signoff/fia_ihp.toml` on commit aa49f07, with one C_SNC unit, where drc, lvs and pex passed and both halves read the same. C_SNC read low there because Magic gave it 0.095 fF of wiring coupling against 0.149 fF for each C_S unit.
 

@@ -9,7 +9,7 @@ The cell is described in `cirfloat/cells.py` (`fia_integrator`) with the sizes o
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V |
-| INP, INN | input | differential input, common mode VCM |
+| INP, INN | input | differential input, common mode VCM, settled by the start of PH_S (a step late in PH_SE is sampled with an error at ss_cold) |
 | VCM | input | common-mode reference, VDD/2 |
 | OUTP, OUTN | output | integrator outputs |
 | PH_S, PH_SE, PH_RST, PH_SNC, PH_A1, PH_A2, PH_CHA, PH_CHB | input | clock phases, active high, full swing |
