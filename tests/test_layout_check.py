@@ -25,6 +25,7 @@ SIDE = 2.0          # MIM square, um
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "metal1": (8, 0),
+    "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
     "metal1.text": (8, 25), "metal5": (67, 0), "metal5.text": (67, 25), "mim": (36, 0),
     "vmim": (129, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topmetal1.text": (126, 25),
 }
@@ -263,6 +264,81 @@ def test_mos_centroid_limit(tmp_path, shift, passed):
     assert group.offsets[0][1] == pytest.approx(-1.0 + (0.0025 if passed else -0.0025))
     assert report.rings[0].gates == 8
     assert report.passed is passed
+
+
+# SPACE BESIDE WIDE LINES
+
+def wide_pair(layer, width, gap, run):
+    """An array sketch with a line of width and a 0.2 um line gap above it, side by side over run."""
+    sketch = cap_row([(0, None, None), (1, "XP", "SBP"), (2, None, None)])
+    sketch.box(layer, 0, 30, run, 30 + width)
+    sketch.box(layer, 0, 30 + width + gap, run, 30 + width + gap + 0.2)
+    return sketch
+
+
+def wide_problems(report, rule):
+    return [problem for problem in report.problems if problem.startswith(rule + ":")]
+
+
+@pytest.mark.parametrize("layer, rule, space", [("metal1", "M1.e", 0.22), ("metal2", "M2.e", 0.24),
+                                                ("metal3", "M3.e", 0.24), ("metal4", "M4.e", 0.24),
+                                                ("metal5", "M5.e", 0.24)])
+@pytest.mark.parametrize("short, passed", [(GRID, False), (0.0, True)])
+def test_wide_space_limit(tmp_path, layer, rule, space, short, passed):
+    report = check_file(wide_pair(layer, 0.5, space - short, 2.0).save(tmp_path), cap_design(CSP))
+    assert report.passed is passed
+    if passed:
+        assert not wide_problems(report, rule)
+    else:
+        assert wide_problems(report, rule) == [
+            f"{rule}: 1 gap under {space:g} um beside a line wider than {0.3 if layer == 'metal1' else 0.39:g} um "
+            f"over more than 1 um: (1.000, {30.5 + (space - short) / 2:.3f})"]
+
+
+@pytest.mark.parametrize("layer, width, passed", [("metal5", 0.39, True), ("metal5", 0.4, False),
+                                                  ("metal1", 0.3, True), ("metal1", 0.31, False)])
+def test_wide_width_limit(tmp_path, layer, width, passed):
+    gap = 0.22 if layer == "metal5" else 0.2     # over the plain space, under the wide one
+    report = check_file(wide_pair(layer, width, gap, 2.0).save(tmp_path), cap_design(CSP))
+    assert report.passed is passed
+
+
+@pytest.mark.parametrize("run, passed", [(1.0, True), (1.005, False)])
+def test_wide_run_limit(tmp_path, run, passed):
+    report = check_file(wide_pair("metal5", 0.5, 0.22, run).save(tmp_path), cap_design(CSP))
+    assert report.passed is passed
+    assert bool(wide_problems(report, "M5.e")) is not passed
+
+
+@pytest.mark.parametrize("width, gap, run, passed", [
+    (10.5, 0.6, 12.0, True), (10.5, 0.595, 12.0, False),
+    (10.0, 0.5, 12.0, True), (10.01, 0.5, 12.0, False),
+    (10.5, 0.5, 10.0, True), (10.5, 0.5, 10.005, False)])
+def test_very_wide_line_limits(tmp_path, width, gap, run, passed):
+    report = check_file(wide_pair("metal3", width, gap, run).save(tmp_path), cap_design(CSP))
+    assert report.passed is passed
+    assert bool(wide_problems(report, "M3.f")) is not passed
+    assert not wide_problems(report, "M3.e")
+
+
+def test_wide_rules_are_counted(tmp_path):
+    report = check_file(wide_pair("metal4", 0.5, 0.235, 2.0).save(tmp_path), cap_design(CSP))
+    assert "space beside wide lines: 10 rules of the kit (M1.e to M5.f), 1 failing" in report.notes
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "can't read the rule table"),
+    ("drc_rules: {Mn_e: 0.24}", "no drc_rules table"),
+    ('{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3}}', "no rule M1_e_cr"),
+    ('{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3, "M1_e_cr": "1.0"}}', "not a positive length"),
+    ('{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3, "M1_e_cr": 0}}', "not a positive length")])
+def test_wide_rules_cannot_run_without_the_deck(tmp_path, text, message):
+    deck = tmp_path / "rules.json"
+    if text is not None:
+        deck.write_text(text)
+    path = wide_pair("metal5", 0.5, 0.3, 2.0).save(tmp_path)
+    with pytest.raises(CheckError, match=message):
+        check_file(path, cap_design(CSP), deck=deck)
 
 
 # CAN'T RUN

@@ -14,7 +14,7 @@ from .coupling import couplings
 from .ihp import LAYERS, TECHNOLOGY, pcell
 
 MIM_ENCLOSURE = 0.6     # Metal5 round MIM (MIM.c)
-METAL5_SPACE = 0.21     # M5.b
+METAL5_SPACE = 0.24     # M5.e, beside a plate wider than 0.39 um
 BRIDGE_HALF = 1.0       # TopMetal1 bridges stay 1.86 um inside the MIM corners (MIM.e asks 0.6)
 TIE_EXTENSION = 0.72    # Metal5 tongue of a dummy, for TopVia1 with TV1.c on every side
 TIE_HALF = 0.5

@@ -8,11 +8,22 @@ import klayout.db as db
 from ..design import common_centroid
 from ..kits import kit as lookup_kit
 from . import ihp, sky130
+from .router import RuleError, ihp_values, rule_value
 
 SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
 ARRAY_GROUPS = ("c_s", "c_snc", "c_cls", "c_i")
 TOLERANCE = 1e-6    # um, float noise in centroid sums
 SHOWN = 5           # locations listed in a problem line
+
+# Space beside wide lines, as (rule, layer, key of the deck's values) for the rules e and f.
+# The kit's KLayout deck measures them as a separation between a metal and its own wide part,
+# which finds nothing between two plain shapes, so the layout check measures them itself.
+WIDE_RULES = {
+    "ihp-sg13g2": [(f"{name}.{letter}", layer, f"{key}_{letter}")
+                   for name, layer, key in (("M1", "metal1", "M1"), ("M2", "metal2", "Mn"), ("M3", "metal3", "Mn"),
+                                            ("M4", "metal4", "Mn"), ("M5", "metal5", "Mn"))
+                   for letter in ("e", "f")],
+}
 
 
 class CheckError(RuntimeError):
@@ -512,8 +523,63 @@ def _cap_groups(extraction, design, report):
         report.groups.append(group)
 
 
-def check(layout, design):
-    """Rings and centroids of a Layout against its Design; raises CheckError when it can't check."""
+# RULE 3, SPACE BESIDE WIDE LINES
+
+@dataclass(frozen=True)
+class WideRule:
+    name: str
+    layer: str
+    space: float    # um
+    width: float    # a line wider than this needs the space
+    run: float      # over a parallel run longer than this
+
+
+def wide_rules(kit, deck=None):
+    """The kit's wide-line space rules, read from its KLayout deck's values (deck: another file)."""
+    listed = WIDE_RULES.get(kit, [])
+    if not listed:
+        return []
+    try:
+        values, source = ihp_values(deck)
+        return [WideRule(name, layer, rule_value(values, key, source), rule_value(values, f"{key}_w", source),
+                         rule_value(values, f"{key}_cr", source)) for name, layer, key in listed]
+    except RuleError as error:
+        raise CheckError(str(error)) from None
+
+
+def _wide_gaps(region, rule, dbu):
+    """Centres of the gaps under rule.space beside a part of region wider than rule.width."""
+    metal = region.merged()
+    half = round(rule.width / 2 / dbu)
+    wide = metal.sized(-half).sized(half) & metal
+    pairs = metal.edges().separation_check(metal.edges() & wide.edges(), round(rule.space / dbu), False,
+                                           db.Metrics.Projection, None, round(rule.run / dbu) + 1, None)
+    centres = set()
+    for pair in pairs.each():
+        points = (pair.first.p1, pair.first.p2, pair.second.p1, pair.second.p2)
+        centres.add((round(sum(p.x for p in points) / 4 * dbu, 3), round(sum(p.y for p in points) / 4 * dbu, 3)))
+    return sorted(centres, key=lambda point: (point[1], point[0]))
+
+
+def _wide_spaces(extraction, rules, report):
+    failing = 0
+    for rule in rules:
+        gaps = _wide_gaps(extraction.flat[rule.layer], rule, extraction.layout.dbu)
+        if gaps:
+            failing += 1
+            report.problems.append(f"{rule.name}: {len(gaps)} {'gap' if len(gaps) == 1 else 'gaps'} under "
+                                   f"{rule.space:g} um beside a line wider "
+                                   f"than {rule.width:g} um over more than {rule.run:g} um: {_where(gaps)}")
+    if rules:
+        report.notes.append(f"space beside wide lines: {len(rules)} rules of the kit "
+                            f"({rules[0].name} to {rules[-1].name}), {failing} failing")
+    else:
+        report.notes.append("space beside wide lines: no rule of this kit in the layout check")
+
+
+def check(layout, design, deck=None):
+    """Rings, centroids and wide-line space of a Layout against its Design; raises CheckError when it
+    can't check. deck: the kit's rule values from another file."""
     if design.kit not in STACKS:
         raise CheckError(f"the layout check knows {' and '.join(STACKS)} only, not {design.kit}")
     if not design.devices:
@@ -527,6 +593,7 @@ def check(layout, design):
     if design.caps() and extraction.mim.is_empty():
         raise CheckError(f"{design.cell}: no MIM unit in the layout")
 
+    rules = wide_rules(design.kit, deck)
     report = Report(design.cell)
     report.notes.append(
         f"{design.cell}: {extraction.nmos_gates.count()} NMOS and {extraction.pmos_gates.count()} PMOS "
@@ -534,11 +601,12 @@ def check(layout, design):
     _rings(extraction, report)
     _mos_groups(extraction, design, report)
     _cap_groups(extraction, design, report)
+    _wide_spaces(extraction, rules, report)
     return report
 
 
-def check_file(path, design):
-    return check(read(path, design.cell), design)
+def check_file(path, design, deck=None):
+    return check(read(path, design.cell), design, deck)
 
 
 def run(cell, kit, sizes, gds, cells):

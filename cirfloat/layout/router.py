@@ -87,7 +87,7 @@ IHP_TABLE = {
 }
 
 
-def _value(values, key, source):
+def rule_value(values, key, source):
     if key not in values:
         raise RuleError(f"{source}: no rule {key}")
     value = values[key]
@@ -98,14 +98,16 @@ def _value(values, key, source):
 
 def table_rules(kit_name, values, table, source):
     """Rules from a mapping of rule names to values, read through a layer table."""
-    metals = tuple(Metal(name, direction=direction, **{key: _value(values, rule, source) for key, rule in keys.items()})
+    metals = tuple(Metal(name, direction=direction,
+                         **{key: rule_value(values, rule, source) for key, rule in keys.items()})
                    for name, direction, keys in table["metals"])
-    cuts = tuple(Cut(name, **{key: _value(values, rule, source) for key, rule in keys.items()})
+    cuts = tuple(Cut(name, **{key: rule_value(values, rule, source) for key, rule in keys.items()})
                  for name, keys in table["cuts"])
     return Rules(kit_name, metals, cuts)
 
 
-def ihp_rules(path=None):
+def ihp_values(path=None):
+    """(drc_rules of the kit's KLayout deck, the file read)."""
     if path is None:
         try:
             path = lookup_kit("ihp-sg13g2").root() / IHP_DECK
@@ -120,6 +122,11 @@ def ihp_rules(path=None):
         raise RuleError(f"{path}: no drc_rules table in it") from None
     if not isinstance(values, dict):
         raise RuleError(f"{path}: drc_rules is not a table")
+    return values, path
+
+
+def ihp_rules(path=None):
+    values, path = ihp_values(path)
     return table_rules("ihp-sg13g2", values, IHP_TABLE, path)
 
 
