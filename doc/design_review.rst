@@ -58,7 +58,7 @@ Findings
      - For one 50 fF C_SNC unit, 0.5% is 0.25 fF, which 2.5 µm of minimum-spaced parallel run between its plate nets uses up. A common-centroid C_SNC routed through a shared 20 µm channel is off by about +2%.
      - medium
      - The router holds a coupling limit per plate pair (0.1 fF for C_SNC, 2 fF for C_S and C_I), keeps the C_SNC nets out of a shared channel unless a VCM track shields them, and reports every plate-pair coupling. The router (``doc/router.md``) reports the coupling of every pair it is given against its limit, and wires the SG13G2 core. It does not yet keep two nets out of a shared channel, and it routes no C_SNC net until the integrator is laid out (``open:layout:maze_router``).
-     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps as transcapacitances (−0.081% and +0.026% at worst), but in the integrator's phases the array misses the specification's ratio rows. The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.14 fF, XP to SBP 1.90 fF) and C_SNC at 0.285 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.168 fF; ``doc/fia_caps.md`` gives the analysis. ``tests/test_router.py`` routes two C_SNC plate nets through one channel and holds that the coupling model puts them over the 0.1 fF limit.
+     - Signoff rows ratio_snc and ratio_gain, open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``). The array's own rows caps_ratio_snc and caps_ratio_gain pass on the extracted fia_caps as transcapacitances (−0.081% and +0.027% at worst), but in the integrator's phases the array of commit 2548079 misses the specification's ratio rows. The generator of fia_caps writes a coupling report for every plate pair of one capacitor (``build/gds/ihp/fia_caps.coupling.md``), held against Magic's extraction in ``tests/test_caps.py``. With two C_SNC units it puts XP to OUTP over its 2 fF limit (4.21 fF, XP to SBP 1.94 fF) and C_SNC at 0.287 fF against 0.1 fF. On the array with one unit Magic gave 0.095 fF where the model gave 0.169 fF; ``doc/fia_caps.md`` gives the analysis. ``tests/test_router.py`` routes two C_SNC plate nets through one channel and holds that the coupling model puts them over the 0.1 fF limit.
    * - 7
      - The agreement test cannot see a factor of 2 or a sign on dB figures
      - 24.6 dB against 18.6 dB is a factor of 2 in gain but a ratio of 1.32 in dB, so it passed. A swapped SNC transfer left every gated figure unchanged, and near-zero figures such as 2 mV against 0.8 mV failed a ratio test for no reason.
@@ -91,16 +91,16 @@ Findings
      - The SG13G2 fia_core is redrawn with its reservoirs and C_C over the devices. Only the bias and supply nets and the C_C's own half run under a C_C, and no Metal4. core_gain after extraction is −17.20, −18.61 and −16.19 at tt, ss_cold and ff_hot (24.7, 25.4 and 24.2 dB, within 1.055 of the prediction), and core_gain_light and core_gain_heavy are met at every corner (``doc/fia_core.md``). The router's coupling report (``build/gds/ihp/fia_core.coupling.md``) puts two C_C top plates over their 0.35 fF limit against an output, GPP to OUTN at 0.67 fF and GNP to OUTP at 0.43 fF, where Magic's extraction gives 0.61 and 0.62 fF. The engine's gate-side capacitance does not yet take the routed wiring from the report.
    * - 12
      - The area estimate used a pitch that breaks DRC, and left out the channels
-     - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.21 = 7.13 µm, not 7 µm, and the array with its dummy ring takes about 11400 µm². With the core's channels the integrator comes to about 23100 µm² against the 20000 µm² stretch row.
+     - A 50 fF unit needs a pitch of 5.72 + 2 × 0.6 + 0.24 = 7.16 µm, not 7 µm, because neighbouring plates wider than 0.39 µm stand 0.24 µm apart (M5.e), and the array with its dummy ring takes about 11500 µm². With the core's channels the integrator comes to about 23200 µm² against the 20000 µm² stretch row.
      - medium
-     - The budget uses the 7.13 µm pitch, and the area row stays a stretch row with its figure until the devices and routing are compacted under the capacitors.
-     - fia_caps is drawn at 7.13 µm and signoff reports its area, 13969 µm² with two C_SNC units (``doc/fia_caps.md``). The SG13G2 fia_core with its capacitors over the devices measures 17492 µm², against 34788 µm² with the same sizes in the row-and-channel floorplan. The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
+     - The budget uses the 7.16 µm pitch, and the area row stays a stretch row with its figure until the devices and routing are compacted under the capacitors.
+     - fia_caps is drawn at 7.16 µm and signoff reports its area, 14065 µm² with two C_SNC units (``doc/fia_caps.md``). The project's layout check measures M5.e and the other wide-line space rules, which the kit's DRC deck does not find. The SG13G2 fia_core with its capacitors over the devices measures 17492 µm², against 34788 µm² with the same sizes in the row-and-channel floorplan. The stretch row area waits for the integrator layout (``open:ihp:stretch:area``).
    * - 13
      - fia_caps held to the whole ratio budget
      - The integrator adds up to 0.1 fF of routed coupling on C_SNC (0.2%), and wiring capacitance stays fixed while cap_cmim falls to 0.9 of nominal at bcs, so an array at +0.40% reads +0.60 to +0.67% in the integrator.
      - medium
      - fia_caps has its own rows caps_ratio_snc and caps_ratio_gain at ±0.25% on all three corners.
-     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` pass on the extracted fia_caps with two C_SNC units as transcapacitances: −0.066 to −0.081% and +0.022 to +0.026% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). In the integrator's phases the array misses the specification's ratio rows. ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
+     - caps_ratio_snc and caps_ratio_gain in ``signoff/fia_ihp.toml`` pass on the extracted fia_caps with two C_SNC units as transcapacitances: −0.067 to −0.081% and +0.022 to +0.027% over tt, ss_cold and ff_hot (``doc/fia_caps.md``). In the integrator's phases the array of commit 2548079 misses the specification's ratio rows. ratio_snc and ratio_gain on the laid-out integrator are open (``fia_ihp:spec:ratio_snc``, ``fia_ihp:spec:ratio_gain``).
 
    * - 14
      - An infeasible default spec would stop CI before signoff

@@ -32,8 +32,8 @@ UNIT_SIDE_UM = 5.72
 
 
 def _mapping(**units):
-    """The integrator case with one C_SNC unit, the array that Magic's extraction and the
-    coupling cases were taken on, unless units say otherwise."""
+    """The integrator case with one C_SNC unit, the arrangement that Magic's extraction and the
+    coupling cases were taken on (at the 7.13 um pitch of then), unless units say otherwise."""
     mapping = read_yaml(INTEGRATOR_CASE)
     mapping["units"].update({"c_snc": 1, **units})
     return mapping
@@ -524,14 +524,14 @@ def test_missing_unit_leaves_the_window(unit_ff):
 # Listed miss: every strap crosses the Metal5 margin of the units that it joins, about 0.1 fF a
 # unit, so the summing-node pairs of 20 and 40 units can't stay under 2 fF (doc/fia_caps.md).
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 4.06 and 2.10 fF on the summing-node pairs and 0.168 fF on "
+@pytest.mark.xfail(strict=True, reason="listed miss: 4.14 and 2.15 fF on the summing-node pairs and 0.169 fF on "
                                        "C_SNC against 2 and 0.1 fF (doc/fia_caps.md)")
 def test_drawn_array_within_coupling_limits(drawing):
     _, failed = caps.report(drawing)
     assert failed == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 4.14 fF between XP and OUTP against 2 fF, and 0.285 fF on "
+@pytest.mark.xfail(strict=True, reason="listed miss: 4.21 fF between XP and OUTP against 2 fF, and 0.287 fF on "
                                        "the two C_SNC units against 0.1 fF")
 def test_drawn_array_with_two_snc_units_within_coupling_limits(two_snc_drawing):
     _, failed = caps.report(two_snc_drawing)

@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `.venv`, installs the package with its pinned dependencies, builds the device tables of both kits (`build/tables/`), sizes both specs and builds every netlist and layout under `build/`. `make test` builds everything, runs the project's layout check on every layout with guard rings (rings closed and tied, centroids of the capacitor groups and inverter pairs on their centres), runs the unit tests, runs `signoff run` on every configuration in `signoff/` side by side, compares every predicted figure of the core and the integrator with the signoff measurement on each kit (figures with known misses are printed as listed misses), prints the open items of `signoff/pending` and the time of each stage. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make` creates a Python virtual environment in `.venv`, installs the package with its pinned dependencies, builds the device tables of both kits (`build/tables/`), sizes both specs and builds every netlist and layout under `build/`. `make test` builds everything, runs the project's layout check on every layout with guard rings (rings closed and tied, centroids of the capacitor groups and inverter pairs on their centres, and on SG13G2 the space beside wide lines that the kit's DRC deck does not find), runs the unit tests, runs `signoff run` on every configuration in `signoff/` side by side, compares every predicted figure of the core and the integrator with the signoff measurement on each kit (figures with known misses are printed as listed misses), prints the open items of `signoff/pending` and the time of each stage. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 ## Tools the project needs
 
