@@ -33,7 +33,7 @@ UNIT_SIDE_UM = 5.72
 
 def _mapping(**units):
     """The integrator case with one C_SNC unit, the arrangement that Magic's extraction and the
-    coupling cases were taken on (at the 7.13 um pitch of then), unless units say otherwise."""
+    coupling cases were taken on (drawn then at a 7.13 um pitch), unless units say otherwise."""
     mapping = read_yaml(INTEGRATOR_CASE)
     mapping["units"].update({"c_snc": 1, **units})
     return mapping
