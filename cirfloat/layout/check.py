@@ -18,12 +18,10 @@ SHOWN = 5           # locations listed in a problem line
 # Space beside wide lines, as (rule, layer, key of the deck's values) for the rules e and f.
 # The kit's KLayout deck measures them as a separation between a metal and its own wide part,
 # which finds nothing between two plain shapes, so the layout check measures them itself.
-WIDE_RULES = {
-    "ihp-sg13g2": [(f"{name}.{letter}", layer, f"{key}_{letter}")
-                   for name, layer, key in (("M1", "metal1", "M1"), ("M2", "metal2", "Mn"), ("M3", "metal3", "Mn"),
-                                            ("M4", "metal4", "Mn"), ("M5", "metal5", "Mn"))
-                   for letter in ("e", "f")],
-}
+IHP_WIDE_RULES = [(f"{name}.{letter}", layer, f"{key}_{letter}")
+                  for name, layer, key in (("M1", "metal1", "M1"), ("M2", "metal2", "Mn"), ("M3", "metal3", "Mn"),
+                                           ("M4", "metal4", "Mn"), ("M5", "metal5", "Mn"))
+                  for letter in ("e", "f")]
 
 
 class CheckError(RuntimeError):
@@ -535,14 +533,14 @@ class WideRule:
 
 
 def wide_rules(kit, deck=None):
-    """The kit's wide-line space rules, read from its KLayout deck's values (deck: another file)."""
-    listed = WIDE_RULES.get(kit, [])
-    if not listed:
+    """The kit's wide-line space rules, read from its KLayout deck's values (deck: another file).
+    Only SG13G2 has them in the layout check."""
+    if kit != "ihp-sg13g2":
         return []
     try:
         values, source = ihp_values(deck)
         return [WideRule(name, layer, rule_value(values, key, source), rule_value(values, f"{key}_w", source),
-                         rule_value(values, f"{key}_cr", source)) for name, layer, key in listed]
+                         rule_value(values, f"{key}_cr", source)) for name, layer, key in IHP_WIDE_RULES]
     except RuleError as error:
         raise CheckError(str(error)) from None
 
